@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile  Build, sign-off and tests of the skid-pad library
+# ==============================================================================
+
+FLOW    := tclsh flow/flow.tcl
+CONFIG  := signoff/skidpad.toml
+
+.PHONY: qa test setup unit template netlist layout lef extract views signoff clean
+
+# ------------------------------------------------------------------------------
+# Main job and tests
+# ------------------------------------------------------------------------------
+
+qa: setup extract
+	signoff run $(CONFIG)
+
+test: setup
+	tclsh flow/test.tcl
+
+setup:
+	bash flow/setup.sh
+
+unit:
+	tclsh tests/all.tcl
+
+# ------------------------------------------------------------------------------
+# Flow steps
+# ------------------------------------------------------------------------------
+
+template:
+	$(FLOW) template
+
+netlist:
+	$(FLOW) netlist
+
+layout: template
+	$(FLOW) layout
+
+lef: layout
+	$(FLOW) lef
+
+extract: netlist lef
+	$(FLOW) extract
+
+views: lef
+	$(FLOW) views
+
+signoff: extract
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

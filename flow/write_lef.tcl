@@ -1,0 +1,184 @@
+# ==============================================================================
+# write_lef.tcl  Library abstract from the cells' GDS
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set frame_file [file join $root build template padframe.tcl]
+set gds_folder [file join $root build gds]
+set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+proc fail {message} {
+    puts stderr "write_lef: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Cell classes and pin kinds
+# ------------------------------------------------------------------------------
+
+# Class of each cell, following the kit's own abstracts.
+set classes {
+    skidpad_out_16ma   {PAD OUTPUT}
+    skidpad_out_8ma    {PAD OUTPUT}
+    skidpad_out_comp   {PAD OUTPUT}
+    skidpad_in         {PAD INPUT}
+    skidpad_bidir_16ma {PAD INOUT}
+    skidpad_iovdd      {PAD POWER}
+    skidpad_iovss      {PAD POWER}
+    skidpad_fill_10    {PAD SPACER}
+    skidpad_corner     {PAD SPACER}
+}
+
+set pin_kinds {
+    c2p    {INPUT  SIGNAL}
+    c2p_en {INPUT  SIGNAL}
+    p2c    {OUTPUT SIGNAL}
+    pad    {INOUT  SIGNAL}
+    vdd    {INOUT  POWER}
+    iovdd  {INOUT  POWER}
+    vss    {INOUT  GROUND}
+    iovss  {INOUT  GROUND}
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+set out ""
+set cells {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    if {$word eq "-out"} {
+        set out [lindex $argv [incr index]]
+    } else {
+        lappend cells $word
+    }
+}
+if {$out eq "" || [llength $cells] == 0} {
+    fail "usage: tclsh flow/write_lef.tcl -out FILE CELL ..."
+}
+if {![file isfile $frame_file]} {
+    fail "pad frame missing: $frame_file"
+}
+source $frame_file
+set site_name [dict get $padframe::site name]
+set corner_site [dict get $padframe::corner_site name]
+
+# ------------------------------------------------------------------------------
+# Magic abstracts
+# ------------------------------------------------------------------------------
+
+# Magic reads each GDS back, so the abstract is made from what was written.
+set work [file join $root build lef cells]
+file delete -force $work
+file mkdir $work
+set script [file join $work write.tcl]
+set handle [open $script w]
+foreach cell $cells {
+    set gds [file join $gds_folder $cell.gds]
+    if {![file isfile $gds]} {
+        close $handle
+        fail "layout of $cell missing: $gds"
+    }
+    if {![dict exists $classes $cell]} {
+        close $handle
+        fail "no LEF class for $cell"
+    }
+    puts $handle "gds read $gds"
+    puts $handle "load $cell"
+    puts $handle "lef write [file join $work $cell.lef] -hide -pinonly"
+}
+puts $handle "quit -noprompt"
+close $handle
+if {[catch {exec magic -dnull -noconsole -rcfile $magicrc $script >& [file join $work magic.log]}]} {
+    fail "Magic failed, see [file join $work magic.log]"
+}
+
+# ------------------------------------------------------------------------------
+# Library file
+# ------------------------------------------------------------------------------
+
+# Keep the MACRO body of a Magic abstract, with the kit's header lines.
+proc macro_body {cell text classes pin_kinds site height} {
+    set start [string first "MACRO $cell\n" $text]
+    set stop [string first "END $cell\n" $text]
+    if {$start < 0 || $stop < 0} {
+        fail "abstract of $cell has no MACRO $cell"
+    }
+    set lines [split [string range $text $start [expr {$stop - 1}]] \n]
+    set body {}
+    set pin ""
+    set size_seen 0
+    foreach line $lines {
+        set word [lindex $line 0]
+        switch -- $word {
+            MACRO - CLASS - FOREIGN - ORIGIN {
+                continue
+            }
+            SIZE {
+                lassign [lrange $line 1 3] width by magic_height
+                set site_width [dict get $padframe::site width]
+                set sites [expr {$width / $site_width}]
+                if {abs($magic_height - $height) > 0.001 || abs($sites - round($sites)) > 1e-6} {
+                    fail "$cell is $width by $magic_height in its GDS, not whole sites by $height"
+                }
+                set size_seen 1
+                continue
+            }
+            PIN {
+                set pin [lindex $line 1]
+                if {![dict exists $pin_kinds $pin]} {
+                    fail "$cell has a pin '$pin' that a pad cell does not have"
+                }
+                lassign [dict get $pin_kinds $pin] direction use
+                lappend body $line "    DIRECTION $direction ;" "    USE $use ;"
+                continue
+            }
+            DIRECTION - USE {
+                continue
+            }
+        }
+        lappend body $line
+    }
+    if {!$size_seen} {
+        fail "abstract of $cell has no SIZE"
+    }
+    set head [list "MACRO $cell" \
+        "  CLASS [dict get $classes $cell] ;" \
+        "  ORIGIN 0.000 0.000 ;" \
+        "  FOREIGN $cell 0.000 0.000 ;" \
+        [format "  SIZE %.3f BY %.3f ;" $width $height] \
+        "  SYMMETRY X Y R90 ;" \
+        "  SITE $site ;"]
+    return [join [concat $head [lrange $body 1 end] [list "END $cell"]] \n]
+}
+
+set macros {}
+foreach cell $cells {
+    set file [file join $work $cell.lef]
+    if {![file isfile $file]} {
+        fail "Magic wrote no abstract for $cell"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set site [expr {$cell eq "skidpad_corner" ? $corner_site : $site_name}]
+    lappend macros [macro_body $cell $text $classes $pin_kinds $site $padframe::height]
+}
+
+file mkdir [file dirname $out]
+set handle [open $out w]
+puts $handle "# =============================================================================="
+puts $handle "# skidpad.lef  Abstracts of the skid-pad pad cells"
+puts $handle "# =============================================================================="
+puts $handle "# Generated by flow/write_lef.tcl from the cells' GDS through Magic's lef write."
+puts $handle "# The sites are the kit's (sg13g2_io); read this file after the kit's LEF."
+puts $handle ""
+puts $handle "VERSION 5.7 ;"
+puts $handle "BUSBITCHARS \"\[\]\" ;"
+puts $handle "DIVIDERCHAR \"/\" ;"
+puts $handle ""
+puts $handle [join $macros "\n\n"]
+puts $handle ""
+puts $handle "END LIBRARY"
+close $handle

@@ -1,0 +1,45 @@
+# skid-pad
+
+skid-pad is a set of extra QA decks for I/O cell libraries on IHP SG13G2, proved on output pads that the project draws itself. The pads implement the drivers of the gate-array I/O buffer paper (the tapered two-stage driver, its metal-option half drive and the compensated driver) on the kit's 3.3 V thick-oxide devices. Their users are mixed-signal chips in cheap packages, which need fast outputs that do not ring.
+
+## 1. Commands
+
+Two commands do all the set-up on a fresh machine and run the work. Both install what they use (`make setup`, Debian packages included) and work from the repository's root.
+
+| command | what it does |
+|---|---|
+| `make qa` | main job: rebuilds the frame, schematics, layouts and abstracts of every cell into build/, extracts them and runs `signoff run signoff/skidpad.toml` |
+| `make test` | unit tests, the same rebuild and sign-off, the open list, and a closing line `N passed, N failed` |
+
+CI runs `.ci/run`, which calls `make test`.
+
+## 2. Tools
+
+The flow needs the tools below on PATH. Apart from Tcl and make, they are part of the machine image and are not installed by the project.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, Liberty, Verilog and the specification table |
+| magic 8.3 | layout generators and abstracts, with the kit's tech file |
+| xschem | netlists of the schematics |
+| ngspice 45 | benches and characterisation, with the kit's models |
+| KLayout 0.30 | reading the kit's GDS, and the QA decks |
+| tclsh 8.6, tcllib | the flow driver and tests |
+
+`signoff` is the tool that judges the library. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not signed off while that list holds a row.
+
+## 3. Layout of the repository
+
+| folder | holds |
+|---|---|
+| flow/ | the Tcl driver, the abstract writer and the test runner |
+| template/ | the kit frame reader and the committed frame |
+| xschem/ | schematics and symbols of every cell and block |
+| layout/ | Magic Tcl generators, with shared procedures in layout/lib/ |
+| benches/ | ngspice decks of the specification |
+| lef/ | the committed abstract, generated |
+| signoff/ | configuration, locked limits and the open list |
+| tests/ | unit tests, own cases and fixtures |
+| doc/ | design review table, sizing and run times |
+
+Views that are committed are copies of the ones built under build/, renewed by `make views`, and the sign-off compares each with the one it has just rebuilt.
