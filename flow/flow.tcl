@@ -94,7 +94,8 @@ proc flow::netlist {cells} {
         set netlist [file join $out $cell.spice]
         file delete $netlist
         run [file join $build logs netlist_$cell.log] \
-            xschem -n -s -q -x --tcl {set undo_type memory} --rcfile $xschemrc \
+            xschem -n -s -q -x --rcfile $xschemrc \
+            --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[file join $root xschem]" \
             -o $out -N $cell.spice $schematic
         need_file $netlist "netlist of $cell"
         set handle [open $netlist]
