@@ -50,12 +50,16 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     if {$word eq "-out"} {
         set out [lindex $argv [incr index]]
+    } elseif {$word eq "-frame"} {
+        set frame_file [lindex $argv [incr index]]
+    } elseif {$word eq "-gds"} {
+        set gds_folder [lindex $argv [incr index]]
     } else {
         lappend cells $word
     }
 }
 if {$out eq "" || [llength $cells] == 0} {
-    fail "usage: tclsh flow/write_lef.tcl -out FILE CELL ..."
+    fail "usage: tclsh flow/write_lef.tcl -out FILE ?-frame FILE? ?-gds FOLDER? CELL ..."
 }
 if {![file isfile $frame_file]} {
     fail "pad frame missing: $frame_file"
@@ -69,7 +73,7 @@ set corner_site [dict get $padframe::corner_site name]
 # ------------------------------------------------------------------------------
 
 # Magic reads each GDS back, so the abstract is made from what was written.
-set work [file join $root build lef cells]
+set work [file join [file dirname [file normalize $out]] cells]
 file delete -force $work
 file mkdir $work
 set script [file join $work write.tcl]
