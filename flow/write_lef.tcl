@@ -99,11 +99,78 @@ if {[catch {exec magic -dnull -noconsole -rcfile $magicrc $script >& [file join 
 }
 
 # ------------------------------------------------------------------------------
+# Rail and pad pins
+# ------------------------------------------------------------------------------
+
+# Magic clips a port label to one tile of its layer on GDS output, so the rail
+# and pad pins are taken from the drawn metal in the frame's rail and pad areas.
+proc frame_pins {cell gds text} {
+    global root
+    set requests {}
+
+    # Core pins reach the top edge on Metal2, with a tab on the layer above
+    lassign [dict values $padframe::core_pin] - - tab_layer tab_depth
+    set tab_y0 [expr {$padframe::height - $tab_depth}]
+    set net ""
+    set layer ""
+    foreach line [split $text \n] {
+        switch -- [lindex $line 0] {
+            PIN   { set net [lindex $line 1] }
+            LAYER { set layer [lindex $line 1] }
+            RECT {
+                if {$net in {c2p c2p_en p2c} && $layer eq "Metal2"} {
+                    lassign [lrange $line 1 4] x0 y0 x1 y1
+                    lappend requests "core $net Metal2 $x0 $x1 $y0 $padframe::height"
+                    lappend requests "core $net $tab_layer $x0 $x1 $tab_y0 $padframe::height"
+                }
+            }
+        }
+    }
+    foreach rail $padframe::rails {
+        lappend requests "rail $rail"
+    }
+    foreach pin $padframe::pad_pin {
+        lassign $pin layer x0 x1 y0 y1
+        lappend requests "pad $layer $x0 $x1 $y0 $y1"
+    }
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set script [file join $root flow frame_pins.py]
+    if {[catch {exec $python $script $gds $cell << [join $requests \n]} text]} {
+        fail "pin shapes of $cell not read: $text"
+    }
+    set pins [dict create]
+    set ended 0
+    foreach line [split $text \n] {
+        if {[regexp {^pin (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> net layer x0 y0 x1 y1]} {
+            dict lappend pins $net [list $layer $x0 $y0 $x1 $y1]
+        } elseif {[regexp {^end (\d+)$} $line -> count]} {
+            set ended 1
+        } else {
+            fail "unread line from frame_pins.py: $line"
+        }
+    }
+    if {!$ended} {
+        fail "frame_pins.py ended early for $cell"
+    }
+    return $pins
+}
+
+proc port_lines {shapes} {
+    set lines {}
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        lappend lines "    PORT" "      LAYER $layer ;" \
+            [format "        RECT %.3f %.3f %.3f %.3f ;" $x0 $y0 $x1 $y1] "    END"
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
 # Library file
 # ------------------------------------------------------------------------------
 
 # Keep the MACRO body of a Magic abstract, with the kit's header lines.
-proc macro_body {cell text classes pin_kinds site height} {
+proc macro_body {cell text classes pin_kinds site height frame} {
     set start [string first "MACRO $cell\n" $text]
     set stop [string first "END $cell\n" $text]
     if {$start < 0 || $stop < 0} {
@@ -112,9 +179,17 @@ proc macro_body {cell text classes pin_kinds site height} {
     set lines [split [string range $text $start [expr {$stop - 1}]] \n]
     set body {}
     set pin ""
+    set skipping 0
     set size_seen 0
     foreach line $lines {
         set word [lindex $line 0]
+        if {$skipping} {
+            if {$line eq "  END $pin"} {
+                set skipping 0
+                lappend body $line
+            }
+            continue
+        }
         switch -- $word {
             MACRO - CLASS - FOREIGN - ORIGIN {
                 continue
@@ -136,6 +211,12 @@ proc macro_body {cell text classes pin_kinds site height} {
                 }
                 lassign [dict get $pin_kinds $pin] direction use
                 lappend body $line "    DIRECTION $direction ;" "    USE $use ;"
+                if {[dict exists $frame $pin]} {
+                    lappend body {*}[port_lines [dict get $frame $pin]]
+                    set skipping 1
+                } elseif {$pin in {pad vdd vss iovdd iovss}} {
+                    fail "$cell has no drawn $pin metal on the frame's pin areas"
+                }
                 continue
             }
             DIRECTION - USE {
@@ -154,7 +235,7 @@ proc macro_body {cell text classes pin_kinds site height} {
         [format "  SIZE %.3f BY %.3f ;" $width $height] \
         "  SYMMETRY X Y R90 ;" \
         "  SITE $site ;"]
-    return [join [concat $head [lrange $body 1 end] [list "END $cell"]] \n]
+    return [join [concat $head $body [list "END $cell"]] \n]
 }
 
 set macros {}
@@ -167,7 +248,8 @@ foreach cell $cells {
     set text [read $handle]
     close $handle
     set site [expr {$cell eq "skidpad_corner" ? $corner_site : $site_name}]
-    lappend macros [macro_body $cell $text $classes $pin_kinds $site $padframe::height]
+    set frame [frame_pins $cell [file join $gds_folder $cell.gds] $text]
+    lappend macros [macro_body $cell $text $classes $pin_kinds $site $padframe::height $frame]
 }
 
 file mkdir [file dirname $out]

@@ -1,0 +1,93 @@
+# ==============================================================================
+# devices.tcl  Kit MOS generators placed by their active area
+# ==============================================================================
+
+namespace eval skidpad {
+    variable instance_count 0
+}
+
+proc skidpad::rule {name} {
+    return [dict get $sg13g2::ruleset $name]
+}
+
+proc skidpad::is_pmos {type} {
+    return [string match *pmos $type]
+}
+
+# Well surround that the kit generator draws around a PMOS. Its thick-oxide
+# PMOS overrides the ruleset with 0.62 um.
+proc skidpad::well_surround {type} {
+    if {![is_pmos $type]} {
+        return 0.0
+    }
+    if {[string match *hv* $type]} {
+        return 0.62
+    }
+    return [rule sub_surround]
+}
+
+# Geometry of one finger row of nf gates, relative to the left edge of the
+# active area: gate pitch, width of a source or drain stripe of contacts,
+# and the total active width
+proc skidpad::finger_geometry {l nf ccols} {
+    set contact [expr {[rule contact_size] + ($ccols - 1) * 0.34}]
+    set surround [rule diff_surround]
+    set to_gate [expr {[rule gate_to_diffcont] - [rule contact_size] / 2.0}]
+    set pitch [expr {$l + 2.0 * $to_gate + $contact}]
+    set stripe [expr {2.0 * $surround + $contact}]
+    return [dict create pitch $pitch stripe $stripe contact $contact \
+                to_gate $to_gate width [expr {$nf * $pitch + $stripe}]]
+}
+
+# x range of the contact column of stripe k (0 .. nf) of a finger row whose
+# active area starts at x0
+proc skidpad::stripe_range {geometry x0 k} {
+    set left [expr {$x0 + $k * [dict get $geometry pitch] + [rule diff_surround]}]
+    return [list $left [expr {$left + [dict get $geometry contact]}]]
+}
+
+# x range of gate k (0 .. nf-1)
+proc skidpad::gate_range {geometry x0 l k} {
+    set left [expr {$x0 + [rule diff_surround] + [dict get $geometry contact] \
+                        + [dict get $geometry to_gate] + $k * [dict get $geometry pitch]}]
+    return [list $left [expr {$left + $l}]]
+}
+
+# Place a kit device so that its active area starts at (x0, y0). Options
+# are passed to the generator. Returns the instance name.
+proc skidpad::place_fet {type w l nf x0 y0 args} {
+    variable instance_count
+    incr instance_count
+    set name [format "dev%03d" $instance_count]
+    set options [dict merge {guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 \
+                                 doports 0 ccols 1 full_metal 1} $args]
+    set surround [well_surround $type]
+    if {[is_pmos $type]} {
+        set x_origin [expr {$x0 - $surround}]
+        set y_origin [expr {$y0 - $surround}]
+    } else {
+        set x_origin $x0
+        set y_origin [expr {$y0 - [rule gate_extension]}]
+        if {[dict get $options botc]} {
+            set y_origin [expr {$y0 - [rule gate_to_polycont] - [rule poly_surround] \
+                                    - [rule contact_size] / 2.0}]
+        }
+    }
+    set_box $x_origin $y_origin $x_origin $y_origin
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$options
+    select cell $name
+    lassign [box values] bx0 by0
+    if {abs($bx0 - $x_origin) > 0.002 || abs($by0 - $y_origin) > 0.002} {
+        move to [snap $x_origin]um [snap $y_origin]um
+    }
+    select clear
+    return $name
+}
+
+# Fraction of the diffusion that the generator covers with contacts, so
+# that every contact column stops end_clear short of both active ends
+proc skidpad::contact_cover {w end_clear} {
+    set full [expr {$w - 2.0 * [rule diff_surround]}]
+    set wanted [expr {$w - 2.0 * $end_clear}]
+    return [expr {int(floor(100.0 * $wanted / $full))}]
+}
