@@ -39,8 +39,10 @@ proc capture {args} {
 # Unit tests
 # ------------------------------------------------------------------------------
 
+set start [clock milliseconds]
 lassign [capture tclsh [file join $root tests all.tcl]] code text
 puts $text
+puts [format "unit tests       %7.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 set last [lindex [split [string trimright $text] \n] end]
 if {[regexp {^(\d+) passed, (\d+) failed$} $last -> unit_passed unit_failed]} {
     incr passed $unit_passed
