@@ -5,13 +5,14 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract views signoff clean
+.PHONY: qa test setup unit template netlist layout lef extract views signoff wide-space clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
 qa: setup extract
+	tclsh flow/wide_space.tcl $$($(FLOW) cells)
 	signoff run $(CONFIG)
 
 test: setup
@@ -44,6 +45,9 @@ extract: netlist lef
 
 views: lef
 	$(FLOW) views
+
+wide-space: layout
+	tclsh flow/wide_space.tcl $$($(FLOW) cells)
 
 signoff: extract
 	signoff run $(CONFIG)

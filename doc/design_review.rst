@@ -97,7 +97,7 @@ The findings of the first review are listed in the following table.
 2. Findings of the second reading
 =================================
 
-The second reading found the cases in the following table. Each holds for the plan as written.
+The second reading found the cases in the following table. Each was run on a stand-in circuit or layout, as described with its figures in the review case stand-ins (studies/cases/README.rst, runs of 2026-12-19), and each held for the plan as written.
 
 .. list-table::
    :header-rows: 1
@@ -109,22 +109,52 @@ The second reading found the cases in the following table. Each holds for the pl
      - fix, or reason for none
      - covered by
    * - R16
-     - A bidirectional pad that is enabled when vdd is switched off keeps its c2p_en latch in the enabled state, because both pull-downs turn off and a held state is not overturned by a size imbalance. The locked power-up row starts with vdd already at 0 V, so it does not see this.
+     - A bidirectional pad that is enabled when vdd is switched off keeps its c2p_en latch enabled. On a level-up of the drawn sizes the latch node stays below 0.2 V after 100 us at tt and 125 C, and at ss, -40 C and 3.6 V the output is still 2.9 V after 100 s. The locked power-up row starts with vdd at 0 V, so no row sees this.
      - high
-     - To be built with the bidirectional pad: a weak, always-on HV PMOS from iovdd to the c2p_en latch node that is high when disabled, and a bench that drops vdd while the pad is enabled, at both c2p values.
+     - To be built with the bidirectional pad: a weak always-on HV PMOS (0.3 um by 5 um in the stand-in) from iovdd to the c2p_en latch node that is high when disabled, which released the stand-in as vdd fell through 0.6 to 0.8 V, and an own specification row with a bench that drops vdd while the pad is enabled, at both c2p values.
      - open row ``cases:bidir_vdd_off_enabled``
    * - R17
-     - Ground bounce on iovss (about 1.4 V for four outputs switching through 7 nH) reaches a quiet receiver whose first inverter returns to iovss, and p2c pulses although the pad is still.
+     - With the receiver's first inverter returning to iovss, a triangle bounce of 1.4 V on iovss pulls p2c fully low for 1.2 ns (tt) to 1.5 ns (ss, -40 C) while the pad is held high, and 0.9 V is enough at tt.
      - high
-     - The level-up pull-downs and its buffer of skidpad_out_16ma return to vss, not iovss. The receiver's first inverter will return to vss too, and the four-pad proof bench will carry a quiet receiver held high and then low.
-     - schematic of skidpad_levelup (checked by ``signoff`` lvs), open row ``cases:receiver_ground_bounce``
+     - The level-up of skidpad_out_16ma returns its pull-downs and buffer to vss, with their substrate under DigiBnd tied to vss. The receiver's first inverter will return to vss, which kept p2c still at every corner of the stand-in, and its NMOS must sit in vss-tied substrate, because in iovss-tied substrate its source junction is forward biased during the bounce. The four-pad proof will carry a quiet receiver held high and then low.
+     - schematic of skidpad_levelup (``signoff`` lvs of skidpad_out_16ma), open row ``cases:receiver_ground_bounce``
    * - R18
-     - QA.ABUT.3 places only kit cells beside each cell, so two of the library's own outputs side by side can break the kit's wide-metal spacing while every check passes.
-     - medium
-     - The strip layout of QA.ABUT.3 will also place the library's own cells beside each other, every pair in both orientations.
-     - open row ``cases:abut_own_pairs``
-   * - R19
-     - The strap deck shares the measured current over all stage 2 device width, so a half-drive cell's working half is checked for half its current.
+     - Two wide Metal2 buses 0.22 um apart across an abutment break M2.e and M2.f, and the kit's KLayout deck, and so ``signoff`` drc, reports nothing, because it checks each metal against its own wide part with shielding on. Placing the library's own cells side by side in the QA.ABUT.3 strip therefore does not catch the case by itself.
      - high
-     - The share s and each finger's current will count only stage 2 devices whose gate is not tied to their own source rail, with a half-drive case just below the correct width.
+     - The own check decks/wide_space.drc repeats the width-dependent spacing rules without shielding and runs on every cell in CI. The QA.ABUT.3 strip will place the library's own cells beside each other and run it too.
+     - tests/wide_space.test, the wide-space step of ``make test``, open rows ``decks:kit_wide_space`` and ``cases:abut_own_pairs``
+   * - R19
+     - The strap rule shares the measured current over all stage 2 width, so in a half-drive cell the working half's Metal2 bus is checked for 12.5 um where it carries 50 mA and needs 25 um, and each working finger for half its contacts and vias.
+     - high
+     - The share s and each finger's current will count only stage 2 devices whose gate is not tied to their own source rail, with a half-drive case just below the correct width. The drawn buses of skidpad_out_8ma are those of the full-drive cell, so the layout is not affected.
      - open row ``cases:strap_half_drive``
+
+3. Findings while building the first cell
+=========================================
+
+The following findings came up while the frame reader and the first layout were built. They concern the plan or the kit, not the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R20
+     - Magic joins every substrate tap into one node, so vss and iovss, which both tap the substrate, would be shorted in extraction and LVS would fail.
+     - high
+     - The core region (level-up and the core-side strips) is drawn under the kit's DigiBnd layer, which Magic extracts as a substrate of its own, tapped only by vss. The rest is tapped only by iovss.
+     - ``signoff`` lvs of skidpad_out_16ma
+   * - R21
+     - sg13g2_Filler2000 differs from sg13g2_IOPadOut16mA at the side edges (the substrate band is split in three, its Activ stops 0.25 um short of the edge, there is no tie at y 157), so the frame values hold for the signal pad only.
+     - low
+     - The frame is read from sg13g2_IOPadOut16mA, and the reader lists the filler's differences in the committed frame.
+     - tests/template.test
+   * - R22
+     - The kit's c2p strap of sg13g2_IOPadOut16mA is centred at x 40.0, which is on neither the Metal2 nor the Metal3 track grid, and sg13g2_IOPadIOVss has Metal2 reaching its left edge, so QA.PITCH.2 and QA.ABUT.2 as written will flag kit cells.
+     - low
+     - None in the cells, because the rules are stated for any library. The kit QA report will list these as the kit's misses. The c2p strap of skidpad_out_16ma is centred at x 39.84, on the Metal2 grid.
+     - open rows ``decks:QA.PITCH.2``, ``decks:QA.ABUT.2`` and ``qa:kit``

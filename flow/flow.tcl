@@ -178,7 +178,8 @@ proc flow::main {argv} {
         lef      { abstract $cells }
         extract  { extract $cells }
         views    { views }
-        default  { fail "unknown step '$step' (template netlist layout lef extract views)" }
+        cells    { puts [join $cells] }
+        default  { fail "unknown step '$step' (template netlist layout lef extract views cells)" }
     }
 }
 

@@ -26,6 +26,11 @@ proc record {name ok {detail ""}} {
     }
 }
 
+source [file join $root flow flow.tcl]
+proc cells {} {
+    return [flow::cells]
+}
+
 # Run a command, echo its output, and give back exit status and text.
 proc capture {args} {
     set code [catch {exec {*}$args 2>@1} text options]
@@ -71,6 +76,20 @@ foreach step {template netlist layout lef extract} {
     if {$code != 0} {
         set built 0
     }
+}
+
+# ------------------------------------------------------------------------------
+# Own stand-in checks
+# ------------------------------------------------------------------------------
+
+if {$built} {
+    set start [clock milliseconds]
+    lassign [capture tclsh [file join $root flow wide_space.tcl] {*}[cells]] code text
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts $text
+    record [format "wide space       %7.1f s" $seconds] [expr {$code == 0}]
+} else {
+    record "wide space" 0 "not run, the build failed"
 }
 
 # ------------------------------------------------------------------------------
