@@ -5,13 +5,13 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract views signoff wide-space clean
+.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
-qa: setup extract
+qa: setup char
 	tclsh flow/wide_space.tcl $$($(FLOW) cells)
 	signoff run $(CONFIG)
 
@@ -43,13 +43,16 @@ lef: layout
 extract: netlist lef
 	$(FLOW) extract
 
-views: lef
+char: extract
+	$(FLOW) char
+
+views: lef char
 	$(FLOW) views
 
 wide-space: layout
 	tclsh flow/wide_space.tcl $$($(FLOW) cells)
 
-signoff: extract
+signoff: char
 	signoff run $(CONFIG)
 
 clean:

@@ -144,6 +144,20 @@ proc flow::extract {cells} {
     }
 }
 
+proc flow::char {} {
+    variable root
+    variable build
+    need_tool ngspice
+    foreach script {characterise write_liberty write_verilog check_hand} {
+        run [file join $build logs char_$script.log] \
+            tclsh [file join $root char $script.tcl]
+    }
+    foreach corner {tt ss ff} {
+        need_file [file join $build lib skidpad_$corner.lib] "Liberty of corner $corner"
+    }
+    need_file [file join $build verilog skidpad.v] "Verilog models"
+}
+
 # Committed views are copies of the built ones, made only on request.
 proc flow::views {} {
     variable root
@@ -151,6 +165,10 @@ proc flow::views {} {
     foreach {built committed} {
         template/padframe.tcl template/padframe.tcl
         lef/skidpad.lef       lef/skidpad.lef
+        lib/skidpad_tt.lib    lib/skidpad_tt.lib
+        lib/skidpad_ss.lib    lib/skidpad_ss.lib
+        lib/skidpad_ff.lib    lib/skidpad_ff.lib
+        verilog/skidpad.v     verilog/skidpad.v
     } {
         set source [file join $build $built]
         need_file $source "built view"
@@ -168,7 +186,7 @@ proc flow::main {argv} {
     cd $root
     set step [lindex $argv 0]
     set cells [lrange $argv 1 end]
-    if {[llength $cells] == 0 && $step ni {template views}} {
+    if {[llength $cells] == 0 && $step ni {template views char}} {
         set cells [cells]
     }
     switch -- $step {
@@ -177,9 +195,10 @@ proc flow::main {argv} {
         layout   { layout $cells }
         lef      { abstract $cells }
         extract  { extract $cells }
+        char     { char }
         views    { views }
         cells    { puts [join $cells] }
-        default  { fail "unknown step '$step' (template netlist layout lef extract views cells)" }
+        default  { fail "unknown step '$step' (template netlist layout lef extract char views cells)" }
     }
 }
 

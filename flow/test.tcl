@@ -64,7 +64,7 @@ if {[regexp {^(\d+) passed, (\d+) failed$} $last -> unit_passed unit_failed]} {
 # ------------------------------------------------------------------------------
 
 set built 1
-foreach step {template netlist layout lef extract} {
+foreach step {template netlist layout lef extract char} {
     if {!$built} {
         record "build $step" 0 "not run, an earlier step failed"
         continue

@@ -1,0 +1,266 @@
+# ==============================================================================
+# measure.tcl  Readers and edge measurements of ngspice output
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval measure {}
+
+proc measure::fail {message} {
+    return -code error -errorcode {MEASURE} "measure: $message"
+}
+
+proc measure::read_text {path what} {
+    if {![file isfile $path]} {
+        fail "$what is missing: $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} {
+        fail "$what is empty: $path"
+    }
+    return $text
+}
+
+proc measure::finite {word} {
+    expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}
+}
+
+# ------------------------------------------------------------------------------
+# Waveforms written by wrdata with wr_singlescale and wr_vecnames
+# ------------------------------------------------------------------------------
+
+# Returns a dict of vector name to list of values, with the time under "time".
+proc measure::read_waves {path} {
+    set lines [split [string trim [read_text $path "waveform file"]] \n]
+    set names [string tolower [lindex $lines 0]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        fail "$path has no header line starting with time"
+    }
+    set count [llength $names]
+    set columns [lrepeat $count {}]
+    set number 1
+    set last -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            fail "$path line $number: [llength $words] fields where $count are named"
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            set word [lindex $words $index]
+            if {![finite $word]} {
+                fail "$path line $number: '$word' is no finite number"
+            }
+            lset columns $index end+1 $word
+        }
+        set time [lindex $words 0]
+        if {$time < $last} {
+            fail "$path line $number: time goes back from $last to $time"
+        }
+        set last $time
+    }
+    if {$number < 3} {
+        fail "$path holds fewer than two time points"
+    }
+    set waves [dict create]
+    foreach name $names column $columns {
+        if {[dict exists $waves $name]} {
+            fail "$path names $name twice"
+        }
+        dict set waves $name $column
+    }
+    return $waves
+}
+
+proc measure::vector {waves name} {
+    if {![dict exists $waves $name]} {
+        fail "no vector $name among [dict keys $waves]"
+    }
+    return [dict get $waves $name]
+}
+
+# ------------------------------------------------------------------------------
+# Figures printed in an ngspice log as "name = value"
+# ------------------------------------------------------------------------------
+
+# Any error line, failed measure or value that is no number makes the whole
+# log worthless, so each is an error here rather than a missing entry.
+proc measure::read_log {path} {
+    set text [read_text $path "ngspice log"]
+    set values [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|not a valid} $line]} {
+            fail "$path line $number: [string trim $line]"
+        }
+        if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+).*failed} $line -> name]} {
+            fail "$path line $number: measure $name failed"
+        }
+        if {![regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*(.*)$} $line -> name value rest]} {
+            continue
+        }
+        # meas lines go on with targ= and trig=; print lines end at the value
+        if {$rest ne "" && ![regexp {^(targ|trig|from|to|at)\s*=} $rest]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {[regexp -nocase {^[-+]?(nan|inf|failed)} $value]} {
+            fail "$path line $number: $name is '$value'"
+        }
+        if {[finite $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc measure::value {values name} {
+    if {![dict exists $values $name]} {
+        fail "no figure $name in the log (found: [lsort [dict keys $values]])"
+    }
+    return [dict get $values $name]
+}
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+# Every time after $after at which the signal passes $level in the direction
+# rise or fall, by linear interpolation. Touching the level counts as a pass.
+proc measure::crossings {times values level direction {after -Inf} {until Inf}} {
+    switch -- $direction {
+        rise    { set sign 1.0 }
+        fall    { set sign -1.0 }
+        default { fail "direction is rise or fall, not '$direction'" }
+    }
+    set found {}
+    set time0 [lindex $times 0]
+    set over0 [expr {$sign * ([lindex $values 0] - $level)}]
+    foreach time1 [lrange $times 1 end] value1 [lrange $values 1 end] {
+        set over1 [expr {$sign * ($value1 - $level)}]
+        if {$over0 < 0 && $over1 >= 0} {
+            set at [expr {$time0 + ($time1 - $time0) * $over0 / ($over0 - $over1)}]
+            if {$at > $after && $at <= $until} {
+                lappend found $at
+            }
+        }
+        set time0 $time1
+        set over0 $over1
+    }
+    return $found
+}
+
+proc measure::first_crossing {times values level direction {after -Inf} {until Inf}} {
+    set found [crossings $times $values $level $direction $after $until]
+    if {[llength $found] == 0} {
+        fail "the signal never [expr {$direction eq "rise" ? "rises" : "falls"}] through $level after $after"
+    }
+    return [lindex $found 0]
+}
+
+proc measure::last_crossing {times values level direction {after -Inf} {until Inf}} {
+    set found [crossings $times $values $level $direction $after $until]
+    if {[llength $found] == 0} {
+        fail "the signal never [expr {$direction eq "rise" ? "rises" : "falls"}] through $level after $after"
+    }
+    return [lindex $found end]
+}
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+proc measure::greatest {values} {
+    if {[llength $values] == 0} {
+        fail "no value to pick the greatest from"
+    }
+    set most [lindex $values 0]
+    foreach value $values {
+        if {$value > $most} {
+            set most $value
+        }
+    }
+    return $most
+}
+
+# Delay from the input's first pass through its threshold after $after to the
+# output's last pass through its own before $until. An output that passes
+# more than once counts as switched only at its last pass.
+proc measure::delay {waves input output direction input_level output_level after until} {
+    set times [vector $waves time]
+    set start [first_crossing $times [vector $waves $input] $input_level $direction $after $until]
+    set end [last_crossing $times [vector $waves $output] $output_level $direction $start $until]
+    expr {$end - $start}
+}
+
+# Transition between the lower and upper level of the output's swing: from
+# the first pass of the level met first to the last pass of the other.
+proc measure::transition {waves output direction lower upper after until} {
+    if {$lower >= $upper} {
+        fail "the lower level $lower is not below the upper $upper"
+    }
+    set times [vector $waves time]
+    set values [vector $waves $output]
+    if {$direction eq "rise"} {
+        lassign [list $lower $upper] first second
+    } else {
+        lassign [list $upper $lower] first second
+    }
+    set start [first_crossing $times $values $first $direction $after $until]
+    set end [last_crossing $times $values $second $direction $start $until]
+    expr {$end - $start}
+}
+
+# Charge that a source delivers between two times, less the standing current
+# that it carries at the end. The current is the branch current of the source,
+# so a source that feeds the circuit gives a positive charge.
+proc measure::charge {waves current from to} {
+    set times [vector $waves time]
+    set amperes [vector $waves $current]
+    if {$from >= $to} {
+        fail "charge window from $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        fail "charge window $from to $to lies outside the run, [lindex $times 0] to [lindex $times end]"
+    }
+    set standing [sample $times $amperes $to]
+    set total 0.0
+    set time0 $from
+    set current0 [sample $times $amperes $from]
+    foreach time1 $times current1 $amperes {
+        if {$time1 <= $from} {
+            continue
+        }
+        if {$time1 >= $to} {
+            break
+        }
+        set total [expr {$total + ($current0 + $current1 - 2.0 * $standing) / 2.0 * ($time1 - $time0)}]
+        set time0 $time1
+        set current0 $current1
+    }
+    set total [expr {$total + ($current0 - $standing) / 2.0 * ($to - $time0)}]
+    expr {-$total}
+}
+
+# Linear interpolation of a vector at one time.
+proc measure::sample {times values at} {
+    set time0 [lindex $times 0]
+    set value0 [lindex $values 0]
+    if {$at <= $time0} {
+        return $value0
+    }
+    foreach time1 [lrange $times 1 end] value1 [lrange $values 1 end] {
+        if {$at <= $time1} {
+            if {$time1 == $time0} {
+                return $value1
+            }
+            return [expr {$value0 + ($value1 - $value0) * ($at - $time0) / ($time1 - $time0)}]
+        }
+        set time0 $time1
+        set value0 $value1
+    }
+    return $value0
+}

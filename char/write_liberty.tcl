@@ -1,0 +1,324 @@
+# ==============================================================================
+# write_liberty.tcl  Liberty files of the skid-pad library per corner
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval liberty {
+    variable root   [file dirname [file dirname [file normalize [info script]]]]
+    variable input  [file join $root build char]
+    variable output [file join $root build lib]
+    variable width  80.0
+    variable height 180.0
+
+    # The LEF writer states the pad pin as INOUT, as the kit's abstracts do,
+    # and the views must agree, so the pad pin is inout here too.
+    variable pad_direction inout
+
+    variable needed {
+        cell corner process vdd vddio temp slews loads lower middle upper
+        cell_rise cell_fall rise_transition fall_transition
+        rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd
+        rise_capacitance fall_capacitance leakage
+    }
+}
+
+proc liberty::fail {message} {
+    return -code error -errorcode {LIBERTY} "write_liberty: $message"
+}
+
+proc liberty::read_results {path} {
+    variable needed
+    if {![file isfile $path]} {
+        fail "characterisation results are missing: $path (run char/characterise.tcl)"
+    }
+    set handle [open $path]
+    set results [string trim [read $handle]]
+    close $handle
+    if {[catch {dict size $results}]} {
+        fail "$path is no dict"
+    }
+    foreach key $needed {
+        if {![dict exists $results $key]} {
+            fail "$path has no $key"
+        }
+    }
+    set rows [llength [dict get $results slews]]
+    set columns [llength [dict get $results loads]]
+    foreach key {cell_rise cell_fall rise_transition fall_transition
+                 rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd} {
+        set table [dict get $results $key]
+        if {[llength $table] != $rows} {
+            fail "$path: $key has [llength $table] rows for $rows slews"
+        }
+        foreach row $table {
+            if {[llength $row] != $columns} {
+                fail "$path: a row of $key has [llength $row] entries for $columns loads"
+            }
+            foreach value $row {
+                if {![string is double -strict $value]} {
+                    fail "$path: $key holds '$value'"
+                }
+            }
+        }
+    }
+    foreach state {0 1} {
+        foreach supply {vdd iovdd} {
+            if {![dict exists $results leakage $state $supply]} {
+                fail "$path: no leakage of $supply in state $state"
+            }
+        }
+    }
+    return $results
+}
+
+# ------------------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------------------
+
+proc liberty::number {value} {
+    set text [format %.6g $value]
+    if {[string first e $text] >= 0} {
+        set text [format %.6f $value]
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+proc liberty::index {values scale} {
+    join [lmap value $values {number [expr {$value * $scale}]}] ", "
+}
+
+proc liberty::table {indent kind template results key scale} {
+    set pad [string repeat " " $indent]
+    set rows [lmap row [dict get $results $key] {
+        format {%s    "%s"} $pad [index $row $scale]
+    }]
+    return [join [list \
+        "$pad$kind ($template) \{" \
+        "$pad  values ( \\" \
+        "[join $rows ", \\\n"] \\" \
+        "$pad  ) ;" \
+        "$pad\}"] \n]
+}
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
+
+proc liberty::library {results} {
+    variable width
+    variable height
+    variable pad_direction
+    set corner [dict get $results corner]
+    set cell [dict get $results cell]
+    set vdd [dict get $results vdd]
+    set vddio [dict get $results vddio]
+    set temp [dict get $results temp]
+    set condition [format "%s_%sV_%sV_%sC" $corner \
+        [string map {. p} [format %.2f $vdd]] [string map {. p} [format %.2f $vddio]] \
+        [string map {- m} [number $temp]]]
+    set rows [llength [dict get $results slews]]
+    set columns [llength [dict get $results loads]]
+    set delay_template delay_${rows}x${columns}
+    set energy_template energy_${rows}x${columns}
+    set slews [index [dict get $results slews] 1]
+    set loads [index [dict get $results loads] 1]
+    set lower [dict get $results lower]
+    set middle [dict get $results middle]
+    set upper [dict get $results upper]
+
+    # Leakage in pW per state and supply
+    set states {}
+    set total 0.0
+    foreach state {0 1} when {!c2p c2p} {
+        foreach supply {iovdd vdd} {
+            set watts [dict get $results leakage $state $supply]
+            lappend states $when $supply [expr {$watts * 1e12}]
+            set total [expr {$total + $watts * 1e12 / 2.0}]
+        }
+    }
+    set capacitance [expr {max([dict get $results rise_capacitance], [dict get $results fall_capacitance]) * 1e12}]
+    set max_load [lindex [dict get $results loads] end]
+
+    set lines {}
+    lappend lines \
+        "/* ==============================================================================" \
+        "   skidpad_$corner.lib  Liberty of the skid-pad library at corner $corner" \
+        "   ==============================================================================" \
+        "   Generated by char/write_liberty.tcl from the runs of char/characterise.tcl" \
+        "   on build/extracted/$cell.spice. Do not edit." \
+        "" \
+        "   Corner $corner: process [dict get $results process], vdd [number $vdd] V, vddio [number $vddio] V, [number $temp] C." \
+        "   Input edges are straight ramps. Delays run from $middle % of the input swing" \
+        "   to $middle % of the output swing. Slews run between $lower % and $upper %." \
+        "   Energies are from all supplies, less leakage, and rise_power is less the" \
+        "   load's C * vddio^2, which iovdd delivers on the rising edge." \
+        "*/" \
+        "" \
+        "library (skidpad_$corner) \{" \
+        "  technology (cmos) ;" \
+        "  delay_model : table_lookup ;" \
+        "  revision : \"1.0\" ;" \
+        "" \
+        "  time_unit : \"1ns\" ;" \
+        "  voltage_unit : \"1V\" ;" \
+        "  current_unit : \"1mA\" ;" \
+        "  pulling_resistance_unit : \"1kohm\" ;" \
+        "  leakage_power_unit : \"1pW\" ;" \
+        "  capacitive_load_unit (1, pf) ;" \
+        "" \
+        "  input_threshold_pct_rise : $middle ;" \
+        "  input_threshold_pct_fall : $middle ;" \
+        "  output_threshold_pct_rise : $middle ;" \
+        "  output_threshold_pct_fall : $middle ;" \
+        "  slew_lower_threshold_pct_rise : $lower ;" \
+        "  slew_lower_threshold_pct_fall : $lower ;" \
+        "  slew_upper_threshold_pct_rise : $upper ;" \
+        "  slew_upper_threshold_pct_fall : $upper ;" \
+        "  slew_derate_from_library : 1 ;" \
+        "" \
+        "  default_cell_leakage_power : 0 ;" \
+        "  default_fanout_load : 1 ;" \
+        "  default_inout_pin_cap : 0 ;" \
+        "  default_input_pin_cap : 0 ;" \
+        "  default_output_pin_cap : 0 ;" \
+        "  default_leakage_power_density : 0 ;" \
+        "  default_max_transition : [number [expr {2.0 * [lindex [dict get $results slews] end]}]] ;" \
+        "" \
+        "  nom_process : 1 ;" \
+        "  nom_voltage : [number $vdd] ;" \
+        "  nom_temperature : [number $temp] ;" \
+        "  operating_conditions ($condition) \{" \
+        "    process : 1 ;" \
+        "    voltage : [number $vdd] ;" \
+        "    temperature : [number $temp] ;" \
+        "  \}" \
+        "  default_operating_conditions : $condition ;" \
+        "" \
+        "  voltage_map (vdd, [number $vdd]) ;" \
+        "  voltage_map (vss, 0) ;" \
+        "  voltage_map (iovdd, [number $vddio]) ;" \
+        "  voltage_map (iovss, 0) ;" \
+        "" \
+        "  lu_table_template ($delay_template) \{" \
+        "    variable_1 : input_net_transition ;" \
+        "    variable_2 : total_output_net_capacitance ;" \
+        "    index_1 (\"$slews\") ;" \
+        "    index_2 (\"$loads\") ;" \
+        "  \}" \
+        "  power_lut_template ($energy_template) \{" \
+        "    variable_1 : input_transition_time ;" \
+        "    variable_2 : total_output_net_capacitance ;" \
+        "    index_1 (\"$slews\") ;" \
+        "    index_2 (\"$loads\") ;" \
+        "  \}" \
+        "" \
+        "  cell ($cell) \{" \
+        "    pad_cell : true ;" \
+        "    area : [number [expr {$width * $height}]] ;" \
+        "    dont_touch : true ;" \
+        "    dont_use : true ;" \
+        "    cell_leakage_power : [number $total] ;" \
+        ""
+    foreach {pin type voltage} {vdd primary_power vdd vss primary_ground vss
+                                iovdd primary_power iovdd iovss primary_ground iovss} {
+        lappend lines \
+            "    pg_pin ($pin) \{" \
+            "      voltage_name : $voltage ;" \
+            "      pg_type : $type ;" \
+            "    \}"
+    }
+    lappend lines ""
+    foreach {when supply watts} $states {
+        lappend lines \
+            "    leakage_power () \{" \
+            "      when : \"$when\" ;" \
+            "      related_pg_pin : $supply ;" \
+            "      value : [number $watts] ;" \
+            "    \}"
+    }
+    lappend lines \
+        "" \
+        "    pin (c2p) \{" \
+        "      direction : input ;" \
+        "      related_power_pin : vdd ;" \
+        "      related_ground_pin : vss ;" \
+        "      capacitance : [number $capacitance] ;" \
+        "      rise_capacitance : [number [expr {[dict get $results rise_capacitance] * 1e12}]] ;" \
+        "      fall_capacitance : [number [expr {[dict get $results fall_capacitance] * 1e12}]] ;" \
+        "    \}" \
+        "" \
+        "    pin (pad) \{" \
+        "      direction : $pad_direction ;" \
+        "      is_pad : true ;" \
+        "      function : \"c2p\" ;" \
+        "      related_power_pin : iovdd ;" \
+        "      related_ground_pin : iovss ;" \
+        "      max_capacitance : [number $max_load] ;" \
+        "      timing () \{" \
+        "        related_pin : \"c2p\" ;" \
+        "        timing_sense : positive_unate ;" \
+        "        timing_type : combinational ;" \
+        [table 8 cell_rise $delay_template $results cell_rise 1e9] \
+        [table 8 rise_transition $delay_template $results rise_transition 1e9] \
+        [table 8 cell_fall $delay_template $results cell_fall 1e9] \
+        [table 8 fall_transition $delay_template $results fall_transition 1e9] \
+        "      \}"
+    foreach supply {iovdd vdd} {
+        lappend lines \
+            "      internal_power () \{" \
+            "        related_pin : \"c2p\" ;" \
+            "        related_pg_pin : $supply ;" \
+            [table 8 rise_power $energy_template $results rise_energy_$supply 1e12] \
+            [table 8 fall_power $energy_template $results fall_energy_$supply 1e12] \
+            "      \}"
+    }
+    lappend lines \
+        "    \}" \
+        "  \}" \
+        "\}" \
+        ""
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+proc liberty::main {argv} {
+    variable input
+    variable output
+    set files {}
+    foreach {option value} $argv {
+        switch -- $option {
+            -in      { set input [file normalize $value] }
+            -out     { set output [file normalize $value] }
+            -results { lappend files [file normalize $value] }
+            default  { fail "unknown option '$option' (-in -out -results)" }
+        }
+    }
+    if {[llength $files] == 0} {
+        set files [lsort [glob -nocomplain -directory $input *.results]]
+    }
+    if {[llength $files] == 0} {
+        fail "no characterisation results in $input (run char/characterise.tcl)"
+    }
+    file mkdir $output
+    foreach file $files {
+        set results [read_results $file]
+        set corner [dict get $results corner]
+        set path [file join $output skidpad_$corner.lib]
+        set handle [open $path w]
+        puts -nonewline $handle [library $results]
+        close $handle
+        puts "write_liberty: $path"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {liberty::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
