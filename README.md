@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine and run the work. Both install
 
 | command | what it does |
 |---|---|
-| `make qa` | main job: rebuilds the frame, schematics, layouts and abstracts of every cell into build/, extracts them and runs `signoff run signoff/skidpad.toml` |
+| `make qa` | main job: rebuilds the frame, schematics, layouts and abstracts of every cell into build/, extracts and characterises them, runs the project's own checks and `signoff run signoff/skidpad.toml` |
 | `make test` | unit tests, the same rebuild and sign-off, the open list, and a closing line `N passed, N failed` |
 
 CI runs `.ci/run`, which calls `make test`.
@@ -37,9 +37,12 @@ The flow needs the tools below on PATH. Apart from Tcl and make, they are part o
 | xschem/ | schematics and symbols of every cell and block |
 | layout/ | Magic Tcl generators, with shared procedures in layout/lib/ |
 | benches/ | ngspice decks of the specification |
-| lef/ | the committed abstract, generated |
+| char/ | characterisation driver, measurement code, Liberty and Verilog writers |
+| decks/ | KLayout checks of the project |
+| lef/, lib/, verilog/ | the committed abstract, Liberty and Verilog views, generated |
+| studies/ | stand-in runs of the review cases |
 | signoff/ | configuration, locked limits and the open list |
 | tests/ | unit tests, own cases and fixtures |
-| doc/ | design review table, sizing and run times |
+| doc/ | design review table, sizing, characterisation, kit comparison and run times |
 
 Views that are committed are copies of the ones built under build/, renewed by `make views`, and the sign-off compares each with the one it has just rebuilt.
