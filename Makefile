@@ -5,7 +5,7 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space clean
+.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space kit-compare clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -48,6 +48,9 @@ char: extract
 
 views: lef char
 	$(FLOW) views
+
+kit-compare: extract
+	tclsh char/kit_compare.tcl
 
 wide-space: layout
 	tclsh flow/wide_space.tcl $$($(FLOW) cells)

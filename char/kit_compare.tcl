@@ -1,0 +1,573 @@
+# ==============================================================================
+# kit_compare.tcl  tt benches of skidpad_out_16ma beside the kit pad
+# ==============================================================================
+
+package require Tcl 8.6
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+source [file join $here corners.tcl]
+
+namespace eval kit_compare {
+    variable root      [file dirname [file dirname [file normalize [info script]]]]
+    variable out       [file join $root build kit_compare]
+    variable config    [file join $root signoff kit_compare.toml]
+    variable limits    [file join $root signoff skidpad.limits.toml]
+    variable corner    tt
+    variable ports     {c2p iovdd iovss pad vdd vss}
+    variable kit_cell  sg13g2_IOPadOut16mA
+
+    # Own netlists beside the kit's
+    variable cases {
+        ours        skidpad_out_16ma build/extracted/skidpad_out_16ma.spice
+        schematic   skidpad_out_16ma build/spice/skidpad_out_16ma.spice
+    }
+
+    # Thresholds in percent of the swing, as in the kit's Liberty
+    variable lower     10
+    variable middle    50
+    variable upper     90
+
+    # Benches
+    variable loads     {15 50}
+    variable ramp      125e-12
+    variable window    100e-9
+    variable lead      5e-9
+    variable step      10e-12
+    variable settle    0.005
+    variable pad_drop  0.4
+    variable options   "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
+
+    variable pending   {}
+    variable running   0
+    variable failures  {}
+}
+
+proc kit_compare::fail {message} {
+    return -code error -errorcode {KIT_COMPARE} "kit_compare: $message"
+}
+
+proc kit_compare::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc kit_compare::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+# Ports of one .subckt, in order, from a file that may hold many.
+proc kit_compare::subckt_ports {path cell} {
+    variable ports
+    if {![file isfile $path] || [file size $path] == 0} {
+        fail "netlist of $cell is missing or empty: $path"
+    }
+    set text [regsub -all {\n\+} [read_file $path] " "]
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            if {[llength $found] > 0} {
+                fail "$path defines $cell twice"
+            }
+            set found [lmap word [lrange $words 2 end] {
+                expr {[string match *=* $word] ? [break] : [string tolower $word]}
+            }]
+            if {[llength $found] == 0} {
+                fail "$path: .subckt $cell has no ports"
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        fail "$path has no .subckt $cell"
+    }
+    if {[lsort $found] ne [lsort $ports]} {
+        fail "$path: $cell has the ports '$found', not '$ports'"
+    }
+    return $found
+}
+
+# The kit cell as `signoff extract` writes it, or else the kit's own SPICE
+# netlist with the tool's words as the reason.
+proc kit_compare::kit_netlist {} {
+    variable root
+    variable config
+    variable kit_cell
+    set extracted [file join $root build extracted $kit_cell.spice]
+    file delete $extracted
+    set code [catch {exec signoff extract $config $kit_cell 2>@1} said]
+    set said [string trim [regsub {\n?child process exited abnormally$} $said ""]]
+    if {$code == 0 && [file isfile $extracted]} {
+        return [dict create netlist $extracted source extracted said $said]
+    }
+    if {$said eq ""} {
+        set said "signoff extract ended with no message and no netlist"
+    }
+    set stand_in [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io spice sg13g2_io.spi]
+    return [dict create netlist $stand_in source "kit SPICE" said $said]
+}
+
+# The kit's diode cards with the 0.7 us transit time of darea and dperim set
+# to 0. With it, ngspice 45 stops every transient of the kit's output pad
+# with "Timestep too small" at the gate antenna diode soon after a rising edge.
+# The transit time only adds charge under forward bias, which these benches
+# hold to a few millivolts.
+proc kit_compare::diode_models {source target} {
+    if {![file isfile $source]} {
+        fail "the kit's diode models are missing: $source"
+    }
+    set changed 0
+    set lines {}
+    foreach line [split [read_file $source] \n] {
+        if {[regexp -nocase {^\s*\.model\s+(darea|dperim)\s} $line]} {
+            incr changed [regsub -nocase {\mtt\s*=\s*[-+0-9.eE]+} $line "tt=0" line]
+        }
+        lappend lines $line
+    }
+    if {$changed != 2} {
+        fail "$source: found $changed transit times on the darea and dperim cards, not 2"
+    }
+    write_file $target [join $lines \n]
+    return $target
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+proc kit_compare::fill {template values} {
+    variable root
+    set path [file join $root char $template]
+    if {![file isfile $path]} {
+        fail "deck template is missing: $path"
+    }
+    set map {}
+    dict for {key value} $values {
+        lappend map @[string toupper $key]@ $value
+    }
+    set text [string map $map [read_file $path]]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        fail "$template: $left is not filled"
+    }
+    return $text
+}
+
+# A rising c2p ramp after the lead time, then a falling one a window later.
+# Each edge is {direction start}, where start lies just before its ramp.
+proc kit_compare::timeline {} {
+    variable ramp
+    variable window
+    variable lead
+    set guard 50e-12
+    set rise $lead
+    set fall [expr {$lead + $window}]
+    dict create \
+        pwl [list 0 0 $rise 0 [expr {$rise + $ramp}] VDD $fall VDD [expr {$fall + $ramp}] 0] \
+        edges [list [list rise [expr {$rise - $guard}]] [list fall [expr {$fall - $guard}]]] \
+        stop [expr {$fall + $window}]
+}
+
+proc kit_compare::deck_values {job} {
+    variable options
+    variable step
+    variable pad_drop
+    set corner [dict get $job corner]
+    set vdd [dict get $corner vdd]
+    set vddio [dict get $corner vddio]
+    dict create \
+        cell    [dict get $job cell] \
+        corner  [dict get $corner name] \
+        process [dict get $corner process] \
+        temp    [dict get $corner temp] \
+        vdd     $vdd \
+        vddio   $vddio \
+        vol     $pad_drop \
+        voh     [expr {$vddio - $pad_drop}] \
+        models  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models] \
+        diodes  [dict get $job diodes] \
+        netlist [dict get $job netlist] \
+        ports   [dict get $job ports] \
+        options $options \
+        name    [dict get $job name] \
+        step    $step
+}
+
+proc kit_compare::deck {job} {
+    set values [deck_values $job]
+    if {[dict get $job kind] eq "dc"} {
+        return [fill kit_compare_dc.sp $values]
+    }
+    set times [timeline]
+    set pwl [string map [list VDD [dict get $values vdd]] [dict get $times pwl]]
+    dict set values pwl [join [lmap value $pwl {format %.6g $value}] " "]
+    dict set values stop [format %.6g [dict get $times stop]]
+    dict set values load [dict get $job load]
+    return [fill kit_compare_edge.sp $values]
+}
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+proc kit_compare::folder {worker} {
+    variable out
+    file join $out worker_$worker
+}
+
+proc kit_compare::prepare {count} {
+    variable out
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        fail "the kit's ngspice start-up file is missing: $init"
+    }
+    set text [read_file $init]
+    foreach old [glob -nocomplain -directory $out -type d worker_*] {
+        file delete -force $old
+    }
+    for {set worker 1} {$worker <= $count} {incr worker} {
+        file mkdir [folder $worker]
+        write_file [file join [folder $worker] .spiceinit] "$text\nset num_threads=1\n"
+    }
+}
+
+proc kit_compare::start {worker} {
+    variable pending
+    variable running
+    if {[llength $pending] == 0} {
+        return
+    }
+    set job [lindex $pending 0]
+    set pending [lrange $pending 1 end]
+    set name [dict get $job name]
+    set here [pwd]
+    cd [folder $worker]
+    write_file $name.sp [deck $job]
+    set channel [open |[list ngspice -b $name.sp 2>@1] r]
+    set ::kit_compare::logs($name) [open $name.log w]
+    cd $here
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list kit_compare::finished $worker $channel $job]
+    incr running
+}
+
+proc kit_compare::finished {worker channel job} {
+    variable running
+    variable failures
+    set name [dict get $job name]
+    puts -nonewline $::kit_compare::logs($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $::kit_compare::logs($name)
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$name in [folder $worker]: [lindex [split $message \n] end]"
+    }
+    dict set ::kit_compare::done $name [folder $worker]
+    incr running -1
+    start $worker
+    if {$running == 0} {
+        set ::kit_compare::idle 1
+    }
+}
+
+proc kit_compare::run_jobs {jobs count} {
+    variable pending $jobs
+    variable running 0
+    variable failures {}
+    set ::kit_compare::done [dict create]
+    prepare $count
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
+    for {set worker 1} {$worker <= $count} {incr worker} {
+        start $worker
+    }
+    if {$running > 0} {
+        vwait ::kit_compare::idle
+    }
+    if {[llength $failures] > 0} {
+        fail "ngspice failed:\n  [join $failures "\n  "]"
+    }
+    return $::kit_compare::done
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# Delay, transition and energy of every edge of one run. The edges are
+# {direction start} pairs in time order; each one's window closes where the
+# next one starts, or at the end of the run.
+proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load} {
+    variable lower
+    variable middle
+    variable upper
+    variable settle
+    measure::read_log $log_path
+    set waves [measure::read_waves $wave_path]
+    set time [measure::vector $waves time]
+    set pad [measure::vector $waves v(pad)]
+    if {[lindex $time end] < $stop * (1.0 - 1e-6)} {
+        fail [format "%s ends at %.4g ns, short of %.4g ns" $wave_path [expr {[lindex $time end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+
+    set in_middle [expr {$vdd * $middle / 100.0}]
+    set out_middle [expr {$vddio * $middle / 100.0}]
+    set out_lower [expr {$vddio * $lower / 100.0}]
+    set out_upper [expr {$vddio * $upper / 100.0}]
+    set figures [dict create]
+    set count [llength $edges]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $edges $index] direction from
+        set to [expr {$index + 1 < $count ? [lindex $edges $index+1 1] : $stop}]
+        if {$direction ni {rise fall}} {
+            fail "edge direction is rise or fall, not '$direction'"
+        }
+        if {[dict exists $figures $direction]} {
+            fail "two $direction edges in one run"
+        }
+        set before [expr {$direction eq "rise" ? 0.0 : $vddio}]
+        set after [expr {$vddio - $before}]
+
+        # Pad at its rail at both ends of the window
+        foreach at [list $from $to] wanted [list $before $after] {
+            set level [measure::sample $time $pad $at]
+            if {abs($level - $wanted) > $settle * $vddio} {
+                fail "$wave_path: pad is at [format %.4g $level] V at [format %.4g [expr {$at * 1e9}]] ns, not within [format %.3g [expr {$settle * 100}]] % of $wanted V"
+            }
+        }
+
+        set delay [measure::delay $waves v(c2p) v(pad) $direction $in_middle $out_middle $from $to]
+        set transition [measure::transition $waves v(pad) $direction $out_lower $out_upper $from $to]
+
+        # iovdd charges the load on a rising edge; that share is taken out
+        set energy_vdd [expr {$vdd * [measure::charge $waves i(vvdd) $from $to]}]
+        set energy_iovdd [expr {$vddio * [measure::charge $waves i(viovdd) $from $to]}]
+        if {$direction eq "rise"} {
+            set swing [expr {[measure::sample $time $pad $to] - [measure::sample $time $pad $from]}]
+            set energy_iovdd [expr {$energy_iovdd - $load * $vddio * $swing}]
+        }
+        dict set figures $direction [dict create \
+            delay $delay transition $transition \
+            energy_vdd $energy_vdd energy_iovdd $energy_iovdd \
+            energy [expr {$energy_vdd + $energy_iovdd}]]
+    }
+    return $figures
+}
+
+# Pad currents of the DC deck, both positive for a working driver.
+proc kit_compare::dc_figures {log_path} {
+    set values [measure::read_log $log_path]
+    set figures [dict create]
+    foreach name {iol ioh} {
+        set value [measure::value $values $name]
+        if {$value <= 0} {
+            fail "$log_path: $name is $value A, so the driver does not drive the pad"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+proc kit_compare::ngspice_version {} {
+    catch {exec ngspice -v 2>@1} text
+    if {![regexp {ngspice-(\S+)} $text -> version]} {
+        fail "cannot read the ngspice version from: $text"
+    }
+    return $version
+}
+
+# nproc follows OMP_NUM_THREADS, which the workers set to 1
+proc kit_compare::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Rows of {label key unit scale}: delays and transitions in ns, energies in
+# pJ, currents in mA.
+proc kit_compare::rows {loads} {
+    set rows {}
+    foreach load $loads {
+        foreach direction {rise fall} {
+            set edge [expr {$direction eq "rise" ? "rising" : "falling"}]
+            lappend rows \
+                [list "delay, $edge, $load pF" [list edge $load $direction delay] ns 1e9] \
+                [list "transition, $edge, $load pF" [list edge $load $direction transition] ns 1e9]
+        }
+    }
+    foreach load $loads {
+        foreach direction {rise fall} {
+            set edge [expr {$direction eq "rise" ? "rising" : "falling"}]
+            lappend rows [list "energy, $edge, $load pF" [list edge $load $direction energy] pJ 1e12]
+        }
+    }
+    lappend rows \
+        [list "pad current at VOL 0.4 V" {dc iol} mA 1e3] \
+        [list "pad current at VOH vddio - 0.4 V" {dc ioh} mA 1e3]
+    return $rows
+}
+
+proc kit_compare::table {results names loads} {
+    set lines {}
+    set header [format "%-36s %-4s" figure unit]
+    foreach name $names {
+        append header [format " %12s" $name]
+    }
+    append header [format " %9s" "ours/kit"]
+    lappend lines $header
+    foreach row [rows $loads] {
+        lassign $row label key unit scale
+        set line [format "%-36s %-4s" $label $unit]
+        foreach name $names {
+            append line [format " %12.4g" [expr {[dict get $results $name {*}$key] * $scale}]]
+        }
+        set ratio [expr {[dict get $results ours {*}$key] / [dict get $results kit {*}$key]}]
+        append line [format " %9.3f" $ratio]
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+proc kit_compare::main {argv} {
+    variable root
+    variable out
+    variable limits
+    variable corner
+    variable cases
+    variable kit_cell
+    variable loads
+    set cores [cores]
+    set workers $cores
+    foreach {option value} $argv {
+        switch -- $option {
+            -workers { set workers $value }
+            default  { fail "unknown option '$option' (-workers)" }
+        }
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        fail "-workers takes a whole number of at least 1, not '$workers'"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    foreach tool {ngspice signoff} {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
+    cd $root
+    set start [clock milliseconds]
+    set tt ""
+    foreach entry [corners::read $limits] {
+        if {[dict get $entry name] eq $corner} {
+            set tt $entry
+        }
+    }
+    if {$tt eq ""} {
+        fail "$limits has no corner $corner"
+    }
+
+    # Netlists
+    file mkdir $out
+    set kit [kit_netlist]
+    if {[dict get $kit source] ne "extracted"} {
+        puts "kit_compare: signoff extract of $kit_cell printed:"
+        puts "  [join [split [dict get $kit said] \n] "\n  "]"
+        puts "kit_compare: the kit's SPICE netlist stands in: [dict get $kit netlist]"
+    }
+    set diodes [diode_models \
+        [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models diodes.lib] \
+        [file join $out diodes_tt0.lib]]
+    set netlists [dict create kit [list $kit_cell [dict get $kit netlist]]]
+    foreach {name cell path} $cases {
+        set path [file join $root $path]
+        if {![file isfile $path]} {
+            fail "$path is missing; run make extract"
+        }
+        dict set netlists $name [list $cell $path]
+    }
+    set names {ours kit schematic}
+
+    # Jobs, heaviest loads first
+    set jobs {}
+    foreach load [lsort -real -decreasing $loads] {
+        foreach name $names {
+            lassign [dict get $netlists $name] cell path
+            lappend jobs [dict create kind edge case $name cell $cell netlist $path \
+                ports [subckt_ports $path $cell] corner $tt diodes $diodes load $load \
+                name ${name}_edge_${load}pf]
+        }
+    }
+    foreach name $names {
+        lassign [dict get $netlists $name] cell path
+        lappend jobs [dict create kind dc case $name cell $cell netlist $path \
+            ports [subckt_ports $path $cell] corner $tt diodes $diodes name ${name}_dc]
+    }
+    set count [expr {min($workers, [llength $jobs])}]
+    set done [run_jobs $jobs $count]
+
+    # Figures
+    set results [dict create]
+    set times [timeline]
+    foreach job $jobs {
+        set name [dict get $job name]
+        set base [file join [dict get $done $name] $name]
+        if {[catch {
+            if {[dict get $job kind] eq "dc"} {
+                dict set results [dict get $job case] dc [dc_figures $base.log]
+            } else {
+                set load [dict get $job load]
+                dict set results [dict get $job case] edge $load [edge_figures $base.log $base.txt \
+                    [dict get $times edges] [dict get $times stop] \
+                    [dict get $tt vdd] [dict get $tt vddio] [expr {$load * 1e-12}]]
+            }
+        } message]} {
+            fail "$name: $message"
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set run [dict create \
+        command "tclsh char/kit_compare.tcl[expr {[llength $argv] ? " $argv" : ""}]" \
+        date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -timezone :UTC] \
+        cores $cores workers $count runs [llength $jobs] seconds [format %.1f $seconds] \
+        ngspice [ngspice_version] corner $tt \
+        kit_netlist [dict get $kit netlist] kit_source [dict get $kit source] kit_said [dict get $kit said]]
+    dict for {name entry} $netlists {
+        dict set run netlist_$name [lindex $entry 1]
+    }
+    write_file [file join $out kit_compare.results] "[dict create run $run figures $results]\n"
+    set text [table $results $names $loads]
+    append text "\n\n[format "%d ngspice runs on %d workers (%d cores) in %.1f s, ngspice %s" \
+        [llength $jobs] $count $cores $seconds [dict get $run ngspice]]"
+    append text "\nkit cell from: [dict get $kit source] ([dict get $kit netlist])"
+    write_file [file join $out summary.txt] "$text\n"
+    puts $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {kit_compare::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
