@@ -12,6 +12,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here corners.tcl]
+source [file join $here pool.tcl]
 
 namespace eval char {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
@@ -22,7 +23,6 @@ namespace eval char {
     variable bench   [file join $root benches out_16ma_dc.sp]
     variable out     [file join $root build char]
     variable models  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    variable init    [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
     # Table axes: input slew (ns, between the slew thresholds) and load (pF)
     variable slews   {0.05 0.2 0.8}
@@ -43,9 +43,6 @@ namespace eval char {
     variable points 2000
 
     variable workers ""
-    variable pending {}
-    variable running 0
-    variable failures {}
 }
 
 proc char::fail {message} {
@@ -217,90 +214,16 @@ proc char::bench_deck {job} {
 # Workers
 # ------------------------------------------------------------------------------
 
-proc char::folder {worker} {
-    variable out
-    file join $out worker_$worker
-}
-
-proc char::prepare {count} {
-    variable init
-    variable out
-    if {![file isfile $init]} {
-        fail "the kit's ngspice start-up file is missing: $init"
-    }
-    set text [read_file $init]
-    foreach folder [glob -nocomplain -directory $out -type d worker_*] {
-        file delete -force $folder
-    }
-    for {set worker 1} {$worker <= $count} {incr worker} {
-        set folder [folder $worker]
-        file mkdir $folder
-        # ngspice reads .spiceinit from the folder in which it starts.
-        write_file [file join $folder .spiceinit] "$text\nset num_threads=1\n"
-    }
-}
-
-proc char::start {worker} {
-    variable pending
-    variable running
-    if {[llength $pending] == 0} {
-        return
-    }
-    set job [lindex $pending 0]
-    set pending [lrange $pending 1 end]
-    set folder [folder $worker]
-    set name [dict get $job name]
-    write_file [file join $folder $name.sp] [[dict get $job kind]_deck $job]
-    set here [pwd]
-    cd $folder
-    set channel [open |[list ngspice -b $name.sp 2>@1] r]
-    cd $here
-    fconfigure $channel -blocking 0
-    set ::char::logs($name) [open [file join $folder $name.log] w]
-    fileevent $channel readable [list char::finished $worker $channel $job]
-    incr running
-}
-
-proc char::finished {worker channel job} {
-    variable running
-    variable failures
-    set log $::char::logs([dict get $job name])
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $log
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "[dict get $job name] in [folder $worker]: [lindex [split $message \n] end]"
-    }
-    dict set ::char::done [dict get $job name] [folder $worker]
-    incr running -1
-    start $worker
-    if {$running == 0} {
-        set ::char::idle 1
-    }
+proc char::deck {job} {
+    return [[dict get $job kind]_deck $job]
 }
 
 proc char::run_jobs {jobs count} {
-    variable pending $jobs
-    variable running 0
-    variable failures {}
-    set ::char::done [dict create]
-    prepare $count
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    unset -nocomplain ::env(SPICE_USERINIT_DIR)
-    for {set worker 1} {$worker <= $count} {incr worker} {
-        start $worker
+    variable out
+    if {[catch {pool::run $out $jobs $count char::deck} done]} {
+        fail $done
     }
-    if {$running > 0} {
-        vwait ::char::idle
-    }
-    if {[llength $failures] > 0} {
-        fail "ngspice failed:\n  [join $failures "\n  "]"
-    }
-    return $::char::done
+    return $done
 }
 
 # ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here corners.tcl]
+source [file join $here pool.tcl]
 
 namespace eval kit_compare {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
@@ -37,10 +38,6 @@ namespace eval kit_compare {
     variable settle    0.005
     variable pad_drop  0.4
     variable options   "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
-
-    variable pending   {}
-    variable running   0
-    variable failures  {}
 }
 
 proc kit_compare::fail {message} {
@@ -217,87 +214,12 @@ proc kit_compare::deck {job} {
 # Workers
 # ------------------------------------------------------------------------------
 
-proc kit_compare::folder {worker} {
-    variable out
-    file join $out worker_$worker
-}
-
-proc kit_compare::prepare {count} {
-    variable out
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        fail "the kit's ngspice start-up file is missing: $init"
-    }
-    set text [read_file $init]
-    foreach old [glob -nocomplain -directory $out -type d worker_*] {
-        file delete -force $old
-    }
-    for {set worker 1} {$worker <= $count} {incr worker} {
-        file mkdir [folder $worker]
-        write_file [file join [folder $worker] .spiceinit] "$text\nset num_threads=1\n"
-    }
-}
-
-proc kit_compare::start {worker} {
-    variable pending
-    variable running
-    if {[llength $pending] == 0} {
-        return
-    }
-    set job [lindex $pending 0]
-    set pending [lrange $pending 1 end]
-    set name [dict get $job name]
-    set here [pwd]
-    cd [folder $worker]
-    write_file $name.sp [deck $job]
-    set channel [open |[list ngspice -b $name.sp 2>@1] r]
-    set ::kit_compare::logs($name) [open $name.log w]
-    cd $here
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list kit_compare::finished $worker $channel $job]
-    incr running
-}
-
-proc kit_compare::finished {worker channel job} {
-    variable running
-    variable failures
-    set name [dict get $job name]
-    puts -nonewline $::kit_compare::logs($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $::kit_compare::logs($name)
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "$name in [folder $worker]: [lindex [split $message \n] end]"
-    }
-    dict set ::kit_compare::done $name [folder $worker]
-    incr running -1
-    start $worker
-    if {$running == 0} {
-        set ::kit_compare::idle 1
-    }
-}
-
 proc kit_compare::run_jobs {jobs count} {
-    variable pending $jobs
-    variable running 0
-    variable failures {}
-    set ::kit_compare::done [dict create]
-    prepare $count
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    unset -nocomplain ::env(SPICE_USERINIT_DIR)
-    for {set worker 1} {$worker <= $count} {incr worker} {
-        start $worker
+    variable out
+    if {[catch {pool::run $out $jobs $count kit_compare::deck} done]} {
+        fail $done
     }
-    if {$running > 0} {
-        vwait ::kit_compare::idle
-    }
-    if {[llength $failures] > 0} {
-        fail "ngspice failed:\n  [join $failures "\n  "]"
-    }
-    return $::kit_compare::done
+    return $done
 }
 
 # ------------------------------------------------------------------------------
