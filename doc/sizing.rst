@@ -10,7 +10,7 @@ skidpad_out_16ma device sizing
 1. Design
 =========
 
-skidpad_out_16ma drives the pad from c2p through the level-up block and two HV inverters on iovdd. Stage 2 is sized for the DC rating at the ss corner (ss, vdd 1.08 V, vddio 3.0 V, 125 C) with a current margin between 10 % and 20 %, because every further micron of stage 2 raises the peak current at ff that the straps and rail cells must carry. The margin is the current that stage 2 carries at the limit voltage (0.4 V for IOL, 2.4 V for IOH) divided by 16 mA. Each stage 2 device type is drawn as two equal halves, A and B, for the metal option, and in this cell the gates of both halves are strapped to pre.
+skidpad_out_16ma drives the pad from c2p through the level-up block and two HV inverters on iovdd. Stage 2 is sized for the DC rating at the ss corner (ss, vdd 1.08 V, vddio 3.0 V, 125 C) with a current margin between 10 % and 20 %, because every further micron of stage 2 raises the peak current at ff that the straps and rail cells must carry. The margin is the current that stage 2 carries at the limit voltage (0.4 V for IOL, 2.4 V for IOH) less 16 mA, as a share of 16 mA. Each stage 2 device type is drawn as two equal halves, A and B, for the metal option, and in this cell the gates of both halves are strapped to pre.
 
 Stage 1 is tapered from stage 2 by 7.4 for each device type, the factor of the paper's Table 1 for two stages. The level-up buffer drives stage 1. The latch is sized at ss, -40 C, vddio 3.6 V and vdd 1.08 V, where the pull-downs have the least overdrive against the strongest latch PMOS.
 
@@ -168,7 +168,7 @@ At ss, the four stage 2 devices carry the currents in the following table at the
      - 18.26 mA
      - 14 %
 
-At ff (vddio 3.6 V, -40 C) the NMOS halves sink 108 mA with the pad held at vddio, and the PMOS halves source 96 mA with the pad held at 0 V. These are static currents at full drain voltage and give the scale of the peak current that the ff peak-current bench measures on the extracted cell.
+At ff (vddio 3.6 V, -40 C) the NMOS halves sink 108.5 mA with the pad held at vddio, and the PMOS halves source 96.0 mA with the pad held at 0 V. These are static currents at full drain voltage and give the scale of the peak current that the ff peak-current bench measures on the extracted cell.
 
 4. Level-up
 ===========
@@ -182,17 +182,17 @@ The pull-down to latch PMOS ratio decides whether the latch flips at all. The fo
    * - pull-down width (um, 2 fingers)
      - delay_ns
    * - 4
-     - 3.03
+     - 3.035
    * - 5
-     - 1.45
+     - 1.451
    * - 6
-     - 1.11
+     - 1.112
    * - 8
-     - 1.02
+     - 1.024
    * - 10
-     - 1.00
+     - 1.002
 
-The chosen 10 um is 2.5 times the width at which the delay reaches the 3.0 ns limit, so the latch keeps a wide margin against the cliff below 5 um. Above 8 um the delay is set by the 1 um latch PMOS charging node a on the falling edge, which is slowest at 125 C. The worst delay of the cell is therefore at ss and 125 C, not at the sizing point.
+By linear interpolation between 4 and 5 um, the delay reaches the 3.0 ns limit at 4.02 um. The drawn 10 um is 2.49 times that width, so the latch keeps a wide margin against the cliff below 5 um. From 8 um up the falling edge is the slower one, with 1.024 ns against 0.952 ns for the rising edge at 8 um and 1.002 ns against 0.822 ns at 10 um. On that edge the 1 um latch PMOS charges node a, and the edge is slowest at 125 C. The worst delay of the cell is therefore at ss and 125 C, not at the sizing point.
 
 5. Results
 ==========
@@ -306,26 +306,29 @@ With mismatch, 30 samples at each of the four ss points keep delay_ns between 0.
 6. Runs
 =======
 
-The figures of section 5 come from runs of 2026-12-19 on the schematic netlist, made from the project's root with ngspice 45 through ``signoff sim``. The configuration was signoff/wip_circuit.toml, a working copy of signoff/skidpad.toml with the same benches and limits. The netlist was written by the following command.
+Every figure of this document comes from runs of 2026-12-19 on commit 63845c9, made from the project's root with ngspice 45 on the schematic netlist. The netlist was written by the following command.
 
 .. code-block:: sh
 
-   xschem -n -s -q -x \
-       --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]/xschem' \
-       --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
-       -o build/spice -N skidpad_out_16ma.spice xschem/skidpad_out_16ma.sch
+   tclsh flow/flow.tcl netlist
 
-The benches were run by the following commands. The level-up row adds temp = -40 and 125 C and vddio = 3.0 and 3.6 V at each corner.
+The figures of sections 3 and 4 come from the sizing driver, run by the following command. It made 7 ngspice runs on 3 workers, each run with one thread in its own folder, with the kit's cornerMOSlv and cornerMOShv sections at the process of each corner.
 
 .. code-block:: sh
 
-   signoff sim signoff/wip_circuit.toml out_16ma_dc --schematic --corner tt
-   signoff sim signoff/wip_circuit.toml out_16ma_dc --schematic --corner ss
-   signoff sim signoff/wip_circuit.toml out_16ma_dc --schematic --corner ff
-   signoff sim signoff/wip_circuit.toml out_16ma_levelup --schematic --corner tt
-   signoff sim signoff/wip_circuit.toml out_16ma_levelup --schematic --corner ss
-   signoff sim signoff/wip_circuit.toml out_16ma_levelup --schematic --corner ff
-   signoff sim signoff/wip_circuit.toml out_16ma_levelup --schematic --corner ss \
+   tclsh studies/sizing/run_sizing.tcl skidpad_out_16ma
+
+The driver's stage 2 deck holds four copies of the cell, each with its pad held by a voltage source whose current is read. It runs at ss for the limit voltages and at ff for full drain voltage. The sweep runs the level-up bench of section 5 at the sizing point, with the width of XMPULL_A and XMPULL_B set in a copy of the netlist. The driver takes the cell as its argument, and a further argument stage2 limits it to section 3, so that ``tclsh studies/sizing/run_sizing.tcl skidpad_out_8ma stage2`` gives the stage 2 currents of skidpad_out_8ma against 8 mA. Its decks and logs lie under build/sizing/skidpad_out_16ma/, one folder per worker, and its tables in build/sizing/skidpad_out_16ma/report.txt.
+
+The figures of section 5 come from the project's sign-off configuration, run by the following commands. The level-up row adds temp = -40 and 125 C and vddio = 3.0 and 3.6 V at each corner, and the option -j 3 limits each command to three ngspice runs at a time.
+
+.. code-block:: sh
+
+   signoff sim signoff/skidpad.toml out_16ma_dc --schematic --corner tt -j 3
+   signoff sim signoff/skidpad.toml out_16ma_dc --schematic --corner ss -j 3
+   signoff sim signoff/skidpad.toml out_16ma_dc --schematic --corner ff -j 3
+   signoff sim signoff/skidpad.toml out_16ma_levelup --schematic --corner tt -j 3
+   signoff sim signoff/skidpad.toml out_16ma_levelup --schematic --corner ss -j 3
+   signoff sim signoff/skidpad.toml out_16ma_levelup --schematic --corner ff -j 3
+   signoff sim signoff/skidpad.toml out_16ma_levelup --schematic --corner ss -j 3 \
        --samples 30 --at temp=-40,125 --at vddio=3.0,3.6
-
-The figures of sections 3 and 4 come from plain ``ngspice -b`` runs of the same day on the same netlist with the kit's cornerMOShv and cornerMOSlv sections. The currents of section 3 hold the pad at the stated voltage with a source and read its current. The sweep of section 4 is the level-up bench at the sizing point, with the width of XMPULL_A and XMPULL_B edited in a copy of the netlist.
