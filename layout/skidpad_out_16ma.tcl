@@ -27,7 +27,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 if {[catch {
     source $root/build/template/padframe.tcl
-    foreach part {paint frame devices rings output_pad} {
+    foreach part {paint frame devices rings output_pad stage2 stage1 levelup} {
         source $here/lib/$part.tcl
     }
     skidpad::output_pad skidpad_out_16ma $sizes full $root/build/gds/skidpad_out_16ma.gds

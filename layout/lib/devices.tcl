@@ -91,3 +91,75 @@ proc skidpad::contact_cover {w end_clear} {
     set wanted [expr {$w - 2.0 * $end_clear}]
     return [expr {int(floor(100.0 * $wanted / $full))}]
 }
+
+# One value of a device size table
+proc skidpad::size_of {sizes instance key} {
+    if {![dict exists $sizes $instance]} {
+        error "size table has no device $instance"
+    }
+    set entry [dict get $sizes $instance]
+    if {![dict exists $entry $key]} {
+        error "size table entry $instance has no $key"
+    }
+    return [dict get $entry $key]
+}
+
+# ------------------------------------------------------------------------------
+# Small devices
+# ------------------------------------------------------------------------------
+
+# Via1 pin on a stripe or gate pad: Metal1 and Metal2 square with one cut
+proc skidpad::pin {x y} {
+    set box [list [expr {$x - 0.18}] [expr {$y - 0.22}] [expr {$x + 0.18}] [expr {$y + 0.22}]]
+    rect m1 {*}$box
+    rect m2 {*}$box
+    via 1 {*}$box
+    return $box
+}
+
+# Small device with its gate contact at the top (topc) or bottom, and a
+# pin on its gate left of the device. Returns a dict of pin points.
+proc skidpad::small_fet {sizes instance x0 y0 gate_side} {
+    set type [size_of $sizes $instance type]
+    set nf [size_of $sizes $instance ng]
+    set w [expr {[size_of $sizes $instance w] / $nf}]
+    set l [size_of $sizes $instance l]
+    set top [expr {$gate_side eq "top"}]
+    place_fet $type $w $l $nf $x0 $y0 topc $top botc [expr {!$top}] conn_gates 1
+    set geometry [finger_geometry $l $nf 1]
+    set y1 [expr {$y0 + $w}]
+    if {$top} {
+        set g0 [expr {$y1 + 0.14}]
+        set g1 [expr {$y1 + 0.30}]
+        set pin_y [expr {$y1 + 0.5}]
+    } else {
+        set g0 [expr {$y0 - 0.30}]
+        set g1 [expr {$y0 - 0.14}]
+        set pin_y [expr {$y0 - 0.5}]
+    }
+    set pin_x [expr {$x0 - 0.6}]
+    lassign [gate_range $geometry $x0 $l 0] gx0 gx1
+    rect m1 [expr {$pin_x - 0.2}] $g0 [expr {($gx0 + $gx1) / 2.0}] $g1
+    rect m1 [expr {$pin_x - 0.2}] [expr {min($g0, $pin_y - 0.22)}] [expr {$pin_x + 0.2}] \
+        [expr {max($g1, $pin_y + 0.22)}]
+    set pins [dict create gate [list $pin_x $pin_y] x0 $x0 y0 $y0 y1 $y1 \
+                  x1 [expr {$x0 + [dict get $geometry width]}]]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lassign [stripe_range $geometry $x0 $k] c0 c1
+        dict set pins stripe$k [list [expr {($c0 + $c1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+        dict set pins range$k [list $c0 $c1]
+    }
+    return $pins
+}
+
+# Metal1 from a stripe to a tie bar above or below the device
+proc skidpad::stripe_to {pins k y} {
+    lassign [dict get $pins range$k] c0 c1
+    set y0 [dict get $pins y0]
+    set y1 [dict get $pins y1]
+    if {$y < $y0} {
+        rect m1 [expr {$c0 - 0.05}] $y [expr {$c1 + 0.05}] [expr {$y0 + 0.2}]
+    } else {
+        rect m1 [expr {$c0 - 0.05}] [expr {$y1 - 0.2}] [expr {$c1 + 0.05}] $y
+    }
+}

@@ -306,3 +306,94 @@ proc skidpad::draw_core_pin {} {
         [expr {$x0 + 0.1}] [expr {$tab_y0 + $inset}] [expr {$x1 - 0.1}] [expr {$y1 - $inset}]
     return [list $x0 $y0 $x1 $y1]
 }
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+
+# Via stack from Metal1 up to the rails of one net on Metal3, wherever the
+# column x0..x1 over y0..y1 lies under such a rail
+proc skidpad::down_to_rails {net x0 y0 x1 y1} {
+    foreach rail [rails_of $net Metal3] {
+        lassign $rail r0 r1
+        set v0 [expr {max($y0, $r0 + 0.3)}]
+        set v1 [expr {min($y1, $r1 - 0.3)}]
+        if {$v1 - $v0 > 0.5} {
+            rect m2 $x0 $v0 $x1 $v1
+            via 1 $x0 $v0 $x1 $v1
+            via 2 $x0 $v0 $x1 $v1
+        }
+    }
+}
+
+# Core rails: Metal3 of vdd and vss lies beside, not under, their Metal4,
+# so a Metal4 tongue of each reaches over its own Metal3 rail
+proc skidpad::core_rail_ties {} {
+    variable wide_space
+    set vdd3 [lindex [rails_of vdd Metal3] 0]
+    set vss3 [lindex [rails_of vss Metal3] 0]
+    set vdd4 [lindex [rails_of vdd Metal4] 0]
+    set vss4 [lindex [rails_of vss Metal4] 0]
+    foreach net {vdd vss} block {{10 20} {60 70}} {
+        lassign $block x0 x1
+        if {$net eq "vdd"} {
+            set y0 [expr {[lindex $vdd4 1] - 1.0}]
+            set y1 [expr {[lindex $vss4 0] - $wide_space}]
+            set overlap [list [lindex $vdd3 0] $y1]
+        } else {
+            set y0 [expr {[lindex $vdd4 1] + $wide_space}]
+            set y1 [expr {[lindex $vss4 0] + 1.0}]
+            set overlap [list $y0 [lindex $vss3 1]]
+        }
+        if {[lindex $overlap 1] - [lindex $overlap 0] < 0.5} {
+            error "$net Metal4 tongue finds no Metal3 rail to land on"
+        }
+        rect m4 $x0 $y0 $x1 $y1
+        via 3 $x0 [lindex $overlap 0] $x1 [lindex $overlap 1]
+    }
+}
+
+# Core-side strip stubs: N+ ties to vdd, P+ ties to vss
+proc skidpad::strip_ties {stubs} {
+    set width [cell_width]
+    set vdd_rail [lindex [rails_of vdd Metal3] 0]
+    set n_stubs {}
+    foreach stub $stubs {
+        lassign $stub kind y0 y1 x0 x1
+        set middle [expr {($y0 + $y1) / 2.0}]
+        foreach side {left right} {
+            if {$kind eq "ptie"} {
+                set p0 [expr {$x0 + 0.2}]
+            } else {
+                set p0 [expr {$x1 - 1.0}]
+            }
+            set p1 [expr {$p0 + 1.0}]
+            if {$side eq "right"} {
+                lassign [list [expr {$width - $p1}] [expr {$width - $p0}]] p0 p1
+            }
+            set pad [list $p0 [expr {$middle - 0.2}] $p1 [expr {$middle + 0.2}]]
+            rect m1 {*}$pad
+            rect m2 {*}$pad
+            via 1 {*}$pad
+            set net [expr {$kind eq "ptie" ? "vss" : "vdd"}]
+            set rail [lindex [rails_of $net Metal3] 0]
+            if {$middle > [lindex $rail 0] + 0.5 && $middle < [lindex $rail 1] - 0.5} {
+                rect m2 $p0 [expr {$middle - 0.35}] $p1 [expr {$middle + 0.35}]
+                via 2 $p0 [expr {$middle - 0.35}] $p1 [expr {$middle + 0.35}]
+            }
+            if {$kind eq "ntie"} {
+                dict lappend n_stubs $side [list $p0 $p1 $middle]
+            }
+        }
+    }
+
+    # N+ stubs outside the vdd Metal3 rail reach it through Metal2
+    dict for {side list} $n_stubs {
+        set low [lindex [lsort -real -index 2 $list] 0]
+        set high [lindex [lsort -real -index 2 $list] end]
+        lassign $low p0 p1 y_low
+        set y_high [expr {max([lindex $high 2], [lindex $vdd_rail 0] + 1.0)}]
+        rect m2 $p0 [expr {$y_low - 0.2}] $p1 [expr {$y_high + 0.35}]
+        via 2 $p0 [expr {$y_high - 0.35}] $p1 [expr {$y_high + 0.35}]
+    }
+}
