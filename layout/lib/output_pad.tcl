@@ -20,6 +20,8 @@ namespace eval skidpad {
         channel_width   1.0
         link_width      0.9
         strap_width     8.0
+        landing_width   0.66
+        landing_gap     0.3
         comb_fingers    10
         slit_column     28.0
         tm2_run         46.0

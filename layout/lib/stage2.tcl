@@ -101,19 +101,44 @@ proc skidpad::stage2_nmos {sizes} {
                 [size_of $sizes MOUT_NA l] [plan_value n_activ] [plan_value n_bar] bottom]
 }
 
-# Gate pad of half B: to the pre channel for full drive, or to the guard
-# ring beside it, which is the half's own source rail, for half drive
+# Metal option of half B. Both options land the gate pad and the inner part
+# of the guard ring side beside it on Via1 and Metal2, and only the Metal2
+# piece between the landings differs: to the pre channel for full drive, or
+# to the ring, which is the half's own source rail, for half drive. The ring
+# landing keeps to the row's side of the pad, where the full strap does not
+# pass, and to the inner part of the ring, because the pre channel runs over
+# the outer edge of the NMOS ring.
 proc skidpad::drive_strap {drive pad ring_box} {
     lassign $pad x0 y0 x1 y1
+    lassign $ring_box rx0 ry0 rx1 ry1
+    rect m2 {*}$pad
+    via 1 {*}$pad
+
+    # Ring landing
+    set land_x0 [expr {$rx1 - [pad_rule ring_width]}]
+    set land_x1 [expr {$land_x0 + [pad_rule landing_width]}]
+    if {$ry0 + $ry1 > $y0 + $y1} {
+        set land_y0 [expr {$y1 + [pad_rule landing_gap]}]
+        set land_y1 [expr {$land_y0 + $y1 - $y0}]
+    } else {
+        set land_y1 [expr {$y0 - [pad_rule landing_gap]}]
+        set land_y0 [expr {$land_y1 - $y1 + $y0}]
+    }
+    rect m2 $land_x0 $land_y0 $land_x1 $land_y1
+    via 1 $land_x0 $land_y0 $land_x1 $land_y1
+
+    # Option piece
     switch -- $drive {
         full {
             lassign [plan_value channel_right] c0 c1
             rect m2 $x0 $y0 $c1 $y1
-            via 1 $x0 $y0 $x1 $y1
         }
         half {
-            set ring_x0 [expr {[lindex $ring_box 2] - [pad_rule ring_width]}]
-            rect m1 $x1 [expr {$y0 + 0.15}] [expr {$ring_x0 + 0.2}] [expr {$y1 - 0.15}]
+            rect m2 $x0 [expr {min($y0, $land_y0)}] $x1 [expr {max($y1, $land_y1)}]
+            rect m2 $x0 $land_y0 $land_x1 $land_y1
+        }
+        default {
+            error "drive must be full or half, not $drive"
         }
     }
 }
