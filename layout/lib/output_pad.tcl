@@ -50,6 +50,25 @@ namespace eval skidpad {
     variable stitch_blocks {{6 10} {16 20} {26 30} {50 54} {60 64} {70 74}}
 
     variable plan {}
+
+    # Device sizes of the standard pad, as its schematics give them
+    #   instance   type          w (um)   ng   l (um)
+    variable standard_sizes {
+        MOUT_NA   {type sg13_hv_nmos  w  78.00  ng  6  l 0.60}
+        MOUT_NB   {type sg13_hv_nmos  w  78.00  ng  6  l 0.60}
+        MOUT_PA   {type sg13_hv_pmos  w 170.00  ng 10  l 0.50}
+        MOUT_PB   {type sg13_hv_pmos  w 170.00  ng 10  l 0.50}
+        MPRE_N    {type sg13_hv_nmos  w  21.20  ng  4  l 0.60}
+        MPRE_P    {type sg13_hv_pmos  w  45.60  ng  6  l 0.50}
+        MINV_N    {type sg13_lv_nmos  w   1.00  ng  1  l 0.13}
+        MINV_P    {type sg13_lv_pmos  w   2.00  ng  1  l 0.13}
+        MPULL_A   {type sg13_hv_nmos  w  10.00  ng  2  l 0.45}
+        MPULL_B   {type sg13_hv_nmos  w  10.00  ng  2  l 0.45}
+        MLATCH_A  {type sg13_hv_pmos  w   1.00  ng  1  l 0.50}
+        MLATCH_B  {type sg13_hv_pmos  w   1.00  ng  1  l 0.50}
+        MBUF_N    {type sg13_hv_nmos  w   4.00  ng  1  l 0.60}
+        MBUF_P    {type sg13_hv_pmos  w   8.00  ng  1  l 0.50}
+    }
 }
 
 proc skidpad::pad_rule {name} {
@@ -184,7 +203,7 @@ proc skidpad::make_plan {sizes} {
 # Generator
 # ------------------------------------------------------------------------------
 
-proc skidpad::output_pad {cell sizes drive gds} {
+proc skidpad::output_pad {cell sizes drive} {
     variable instance_count
     variable stitch_blocks
     variable rail_edge_zone
@@ -249,7 +268,4 @@ proc skidpad::output_pad {cell sizes drive gds} {
     units internal
     property FIXED_BBOX [box values]
     units microns
-
-    file mkdir [file dirname $gds]
-    gds write $gds
 }
