@@ -5,7 +5,7 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space kit-compare clean
+.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option kit-compare clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -13,6 +13,7 @@ CONFIG  := signoff/skidpad.toml
 
 qa: setup char
 	tclsh flow/wide_space.tcl $$($(FLOW) cells)
+	tclsh flow/metal_option.tcl
 	signoff run $(CONFIG)
 
 test: setup
@@ -54,6 +55,9 @@ kit-compare: extract
 
 wide-space: layout
 	tclsh flow/wide_space.tcl $$($(FLOW) cells)
+
+metal-option: layout
+	tclsh flow/metal_option.tcl
 
 signoff: char
 	signoff run $(CONFIG)

@@ -92,6 +92,16 @@ if {$built} {
     record "wide space" 0 "not run, the build failed"
 }
 
+if {$built} {
+    set start [clock milliseconds]
+    lassign [capture tclsh [file join $root flow metal_option.tcl]] code text
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts $text
+    record [format "metal option     %7.1f s" $seconds] [expr {$code == 0}]
+} else {
+    record "metal option" 0 "not run, the build failed"
+}
+
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
