@@ -2,6 +2,19 @@
 # stage1.tcl  Stage 1 pre-driver under the core rails
 # ==============================================================================
 
+# Stage 1 device at its place, hung from the line top with its gate contact
+# above. Returns its finger geometry, finger count, x0, y0 and x1.
+proc skidpad::hung_fet {sizes instance top} {
+    set ng [size_of $sizes $instance ng]
+    set w [expr {[size_of $sizes $instance w] / $ng}]
+    set l [size_of $sizes $instance l]
+    set x0 [place_of $instance]
+    set y0 [expr {$top - $w}]
+    place_fet [size_of $sizes $instance type] $w $l $ng $x0 $y0 topc 1 conn_gates 1
+    set geometry [finger_geometry $l $ng 1]
+    return [list $geometry $ng $x0 $y0 [expr {$x0 + [dict get $geometry width]}]]
+}
+
 # Stage 1 inverter under the core rails; returns the upper end of the lvl
 # wire as {x y}
 proc skidpad::stage1 {sizes} {
@@ -16,14 +29,7 @@ proc skidpad::stage1 {sizes} {
     set top [expr {$bus0 - 1.5}]
 
     # NMOS with its P+ tie to the iovss rail above
-    set n_ng [size_of $sizes MPRE_N ng]
-    set n_w [expr {[size_of $sizes MPRE_N w] / $n_ng}]
-    set n_l [size_of $sizes MPRE_N l]
-    set n_x0 [place_of MPRE_N]
-    set n_y0 [expr {$top - $n_w}]
-    place_fet [size_of $sizes MPRE_N type] $n_w $n_l $n_ng $n_x0 $n_y0 topc 1 conn_gates 1
-    set n_geo [finger_geometry $n_l $n_ng 1]
-    set n_x1 [expr {$n_x0 + [dict get $n_geo width]}]
+    lassign [hung_fet $sizes MPRE_N $top] n_geo n_ng n_x0 n_y0 n_x1
     set n_tie [list [expr {$n_x0 - 0.5}] [expr {$n_y0 - 1.8}] [expr {$n_x1 + 0.5}] [expr {$n_y0 - 1.0}]]
     tie_bar p_hv {*}$n_tie
     rect m2 {*}$n_tie
@@ -31,14 +37,7 @@ proc skidpad::stage1 {sizes} {
     via 2 {*}$n_tie
 
     # PMOS in its own iovdd well, tie to the iovdd line at the right
-    set p_ng [size_of $sizes MPRE_P ng]
-    set p_w [expr {[size_of $sizes MPRE_P w] / $p_ng}]
-    set p_l [size_of $sizes MPRE_P l]
-    set p_x0 [place_of MPRE_P]
-    set p_y0 [expr {$top - $p_w}]
-    place_fet [size_of $sizes MPRE_P type] $p_w $p_l $p_ng $p_x0 $p_y0 topc 1 conn_gates 1
-    set p_geo [finger_geometry $p_l $p_ng 1]
-    set p_x1 [expr {$p_x0 + [dict get $p_geo width]}]
+    lassign [hung_fet $sizes MPRE_P $top] p_geo p_ng p_x0 p_y0 p_x1
     set p_tie [list [expr {$p_x0 - 0.5}] [expr {$p_y0 - 1.6}] [expr {$p_x1 + 0.5}] [expr {$p_y0 - 0.9}]]
     tie_bar n_hv {*}$p_tie
     rect nwell [expr {[lindex $p_tie 0] - 0.7}] [expr {[lindex $p_tie 1] - 0.7}] \

@@ -76,29 +76,30 @@ proc skidpad::output_row {type half_w half_ng l activ bar source_end} {
     return $pads
 }
 
+# Row of one stage 2 device, whose halves A and B must be equal
+proc skidpad::stage2_row {sizes half_a half_b activ bar source_end} {
+    foreach key {type w ng l} {
+        if {[size_of $sizes $half_a $key] ne [size_of $sizes $half_b $key]} {
+            error "$half_a and $half_b must be equal halves, their $key differs"
+        }
+    }
+    return [output_row [size_of $sizes $half_a type] [size_of $sizes $half_a w] \
+                [size_of $sizes $half_a ng] [size_of $sizes $half_a l] $activ $bar $source_end]
+}
+
 proc skidpad::stage2_pmos {sizes} {
     set ring [pad_rule ring_width]
     guard_ring p_hv {*}[plan_value p_iso] $ring
     rect nwell {*}[plan_value p_well]
     guard_ring n_hv {*}[plan_value p_ring] $ring
-    set half_w [size_of $sizes MOUT_PA w]
-    if {[size_of $sizes MOUT_PB w] != $half_w || [size_of $sizes MOUT_PB ng] != [size_of $sizes MOUT_PA ng]} {
-        error "MOUT_PA and MOUT_PB must be equal halves"
-    }
-    return [output_row [size_of $sizes MOUT_PA type] $half_w [size_of $sizes MOUT_PA ng] \
-                [size_of $sizes MOUT_PA l] [plan_value p_activ] [plan_value p_bar] top]
+    return [stage2_row $sizes MOUT_PA MOUT_PB [plan_value p_activ] [plan_value p_bar] top]
 }
 
 proc skidpad::stage2_nmos {sizes} {
     set ring [pad_rule ring_width]
     nwell_isolator {*}[plan_value n_iso] $ring
     guard_ring p_hv {*}[plan_value n_ring] $ring
-    set half_w [size_of $sizes MOUT_NA w]
-    if {[size_of $sizes MOUT_NB w] != $half_w || [size_of $sizes MOUT_NB ng] != [size_of $sizes MOUT_NA ng]} {
-        error "MOUT_NA and MOUT_NB must be equal halves"
-    }
-    return [output_row [size_of $sizes MOUT_NA type] $half_w [size_of $sizes MOUT_NA ng] \
-                [size_of $sizes MOUT_NA l] [plan_value n_activ] [plan_value n_bar] bottom]
+    return [stage2_row $sizes MOUT_NA MOUT_NB [plan_value n_activ] [plan_value n_bar] bottom]
 }
 
 # Metal option of half B. Both options land the gate pad and the inner part
