@@ -138,9 +138,6 @@ proc skidpad::drive_strap {drive pad ring_box} {
             rect m2 $x0 [expr {min($y0, $land_y0)}] $x1 [expr {max($y1, $land_y1)}]
             rect m2 $x0 $land_y0 $land_x1 $land_y1
         }
-        default {
-            error "drive must be full or half, not $drive"
-        }
     }
 }
 
