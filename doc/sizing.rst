@@ -1,16 +1,16 @@
 ..
    ==============================================================================
-   sizing.rst  Device sizes of skidpad_out_16ma
+   sizing.rst  Device sizes of the standard output pads
    ==============================================================================
 
-==============================
-skidpad_out_16ma device sizing
-==============================
+=================================
+Standard output pad device sizing
+=================================
 
 1. Design
 =========
 
-skidpad_out_16ma drives the pad from c2p through the level-up block and two HV inverters on iovdd. Stage 2 is sized for the DC rating at the ss corner (ss, vdd 1.08 V, vddio 3.0 V, 125 C) with a current margin between 10 % and 20 %, because every further micron of stage 2 raises the peak current at ff that the straps and rail cells must carry. The margin is the current that stage 2 carries at the limit voltage (0.4 V for IOL, 2.4 V for IOH) less 16 mA, as a share of 16 mA. Each stage 2 device type is drawn as two equal halves, A and B, for the metal option, and in this cell the gates of both halves are strapped to pre.
+skidpad_out_16ma drives the pad from c2p through the level-up block and two HV inverters on iovdd. Stage 2 is sized for the DC rating at the ss corner (ss, vdd 1.08 V, vddio 3.0 V, 125 C) with a current margin between 10 % and 20 %, because every further micron of stage 2 raises the peak current at ff that the straps and rail cells must carry. The margin is the current that stage 2 carries at the limit voltage (0.4 V for IOL, 2.4 V for IOH) less 16 mA, as a share of 16 mA. Each stage 2 device type is drawn as two equal halves, A and B, for the metal option, and in skidpad_out_16ma the gates of both halves are strapped to pre. skidpad_out_8ma is the same layout with the metal option set to half drive, which differs from it on Metal2 alone.
 
 Stage 1 is tapered from stage 2 by 7.4 for each device type, the factor of the paper's Table 1 for two stages. The level-up buffer drives stage 1. The latch is sized at ss, -40 C, vddio 3.6 V and vdd 1.08 V, where the pull-downs have the least overdrive against the strongest latch PMOS.
 
@@ -170,6 +170,27 @@ At ss, the four stage 2 devices carry the currents in the following table at the
 
 At ff (vddio 3.6 V, -40 C) the NMOS halves sink 108.5 mA with the pad held at vddio, and the PMOS halves source 96.0 mA with the pad held at 0 V. These are static currents at full drain voltage and give the scale of the peak current that the ff peak-current bench measures on the extracted cell.
 
+skidpad_out_8ma keeps every device of skidpad_out_16ma, and its metal option ties the gates of half B of each stage 2 type to that half's own source rail, so half A alone drives the pad. Its stage 2 currents against its rating of 8 mA are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - pad voltage
+     - current
+     - margin
+   * - IOL, stage 2 NMOS half A
+     - 0.4 V
+     - 9.24 mA
+     - 15 %
+   * - IOH, stage 2 PMOS half A
+     - 2.4 V
+     - 9.13 mA
+     - 14 %
+
+At ff, half A sinks 54.25 mA and sources 47.98 mA at full drain voltage, half the figures of the full-drive cell.
+
 4. Level-up
 ===========
 
@@ -318,7 +339,7 @@ The figures of sections 3 and 4 come from the sizing driver, run by the followin
 
    tclsh studies/sizing/run_sizing.tcl skidpad_out_16ma
 
-The driver's stage 2 deck holds four copies of the cell, each with its pad held by a voltage source whose current is read. It runs at ss for the limit voltages and at ff for full drain voltage. The sweep runs the level-up bench of section 5 at the sizing point, with the width of XMPULL_A and XMPULL_B set in a copy of the netlist. The driver takes the cell as its argument, and a further argument stage2 limits it to section 3, so that ``tclsh studies/sizing/run_sizing.tcl skidpad_out_8ma stage2`` gives the stage 2 currents of skidpad_out_8ma against 8 mA. Its decks and logs lie under build/sizing/skidpad_out_16ma/, one folder per worker, and its tables in build/sizing/skidpad_out_16ma/report.txt.
+The driver's stage 2 deck holds four copies of the cell, each with its pad held by a voltage source whose current is read. It runs at ss for the limit voltages and at ff for full drain voltage. The sweep runs the level-up bench of section 5 at the sizing point, with the width of XMPULL_A and XMPULL_B set in a copy of the netlist. The driver takes the cell as its argument, and a further argument stage2 limits it to section 3, so that ``tclsh studies/sizing/run_sizing.tcl skidpad_out_8ma stage2`` gives the stage 2 currents of skidpad_out_8ma against 8 mA. The figures of skidpad_out_8ma in section 3 come from that command, run on commit 0ea0c76 of the same day. Its decks and logs lie under build/sizing/skidpad_out_16ma/, one folder per worker, and its tables in build/sizing/skidpad_out_16ma/report.txt.
 
 The figures of section 5 come from the project's sign-off configuration, run by the following commands. The level-up row adds temp = -40 and 125 C and vddio = 3.0 and 3.6 V at each corner, and the option -j 3 limits each command to three ngspice runs at a time.
 
