@@ -20,10 +20,11 @@ The flow needs the tools below on PATH. Apart from Tcl and make, they are part o
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, Liberty, Verilog and the specification table |
-| magic 8.3 | layout generators and abstracts, with the kit's tech file |
+| magic 8.3 | layout generators, with the kit's tech file |
 | xschem | netlists of the schematics |
 | ngspice 45 | benches and characterisation, with the kit's models |
-| KLayout 0.30 | reading the kit's GDS, and the QA decks |
+| KLayout 0.30 | reading the kit's GDS, the abstracts' pin shapes, the metal-option check and the QA decks |
+| OpenSTA, OpenROAD | a timing run of the Liberty behind a kit flip-flop, and a routing trial of the abstract |
 | tclsh 8.6, tcllib | the flow driver and tests |
 
 `signoff` is the tool that judges the library. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not signed off while that list holds a row.
@@ -38,11 +39,11 @@ The flow needs the tools below on PATH. Apart from Tcl and make, they are part o
 | layout/ | Magic Tcl generators, with shared procedures in layout/lib/ |
 | benches/ | ngspice decks of the specification |
 | char/ | characterisation driver, measurement code, Liberty and Verilog writers |
-| decks/ | KLayout checks of the project |
+| decks/ | KLayout checks of the project (wide-metal space, metal option) |
 | lef/, lib/, verilog/ | the committed abstract, Liberty and Verilog views, generated |
-| studies/ | stand-in runs of the review cases |
+| studies/ | stand-in runs of the review cases, the sizing driver and the kit pad's extraction trial |
 | signoff/ | configuration, locked limits and the open list |
 | tests/ | unit tests, own cases and fixtures |
-| doc/ | design review table, sizing, characterisation, kit comparison and run times |
+| doc/ | datasheet, design review table, sizing, characterisation, kit comparison and run times |
 
 Views that are committed are copies of the ones built under build/, renewed by `make views`, and the sign-off compares each with the one it has just rebuilt.
