@@ -226,9 +226,8 @@ proc kit_compare::run_jobs {jobs count} {
 # Figures
 # ------------------------------------------------------------------------------
 
-# Delay, transition and energy of every edge of one run. The edges are
-# {direction start} pairs in time order; each one's window closes where the
-# next one starts, or at the end of the run.
+# Delay, transition and energy of every edge of one run, by the edge
+# measurement of the characterisation, and the lowest and highest pad level.
 proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load} {
     variable lower
     variable middle
@@ -236,53 +235,20 @@ proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load} {
     variable settle
     measure::read_log $log_path
     set waves [measure::read_waves $wave_path]
-    set time [measure::vector $waves time]
-    set pad [measure::vector $waves v(pad)]
-    if {[lindex $time end] < $stop * (1.0 - 1e-6)} {
-        fail [format "%s ends at %.4g ns, short of %.4g ns" $wave_path [expr {[lindex $time end] * 1e9}] [expr {$stop * 1e9}]]
-    }
-
-    set in_middle [expr {$vdd * $middle / 100.0}]
-    set out_middle [expr {$vddio * $middle / 100.0}]
-    set out_lower [expr {$vddio * $lower / 100.0}]
-    set out_upper [expr {$vddio * $upper / 100.0}]
+    set setup [dict create \
+        input v(c2p) output v(pad) input_swing $vdd output_swing $vddio sense positive_unate \
+        lower $lower middle $middle upper $upper settle $settle \
+        supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
+        load $load load_supply iovdd input_source ""]
     set figures [dict create]
-    set count [llength $edges]
-    for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $edges $index] direction from
-        set to [expr {$index + 1 < $count ? [lindex $edges $index+1 1] : $stop}]
-        if {$direction ni {rise fall}} {
-            fail "edge direction is rise or fall, not '$direction'"
-        }
-        if {[dict exists $figures $direction]} {
-            fail "two $direction edges in one run"
-        }
-        set before [expr {$direction eq "rise" ? 0.0 : $vddio}]
-        set after [expr {$vddio - $before}]
-
-        # Pad at its rail at both ends of the window
-        foreach at [list $from $to] wanted [list $before $after] {
-            set level [measure::sample $time $pad $at]
-            if {abs($level - $wanted) > $settle * $vddio} {
-                fail "$wave_path: pad is at [format %.4g $level] V at [format %.4g [expr {$at * 1e9}]] ns, not within [format %.3g [expr {$settle * 100}]] % of $wanted V"
-            }
-        }
-
-        set delay [measure::delay $waves v(c2p) v(pad) $direction $in_middle $out_middle $from $to]
-        set transition [measure::transition $waves v(pad) $direction $out_lower $out_upper $from $to]
-
-        # iovdd charges the load on a rising edge; that share is taken out
-        set energy_vdd [expr {$vdd * [measure::charge $waves i(vvdd) $from $to]}]
-        set energy_iovdd [expr {$vddio * [measure::charge $waves i(viovdd) $from $to]}]
-        if {$direction eq "rise"} {
-            set swing [expr {[measure::sample $time $pad $to] - [measure::sample $time $pad $from]}]
-            set energy_iovdd [expr {$energy_iovdd - $load * $vddio * $swing}]
-        }
+    dict for {direction edge} [measure::edges $waves $setup $edges $stop] {
         dict set figures $direction [dict create \
-            delay $delay transition $transition \
-            energy_vdd $energy_vdd energy_iovdd $energy_iovdd \
-            energy [expr {$energy_vdd + $energy_iovdd}]]
+            delay [dict get $edge delay] transition [dict get $edge transition] \
+            energy_vdd [dict get $edge energy vdd] energy_iovdd [dict get $edge energy iovdd] \
+            energy [dict get $edge total]]
     }
+    set pad [measure::vector $waves v(pad)]
+    dict set figures pad_range [list [tcl::mathfunc::min {*}$pad] [tcl::mathfunc::max {*}$pad]]
     return $figures
 }
 
@@ -480,6 +446,13 @@ proc kit_compare::main {argv} {
     }
     write_file [file join $out kit_compare.results] "[dict create run $run figures $results]\n"
     set text [table $results $names $loads]
+    append text \n
+    foreach name $names {
+        set ranges [lmap load $loads {dict get $results $name edge $load pad_range}]
+        append text [format "\npad of %-10s from %.4g V to %.4g V over every edge run" $name \
+            [tcl::mathfunc::min {*}[lmap range $ranges {lindex $range 0}]] \
+            [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 1}]]]
+    }
     append text "\n\n[format "%d ngspice runs on %d workers (%d cores) in %.1f s, ngspice %s" \
         [llength $jobs] $count $cores $seconds [dict get $run ngspice]]"
     append text "\nkit cell from: [dict get $kit source] ([dict get $kit netlist])"

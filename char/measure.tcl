@@ -189,10 +189,10 @@ proc measure::greatest {values} {
 # Delay from the input's first pass through its threshold after $after to the
 # output's last pass through its own before $until. An output that passes
 # more than once counts as switched only at its last pass.
-proc measure::delay {waves input output direction input_level output_level after until} {
+proc measure::delay {waves input input_direction input_level output output_direction output_level after until} {
     set times [vector $waves time]
-    set start [first_crossing $times [vector $waves $input] $input_level $direction $after $until]
-    set end [last_crossing $times [vector $waves $output] $output_level $direction $start $until]
+    set start [first_crossing $times [vector $waves $input] $input_level $input_direction $after $until]
+    set end [last_crossing $times [vector $waves $output] $output_level $output_direction $start $until]
     expr {$end - $start}
 }
 
@@ -245,8 +245,11 @@ proc measure::charge {waves current from to} {
     expr {-$total}
 }
 
-# Linear interpolation of a vector at one time.
+# Linear interpolation of a vector at one time, held at its ends.
 proc measure::sample {times values at} {
+    if {[llength $times] == 0 || [llength $times] != [llength $values]} {
+        fail "[llength $times] times and [llength $values] values cannot be sampled"
+    }
     set time0 [lindex $times 0]
     set value0 [lindex $values 0]
     if {$at <= $time0} {
@@ -263,4 +266,114 @@ proc measure::sample {times values at} {
         set value0 $value1
     }
     return $value0
+}
+
+# ------------------------------------------------------------------------------
+# Edge figures
+# ------------------------------------------------------------------------------
+
+proc measure::other {direction} {
+    switch -- $direction {
+        rise    { return fall }
+        fall    { return rise }
+        default { fail "direction is rise or fall, not '$direction'" }
+    }
+}
+
+# Fails unless a signal lies within a share of its swing of a level.
+proc measure::settled {times values at wanted swing share what} {
+    set level [sample $times $values $at]
+    if {abs($level - $wanted) > $share * $swing} {
+        fail [format "%s is at %.4g V at %.4g ns, not within %.3g %% of %s V" \
+            $what $level [expr {$at * 1e9}] [expr {$share * 100.0}] $wanted]
+    }
+}
+
+# Fails unless the output sits at the rail that the input asks for, with the
+# input low and with it high, within a share of the swing.
+proc measure::follows {sense low high swing {share 0.1}} {
+    foreach level [list $low $high] {
+        if {![finite $level]} {
+            fail "output level '$level' is no finite number"
+        }
+    }
+    if {$sense eq "negative_unate"} {
+        lassign [list $high $low] low high
+    } elseif {$sense ne "positive_unate"} {
+        fail "sense is positive_unate or negative_unate, not '$sense'"
+    }
+    if {$low > $share * $swing || $high < (1.0 - $share) * $swing} {
+        fail [format "the output is at %.4g V and %.4g V with the input low and high, so it does not follow the input" $low $high]
+    }
+}
+
+# Figures of one output edge in the window from $from to $to. The energy of
+# each supply is its charge over the window, less the standing current at
+# the end, times its voltage. On a rising output the load's C * swing^2 comes
+# off the supply that charges it, and an edge whose supplies deliver less
+# than nothing is refused.
+proc measure::edge {waves setup direction from to} {
+    other $direction
+    set times [vector $waves time]
+    set output [dict get $setup output]
+    set swing [dict get $setup output_swing]
+    set input_swing [dict get $setup input_swing]
+    set input_direction [expr {[dict get $setup sense] eq "negative_unate" ? [other $direction] : $direction}]
+    set before [expr {$direction eq "rise" ? 0.0 : $swing}]
+    set after [expr {$swing - $before}]
+
+    # Output at the old rail when the window opens and at the new one when it closes
+    set values [vector $waves $output]
+    foreach at [list $from $to] wanted [list $before $after] {
+        settled $times $values $at $wanted $swing [dict get $setup settle] $output
+    }
+
+    set lower [expr {$swing * [dict get $setup lower] / 100.0}]
+    set middle [expr {$swing * [dict get $setup middle] / 100.0}]
+    set upper [expr {$swing * [dict get $setup upper] / 100.0}]
+    set input_middle [expr {$input_swing * [dict get $setup middle] / 100.0}]
+    set figures [dict create \
+        delay [delay $waves [dict get $setup input] $input_direction $input_middle $output $direction $middle $from $to] \
+        transition [transition $waves $output $direction $lower $upper $from $to]]
+
+    set total 0.0
+    dict for {supply entry} [dict get $setup supplies] {
+        lassign $entry current volts
+        set energy [expr {$volts * [charge $waves $current $from $to]}]
+        if {$direction eq "rise" && $supply eq [dict get $setup load_supply]} {
+            set energy [expr {$energy - [dict get $setup load] * $swing * $swing}]
+        }
+        dict set figures energy $supply $energy
+        set total [expr {$total + $energy}]
+    }
+    if {$total < 0.0} {
+        fail [format "the supplies deliver %.4g pJ on the %s edge, below zero" [expr {$total * 1e12}] $direction]
+    }
+    dict set figures total $total
+    if {[dict get $setup input_source] ne ""} {
+        dict set figures capacitance [expr {abs([charge $waves [dict get $setup input_source] $from $to]) / $input_swing}]
+    }
+    return $figures
+}
+
+# Figures of every edge of a run, keyed by direction. The edges are
+# {direction start} pairs in time order, and each window closes where the
+# next one opens, or at the end of the run.
+proc measure::edges {waves setup edges stop} {
+    set times [vector $waves time]
+    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
+        fail [format "the run ends at %.4g ns, short of %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+    set stop [expr {min($stop, [lindex $times end])}]
+    set figures [dict create]
+    set count [llength $edges]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $edges $index] direction from
+        set to [expr {$index + 1 < $count ? [lindex $edges $index+1 1] : $stop}]
+        if {[dict exists $figures $direction]} {
+            fail "two $direction edges in one run"
+        }
+        dict set figures $direction [edge $waves $setup $direction $from $to]
+    }
+    return $figures
 }

@@ -27,22 +27,6 @@ proc write_case {name text} {
     return $path
 }
 
-# A waveform file from one list per column, time in ns and the rest as given.
-proc waves_case {name columns} {
-    set names [dict keys $columns]
-    set lines [list [join $names " "]]
-    set count [llength [dict get $columns time]]
-    for {set index 0} {$index < $count} {incr index} {
-        set row {}
-        foreach column $names {
-            set value [lindex [dict get $columns $column] $index]
-            lappend row [expr {$column eq "time" ? $value * 1e-9 : $value}]
-        }
-        lappend lines [join $row " "]
-    }
-    write_case $name.txt "[join $lines \n]\n"
-}
-
 proc near {a b {tolerance 1e-15}} {
     expr {abs($a - $b) <= $tolerance}
 }
@@ -54,26 +38,16 @@ proc fails {script pattern} {
 
 set clean_log [write_case clean.log "Circuit: kit_compare edge\nNo. of Data Rows : 13\n"]
 
-# Input edges at 1 ns and 11 ns; the pad follows between 2 and 3 ns and
-# between 12 and 13 ns. iovdd carries a 1 uA standing current throughout.
-set grid {0 1 1.1 2 3 4 10 11 11.1 12 13 14 20}
-set low_first [dict create \
-    time      $grid \
-    v(c2p)    {0 0 1.2 1.2 1.2 1.2 1.2 1.2 0 0 0 0 0} \
-    v(pad)    {0 0 0 0 3.3 3.3 3.3 3.3 3.3 3.3 0 0 0} \
-    i(vvdd)   {0 0 -1e-4 0 0 0 0 0 -1e-4 0 0 0 0} \
-    i(viovdd) {-1e-6 -1e-6 -1e-6 -2.001e-3 -2.001e-3 -1e-6 -1e-6 -1e-6 -1e-6 -2.01e-4 -2.01e-4 -1e-6 -1e-6}]
-set high_first [dict create \
-    time      $grid \
-    v(c2p)    {1.2 1.2 0 0 0 0 0 0 1.2 1.2 1.2 1.2 1.2} \
-    v(pad)    {3.3 3.3 3.3 3.3 0 0 0 0 0 0 3.3 3.3 3.3} \
-    i(vvdd)   {0 0 -1e-4 0 0 0 0 0 -1e-4 0 0 0 0} \
-    i(viovdd) {-1e-6 -1e-6 -1e-6 -2.01e-4 -2.01e-4 -1e-6 -1e-6 -1e-6 -1e-6 -2.001e-3 -2.001e-3 -1e-6 -1e-6}]
+source [file join $root tests cases char_waves.tcl]
 
-# Expected: 1.45 ns delay, 0.8 ns transition; 3.9 pC and 0.39 pC from iovdd,
-# 0.05 pC from vdd; the rising edge less 0.5 pF charged to 3.3 V.
-set expect_rise_energy [expr {3.3 * 3.9e-12 + 1.2 * 0.05e-12 - 0.5e-12 * 3.3 * 3.3}]
-set expect_fall_energy [expr {3.3 * 0.39e-12 + 1.2 * 0.05e-12}]
+proc waves_case {name columns} {
+    global work
+    wave_file [file join $work $name.txt] $columns
+}
+
+# 10 % to 90 % transitions, and the rising edge less 0.5 pF charged to 3.3 V
+set expect_rise_energy [expr {3.3 * $wave_rise_charge + 1.2 * $wave_vdd_charge - 0.5e-12 * 3.3 * 3.3}]
+set expect_fall_energy [expr {3.3 * $wave_fall_charge + 1.2 * $wave_vdd_charge}]
 
 proc edges {path order} {
     global clean_log
@@ -107,7 +81,7 @@ test edge-2 {falling then rising edge: the load comes off the rising edge only} 
 } -result {1 1 1 1}
 
 test edge-3 {edges given in the wrong order for the waveform fail} -body {
-    fails {edges [waves_case order $low_first] {fall rise}} "*pad is at 0 V at 0.95 ns, not within 0.5 % of 3.3 V*"
+    fails {edges [waves_case order $low_first] {fall rise}} "*v(pad) is at 0 V at 0.95 ns, not within 0.5 % of 3.3 V*"
 } -result 1
 
 test edge-4 {a pad just inside the settling band passes, just outside fails} -body {
@@ -151,6 +125,12 @@ test edge-6 {a run that ends short of its stop time fails} -body {
     fails {edges [waves_case short_run $columns] {rise fall}} "*ends at 19 ns, short of 20 ns*"
 } -result 1
 
+test edge-7 {the lowest and highest pad level of a run, a dip below ground included} -body {
+    set columns $low_first
+    dict set columns v(pad) {0 0 0 0 3.3 3.3 3.3 3.3 3.3 3.3 0 -0.004 0}
+    dict get [edges [waves_case dip $columns] {rise fall}] pad_range
+} -result {-0.004 3.3}
+
 # ------------------------------------------------------------------------------
 # Missing and garbled output
 # ------------------------------------------------------------------------------
@@ -168,7 +148,7 @@ test output-2 {a missing log fails} -body {
 test output-3 {a garbled waveform line fails} -body {
     set path [waves_case garbled $low_first]
     set handle [open $path a]
-    puts $handle "2.1e-08 1.2 3.3 0 -1e-6-"
+    puts $handle "2.1e-08 1.2 3.3 0 0 -1e-6-"
     close $handle
     fails {edges $path {rise fall}} "*is no finite number*"
 } -result 1
