@@ -43,26 +43,33 @@ proc pool::prepare {count} {
     }
 }
 
+# Starts the next job whose deck can be written; a deck that cannot is a
+# failure of its job.
 proc pool::start {worker} {
     variable pending
     variable running
     variable deck
-    if {[llength $pending] == 0} {
+    variable failures
+    while {[llength $pending] > 0} {
+        set job [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+        set name [dict get $job name]
+        if {[catch {{*}$deck $job} text]} {
+            lappend failures "$name: $text"
+            continue
+        }
+        set folder [folder $worker]
+        write_file [file join $folder $name.sp] $text
+        set here [pwd]
+        cd $folder
+        set channel [open |[list ngspice -b $name.sp 2>@1] r]
+        cd $here
+        fconfigure $channel -blocking 0
+        set ::pool::logs($name) [open [file join $folder $name.log] w]
+        fileevent $channel readable [list pool::finished $worker $channel $name]
+        incr running
         return
     }
-    set job [lindex $pending 0]
-    set pending [lrange $pending 1 end]
-    set folder [folder $worker]
-    set name [dict get $job name]
-    write_file [file join $folder $name.sp] [{*}$deck $job]
-    set here [pwd]
-    cd $folder
-    set channel [open |[list ngspice -b $name.sp 2>@1] r]
-    cd $here
-    fconfigure $channel -blocking 0
-    set ::pool::logs($name) [open [file join $folder $name.log] w]
-    fileevent $channel readable [list pool::finished $worker $channel $name]
-    incr running
 }
 
 proc pool::finished {worker channel name} {
@@ -107,7 +114,7 @@ proc pool::run {folder jobs count deck_command} {
         vwait ::pool::idle
     }
     if {[llength $failures] > 0} {
-        error "ngspice failed:\n  [join $failures "\n  "]"
+        error "[llength $failures] runs failed:\n  [join $failures "\n  "]"
     }
     return $done
 }

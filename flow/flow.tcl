@@ -144,11 +144,13 @@ proc flow::extract {cells} {
     }
 }
 
-proc flow::char {} {
+proc flow::char {cells} {
     variable root
     variable build
     need_tool ngspice
-    foreach script {characterise write_liberty write_verilog check_hand} {
+    run [file join $build logs char_characterise.log] \
+        tclsh [file join $root char characterise.tcl] -cells $cells
+    foreach script {write_liberty write_verilog check_hand} {
         run [file join $build logs char_$script.log] \
             tclsh [file join $root char $script.tcl]
     }
@@ -186,7 +188,7 @@ proc flow::main {argv} {
     cd $root
     set step [lindex $argv 0]
     set cells [lrange $argv 1 end]
-    if {[llength $cells] == 0 && $step ni {template views char}} {
+    if {[llength $cells] == 0 && $step ni {template views}} {
         set cells [cells]
     }
     switch -- $step {
@@ -195,7 +197,7 @@ proc flow::main {argv} {
         layout   { layout $cells }
         lef      { abstract $cells }
         extract  { extract $cells }
-        char     { char }
+        char     { char $cells }
         views    { views }
         cells    { puts [join $cells] }
         default  { fail "unknown step '$step' (template netlist layout lef extract char views cells)" }

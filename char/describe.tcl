@@ -1,0 +1,107 @@
+# ==============================================================================
+# describe.tcl  Reader of the cell descriptions
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval cells {
+    variable described [dict create]
+
+    variable needed {
+        ports width input pad direction function sense bench figures iol ioh nets
+    }
+    variable supplies {iovdd iovss vdd vss}
+}
+
+proc cells::fail {message} {
+    return -code error -errorcode {CELLS} "cells: $message"
+}
+
+proc cells::positive {value what} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$what must be a positive number, not '$value'"
+    }
+}
+
+# Stores one description after checking every key.
+proc cells::describe {cell body} {
+    variable described
+    variable needed
+    variable supplies
+    if {[catch {dict size $body}]} {
+        fail "the description of $cell is no list of keys and values"
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $needed} {
+            fail "$cell: unknown key '$key'"
+        }
+    }
+    foreach key $needed {
+        if {![dict exists $body $key]} {
+            fail "$cell has no $key"
+        }
+    }
+    set ports [dict get $body ports]
+    foreach port [list {*}$supplies [dict get $body input] [dict get $body pad]] {
+        if {$port ni $ports} {
+            fail "$cell: $port is not among the ports '$ports'"
+        }
+    }
+    positive [dict get $body width] "$cell width"
+    positive [dict get $body iol] "$cell iol"
+    positive [dict get $body ioh] "$cell ioh"
+    if {[dict get $body direction] ne "output"} {
+        fail "$cell: the pad direction is output, not '[dict get $body direction]'"
+    }
+    if {[dict get $body sense] ni {positive_unate negative_unate}} {
+        fail "$cell: the sense is positive_unate or negative_unate, not '[dict get $body sense]'"
+    }
+    set input [dict get $body input]
+    set function [dict get $body function]
+    set wanted [expr {[dict get $body sense] eq "positive_unate" ? $input : "!$input"}]
+    if {$function ne $wanted} {
+        fail "$cell: the function '$function' does not fit the sense [dict get $body sense] of $input"
+    }
+    if {[llength [dict get $body figures]] == 0} {
+        fail "$cell: the bench prints no figure"
+    }
+    if {[llength [dict get $body nets]] % 3 != 0 || [llength [dict get $body nets]] == 0} {
+        fail "$cell: nets are triples of net, direction and supply"
+    }
+    foreach {net direction supply} [dict get $body nets] {
+        if {$direction ni {rise fall}} {
+            fail "$cell: net $net moves rise or fall, not '$direction'"
+        }
+        if {$supply ni {vdd iovdd}} {
+            fail "$cell: net $net swings to vdd or iovdd, not '$supply'"
+        }
+        if {$net in $supplies || $net eq [dict get $body input]} {
+            fail "$cell: net $net is a supply or the input"
+        }
+    }
+    dict set described $cell $body
+}
+
+# Every description of a file, which holds cells::describe commands.
+proc cells::read {path} {
+    variable described
+    if {![file isfile $path]} {
+        fail "cell descriptions are missing: $path"
+    }
+    set described [dict create]
+    if {[catch {namespace eval ::cells [list source $path]} message]} {
+        fail "$path: $message"
+    }
+    if {[dict size $described] == 0} {
+        fail "$path describes no cell"
+    }
+    return $described
+}
+
+proc cells::get {cell} {
+    variable described
+    if {![dict exists $described $cell]} {
+        fail "no description of $cell (described: [lsort [dict keys $described]])"
+    }
+    dict get $described $cell
+}
