@@ -8,18 +8,20 @@ namespace eval liberty {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
     variable input  [file join $root build char]
     variable output [file join $root build lib]
-    variable width  80.0
     variable height 180.0
 
-    # The LEF writer states the pad pin as INOUT, as the kit's abstracts do,
-    # and the views must agree, so the pad pin is inout here too.
-    variable pad_direction inout
+    # Keys that every cell of one corner must share
+    variable shared {corner process vdd vddio temp slews loads lower middle upper}
 
     variable needed {
-        cell corner process vdd vddio temp slews loads lower middle upper
+        cell width input pad direction function sense
         cell_rise cell_fall rise_transition fall_transition
         rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd
         rise_capacitance fall_capacitance leakage
+    }
+    variable tables {
+        cell_rise cell_fall rise_transition fall_transition
+        rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd
     }
 }
 
@@ -29,6 +31,8 @@ proc liberty::fail {message} {
 
 proc liberty::read_results {path} {
     variable needed
+    variable shared
+    variable tables
     if {![file isfile $path]} {
         fail "characterisation results are missing: $path (run char/characterise.tcl)"
     }
@@ -38,15 +42,14 @@ proc liberty::read_results {path} {
     if {[catch {dict size $results}]} {
         fail "$path is no dict"
     }
-    foreach key $needed {
+    foreach key [list {*}$shared {*}$needed] {
         if {![dict exists $results $key]} {
             fail "$path has no $key"
         }
     }
     set rows [llength [dict get $results slews]]
     set columns [llength [dict get $results loads]]
-    foreach key {cell_rise cell_fall rise_transition fall_transition
-                 rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd} {
+    foreach key $tables {
         set table [dict get $results $key]
         if {[llength $table] != $rows} {
             fail "$path: $key has [llength $table] rows for $rows slews"
@@ -103,15 +106,141 @@ proc liberty::table {indent kind template results key scale} {
 }
 
 # ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+# The c2p capacitance is the larger of the rise and fall charge, so that
+# the driver sees the worse of the two.
+proc liberty::capacitance {results} {
+    expr {max([dict get $results rise_capacitance], [dict get $results fall_capacitance])}
+}
+
+# The pad's max_transition is the slowest entry of both transition tables,
+# rounded up in the fourth digit, so that a slew interpolated inside the
+# tables never passes it by a rounding error.
+proc liberty::max_transition {results} {
+    set entries [concat {*}[dict get $results rise_transition] {*}[dict get $results fall_transition]]
+    round_up [tcl::mathfunc::max {*}$entries] 4
+}
+
+proc liberty::round_up {value digits} {
+    if {$value <= 0} {
+        fail "cannot round up $value"
+    }
+    set step [expr {10.0 ** (floor(log10($value)) - $digits + 1)}]
+    expr {ceil($value / $step - 1e-9) * $step}
+}
+
+# ------------------------------------------------------------------------------
 # Library
 # ------------------------------------------------------------------------------
 
-proc liberty::library {results} {
-    variable width
+proc liberty::cell {results delay_template energy_template} {
     variable height
-    variable pad_direction
-    set corner [dict get $results corner]
     set cell [dict get $results cell]
+    set input [dict get $results input]
+    set pad [dict get $results pad]
+
+    # Leakage in pW per state and supply
+    set states {}
+    set total 0.0
+    foreach state {0 1} when [list !$input $input] {
+        foreach supply {iovdd vdd} {
+            set watts [dict get $results leakage $state $supply]
+            lappend states $when $supply [expr {$watts * 1e12}]
+            set total [expr {$total + $watts * 1e12 / 2.0}]
+        }
+    }
+
+    set lines {}
+    lappend lines \
+        "  cell ($cell) \{" \
+        "    pad_cell : true ;" \
+        "    area : [number [expr {[dict get $results width] * $height}]] ;" \
+        "    dont_touch : true ;" \
+        "    dont_use : true ;" \
+        "    cell_leakage_power : [number $total] ;" \
+        ""
+    foreach {pin type voltage} {vdd primary_power vdd vss primary_ground vss
+                                iovdd primary_power iovdd iovss primary_ground iovss} {
+        lappend lines \
+            "    pg_pin ($pin) \{" \
+            "      voltage_name : $voltage ;" \
+            "      pg_type : $type ;" \
+            "    \}"
+    }
+    lappend lines ""
+    foreach {when supply watts} $states {
+        lappend lines \
+            "    leakage_power () \{" \
+            "      when : \"$when\" ;" \
+            "      related_pg_pin : $supply ;" \
+            "      value : [number $watts] ;" \
+            "    \}"
+    }
+    lappend lines \
+        "" \
+        "    pin ($input) \{" \
+        "      direction : input ;" \
+        "      related_power_pin : vdd ;" \
+        "      related_ground_pin : vss ;" \
+        "      capacitance : [number [expr {[capacitance $results] * 1e12}]] ;" \
+        "      rise_capacitance : [number [expr {[dict get $results rise_capacitance] * 1e12}]] ;" \
+        "      fall_capacitance : [number [expr {[dict get $results fall_capacitance] * 1e12}]] ;" \
+        "    \}" \
+        "" \
+        "    pin ($pad) \{" \
+        "      direction : [dict get $results direction] ;" \
+        "      is_pad : true ;" \
+        "      function : \"[dict get $results function]\" ;" \
+        "      related_power_pin : iovdd ;" \
+        "      related_ground_pin : iovss ;" \
+        "      max_capacitance : [number [lindex [dict get $results loads] end]] ;" \
+        "      max_transition : [number [expr {[max_transition $results] * 1e9}]] ;" \
+        "      timing () \{" \
+        "        related_pin : \"$input\" ;" \
+        "        timing_sense : [dict get $results sense] ;" \
+        "        timing_type : combinational ;" \
+        [table 8 cell_rise $delay_template $results cell_rise 1e9] \
+        [table 8 rise_transition $delay_template $results rise_transition 1e9] \
+        [table 8 cell_fall $delay_template $results cell_fall 1e9] \
+        [table 8 fall_transition $delay_template $results fall_transition 1e9] \
+        "      \}"
+    foreach supply {iovdd vdd} {
+        lappend lines \
+            "      internal_power () \{" \
+            "        related_pin : \"$input\" ;" \
+            "        related_pg_pin : $supply ;" \
+            [table 8 rise_power $energy_template $results rise_energy_$supply 1e12] \
+            [table 8 fall_power $energy_template $results fall_energy_$supply 1e12] \
+            "      \}"
+    }
+    lappend lines \
+        "    \}" \
+        "  \}"
+    return [join $lines \n]
+}
+
+# One library of every cell of a corner; the cells must share the corner
+# and the table axes.
+proc liberty::library {cells} {
+    variable shared
+    if {[llength $cells] == 0} {
+        fail "no cell for the library"
+    }
+    set results [lindex $cells 0]
+    foreach other [lrange $cells 1 end] {
+        foreach key $shared {
+            if {[dict get $other $key] ne [dict get $results $key]} {
+                fail "[dict get $other cell] has $key '[dict get $other $key]', [dict get $results cell] '[dict get $results $key]'"
+            }
+        }
+    }
+    set names [lmap other $cells {dict get $other cell}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        fail "a cell is given twice among $names"
+    }
+    set corner [dict get $results corner]
     set vdd [dict get $results vdd]
     set vddio [dict get $results vddio]
     set temp [dict get $results temp]
@@ -128,26 +257,13 @@ proc liberty::library {results} {
     set middle [dict get $results middle]
     set upper [dict get $results upper]
 
-    # Leakage in pW per state and supply
-    set states {}
-    set total 0.0
-    foreach state {0 1} when {!c2p c2p} {
-        foreach supply {iovdd vdd} {
-            set watts [dict get $results leakage $state $supply]
-            lappend states $when $supply [expr {$watts * 1e12}]
-            set total [expr {$total + $watts * 1e12 / 2.0}]
-        }
-    }
-    set capacitance [expr {max([dict get $results rise_capacitance], [dict get $results fall_capacitance]) * 1e12}]
-    set max_load [lindex [dict get $results loads] end]
-
     set lines {}
     lappend lines \
         "/* ==============================================================================" \
         "   skidpad_$corner.lib  Liberty of the skid-pad library at corner $corner" \
         "   ==============================================================================" \
         "   Generated by char/write_liberty.tcl from the runs of char/characterise.tcl" \
-        "   on build/extracted/$cell.spice. Do not edit." \
+        "   on the netlists of signoff extract in build/extracted/. Do not edit." \
         "" \
         "   Corner $corner: process [dict get $results process], vdd [number $vdd] V, vddio [number $vddio] V, [number $temp] C." \
         "   Input edges are straight ramps. Delays run from $middle % of the input swing" \
@@ -212,73 +328,11 @@ proc liberty::library {results} {
         "    variable_2 : total_output_net_capacitance ;" \
         "    index_1 (\"$slews\") ;" \
         "    index_2 (\"$loads\") ;" \
-        "  \}" \
-        "" \
-        "  cell ($cell) \{" \
-        "    pad_cell : true ;" \
-        "    area : [number [expr {$width * $height}]] ;" \
-        "    dont_touch : true ;" \
-        "    dont_use : true ;" \
-        "    cell_leakage_power : [number $total] ;" \
-        ""
-    foreach {pin type voltage} {vdd primary_power vdd vss primary_ground vss
-                                iovdd primary_power iovdd iovss primary_ground iovss} {
-        lappend lines \
-            "    pg_pin ($pin) \{" \
-            "      voltage_name : $voltage ;" \
-            "      pg_type : $type ;" \
-            "    \}"
+        "  \}"
+    foreach name [lsort $names] {
+        lappend lines "" [cell [lindex $cells [lsearch -exact $names $name]] $delay_template $energy_template]
     }
-    lappend lines ""
-    foreach {when supply watts} $states {
-        lappend lines \
-            "    leakage_power () \{" \
-            "      when : \"$when\" ;" \
-            "      related_pg_pin : $supply ;" \
-            "      value : [number $watts] ;" \
-            "    \}"
-    }
-    lappend lines \
-        "" \
-        "    pin (c2p) \{" \
-        "      direction : input ;" \
-        "      related_power_pin : vdd ;" \
-        "      related_ground_pin : vss ;" \
-        "      capacitance : [number $capacitance] ;" \
-        "      rise_capacitance : [number [expr {[dict get $results rise_capacitance] * 1e12}]] ;" \
-        "      fall_capacitance : [number [expr {[dict get $results fall_capacitance] * 1e12}]] ;" \
-        "    \}" \
-        "" \
-        "    pin (pad) \{" \
-        "      direction : $pad_direction ;" \
-        "      is_pad : true ;" \
-        "      function : \"c2p\" ;" \
-        "      related_power_pin : iovdd ;" \
-        "      related_ground_pin : iovss ;" \
-        "      max_capacitance : [number $max_load] ;" \
-        "      timing () \{" \
-        "        related_pin : \"c2p\" ;" \
-        "        timing_sense : positive_unate ;" \
-        "        timing_type : combinational ;" \
-        [table 8 cell_rise $delay_template $results cell_rise 1e9] \
-        [table 8 rise_transition $delay_template $results rise_transition 1e9] \
-        [table 8 cell_fall $delay_template $results cell_fall 1e9] \
-        [table 8 fall_transition $delay_template $results fall_transition 1e9] \
-        "      \}"
-    foreach supply {iovdd vdd} {
-        lappend lines \
-            "      internal_power () \{" \
-            "        related_pin : \"c2p\" ;" \
-            "        related_pg_pin : $supply ;" \
-            [table 8 rise_power $energy_template $results rise_energy_$supply 1e12] \
-            [table 8 fall_power $energy_template $results fall_energy_$supply 1e12] \
-            "      \}"
-    }
-    lappend lines \
-        "    \}" \
-        "  \}" \
-        "\}" \
-        ""
+    lappend lines "\}" ""
     return [join $lines \n]
 }
 
@@ -299,18 +353,21 @@ proc liberty::main {argv} {
         }
     }
     if {[llength $files] == 0} {
-        set files [lsort [glob -nocomplain -directory $input *.results]]
+        set files [lsort [glob -nocomplain -directory $input -type f */*.results]]
     }
     if {[llength $files] == 0} {
         fail "no characterisation results in $input (run char/characterise.tcl)"
     }
-    file mkdir $output
+    set corners [dict create]
     foreach file $files {
         set results [read_results $file]
-        set corner [dict get $results corner]
+        dict lappend corners [dict get $results corner] $results
+    }
+    file mkdir $output
+    dict for {corner cells} $corners {
         set path [file join $output skidpad_$corner.lib]
         set handle [open $path w]
-        puts -nonewline $handle [library $results]
+        puts -nonewline $handle [library $cells]
         close $handle
         puts "write_liberty: $path"
     }

@@ -36,18 +36,19 @@ proc write {name liberty} {
 # Tests
 # ------------------------------------------------------------------------------
 
-test verilog-1 {the specify delays are the entries at the middle slew and 15 pF} -body {
+test verilog-1 {the specify delays are the entries at the middle slew and 15 pF, cell by cell} -body {
     lassign [write case [file join $cases char_case.lib]] code message text
-    regexp {\(c2p => pad\) = \(([^,]+), ([^)]+)\);} $text -> rise fall
-    list $code $rise $fall
-} -result {0 1.4 1.8}
+    list $code {*}[lmap {all rise fall} [regexp -all -inline {\(c2p => pad\) = \(([^,]+), ([^)]+)\);} $text] {list $rise $fall}]
+} -result {0 {1.4 1.8} {1.7 2.15}}
 
-test verilog-2 {one module with the pins of the Liberty and the supplies} -body {
+test verilog-2 {one module per cell, with the pins of the Liberty and the supplies} -body {
     lassign [write ports [file join $cases char_case.lib]] code message text
     list [regexp -all {\mmodule\M} $text] \
-        [regexp {module skidpad_out_16ma \(c2p, pad, iovdd, iovss, vdd, vss\);} $text] \
-        [regexp {input c2p;} $text] [regexp {inout pad;} $text] [regexp {assign pad = c2p;} $text]
-} -result {1 1 1 1 1}
+        [regexp {module char_case \(c2p, pad, iovdd, iovss, vdd, vss\);} $text] \
+        [regexp {module char_half \(c2p, pad, iovdd, iovss, vdd, vss\);} $text] \
+        [regexp -all {input c2p;} $text] [regexp -all {output pad;} $text] [regexp -all {inout pad;} $text] \
+        [regexp -all {assign pad = c2p;} $text]
+} -result {2 1 1 2 2 0 2}
 
 test verilog-3 {the model compiles in Icarus Verilog} -body {
     lassign [write compiled [file join $cases char_case.lib]] code message text

@@ -2,7 +2,7 @@
    skidpad_case.lib  Liberty of the skid-pad library at corner case
    ==============================================================================
    Case library of the tests, written once by char/write_liberty.tcl from
-   tests/cases/char_case.results.
+   tests/cases/char_case.results and tests/cases/char_half.results.
 
    Corner case: process tt, vdd 1.2 V, vddio 3.3 V, 25 C.
    Input edges are straight ramps. Delays run from 50 % of the input swing
@@ -69,7 +69,7 @@ library (skidpad_case) {
     index_2 ("5, 15, 50, 100") ;
   }
 
-  cell (skidpad_out_16ma) {
+  cell (char_case) {
     pad_cell : true ;
     area : 14400 ;
     dont_touch : true ;
@@ -118,18 +118,19 @@ library (skidpad_case) {
       direction : input ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
-      capacitance : 0.012 ;
-      rise_capacitance : 0.012 ;
-      fall_capacitance : 0.011 ;
+      capacitance : 0.023 ;
+      rise_capacitance : 0.022 ;
+      fall_capacitance : 0.023 ;
     }
 
     pin (pad) {
-      direction : inout ;
+      direction : output ;
       is_pad : true ;
       function : "c2p" ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       max_capacitance : 100 ;
+      max_transition : 4.1 ;
       timing () {
         related_pin : "c2p" ;
         timing_sense : positive_unate ;
@@ -168,16 +169,16 @@ library (skidpad_case) {
         related_pg_pin : iovdd ;
         rise_power (energy_3x4) {
           values ( \
-            "2, 2, 2, 2", \
-            "2, 2, 2, 2", \
-            "2.1, 2.1, 2.1, 2.1" \
+            "8.8, 8.7, 8.7, 8.7", \
+            "8.8, 8.7, 8.7, 8.7", \
+            "8.9, 8.8, 8.8, 8.8" \
           ) ;
         }
         fall_power (energy_3x4) {
           values ( \
-            "1.95, 1.95, 1.95, 1.95", \
-            "1.95, 1.95, 1.95, 1.95", \
-            "2, 2, 2, 2" \
+            "8, 7.9, 7.8, 7.8", \
+            "8, 7.9, 7.8, 7.8", \
+            "8.1, 8, 7.9, 7.9" \
           ) ;
         }
       }
@@ -186,16 +187,150 @@ library (skidpad_case) {
         related_pg_pin : vdd ;
         rise_power (energy_3x4) {
           values ( \
-            "-0.004, -0.004, -0.004, -0.004", \
-            "-0.004, -0.004, -0.004, -0.004", \
-            "-0.003, -0.003, -0.003, -0.003" \
+            "-0.009, -0.009, -0.009, -0.009", \
+            "-0.0095, -0.0095, -0.0095, -0.0095", \
+            "-0.008, -0.008, -0.008, -0.008" \
           ) ;
         }
         fall_power (energy_3x4) {
           values ( \
-            "0.05, 0.05, 0.05, 0.05", \
-            "0.05, 0.05, 0.05, 0.05", \
-            "0.054, 0.054, 0.054, 0.054" \
+            "0.048, 0.048, 0.048, 0.048", \
+            "0.048, 0.048, 0.048, 0.048", \
+            "0.05, 0.05, 0.05, 0.05" \
+          ) ;
+        }
+      }
+    }
+  }
+
+  cell (char_half) {
+    pad_cell : true ;
+    area : 14400 ;
+    dont_touch : true ;
+    dont_use : true ;
+    cell_leakage_power : 105 ;
+
+    pg_pin (vdd) {
+      voltage_name : vdd ;
+      pg_type : primary_power ;
+    }
+    pg_pin (vss) {
+      voltage_name : vss ;
+      pg_type : primary_ground ;
+    }
+    pg_pin (iovdd) {
+      voltage_name : iovdd ;
+      pg_type : primary_power ;
+    }
+    pg_pin (iovss) {
+      voltage_name : iovss ;
+      pg_type : primary_ground ;
+    }
+
+    leakage_power () {
+      when : "!c2p" ;
+      related_pg_pin : iovdd ;
+      value : 50 ;
+    }
+    leakage_power () {
+      when : "!c2p" ;
+      related_pg_pin : vdd ;
+      value : 60 ;
+    }
+    leakage_power () {
+      when : "c2p" ;
+      related_pg_pin : iovdd ;
+      value : 10 ;
+    }
+    leakage_power () {
+      when : "c2p" ;
+      related_pg_pin : vdd ;
+      value : 90 ;
+    }
+
+    pin (c2p) {
+      direction : input ;
+      related_power_pin : vdd ;
+      related_ground_pin : vss ;
+      capacitance : 0.023 ;
+      rise_capacitance : 0.023 ;
+      fall_capacitance : 0.022 ;
+    }
+
+    pin (pad) {
+      direction : output ;
+      is_pad : true ;
+      function : "c2p" ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+      max_capacitance : 100 ;
+      max_transition : 7.51 ;
+      timing () {
+        related_pin : "c2p" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (delay_3x4) {
+          values ( \
+            "1.1, 1.6, 3.2, 6.146", \
+            "1.2, 1.7, 3.3, 6.246", \
+            "1.6, 2.1, 3.7, 6.646" \
+          ) ;
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "0.5, 1.25, 4, 7", \
+            "0.5, 1.25, 4, 7", \
+            "0.51, 1.26, 4.01, 7.01" \
+          ) ;
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "1.6, 2.1, 3.5, 5.891", \
+            "1.65, 2.15, 3.55, 5.941", \
+            "1.8, 2.3, 3.7, 6.091" \
+          ) ;
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "0.4, 1.1, 3.8, 7.5", \
+            "0.4, 1.1, 3.8, 7.5", \
+            "0.41, 1.11, 3.81, 7.51" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "c2p" ;
+        related_pg_pin : iovdd ;
+        rise_power (energy_3x4) {
+          values ( \
+            "5.6, 5.6, 5.6, 5.6", \
+            "5.6, 5.6, 5.6, 5.6", \
+            "5.7, 5.7, 5.7, 5.7" \
+          ) ;
+        }
+        fall_power (energy_3x4) {
+          values ( \
+            "5.3, 5.3, 5.2, 5.2", \
+            "5.3, 5.3, 5.2, 5.2", \
+            "5.4, 5.4, 5.3, 5.3" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "c2p" ;
+        related_pg_pin : vdd ;
+        rise_power (energy_3x4) {
+          values ( \
+            "-0.009, -0.009, -0.009, -0.009", \
+            "-0.0095, -0.0095, -0.0095, -0.0095", \
+            "-0.008, -0.008, -0.008, -0.008" \
+          ) ;
+        }
+        fall_power (energy_3x4) {
+          values ( \
+            "0.048, 0.048, 0.048, 0.048", \
+            "0.048, 0.048, 0.048, 0.048", \
+            "0.05, 0.05, 0.05, 0.05" \
           ) ;
         }
       }
