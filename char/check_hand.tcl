@@ -4,13 +4,16 @@
 
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] read_liberty.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here read_liberty.tcl]
+source [file join $here describe.tcl]
 
 namespace eval hand {
-    variable root    [file dirname [file dirname [file normalize [info script]]]]
-    variable libs    [file join $root build lib]
-    variable results [file join $root build char]
-    variable netlist [file join $root build extracted skidpad_out_16ma.spice]
+    variable root         [file dirname [file dirname [file normalize [info script]]]]
+    variable libs         [file join $root build lib]
+    variable results      [file join $root build char]
+    variable netlists     [file join $root build extracted]
+    variable descriptions [file join $root char cells.tcl]
 
     # Oxide thickness (m) of the kit's PSP model cards, toxo at tt
     variable oxide {
@@ -19,26 +22,51 @@ namespace eval hand {
         sg13_lv_nmos 2.2404e-9
         sg13_lv_pmos 1.9704e-9
     }
-    variable epsilon_ox [expr {3.9 * 8.854e-12}]
 
-    # Junction capacitance at zero bias of the HV model cards: bottom (F/m2)
-    # and STI sidewall (F/m)
+    # Substrate doping (m^-3) of the same cards, nsubo
+    variable doping {
+        sg13_hv_nmos 1.8552e23
+        sg13_hv_pmos 4.2268e23
+        sg13_lv_nmos 1.0483e23
+        sg13_lv_pmos 4.6011e23
+    }
+
+    # Threshold voltage magnitudes (V), targets of the SG13G2 Process
+    # Specification, sections 2.1, 2.2, 2.4 and 2.5
+    variable threshold {
+        sg13_hv_nmos 0.70
+        sg13_hv_pmos 0.65
+        sg13_lv_nmos 0.50
+        sg13_lv_pmos 0.47
+    }
+
+    # Junction capacitance at zero bias of the same cards: bottom (F/m2) and
+    # STI sidewall (F/m)
     variable junction {
         sg13_hv_nmos {0.00085856 2.4557e-11}
         sg13_hv_pmos {0.0008095  4.2583e-11}
+        sg13_lv_nmos {0.00097636 2.5279e-11}
+        sg13_lv_pmos {0.00086306 3.1915e-11}
     }
 
-    # Nets that swing the full vddio on every edge
-    variable io_nets {pad pre lvl x1_a x1_b}
+    # Physical constants
+    variable epsilon_ox [expr {3.9 * 8.854e-12}]
+    variable epsilon_si [expr {11.7 * 8.854e-12}]
+    variable charge     1.602e-19
+    variable thermal    0.02585
+    variable intrinsic  1e16
 
     # Bounds, each tight enough to fail a figure off by a factor of 2
-    variable slope_tolerance  0.10
-    variable energy_factor    1.4
+    variable slope_tolerance    0.10
+    variable switching_bounds   {1.0 2.0}
+    variable rating_tolerance   0.02
+    variable energy_factor      1.4
     variable capacitance_factor 1.4
 
-    variable iol 16e-3
     variable light_pf 50
     variable heavy_pf 100
+    variable supplies {vdd vdd iovdd vddio}
+    variable grounds  {vss iovss}
 }
 
 proc hand::fail {message} {
@@ -59,21 +87,41 @@ proc hand::slope {vddio full half} {
 }
 
 # Ratio of a figure to its estimate, and whether it lies within the bounds.
+# An estimate below zero takes a figure below zero.
 proc hand::within {figure estimate low high} {
-    if {$estimate <= 0} {
-        fail "estimate $estimate is not positive"
+    if {$estimate == 0} {
+        fail "estimate is zero"
     }
-    set ratio [expr {$figure / $estimate}]
+    set ratio [expr {double($figure) / $estimate}]
     list $ratio [expr {$ratio >= $low && $ratio <= $high}]
+}
+
+proc hand::model_value {table model what} {
+    if {![dict exists $table $model]} {
+        fail "no $what for $model"
+    }
+    dict get $table $model
 }
 
 proc hand::cox {model} {
     variable oxide
     variable epsilon_ox
-    if {![dict exists $oxide $model]} {
-        fail "no oxide thickness for $model"
-    }
-    expr {$epsilon_ox / [dict get $oxide $model]}
+    expr {$epsilon_ox / [model_value $oxide $model "oxide thickness"]}
+}
+
+# Share of the oxide capacitance that the gate keeps below threshold, where
+# the depletion layer at strong inversion lies in series with the oxide.
+proc hand::depletion_share {model} {
+    variable doping
+    variable epsilon_si
+    variable charge
+    variable thermal
+    variable intrinsic
+    set density [model_value $doping $model doping]
+    set potential [expr {2.0 * $thermal * log($density / $intrinsic)}]
+    set depth [expr {sqrt(2.0 * $epsilon_si * $potential / ($charge * $density))}]
+    set depletion [expr {$epsilon_si / $depth}]
+    expr {$depletion / ([cox $model] + $depletion)}
 }
 
 proc hand::si {word} {
@@ -101,8 +149,8 @@ proc hand::read_netlist {path} {
         set words [regexp -all -inline {\S+} $line]
         switch -regexp -- [string tolower [lindex $words 0]] {
             {^x} {
-                lassign $words name drain gate source bulk model
-                set device [dict create name $name drain $drain gate $gate source $source model $model]
+                lassign $words name drain gate source body model
+                set device [dict create name $name drain $drain gate $gate source $source body $body model $model]
                 foreach word [lrange $words 6 end] {
                     if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
                         dict set device $key [si $value]
@@ -116,6 +164,9 @@ proc hand::read_netlist {path} {
                 lappend devices $device
             }
             {^c} {
+                if {[llength $words] < 4} {
+                    fail "$path: cannot read the capacitor '$line'"
+                }
                 lappend capacitors [list [lindex $words 1] [lindex $words 2] [si [lindex $words 3]]]
             }
         }
@@ -149,23 +200,130 @@ proc hand::wiring_capacitance {capacitors nets} {
     return $total
 }
 
-# Zero-bias junction capacitance of drains and sources on the nets.
-proc hand::junction_capacitance {devices nets} {
+# ------------------------------------------------------------------------------
+# Energy of one edge
+# ------------------------------------------------------------------------------
+
+# How each net moves on one output edge: {net {step source}}, where step is
+# the signed swing (V) and source the supply that delivers the net's charge
+# (empty for a ground or the input's driver). Rails stay and feed their own
+# plates. A net that rises is charged from its supply, one that falls is
+# discharged into a ground.
+proc hand::motion {description levels edge} {
+    variable supplies
+    variable grounds
+    set rising [expr {($edge eq "rise") == ([dict get $description sense] eq "positive_unate")}]
+    set sign [expr {$rising ? 1.0 : -1.0}]
+    set motion [dict create]
+    foreach {net supply} $supplies {
+        dict set motion $net [list 0.0 $net]
+    }
+    foreach net $grounds {
+        dict set motion $net [list 0.0 ""]
+    }
+    dict set motion [dict get $description input] [list [expr {$sign * [dict get $levels vdd]}] ""]
+    foreach {net direction supply} [dict get $description nets] {
+        set step [expr {$sign * ($direction eq "rise" ? 1.0 : -1.0) * [dict get $levels $supply]}]
+        dict set motion $net [list $step [expr {$step > 0 ? $supply : ""}]]
+    }
+    return $motion
+}
+
+# Energy (J) that each supply delivers on one output edge, without the load,
+# as {supply energy ...} and its parts as {{supply part} energy ...}. Every
+# capacitor plate takes C times the change of its voltage across, and the
+# net's source delivers it at its voltage. The gate charge above threshold
+# is channel charge and passes half through the source and half through the
+# drain; below threshold the gate keeps its depletion share of Cox, against
+# the body. Overlap capacitance and crowbar current are left out.
+proc hand::edge_energy {devices capacitors description levels edge} {
+    variable threshold
     variable junction
-    set total 0.0
+    set motion [motion $description $levels $edge]
+    set energy [dict create vdd 0.0 iovdd 0.0]
+    set parts [dict create]
+
+    set present {}
     foreach device $devices {
-        set model [dict get $device model]
-        if {![dict exists $junction $model]} {
-            continue
-        }
-        lassign [dict get $junction $model] bottom side
-        foreach {terminal area perimeter} {drain ad pd source as ps} {
-            if {[dict get $device $terminal] in $nets} {
-                set total [expr {$total + $bottom * [dict get $device $area] + $side * [dict get $device $perimeter]}]
-            }
+        lappend present {*}[dict values [dict filter $device key drain gate source body]]
+    }
+    foreach capacitor $capacitors {
+        lappend present {*}[lrange $capacitor 0 1]
+    }
+    foreach {net direction supply} [dict get $description nets] {
+        if {$net ni $present} {
+            fail "net $net of the description is not in the netlist"
         }
     }
-    return $total
+
+    # Wiring and junctions: C times the change across
+    set plates {}
+    foreach capacitor $capacitors {
+        lassign $capacitor one other farads
+        set part "wiring between [join [lsort [list $one $other]] { and }]"
+        lappend plates [list $one $farads $other $part] [list $other $farads $one $part]
+    }
+    foreach device $devices {
+        set model [dict get $device model]
+        set body [dict get $device body]
+        lassign [model_value $junction $model "junction capacitance"] bottom side
+        foreach {terminal area perimeter} {drain ad pd source as ps} {
+            set net [dict get $device $terminal]
+            set farads [expr {$bottom * [dict get $device $area] + $side * [dict get $device $perimeter]}]
+            lappend plates [list $net $farads $body "junctions of $net"] \
+                           [list $body $farads $net "junctions of $net"]
+        }
+    }
+    foreach plate $plates {
+        lassign $plate net farads across part
+        set charge [expr {$farads * ([step $motion $net] - [step $motion $across])}]
+        deliver $motion $levels $net $charge $part
+    }
+
+    # Gates
+    foreach device $devices {
+        set gate [dict get $device gate]
+        set swing [step $motion $gate]
+        if {$swing == 0} {
+            continue
+        }
+        set model [dict get $device model]
+        set oxide [expr {[dict get $device w] * [dict get $device l] * [cox $model]}]
+        set sign [expr {$swing > 0 ? 1.0 : -1.0}]
+        set limit [model_value $threshold $model threshold]
+        set above [expr {$oxide * max(abs($swing) - $limit, 0.0)}]
+        set below [expr {$oxide * min(abs($swing), $limit) * [depletion_share $model]}]
+        deliver $motion $levels $gate [expr {$sign * ($above + $below)}] "gates on $gate"
+        deliver $motion $levels [dict get $device body] [expr {-$sign * $below}] "depletion of $model on $gate"
+        foreach terminal {source drain} {
+            deliver $motion $levels [dict get $device $terminal] [expr {-$sign * $above / 2.0}] "channel of $model on $gate"
+        }
+    }
+    list $energy $parts
+}
+
+proc hand::step {motion net} {
+    if {![dict exists $motion $net]} {
+        return 0.0
+    }
+    lindex [dict get $motion $net] 0
+}
+
+# Adds the energy of a charge on a net's plates to the supply that feeds
+# it, in the caller's energy and parts.
+proc hand::deliver {motion levels net charge part} {
+    upvar 1 energy energy parts parts
+    if {![dict exists $motion $net]} {
+        return
+    }
+    set source [lindex [dict get $motion $net] 1]
+    if {$source eq ""} {
+        return
+    }
+    set joules [expr {[dict get $levels $source] * $charge}]
+    dict set energy $source [expr {[dict get $energy $source] + $joules}]
+    set key [list $source $part]
+    dict set parts $key [expr {([dict exists $parts $key] ? [dict get $parts $key] : 0.0) + $joules}]
 }
 
 # ------------------------------------------------------------------------------
@@ -179,139 +337,199 @@ proc hand::read_results {path} {
     set handle [open $path]
     set results [string trim [read $handle]]
     close $handle
-    foreach key {corner vdd vddio drive bench} {
+    foreach key {cell corner vdd vddio drive bench rating} {
         if {[catch {dict exists $results $key} found] || !$found} {
             fail "$path has no $key"
+        }
+    }
+    foreach key {vol voh} {
+        foreach group {bench rating} {
+            if {![dict exists $results $group $key]} {
+                fail "$path has no $key in $group"
+            }
         }
     }
     return $results
 }
 
-proc hand::pad_pin {library} {
-    set cell [lib::child $library cell skidpad_out_16ma]
-    lib::child $cell pin pad
+proc hand::pin {library cell name} {
+    lib::child [lib::child $library cell $cell] pin $name
 }
 
-proc hand::delay_entry {library kind slew load} {
-    set timing [lib::child [pad_pin $library] timing]
+proc hand::delay_entry {library cell pad kind slew load} {
+    set timing [lib::child [pin $library $cell $pad] timing]
     lib::entry [lib::table $library [lib::child $timing $kind]] $slew $load
 }
 
-# Rise plus fall energy (pJ) of every internal_power group of the pad.
-proc hand::cycle_energy {library slew load} {
-    set total 0.0
-    set groups [lib::children [pad_pin $library] internal_power]
-    if {[llength $groups] == 0} {
-        fail "the pad has no internal_power"
-    }
-    foreach group $groups {
-        foreach kind {rise_power fall_power} {
-            set total [expr {$total + [lib::entry [lib::table $library [lib::child $group $kind]] $slew $load]}]
+# Energy (pJ) of one supply on one edge, from its internal_power group.
+proc hand::energy_entry {library cell pad supply kind slew load} {
+    foreach group [lib::children [pin $library $cell $pad] internal_power] {
+        if {[lib::attribute $group related_pg_pin] eq $supply} {
+            return [lib::entry [lib::table $library [lib::child $group $kind]] $slew $load]
         }
     }
-    return $total
-}
-
-proc hand::pin_capacitance {library} {
-    set cell [lib::child $library cell skidpad_out_16ma]
-    lib::attribute [lib::child $cell pin c2p] capacitance
+    fail "$cell pin $pad has no internal_power of $supply"
 }
 
 # ------------------------------------------------------------------------------
-# Checks of one corner
+# Checks of one cell at one corner
 # ------------------------------------------------------------------------------
 
-# Rows {name figure estimate ratio low high ok} of one corner.
-proc hand::corner {library results devices capacitors} {
+proc hand::row {name figure estimate low high} {
+    lassign [within $figure $estimate $low $high] ratio ok
+    list $name $figure $estimate $ratio $ok $low $high
+}
+
+# Rows {name figure estimate ratio ok low high} of one cell at one corner.
+proc hand::cell {library cell description results devices capacitors} {
     variable light_pf
     variable heavy_pf
     variable slope_tolerance
+    variable switching_bounds
+    variable rating_tolerance
     variable energy_factor
     variable capacitance_factor
-    variable io_nets
-    variable iol
+    set pad [dict get $description pad]
+    set input [dict get $description input]
     set vddio [dict get $results vddio]
-    set slews [lindex [lib::table $library [lib::child [lib::child [pad_pin $library] timing] cell_fall]] 0]
-    set loads [lindex [lib::table $library [lib::child [lib::child [pad_pin $library] timing] cell_fall]] 1]
-    set slew [lindex $slews 0]
+    set levels [dict create vdd [dict get $results vdd] iovdd $vddio]
+    set table [lib::table $library [lib::child [lib::child [pin $library $cell $pad] timing] cell_fall]]
+    set slew [lindex $table 0 0]
+    set load [lindex $table 1 0]
+    set drive [dict get $results drive]
     set rows {}
 
     # Load part of each delay, 50 to 100 pF
     set step [expr {($heavy_pf - $light_pf) * 1e-12}]
-    set drive [dict get $results drive]
+    set low [expr {1.0 - $slope_tolerance}]
+    set high [expr {1.0 + $slope_tolerance}]
     foreach edge {fall rise} currents {{i_sink_full i_sink_half} {i_source_full i_source_half}} {
-        set figure [expr {([delay_entry $library cell_$edge $slew $heavy_pf] - [delay_entry $library cell_$edge $slew $light_pf]) * 1e-9}]
-        set estimate [expr {[slope $vddio [dict get $drive [lindex $currents 0]] [dict get $drive [lindex $currents 1]]] * $step}]
-        set low [expr {1.0 - $slope_tolerance}]
-        set high [expr {1.0 + $slope_tolerance}]
-        lappend rows [list "cell_$edge 100 pF less 50 pF (ns)" [expr {$figure * 1e9}] [expr {$estimate * 1e9}] {*}[within $figure $estimate $low $high] $low $high]
+        set figure [expr {[delay_entry $library $cell $pad cell_$edge $slew $heavy_pf] - [delay_entry $library $cell $pad cell_$edge $slew $light_pf]}]
+        set estimate [expr {[slope $vddio [dict get $drive [lindex $currents 0]] [dict get $drive [lindex $currents 1]]] * $step * 1e9}]
+        lappend rows [row "cell_$edge 100 pF less 50 pF (ns)" $figure $estimate $low $high]
     }
 
-    # The on-resistance bounds the falling delay from below
-    set resistance [expr {[dict get $results bench vol] / $iol}]
-    set figure [delay_entry $library cell_fall $slew $heavy_pf]
-    set estimate [expr {log(2.0) * $resistance * $heavy_pf * 1e-3}]
-    lappend rows [list "cell_fall 100 pF over ln2 R_on C (ns)" $figure $estimate {*}[within $figure $estimate 1.0 Inf] 1.0 Inf]
+    # Whole delay into the heavy load over ln 2 R_eq C, with the switching
+    # resistance R_eq = 3/4 vddio / I of the stage 2 device at full voltage
+    lassign $switching_bounds low high
+    foreach edge {fall rise} current {i_sink_full i_source_full} {
+        set resistance [expr {0.75 * $vddio / [dict get $drive $current]}]
+        set figure [delay_entry $library $cell $pad cell_$edge $slew $heavy_pf]
+        set estimate [expr {log(2.0) * $resistance * $heavy_pf * 1e-3}]
+        lappend rows [row "cell_$edge 100 pF over ln2 R_eq C (ns)" $figure $estimate $low $high]
+    }
 
-    # Internal energy of a rise and a fall
-    set switched [expr {[gate_capacitance $devices [lrange $io_nets 1 end]] \
-        + [wiring_capacitance $capacitors $io_nets] + [junction_capacitance $devices $io_nets]}]
-    set figure [cycle_energy $library $slew [lindex $loads 0]]
-    set estimate [expr {$switched * $vddio * $vddio * 1e12}]
+    # Pad levels of the DC bench against those at the rated currents
+    set low [expr {1.0 - $rating_tolerance}]
+    set high [expr {1.0 + $rating_tolerance}]
+    lappend rows [row "VOL at IOL [format %g [expr {[dict get $description iol] * 1e3}]] mA (V)" \
+        [dict get $results bench vol] [dict get $results rating vol] $low $high]
+    lappend rows [row "vddio less VOH at IOH [format %g [expr {[dict get $description ioh] * 1e3}]] mA (V)" \
+        [expr {$vddio - [dict get $results bench voh]}] [expr {$vddio - [dict get $results rating voh]}] $low $high]
+
+    # Energy of each supply on each edge
     set low [expr {1.0 / $energy_factor}]
-    lappend rows [list "rise plus fall energy (pJ)" $figure $estimate {*}[within $figure $estimate $low $energy_factor] $low $energy_factor]
+    foreach edge {rise fall} {
+        set estimate [lindex [edge_energy $devices $capacitors $description $levels $edge] 0]
+        foreach supply {iovdd vdd} {
+            set figure [energy_entry $library $cell $pad $supply ${edge}_power $slew $load]
+            lappend rows [row "$edge energy of $supply (pJ)" $figure [expr {[dict get $estimate $supply] * 1e12}] $low $energy_factor]
+        }
+    }
 
-    # c2p capacitance
-    set estimate [expr {([gate_capacitance $devices c2p] + [wiring_capacitance $capacitors c2p]) * 1e12}]
-    set figure [pin_capacitance $library]
+    # Input capacitance
+    set estimate [expr {([gate_capacitance $devices $input] + [wiring_capacitance $capacitors $input]) * 1e12}]
+    set figure [lib::attribute [pin $library $cell $input] capacitance]
     set low [expr {1.0 / $capacitance_factor}]
-    lappend rows [list "c2p capacitance (pF)" $figure $estimate {*}[within $figure $estimate $low $capacitance_factor] $low $capacitance_factor]
+    lappend rows [row "$input capacitance (pF)" $figure $estimate $low $capacitance_factor]
     return $rows
 }
 
-# -lib and -results name either folders, checked corner by corner, or one
-# Liberty file and its results.
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+# Parts of the energy estimate of each edge and supply, largest first,
+# down to a thousandth of the largest.
+proc hand::print_parts {cell corner devices capacitors description levels} {
+    foreach edge {rise fall} {
+        lassign [edge_energy $devices $capacitors $description $levels $edge] energy parts
+        foreach supply {iovdd vdd} {
+            puts [format "PART %-3s %-17s %s edge, %s, estimate %.4g pJ" $corner $cell $edge $supply [expr {[dict get $energy $supply] * 1e12}]]
+            set mine [dict filter $parts script {key value} {expr {[lindex $key 0] eq $supply}}]
+            set sorted [lsort -stride 2 -index 1 -real -decreasing [concat {*}[lmap {key value} $mine {list $key [expr {abs($value)}]}]]]
+            set largest [expr {[llength $sorted] ? [lindex $sorted 1] : 0.0}]
+            foreach {key magnitude} $sorted {
+                if {$magnitude < $largest * 1e-3} {
+                    break
+                }
+                puts [format "PART %-3s %-17s   %-44s %10.5f pJ" $corner $cell [lindex $key 1] [expr {[dict get $mine $key] * 1e12}]]
+            }
+        }
+    }
+}
+
+# -lib names a folder of Liberty files or one of them; the results of each
+# corner lie in RESULTS/CORNER/CELL.results, and the netlists in
+# NETLISTS/CELL.spice.
 proc hand::main {argv} {
     variable libs
     variable results
-    variable netlist
+    variable netlists
+    variable descriptions
+    set show_parts 0
     foreach {option value} $argv {
         switch -- $option {
-            -lib     { set libs [file normalize $value] }
-            -results { set results [file normalize $value] }
-            -netlist { set netlist [file normalize $value] }
-            default  { fail "unknown option '$option' (-lib -results -netlist)" }
+            -lib          { set libs [file normalize $value] }
+            -results      { set results [file normalize $value] }
+            -netlists     { set netlists [file normalize $value] }
+            -descriptions { set descriptions [file normalize $value] }
+            -parts        { set show_parts [string is true -strict $value] }
+            default       { fail "unknown option '$option' (-lib -results -netlists -descriptions -parts)" }
         }
     }
-    set pairs {}
     if {[file isdirectory $libs]} {
-        foreach path [lsort [glob -nocomplain -directory $libs skidpad_*.lib]] {
-            set corner [string range [file rootname [file tail $path]] 8 end]
-            lappend pairs $corner $path [file join $results $corner.results]
-        }
+        set paths [lsort [glob -nocomplain -directory $libs skidpad_*.lib]]
     } else {
-        lappend pairs [file rootname [file tail $libs]] $libs $results
+        set paths [list $libs]
     }
-    if {[llength $pairs] == 0} {
+    if {[llength $paths] == 0} {
         fail "no Liberty file in $libs"
     }
-    lassign [read_netlist $netlist] devices capacitors
+    cells::read $descriptions
     set missed 0
-    foreach {corner path file} $pairs {
+    set checked 0
+    foreach path $paths {
         set library [lib::read $path]
-        set figures [read_results $file]
-        foreach row [corner $library $figures $devices $capacitors] {
-            lassign $row name figure estimate ratio ok low high
-            puts [format "%-4s %-3s %-38s %10.4g %10.4g  ratio %6.3f  bounds %s to %s" \
-                [expr {$ok ? "PASS" : "FAIL"}] [dict get $figures corner] $name $figure $estimate $ratio \
-                [format %.3g $low] [format %.3g $high]]
-            if {!$ok} {
-                incr missed
+        if {![regexp {^skidpad_(\w+)$} [lindex [dict get $library names] 0] -> corner]} {
+            fail "$path: the library is not named skidpad_CORNER"
+        }
+        set cells [lmap group [lib::children $library cell] {lindex [dict get $group names] 0}]
+        if {[llength $cells] == 0} {
+            fail "$path holds no cell"
+        }
+        foreach cell $cells {
+            set description [cells::get $cell]
+            lassign [read_netlist [file join $netlists $cell.spice]] devices capacitors
+            set figures [read_results [file join $results $corner $cell.results]]
+            foreach row [hand::cell $library $cell $description $figures $devices $capacitors] {
+                lassign $row name figure estimate ratio ok low high
+                puts [format "%-4s %-3s %-17s %-38s %10.4g %10.4g  ratio %6.3f  bounds %s to %s" \
+                    [expr {$ok ? "PASS" : "FAIL"}] $corner $cell $name $figure $estimate $ratio \
+                    [format %.3g $low] [format %.3g $high]]
+                incr checked
+                if {!$ok} {
+                    incr missed
+                }
+            }
+            if {$show_parts} {
+                print_parts $cell $corner $devices $capacitors $description \
+                    [dict create vdd [dict get $figures vdd] iovdd [dict get $figures vddio]]
             }
         }
     }
     if {$missed > 0} {
-        fail "$missed figures lie outside their hand estimates"
+        fail "$missed of $checked figures lie outside their hand estimates"
     }
 }
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# char.test  Tests of the characterisation readers, measures and writers
+# char.test  Tests of the corners, descriptions, decks and hand check
 # ==============================================================================
 
 package require Tcl 8.6
@@ -10,10 +10,9 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set work  [file join $root build tests char]
 
-source [file join $root char measure.tcl]
-source [file join $root char corners.tcl]
-source [file join $root char read_liberty.tcl]
+source [file join $root char characterise.tcl]
 source [file join $root char check_hand.tcl]
+source [file join $root char write_liberty.tcl]
 
 file delete -force $work
 file mkdir $work
@@ -21,26 +20,6 @@ file mkdir $work
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-# Writes a waveform file from {time value ...} pairs of one vector per name.
-proc waves_file {name vectors} {
-    global work
-    set path [file join $work $name.txt]
-    set names [dict keys $vectors]
-    set times [dict keys [dict get $vectors [lindex $names 0]]]
-    set lines [list "time [join $names { }]"]
-    foreach time $times {
-        set row [list $time]
-        foreach vector $names {
-            lappend row [dict get $vectors $vector $time]
-        }
-        lappend lines [join $row " "]
-    }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
-}
 
 proc near {a b {tolerance 1e-15}} {
     expr {abs($a - $b) <= $tolerance}
@@ -51,15 +30,33 @@ proc fails {script pattern} {
     expr {$code == 1 && [string match $pattern $message]}
 }
 
-# A ramp of the input at 1 ns and a pad that follows 1 ns later. The pad
-# moves 0 to 3.3 V between 2 and 3 ns, then back between 7 and 8 ns.
-set edges [dict create \
-    v(c2p) {0 0 0.9e-9 0 1.1e-9 1.2 5.9e-9 1.2 6.1e-9 0 10e-9 0} \
-    v(pad) {0 0 0.9e-9 0 1.1e-9 0 5.9e-9 3.3 6.1e-9 3.3 10e-9 0}]
-set edge_waves [dict create \
-    time  {0 1e-9 2e-9 3e-9 6e-9 7e-9 8e-9 10e-9} \
-    v(c2p) {0 0.6 1.2 1.2 0.6 0 0 0} \
-    v(pad) {0 0 0 3.3 3.3 3.3 0 0}]
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc case_results {cell} {
+    global cases
+    string trim [read_text [file join $cases $cell.results]]
+}
+
+# A description file of one cell: the case cell with some keys changed.
+proc description_file {name args} {
+    global work cases
+    cells::read [file join $cases char_cells.tcl]
+    set body [dict merge [cells::get char_case] $args]
+    write_text [file join $work $name.tcl] "describe char_case [list $body]\n"
+}
 
 # ------------------------------------------------------------------------------
 # Corners
@@ -89,280 +86,219 @@ test corners-5 {a missing limits file fails} -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
-# Crossings
+# Cell descriptions
 # ------------------------------------------------------------------------------
 
-test crossing-1 {a rise to 49.9 % never crosses 50 %} -body {
-    fails {measure::first_crossing {0 1 2} {0 0.499 0.499} 0.5 rise} {*never rises*}
+test describe-1 {the project describes both output pads with their ratings and benches} -body {
+    set described [cells::read [file join $root char cells.tcl]]
+    lmap cell {skidpad_out_16ma skidpad_out_8ma} {
+        list [dict get $described $cell iol] [dict get $described $cell ioh] [dict get $described $cell bench] \
+             [dict get $described $cell direction] [dict get $described $cell ports]
+    }
+} -result {{16e-3 16e-3 benches/out_16ma_dc.sp output {c2p iovdd iovss pad vdd vss}} {8e-3 8e-3 benches/out_8ma_dc.sp output {c2p iovdd iovss pad vdd vss}}}
+
+test describe-2 {the case descriptions are read} -body {
+    lsort [dict keys [cells::read [file join $cases char_cells.tcl]]]
+} -result {char_case char_half}
+
+test describe-3 {a cell without a description fails} -body {
+    cells::read [file join $cases char_cells.tcl]
+    fails {cells::get skidpad_out_comp} {*no description of skidpad_out_comp*}
 } -result 1
 
-test crossing-2 {a rise to 50.1 % crosses 50 %, by interpolation} -body {
-    near [measure::first_crossing {0 1 2} {0 0.501 0.501} 0.5 rise] [expr {0.5 / 0.501}]
-} -result 1
+test describe-4 {each broken key of a description fails} -setup {
+    cells::read [file join $cases char_cells.tcl]
+} -body {
+    set results {}
+    foreach {name change pattern} {
+        sense     {sense both}                          {*positive_unate or negative_unate*}
+        function  {function !c2p}                       {*does not fit the sense*}
+        direction {direction inout}                     {*direction is output*}
+        input     {input a2p}                           {*a2p is not among the ports*}
+        iol       {iol 0}                               {*iol must be a positive number*}
+        width     {width wide}                          {*width must be a positive number*}
+        net       {nets {pre up iovdd}}                 {*moves rise or fall*}
+        supply    {nets {pre fall vddio}}               {*swings to vdd or iovdd*}
+        triple    {nets {pre fall}}                     {*triples*}
+        unknown   {colour blue}                         {*unknown key 'colour'*}
+    } {
+        set path [description_file broken_$name {*}$change]
+        lappend results $name [fails {cells::read $path} $pattern]
+    }
+    set results
+} -result {sense 1 function 1 direction 1 input 1 iol 1 width 1 net 1 supply 1 triple 1 unknown 1}
 
-test crossing-3 {a fall to 50.1 % never crosses 50 %} -body {
-    fails {measure::first_crossing {0 1 2} {1 0.501 0.501} 0.5 fall} {*never falls*}
-} -result 1
+test describe-5 {a description without its bench fails, and a missing or empty file} -body {
+    cells::read [file join $cases char_cells.tcl]
+    set path [write_text [file join $work nobench.tcl] "describe char_case [list [dict remove [cells::get char_case] bench]]\n"]
+    list [fails {cells::read $path} {*has no bench*}] \
+         [fails {cells::read [file join $work nothing.tcl]} {*missing*}] \
+         [fails {cells::read [write_text [file join $work none.tcl] "# nothing\n"]} {*describes no cell*}]
+} -result {1 1 1}
 
-test crossing-4 {a fall to 49.9 % crosses 50 %} -body {
-    near [measure::first_crossing {0 1 2} {1 0.499 0.499} 0.5 fall] [expr {0.5 / 0.501}]
-} -result 1
+test describe-6 {characterisation of a cell without a description fails before any run} -body {
+    set code [catch {exec tclsh [file join $root char characterise.tcl] -cells skidpad_out_comp \
+        -out [file join $work noplace] 2>@1} message]
+    list $code [string match {*no description of skidpad_out_comp*} $message] [file exists [file join $work noplace]]
+} -result {1 1 0}
 
-test crossing-5 {a rise is not taken for a fall, nor a fall for a rise} -body {
-    list [measure::crossings {0 1 2 3} {0 1 1 0} 0.5 rise] [measure::crossings {0 1 2 3} {0 1 1 0} 0.5 fall]
-} -result {0.5 2.5}
-
-test crossing-6 {a fall then a rise, the other order} -body {
-    list [measure::crossings {0 1 2 3} {1 0 0 1} 0.5 fall] [measure::crossings {0 1 2 3} {1 0 0 1} 0.5 rise]
-} -result {0.5 2.5}
-
-test crossing-7 {the first crossing after a time} -body {
-    measure::first_crossing {0 1 2 3 4 5} {0 1 0 1 0 1} 0.5 rise 1.0
-} -result 2.5
-
-test crossing-8 {a crossing exactly at the time is not after it} -body {
-    measure::first_crossing {0 1 2 3 4 5} {0 1 0 1 0 1} 0.5 rise 0.5
-} -result 2.5
-
-test crossing-9 {an unknown direction fails} -body {
-    fails {measure::crossings {0 1} {0 1} 0.5 up} {*rise or fall*}
-} -result 1
-
-# ------------------------------------------------------------------------------
-# Edges
-# ------------------------------------------------------------------------------
-
-test edge-1 {rising and falling delays, 50 % to 50 %} -body {
-    list \
-        [near [measure::delay $edge_waves v(c2p) v(pad) rise 0.6 1.65 0 5e-9] 1.5e-9] \
-        [near [measure::delay $edge_waves v(c2p) v(pad) fall 0.6 1.65 5e-9 10e-9] 1.5e-9]
+test describe-7 {characterisation of a described cell without its netlist fails} -body {
+    set code [catch {exec tclsh [file join $root char characterise.tcl] -cells char_case \
+        -descriptions [file join $cases char_cells.tcl] -netlists [file join $work nowhere] 2>@1} message]
+    list $code [string match {*extracted netlist is missing*} $message]
 } -result {1 1}
 
-test edge-2 {rising and falling transitions, 20 % to 80 %} -body {
-    list \
-        [near [measure::transition $edge_waves v(pad) rise 0.66 2.64 0 5e-9] 0.6e-9] \
-        [near [measure::transition $edge_waves v(pad) fall 0.66 2.64 5e-9 10e-9] 0.6e-9]
-} -result {1 1}
-
-test edge-3 {a fall window holds no rise, so the rising delay there fails} -body {
-    fails {measure::delay $edge_waves v(c2p) v(pad) rise 0.6 1.65 5e-9 10e-9} {*never rises*}
-} -result 1
-
-# An output that passes 50 % twice: the later pass is the delay.
-test edge-4 {a ringing output counts at its last pass, early pass first} -body {
-    set waves [dict create time {0 1 2 3 4 5 6} v(a) {0 1 1 1 1 1 1} v(y) {0 0 1 0.2 1 1 1}]
-    measure::delay $waves v(a) v(y) rise 0.5 0.5 0 6
-} -result 2.875
-
-test edge-5 {a ringing output counts at its last pass, late pass first} -body {
-    set waves [dict create time {0 1 2 3 4 5 6} v(a) {0 1 1 1 1 1 1} v(y) {0 0 0.2 0.2 1 0.2 1}]
-    measure::delay $waves v(a) v(y) rise 0.5 0.5 0 6
-} -result 4.875
-
-test edge-6 {the transition runs from the first lower pass to the last upper pass} -body {
-    set waves [dict create time {0 1 2 3 4 5} v(y) {0 0.5 1 0.7 1 1}]
-    near [measure::transition $waves v(y) rise 0.2 0.8 0 5] [expr {3.0 + 1.0 / 3.0 - 0.4}] 1e-12
-} -result 1
-
-test edge-7 {levels in the wrong order fail} -body {
-    fails {measure::transition $edge_waves v(pad) rise 2.64 0.66 0 5e-9} {*not below*}
-} -result 1
-
-test greatest-1 {the greater of two, in either order} -body {
-    list [measure::greatest {1.5e-14 2.5e-14}] [measure::greatest {2.5e-14 1.5e-14}]
-} -result {2.5e-14 2.5e-14}
-
-test greatest-2 {no value fails} -body {
-    fails {measure::greatest {}} {*no value*}
-} -result 1
-
 # ------------------------------------------------------------------------------
-# Charge
+# Decks
 # ------------------------------------------------------------------------------
 
-test charge-1 {a pulse of current, less the standing current} -body {
-    set waves [dict create time {0 1 2 3 4} i(v) {-1e-6 -3e-6 -3e-6 -1e-6 -1e-6}]
-    near [measure::charge $waves i(v) 0 4] 4e-6 1e-18
-} -result 1
+set corner_tt [dict create name tt process tt vdd 1.2 temp 25 vddio 3.3 lib {}]
 
-test charge-2 {a source that takes current back gives a negative charge} -body {
-    set waves [dict create time {0 1 2 3 4} i(v) {0 2e-6 2e-6 0 0}]
-    near [measure::charge $waves i(v) 0 4] -4e-6 1e-18
-} -result 1
-
-test charge-3 {a window outside the run fails} -body {
-    set waves [dict create time {0 1 2} i(v) {0 0 0}]
-    fails {measure::charge $waves i(v) 0 3} {*outside the run*}
-} -result 1
-
-# ------------------------------------------------------------------------------
-# ngspice output
-# ------------------------------------------------------------------------------
-
-test waves-1 {a wrdata file is read by vector name} -body {
-    set path [waves_file good {v(c2p) {0 0 1e-9 1.2} v(pad) {0 0 1e-9 3.3}}]
-    set waves [measure::read_waves $path]
-    list [dict get $waves time] [dict get $waves v(pad)]
-} -result {{0 1e-9} {0 3.3}}
-
-test waves-2 {a missing wrdata file fails} -body {
-    fails {measure::read_waves [file join $work nothing.txt]} {*missing*}
-} -result 1
-
-test waves-3 {a line with more fields than names fails} -body {
-    fails {measure::read_waves [file join $cases char_garbled.txt]} {*3 are named*}
-} -result 1
-
-test waves-4 {a NaN fails} -body {
-    set path [waves_file nan {v(pad) {0 0 1e-9 nan}}]
-    fails {measure::read_waves $path} {*no finite number*}
-} -result 1
-
-test waves-5 {a word that is no number fails} -body {
-    set path [waves_file word {v(pad) {0 0 1e-9 high}}]
-    fails {measure::read_waves $path} {*no finite number*}
-} -result 1
-
-test waves-6 {time that goes back fails} -body {
-    set path [file join $work back.txt]
-    set handle [open $path w]
-    puts $handle "time v(pad)\n0 0\n2e-9 1\n1e-9 2"
-    close $handle
-    fails {measure::read_waves $path} {*goes back*}
-} -result 1
-
-test waves-7 {an empty file fails} -body {
-    set path [file join $work empty.txt]
-    close [open $path w]
-    fails {measure::read_waves $path} {*empty*}
-} -result 1
-
-test waves-8 {a vector that the file lacks fails} -body {
-    set waves [measure::read_waves [waves_file lacks {v(pad) {0 0 1e-9 1}}]]
-    fails {measure::vector $waves i(vvdd)} {*no vector*}
-} -result 1
-
-test log-1 {figures of print and meas lines} -body {
-    set values [measure::read_log [file join $cases char_good.out]]
-    list [measure::value $values leak0_vdd] [measure::value $values delay_rise]
-} -result {6.238282e-11 7.344779e-10}
-
-test log-2 {a failed measure fails the log} -body {
-    fails {measure::read_log [file join $cases char_failed_meas.out]} {*delay_fall*}
-} -result 1
-
-test log-3 {a nan figure fails the log} -body {
-    fails {measure::read_log [file join $cases char_nan.out]} {*leak0_iovdd is 'nan'*}
-} -result 1
-
-test log-4 {a figure that the log lacks fails} -body {
-    set values [measure::read_log [file join $cases char_good.out]]
-    fails {measure::value $values leak1_vdd} {*no figure leak1_vdd*}
-} -result 1
-
-test log-5 {a missing log fails} -body {
-    fails {measure::read_log [file join $work nothing.log]} {*missing*}
-} -result 1
-
-# ------------------------------------------------------------------------------
-# Liberty writer
-# ------------------------------------------------------------------------------
-
-proc write_case {name results} {
-    global root work
-    set path [file join $work $name.results]
-    set handle [open $path w]
-    puts $handle $results
-    close $handle
-    set code [catch {exec tclsh [file join $root char write_liberty.tcl] -results $path -out [file join $work $name] 2>@1} message]
-    list $code $message
+proc job {kind args} {
+    global corner_tt cases
+    cells::read [file join $cases char_cells.tcl]
+    dict merge [dict create kind $kind cell char_case description [cells::get char_case] \
+        corner $corner_tt name char_case_tt_$kind] $args
 }
 
-proc case_results {} {
-    global cases
-    set handle [open [file join $cases char_case.results]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+test deck-1 {an edge deck drives the described input and loads the described pad} -body {
+    set deck [char::edge_deck [job edge slew 0.05 load 5]]
+    list [regexp {(?n)^vin c2p 0 pwl\(0 0 } $deck] [regexp {(?n)^cload pad 0 5p$} $deck] \
+         [regexp {(?n)^xdut c2p iovdd iovss pad vdd vss char_case$} $deck] \
+         [regexp {(?n)^wrdata char_case_tt_edge.txt v\(c2p\) v\(pad\) i\(vin\) } $deck]
+} -result {1 1 1 1}
 
-test liberty-1 {the case library is written and read back, table by table} -body {
-    lassign [write_case written [case_results]] code message
-    set library [lib::read [file join $work written skidpad_case.lib]]
-    set pad [lib::child [lib::child $library cell skidpad_out_16ma] pin pad]
-    set timing [lib::child $pad timing]
-    list $code \
-        [lib::entry [lib::table $library [lib::child $timing cell_fall]] 0.2 50] \
-        [lib::entry [lib::table $library [lib::child $timing cell_rise]] 0.8 100] \
-        [lib::entry [lib::table $library [lib::child $timing fall_transition]] 0.05 5] \
-        [lib::attribute [lib::child [lib::child $library cell skidpad_out_16ma] pin c2p] capacitance] \
-        [lib::attribute [lib::child $library cell skidpad_out_16ma] cell_leakage_power]
-} -result {0 2.65 4.2732 0.24 0.012 135}
+test deck-2 {the rating deck forces the described currents into and out of the pad} -body {
+    set deck [char::rating_deck [job rating]]
+    list [regexp {(?n)^ipad 0 pad 16e-3$} $deck] [regexp {(?n)^alter ipad dc = -16e-3$} $deck]
+} -result {1 1}
 
-test liberty-2 {the written file equals the committed case library} -body {
-    write_case same [case_results]
-    set handle [open [file join $work same skidpad_case.lib]]
-    set written [split [read $handle] \n]
-    close $handle
-    set handle [open [file join $cases char_case.lib]]
-    set committed [split [read $handle] \n]
-    close $handle
-    expr {[lrange $written 5 end] eq [lrange $committed 5 end]}
+test deck-3 {the bench deck takes the corner's supplies} -body {
+    set bench [write_text [file join $work bench.sp] "title\n.param vdd=1.2 vddio=3.3 iload=16m\n.end\n"]
+    set job [job bench]
+    dict set job description bench $bench
+    dict set job corner vdd 1.08
+    dict set job corner vddio 3.0
+    regexp {(?n)^\.param vdd=1.08 vddio=3.0 iload=16m$} [char::bench_deck $job]
 } -result 1
 
-test liberty-3 {results without a table fail} -body {
-    set results [case_results]
-    dict unset results cell_fall
-    lassign [write_case untabled $results] code message
-    list $code [string match {*has no cell_fall*} $message]
-} -result {1 1}
-
-test liberty-4 {a row short of a load fails} -body {
-    set results [case_results]
-    dict set results cell_rise {{1e-9 2e-9 3e-9} {1e-9 2e-9 3e-9 4e-9} {1e-9 2e-9 3e-9 4e-9}}
-    lassign [write_case short $results] code message
-    list $code [string match {*3 entries for 4 loads*} $message]
-} -result {1 1}
-
-test liberty-5 {missing results fail} -body {
-    set code [catch {exec tclsh [file join $root char write_liberty.tcl] -results [file join $work none.results] -out $work 2>@1} message]
-    list $code [string match {*missing*} $message]
+test deck-4 {a bench without supplies in its parameter line fails, and a missing bench} -body {
+    set job [job bench]
+    dict set job description bench [write_text [file join $work bench_fixed.sp] "title\n.param iload=16m\n.end\n"]
+    set first [fails {char::bench_deck $job} {*has no .param line with vdd and vddio*}]
+    dict set job description bench [file join $work nothing.sp]
+    list $first [fails {char::bench_deck $job} {*DC bench of char_case is missing*}]
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
-# Hand estimates
+# Energy estimate
 # ------------------------------------------------------------------------------
 
-proc hand_rows {library_path results} {
+set levels {vdd 1.2 iovdd 3.3}
+
+proc estimate {devices capacitors edge} {
+    global levels
+    cells::read [file join $::cases char_cells.tcl]
+    lindex [hand::edge_energy $devices $capacitors [cells::get char_case] $levels $edge] 0
+}
+
+# A device with no junction area, so that only its gate counts.
+proc bare {drain gate source body model w l} {
+    dict create name X0 drain $drain gate $gate source $source body $body model $model \
+        w $w l $l ad 0 pd 0 as 0 ps 0
+}
+
+# The described nets must be in the netlist, so each case carries them.
+set quiet [list [bare inb lvl vss vss sg13_hv_nmos 0 0] [bare pre pad iovss iovss sg13_hv_nmos 0 0]]
+
+test energy-1 {a rising net's capacitance to ground costs its supply C V^2 on the rise only} -body {
+    list [near [dict get [estimate $quiet {{pad iovss 100e-15}} rise] iovdd] [expr {100e-15 * 3.3 * 3.3}] 1e-20] \
+         [dict get [estimate $quiet {{pad iovss 100e-15}} fall] iovdd]
+} -result {1 0.0}
+
+test energy-2 {a rising net's capacitance to its own supply costs C V^2 on the fall only} -body {
+    list [near [dict get [estimate $quiet {{pad iovdd 100e-15}} rise] iovdd] 0.0 1e-25] \
+         [near [dict get [estimate $quiet {{pad iovdd 100e-15}} fall] iovdd] [expr {100e-15 * 3.3 * 3.3}] 1e-20]
+} -result {1 1}
+
+test energy-3 {the input's coupling to vdd hands C vdd^2 back on the rise and takes it on the fall} -body {
+    list [near [dict get [estimate $quiet {{c2p vdd 5e-15}} rise] vdd] [expr {-5e-15 * 1.44}] 1e-22] \
+         [near [dict get [estimate $quiet {{c2p vdd 5e-15}} fall] vdd] [expr {5e-15 * 1.44}] 1e-22]
+} -result {1 1}
+
+test energy-4 {a falling net's coupling to vdd costs vdd its swing times vdd on the rise} -body {
+    near [dict get [estimate $quiet {{pre vdd 1e-15}} rise] vdd] [expr {1e-15 * 3.3 * 1.2}] 1e-22
+} -result 1
+
+# The stage 2 NMOS turns off on the rise: half of its channel charge,
+# Cox W L (3.3 V - 0.70 V), leaves through the pad, which iovdd then charges.
+# On the fall iovdd charges the whole gate, channel and depletion share.
+test energy-5 {a gate's channel charge passes half through its drain} -body {
+    set cox [expr {3.9 * 8.854e-12 / 7.4256e-9}]
+    set area [expr {100e-6 * 0.6e-6}]
+    set devices [list [bare pad pre iovss iovss sg13_hv_nmos 100e-6 0.6e-6] [bare inb lvl vss vss sg13_hv_nmos 0 0]]
+    set share [hand::depletion_share sg13_hv_nmos]
+    list [near [dict get [estimate $devices {} rise] iovdd] [expr {0.5 * $cox * $area * 2.6 * 3.3}] 1e-20] \
+         [near [dict get [estimate $devices {} fall] iovdd] [expr {$cox * $area * (2.6 + 0.7 * $share) * 3.3}] 1e-20]
+} -result {1 1}
+
+test energy-6 {the depletion share of each model lies where its doping and oxide put it} -body {
+    lmap {model low high} {sg13_lv_nmos 0.04 0.08 sg13_lv_pmos 0.08 0.13 sg13_hv_nmos 0.20 0.25 sg13_hv_pmos 0.25 0.31} {
+        set share [hand::depletion_share $model]
+        expr {$share > $low && $share < $high}
+    }
+} -result {1 1 1 1}
+
+test energy-7 {a described net that the netlist lacks fails} -body {
+    fails {estimate [list [bare pre pad iovss iovss sg13_hv_nmos 0 0]] {} rise} {*net inb of the description is not in the netlist*}
+} -result 1
+
+test energy-8 {a device of an unknown model fails} -body {
+    fails {estimate [list {*}$quiet [bare pad pre iovss iovss nokit_nmos 1e-6 1e-6]] {} rise} {*no junction capacitance for nokit_nmos*}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Hand check rows
+# ------------------------------------------------------------------------------
+
+proc rows_of {library_path cell {results ""}} {
     global cases
-    lassign [hand::read_netlist [file join $cases char_case.spice]] devices capacitors
-    hand::corner [lib::read $library_path] $results $devices $capacitors
+    cells::read [file join $cases char_cells.tcl]
+    if {$results eq ""} {
+        set results [case_results $cell]
+    }
+    lassign [hand::read_netlist [file join $cases $cell.spice]] devices capacitors
+    hand::cell [lib::read $library_path] $cell [cells::get $cell] $results $devices $capacitors
 }
 
 proc verdicts {rows} {
     lmap row $rows {lindex $row 4}
 }
 
-# Rewrites the case library through a string map, all pairs at once.
-proc edited_library {name changes} {
-    global cases work
-    set handle [open [file join $cases char_case.lib]]
-    set text [read $handle]
-    close $handle
-    set edited [string map $changes $text]
-    if {$edited eq $text} {
-        error "the case library holds none of $changes"
+# Verdicts by row name of a library written from changed results.
+proc changed_verdicts {name cell changes} {
+    global work
+    set results [case_results $cell]
+    foreach {key value} $changes {
+        dict set results {*}$key $value
     }
-    set path [file join $work $name.lib]
-    set handle [open $path w]
-    puts -nonewline $handle $edited
-    close $handle
-    return $path
+    set path [write_text [file join $work $name.results] $results]
+    exec tclsh [file join $::root char write_liberty.tcl] -results $path -out [file join $work $name]
+    set verdicts {}
+    foreach row [rows_of [file join $work $name skidpad_case.lib] $cell $results] {
+        dict set verdicts [lindex $row 0] [lindex $row 4]
+    }
+    return $verdicts
 }
 
-test hand-1 {the case library meets every hand estimate} -body {
-    verdicts [hand_rows [file join $cases char_case.lib] [case_results]]
-} -result {1 1 1 1 1}
+proc scaled {table factor} {
+    lmap row $table {lmap value $row {expr {$value * $factor}}}
+}
+
+test hand-1 {the case library meets every hand estimate, cell by cell} -body {
+    list [verdicts [rows_of [file join $cases char_case.lib] char_case]] \
+         [verdicts [rows_of [file join $cases char_case.lib] char_half]]
+} -result {{1 1 1 1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1 1 1}}
 
 test hand-2 {the slope estimate, from the mean of two currents} -body {
     near [hand::slope 3.3 0.072 0.066] [expr {1.65 / 0.069}] 1e-12
@@ -373,50 +309,159 @@ test hand-3 {a ratio just inside and just outside the bounds} -body {
          [lindex [hand::within 0.9001 1.0 0.9 1.1] 1] [lindex [hand::within 0.8999 1.0 0.9 1.1] 1]
 } -result {1 0 1 0}
 
-test hand-4 {falling delays twice as long fail} -body {
-    set path [edited_library doubled {"1.5, 1.75, 2.6, 3.7957" "3, 3.5, 5.2, 7.5914"}]
-    lindex [verdicts [hand_rows $path [case_results]]] 0
+test hand-4 {a figure below zero meets an estimate below zero, and fails one above} -body {
+    list [lindex [hand::within -0.0037 -0.0034 0.714 1.4] 1] [lindex [hand::within -0.0037 0.0034 0.714 1.4] 1] \
+         [fails {hand::within 1.0 0 0.9 1.1} {*estimate is zero*}]
+} -result {1 0 1}
+
+# Every row fails at twice and at half its figure. The delay tables move
+# the slope rows and the ln2 rows together.
+test hand-5 {each row fails with its figure doubled and with it halved} -body {
+    set results {}
+    foreach factor {2.0 0.5} {
+        foreach cell {char_case char_half} {
+            set base [case_results $cell]
+            foreach {key rows} {
+                cell_fall         {{cell_fall 100 pF less 50 pF (ns)} {cell_fall 100 pF over ln2 R_eq C (ns)}}
+                cell_rise         {{cell_rise 100 pF less 50 pF (ns)} {cell_rise 100 pF over ln2 R_eq C (ns)}}
+                rise_energy_iovdd {{rise energy of iovdd (pJ)}}
+                rise_energy_vdd   {{rise energy of vdd (pJ)}}
+                fall_energy_iovdd {{fall energy of iovdd (pJ)}}
+                fall_energy_vdd   {{fall energy of vdd (pJ)}}
+            } {
+                set verdicts [changed_verdicts ${cell}_${key}_$factor $cell [list $key [scaled [dict get $base $key] $factor]]]
+                foreach row $rows {
+                    lappend results [dict get $verdicts $row]
+                }
+            }
+            set verdicts [changed_verdicts ${cell}_capacitance_$factor $cell [list \
+                rise_capacitance [expr {[dict get $base rise_capacitance] * $factor}] \
+                fall_capacitance [expr {[dict get $base fall_capacitance] * $factor}]]]
+            lappend results [dict get $verdicts {c2p capacitance (pF)}]
+        }
+    }
+    lsort -unique $results
 } -result 0
 
-test hand-5 {falling delays half as long fail} -body {
-    set path [edited_library halved {"1.5, 1.75, 2.6, 3.7957" "0.75, 0.875, 1.3, 1.89785"}]
-    lindex [verdicts [hand_rows $path [case_results]]] 0
-} -result 0
-
-test hand-6 {rise and fall swapped fail on both edges} -body {
-    set path [edited_library swapped {"1, 1.3, 2.3, 3.7732" "1.5, 1.75, 2.6, 3.7957" "1.5, 1.75, 2.6, 3.7957" "1, 1.3, 2.3, 3.7732"}]
-    lrange [verdicts [hand_rows $path [case_results]]] 0 1
+# The rating deck runs at the description's currents; a description with
+# IOL or IOH doubled puts its pad levels about twice as far from the rails.
+test hand-6 {pad levels of a doubled rating fail against the bench, in both rows} -body {
+    set base [case_results char_case]
+    set verdicts [changed_verdicts rating_doubled char_case [list \
+        {rating vol} [expr {2.0 * [dict get $base rating vol]}] \
+        {rating voh} [expr {3.3 - 2.0 * (3.3 - [dict get $base rating voh])}]]]
+    list [dict get $verdicts {VOL at IOL 16 mA (V)}] [dict get $verdicts {vddio less VOH at IOH 16 mA (V)}]
 } -result {0 0}
 
-test hand-7 {energy twice as large fails, and half as large} -body {
-    set twice [edited_library energy_twice {"2, 2, 2, 2" "4, 4, 4, 4" "1.95, 1.95, 1.95, 1.95" "3.9, 3.9, 3.9, 3.9"}]
-    set half [edited_library energy_half {"2, 2, 2, 2" "1, 1, 1, 1" "1.95, 1.95, 1.95, 1.95" "0.975, 0.975, 0.975, 0.975"}]
-    list [lindex [verdicts [hand_rows $twice [case_results]]] 3] [lindex [verdicts [hand_rows $half [case_results]]] 3]
+test hand-7 {a bench level just inside 2 % passes, just outside fails} -body {
+    lmap factor {1.0199 1.0201} {
+        dict get [changed_verdicts bench_$factor char_case [list {bench vol} [expr {0.2 * $factor}]]] {VOL at IOL 16 mA (V)}
+    }
+} -result {1 0}
+
+# The load's C vddio^2 taken off the falling edge instead of the rising one
+test hand-8 {energy with the load taken off the wrong edge fails both iovdd rows} -body {
+    set base [case_results char_case]
+    set loads [dict get $base loads]
+    set rise [lmap row [dict get $base rise_energy_iovdd] {lmap value $row load $loads {expr {$value + $load * 1e-12 * 3.3 * 3.3}}}]
+    set fall [lmap row [dict get $base fall_energy_iovdd] {lmap value $row load $loads {expr {$value - $load * 1e-12 * 3.3 * 3.3}}}]
+    set verdicts [changed_verdicts swapped char_case [list rise_energy_iovdd $rise fall_energy_iovdd $fall]]
+    list [dict get $verdicts {rise energy of iovdd (pJ)}] [dict get $verdicts {fall energy of iovdd (pJ)}] \
+         [dict get $verdicts {rise energy of vdd (pJ)}]
+} -result {0 0 1}
+
+test hand-9 {vdd energies of the two edges exchanged fail both vdd rows} -body {
+    set base [case_results char_case]
+    set verdicts [changed_verdicts vdd_swapped char_case [list \
+        rise_energy_vdd [dict get $base fall_energy_vdd] fall_energy_vdd [dict get $base rise_energy_vdd]]]
+    list [dict get $verdicts {rise energy of vdd (pJ)}] [dict get $verdicts {fall energy of vdd (pJ)}]
 } -result {0 0}
 
-test hand-8 {c2p capacitance twice as large fails, and half as large} -body {
-    set twice [edited_library capacitance_twice {"capacitance : 0.012 ;" "capacitance : 0.024 ;"}]
-    set half [edited_library capacitance_half {"capacitance : 0.012 ;" "capacitance : 0.006 ;"}]
-    list [lindex [verdicts [hand_rows $twice [case_results]]] 4] [lindex [verdicts [hand_rows $half [case_results]]] 4]
-} -result {0 0}
-
-test hand-9 {a library without cell_fall fails} -body {
-    set path [edited_library nofall {"cell_fall (delay_3x4)" "cell_other (delay_3x4)"}]
-    fails {hand_rows $path [case_results]} {*has no cell_fall*}
+test hand-10 {a library without cell_fall fails} -body {
+    fails {rows_of [file join $cases char_case_nofall.lib] char_case} {*has no cell_fall*}
 } -result 1
 
-test hand-10 {results without stage 2 currents fail} -body {
-    set path [file join $work nodrive.results]
-    set results [case_results]
-    dict unset results drive
-    set handle [open $path w]
-    puts $handle $results
-    close $handle
-    fails {hand::read_results $path} {*has no drive*}
-} -result 1
+test hand-11 {results without stage 2 currents or rated levels fail} -body {
+    set results [case_results char_case]
+    set one [write_text [file join $work nodrive.results] [dict remove $results drive]]
+    set other [write_text [file join $work norating.results] [dict remove $results rating]]
+    list [fails {hand::read_results $one} {*has no drive*}] [fails {hand::read_results $other} {*has no rating*}]
+} -result {1 1}
 
-test hand-11 {a missing netlist fails} -body {
-    fails {hand::read_netlist [file join $work nothing.spice]} {*missing*}
-} -result 1
+test hand-12 {a missing netlist fails, and a capacitor line that is cut off} -body {
+    set path [write_text [file join $work cut.spice] "X0 a b c d sg13_hv_nmos w=1u l=1u ad=0 pd=0 as=0 ps=0\nC1 a b\n"]
+    list [fails {hand::read_netlist [file join $work nothing.spice]} {*missing*}] \
+         [fails {hand::read_netlist $path} {*cannot read the capacitor*}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Hand check as a process
+# ------------------------------------------------------------------------------
+
+# Runs check_hand.tcl on a library in a folder of its own, with the case
+# results under RESULTS/case/; returns {code output}.
+proc check_process {library {descriptions ""}} {
+    global root cases work
+    if {$descriptions eq ""} {
+        set descriptions [file join $cases char_cells.tcl]
+    }
+    set results [file join $work process_results]
+    file mkdir [file join $results case]
+    foreach cell {char_case char_half} {
+        file copy -force [file join $cases $cell.results] [file join $results case]
+    }
+    set code [catch {exec tclsh [file join $root char check_hand.tcl] -lib $library -results $results \
+        -netlists $cases -descriptions $descriptions 2>@1} output]
+    list $code $output
+}
+
+test process-1 {the case library passes: exit 0 and a PASS line for every row of both cells} -body {
+    lassign [check_process [file join $cases char_case.lib]] code output
+    list $code [regexp -all -line {^PASS case char_case } $output] [regexp -all -line {^PASS case char_half } $output] \
+         [regexp -all -line {^FAIL} $output]
+} -result {0 11 11 0}
+
+test process-2 {delays of one cell doubled: non-zero exit and the failing rows of that cell} -body {
+    set half [case_results char_half]
+    dict set half cell_fall [scaled [dict get $half cell_fall] 2.0]
+    set path [write_text [file join $work doubled.results] $half]
+    exec tclsh [file join $root char write_liberty.tcl] -results [file join $cases char_case.results] \
+        -results $path -out [file join $work doubled]
+    lassign [check_process [file join $work doubled skidpad_case.lib]] code output
+    list $code \
+        [regexp -line {^FAIL case char_half\s+cell_fall 100 pF less 50 pF} $output] \
+        [regexp -line {^FAIL case char_half\s+cell_fall 100 pF over ln2 R_eq C} $output] \
+        [regexp -all -line {^FAIL case char_case } $output] \
+        [string match {*2 of 22 figures lie outside their hand estimates*} $output]
+} -result {1 1 1 0 1}
+
+test process-3 {energies doubled: non-zero exit and the energy rows} -body {
+    set results [case_results char_case]
+    foreach key {rise_energy_iovdd fall_energy_iovdd rise_energy_vdd fall_energy_vdd} {
+        dict set results $key [scaled [dict get $results $key] 2.0]
+    }
+    set path [write_text [file join $work energy.results] $results]
+    exec tclsh [file join $root char write_liberty.tcl] -results $path -out [file join $work energy]
+    lassign [check_process [file join $work energy skidpad_case.lib]] code output
+    list $code [regexp -all -line {^FAIL case char_case\s+(rise|fall) energy of} $output]
+} -result {1 4}
+
+test process-4 {a library cell without a description fails} -body {
+    set other [write_text [file join $work other_cells.tcl] "describe char_half [list [cells::get char_half]]\n"]
+    lassign [check_process [file join $cases char_case.lib] $other] code output
+    list $code [string match {*no description of char_case*} $output]
+} -result {1 1}
+
+test process-5 {a library that is not named for its corner fails} -body {
+    set text [string map {"library (skidpad_case)" "library (case)"} [read_text [file join $cases char_case.lib]]]
+    set path [write_text [file join $work unnamed skidpad_case.lib] $text]
+    lassign [check_process $path] code output
+    list $code [string match {*is not named skidpad_CORNER*} $output]
+} -result {1 1}
+
+test process-6 {a missing Liberty folder fails} -body {
+    lassign [check_process [file join $work nowhere]] code output
+    list $code [string match {*missing*} $output]
+} -result {1 1}
 
 cleanupTests
