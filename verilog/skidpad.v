@@ -10,7 +10,7 @@
 `celldefine
 module skidpad_out_16ma (c2p, pad, iovdd, iovss, vdd, vss);
     input c2p;
-    inout pad;
+    output pad;
     inout iovdd;
     inout iovss;
     inout vdd;
