@@ -35,24 +35,7 @@ describe skidpad_out_16ma {
 # Metal-option half drive of the same layout
 # ------------------------------------------------------------------------------
 
-describe skidpad_out_8ma {
-    ports     {c2p iovdd iovss pad vdd vss}
-    width     80.0
-    input     c2p
-    pad       pad
-    direction output
-    function  c2p
-    sense     positive_unate
-    bench     benches/out_8ma_dc.sp
-    figures   {vol voh}
-    iol       8e-3
-    ioh       8e-3
-    nets {
-        x1_inb fall vdd
-        x1_a   fall iovdd
-        x1_b   rise iovdd
-        lvl    rise iovdd
-        pre    fall iovdd
-        pad    rise iovdd
-    }
-}
+describe skidpad_out_8ma [like skidpad_out_16ma \
+    bench benches/out_8ma_dc.sp \
+    iol   8e-3 \
+    ioh   8e-3]

@@ -98,6 +98,14 @@ proc cells::read {path} {
     return $described
 }
 
+# A description that differs from an earlier one in the keys given.
+proc cells::like {cell args} {
+    if {[llength $args] % 2 != 0} {
+        fail "a description like $cell takes keys and values"
+    }
+    dict merge [get $cell] $args
+}
+
 proc cells::get {cell} {
     variable described
     if {![dict exists $described $cell]} {

@@ -136,13 +136,21 @@ test describe-5 {a description without its bench fails, and a missing or empty f
          [fails {cells::read [write_text [file join $work none.tcl] "# nothing\n"]} {*describes no cell*}]
 } -result {1 1 1}
 
-test describe-6 {characterisation of a cell without a description fails before any run} -body {
+test describe-6 {a description like another differs in the keys given only} -body {
+    set described [cells::read [file join $root char cells.tcl]]
+    set full [dict get $described skidpad_out_16ma]
+    set half [dict get $described skidpad_out_8ma]
+    list [lsort [lmap key [dict keys $full] {expr {[dict get $full $key] eq [dict get $half $key] ? [continue] : $key}}]] \
+         [fails {cells::like skidpad_out_16ma iol} {*takes keys and values*}]
+} -result {{bench ioh iol} 1}
+
+test describe-7 {characterisation of a cell without a description fails before any run} -body {
     set code [catch {exec tclsh [file join $root char characterise.tcl] -cells skidpad_out_comp \
         -out [file join $work noplace] 2>@1} message]
     list $code [string match {*no description of skidpad_out_comp*} $message] [file exists [file join $work noplace]]
 } -result {1 1 0}
 
-test describe-7 {characterisation of a described cell without its netlist fails} -body {
+test describe-8 {characterisation of a described cell without its netlist fails} -body {
     set code [catch {exec tclsh [file join $root char characterise.tcl] -cells char_case \
         -descriptions [file join $cases char_cells.tcl] -netlists [file join $work nowhere] 2>@1} message]
     list $code [string match {*extracted netlist is missing*} $message]

@@ -22,22 +22,6 @@ describe char_case {
     }
 }
 
-describe char_half {
-    ports     {c2p iovdd iovss pad vdd vss}
-    width     80.0
-    input     c2p
-    pad       pad
-    direction output
-    function  c2p
-    sense     positive_unate
-    bench     benches/out_16ma_dc.sp
-    figures   {vol voh}
-    iol       8e-3
-    ioh       8e-3
-    nets {
-        inb fall vdd
-        lvl rise iovdd
-        pre fall iovdd
-        pad rise iovdd
-    }
-}
+describe char_half [like char_case \
+    iol 8e-3 \
+    ioh 8e-3]
