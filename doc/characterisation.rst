@@ -1,34 +1,56 @@
 ..
    ==============================================================================
-   characterisation.rst  Liberty characterisation of skidpad_out_16ma
+   characterisation.rst  Liberty characterisation of the output pads
    ==============================================================================
 
-=====================================
-skidpad_out_16ma characterisation
-=====================================
+==============================
+Output pad characterisation
+==============================
 
 1. Design
 =========
 
-skidpad_out_16ma is characterised on the netlist that ``signoff extract`` writes (build/extracted/skidpad_out_16ma.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. The driver reads those corners at run time. c2p swings 0 V to vdd and the pad swings 0 V to vddio, and both are driven and loaded directly, with no package.
+Every cell of the sign-off configuration's library is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. The driver reads those corners at run time. The input swings 0 V to vdd and the pad swings 0 V to vddio, and both are driven and loaded directly, with no package.
 
-Every run starts from the operating point with c2p low, ramps c2p up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. The Tcl measurement code takes the delays, slews, energies and the c2p charge from those files by linear interpolation. Further runs per corner give the leakage in each state, the stage 2 currents and the project's DC bench (out_16ma_dc). The generated views are listed in the following table.
+All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state, the stage 2 currents, the pad levels at the rated currents and the cell's DC bench.
+
+The description of each cell holds the keys in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 22 39 39
 
-   * - view
-     - written by
-   * - build/lib/skidpad_tt.lib, skidpad_ss.lib, skidpad_ff.lib
-     - char/write_liberty.tcl from build/char/CORNER.results
-   * - build/verilog/skidpad.v
-     - char/write_verilog.tcl from build/lib/skidpad_tt.lib
+   * - key
+     - skidpad_out_16ma
+     - skidpad_out_8ma
+   * - ports, in order
+     - c2p iovdd iovss pad vdd vss
+     - c2p iovdd iovss pad vdd vss
+   * - width (um)
+     - 80
+     - 80
+   * - arc
+     - c2p to pad, positive_unate, function c2p
+     - c2p to pad, positive_unate, function c2p
+   * - pad pin direction
+     - output
+     - output
+   * - DC bench and figures
+     - out_16ma_dc, vol and voh
+     - out_8ma_dc, vol and voh
+   * - IOL and IOH
+     - 16 mA
+     - 8 mA
+   * - nets that swing when c2p rises
+     - x1_inb falls on vdd, x1_a falls, x1_b rises, lvl rises, pre falls and pad rises on iovdd
+     - the same
+
+skidpad_out_8ma is described, and is characterised once it stands in the configuration's cell list. The figures below are those of skidpad_out_16ma.
 
 2. Conditions
 =============
 
-The tables span the slews and loads in the following table. Slews are measured between 20 % and 80 % of the swing, and delays from 50 % of vdd on c2p to 50 % of vddio on the pad. An input ramp with a slew of s therefore lasts s / 0.6 from rail to rail, which is the straight ramp that the sign-off uses by default.
+The tables span the slews and loads in the following table. Slews are measured between 20 % and 80 % of the swing, and delays from 50 % of vdd on the input to 50 % of vddio on the pad. An input ramp with a slew of s therefore lasts s / 0.6 from rail to rail, which is the straight ramp that the sign-off uses by default.
 
 .. list-table::
    :header-rows: 1
@@ -41,16 +63,53 @@ The tables span the slews and loads in the following table. Slews are measured b
    * - load (pF)
      - 5, 15, 50, 100
 
-Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.5 ns per pF of load, and a run fails if the pad has not settled within 0.5 % of vddio by the end of it.
+Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.5 ns per pF of load. The pad must lie within 0.5 % of vddio of its old rail when a window opens and of its new rail when it closes, or the run fails.
 
-The energy of an edge is the charge that each supply delivers over its window, less the standing current at the end of the window, times the supply voltage. rise_power is less the load's C · vddio², which iovdd delivers on the rising edge. Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15. The gate current that the driver of c2p delivers is not in it, and at ff with c2p high it adds 180 pW. cell_leakage_power is the mean of the two states. The pin capacitance of c2p is the charge of the c2p source over its swing, the larger of all runs.
+The energy of an edge is, for each supply, the charge that it delivers over the window, less the standing current at the end of the window, times its voltage. On the pad's rising edge the load's C · vddio² is taken off iovdd, which charges it, as the sign-off's arcs check takes it. An edge on which the supplies together deliver less than nothing fails the characterisation. One supply alone may deliver less than nothing, and section 5.4 explains where vdd does.
 
-The LEF abstract states the pad pin as INOUT, as the kit's abstracts do, so the Liberty and Verilog views state it as inout too. It carries the function c2p, which makes it the cell's output for the sign-off.
+Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15, and cell_leakage_power is the mean of the two states. The pad must sit within 10 % of vddio of the rail that c2p asks for in both states. The pin capacitance of c2p is the charge of its source over its swing, the larger of all runs and of the two edges.
 
-3. Results
+3. Views
+========
+
+The views are written as listed in the following table. Each Liberty file holds every characterised cell of its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - view
+     - written by
+   * - build/lib/skidpad_tt.lib, skidpad_ss.lib, skidpad_ff.lib
+     - char/write_liberty.tcl from build/char/CORNER/CELL.results
+   * - build/verilog/skidpad.v, one module per cell
+     - char/write_verilog.tcl from build/lib/skidpad_tt.lib
+
+The pad pin is an output with the function of its description, and the Verilog model declares it ``output``. Its max_capacitance is the largest load of the tables, 100 pF. Its max_transition is the slowest entry of its rise and fall transition tables, rounded up in the fourth digit, so that a timer reports no slew violation inside the characterised range. The library's default_max_transition of 1.6 ns applies to c2p only. The limits of the pad pin are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - pad pin limit
+     - tt
+     - ss
+     - ff
+   * - max_capacitance (pF)
+     - 100
+     - 100
+     - 100
+   * - max_transition (ns)
+     - 4.089
+     - 6.328
+     - 2.829
+
+The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p. With 50 pF and with 100 pF on the pad port it reports no slew or capacitance violation. At 100.5 pF it reports both, and a copy of the library without the pad's max_transition reports the slew violation at 50 pF.
+
+4. Results
 ==========
 
-The main figures of the three libraries are listed in the following table. Delays and slews are given at an input slew of 0.2 ns, and energy at 0.05 ns and 5 pF.
+The main figures of skidpad_out_16ma are listed in the following table. Delays and slews are given at an input slew of 0.2 ns, and energies at 0.05 ns and 5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -84,10 +143,22 @@ The main figures of the three libraries are listed in the following table. Delay
      - 3.213
      - 5.021
      - 2.288
-   * - rise plus fall energy (pJ)
-     - 29.51
-     - 23.58
-     - 37.60
+   * - rise_power of iovdd (pJ)
+     - 14.285
+     - 11.465
+     - 18.161
+   * - rise_power of vdd (pJ)
+     - -0.0037
+     - -0.0026
+     - -0.0051
+   * - fall_power of iovdd (pJ)
+     - 15.175
+     - 12.080
+     - 19.376
+   * - fall_power of vdd (pJ)
+     - 0.0521
+     - 0.0408
+     - 0.0661
    * - c2p capacitance (fF)
      - 46.3
      - 44.8
@@ -103,111 +174,150 @@ The main figures of the three libraries are listed in the following table. Delay
 
 The Verilog model holds cell_rise and cell_fall of the tt library at 0.2 ns and 15 pF, 1.3964 ns and 1.8034 ns.
 
-4. Hand estimates
+The leakage does not hold the gate current that the driver of c2p delivers. At ff with c2p high the sign-off's arcs check finds 313.7 pW from all sources against the 133.5 pW of the library, so that current adds 180 pW.
+
+5. Hand estimates
 =================
 
-The sign-off simulates the delay and slew tables again within 5 %, and the capacitance, leakage and energy only within a factor of 1.35. char/check_hand.tcl sets one figure of each kind against an estimate made apart from the characterisation, with bounds that fail a figure off by a factor of 2.
-
-4.1 Delay into a heavy load
----------------------------
-
-The load part of each delay is the delay into 100 pF less the delay into 50 pF, at 0.05 ns. While the pad swings from a rail to half of vddio, the driving stage 2 device has at least vddio / 2 across it and stays saturated, so its current hardly moves. The estimate is therefore the charge 50 pF · vddio / 2 over the mean of the stage 2 currents at vddio and at vddio / 2 across the device, which the stage 2 runs give with the gate fully driven. The bound is 10 %. Since the NMOS and PMOS differ by about 20 % in this slope, the bound also fails rise and fall tables that are exchanged.
-
-The on-resistance R_on = VOL / 16 mA of the DC bench gives the linear resistance near the rail. It bounds the falling delay into 100 pF from below by ln 2 · R_on · C, because the device's current never exceeds Vds / R_on. The bound is three to five times below the delay, so it only catches a gross error, and the saturated current above serves as the estimate. Both are listed in the following table, from the run of section 5.
+The sign-off simulates the delay and slew tables again within 5 %, and the capacitance, leakage and the sum of rise and fall energy only within a factor of 1.35. char/check_hand.tcl sets the other figures of each cell at each corner against estimates made apart from the characterisation. Every row is bounded on both sides, tightly enough to fail a figure off by a factor of 2, and a row outside its bounds makes the script exit non-zero. The rows are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 40 20
 
-   * - figure
+   * - row
+     - estimate
+     - bounds
+   * - cell_fall and cell_rise, 100 less 50 pF
+     - 50 pF · vddio / 2 over the mean stage 2 current
+     - 0.9 to 1.1
+   * - cell_fall and cell_rise, 100 pF
+     - ln 2 · R_eq · 100 pF
+     - 1 to 2
+   * - VOL and vddio less VOH of the DC bench
+     - pad levels at the description's IOL and IOH
+     - 0.98 to 1.02
+   * - rise and fall energy of iovdd and of vdd
+     - charge of the switched nets, section 5.3
+     - 1 / 1.4 to 1.4
+   * - c2p capacitance
+     - gate area times Cox and wiring on c2p
+     - 1 / 1.4 to 1.4
+
+Delays are compared at the smallest slew, and energies at the smallest slew and load.
+
+5.1 Delay into a heavy load
+---------------------------
+
+The load part of each delay is the delay into 100 pF less the delay into 50 pF. While the pad swings from a rail to half of vddio, the driving stage 2 device has at least vddio / 2 across it and stays saturated, so its current hardly moves. The estimate is therefore the charge 50 pF · vddio / 2 over the mean of the stage 2 currents at vddio and at vddio / 2 across the device, which the stage 2 runs give with the gate fully driven. Since the NMOS and PMOS differ by about 20 % in this slope, the bound also fails rise and fall tables that are exchanged.
+
+The whole delay into 100 pF is set against ln 2 · R_eq · C, where R_eq = 3/4 · vddio / I is the switching resistance of the stage 2 device over the first half of the swing, from its current I at full voltage. The delay lies above it by the delay of the level-up and stage 1, and below twice it, because at 100 pF the load part is the larger. The two rows are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure, estimate (ns)
      - tt
      - ss
      - ff
-   * - stage 2 NMOS current at vddio, vddio / 2 (mA)
-     - 71.8, 65.7
-     - 42.6, 38.4
-     - 108.4, 100.2
-   * - stage 2 PMOS current at vddio, vddio / 2 (mA)
-     - 60.9, 52.7
-     - 36.0, 31.0
-     - 96.0, 83.1
-   * - cell_fall, 100 less 50 pF: table, estimate (ns)
+   * - cell_fall, 100 less 50 pF
      - 1.186, 1.200
      - 1.827, 1.852
      - 0.853, 0.863
-   * - cell_rise, 100 less 50 pF: table, estimate (ns)
+   * - cell_rise, 100 less 50 pF
      - 1.427, 1.452
      - 2.197, 2.237
      - 0.987, 1.005
-   * - VOL at 16 mA (V), R_on (ohm)
-     - 0.197, 12.3
-     - 0.337, 21.1
-     - 0.134, 8.4
-   * - cell_fall, 100 pF, and ln 2 · R_on · 100 pF (ns)
-     - 3.769, 0.852
-     - 5.916, 1.460
-     - 2.657, 0.579
+   * - cell_fall, 100 pF, and ln 2 · R_eq · C
+     - 3.769, 2.391
+     - 5.916, 3.663
+     - 2.657, 1.726
+   * - cell_rise, 100 pF, and ln 2 · R_eq · C
+     - 3.740, 2.816
+     - 5.943, 4.328
+     - 2.568, 1.950
 
-4.2 Internal energy
--------------------
+5.2 Pad levels at the rated currents
+------------------------------------
 
-A rise and a fall charge and discharge every node that swings vddio once, so the supplies deliver C · vddio² for each of them. The switched capacitance is the gate area of the HV devices whose gates are on pre, lvl, x1_a and x1_b times their oxide capacitance, plus the extracted wiring on those nets and on the pad, plus the zero-bias junctions of the drains and sources on them. The oxide capacitance follows from toxo of the kit's model cards, 4.65 fF/um² for sg13_hv_nmos (7.43 nm) and 4.97 fF/um² for sg13_hv_pmos (6.95 nm). The junctions take the model cards' bottom and STI sidewall values, 0.86 fF/um² and 0.025 fF/um for the NMOS and 0.81 fF/um² and 0.043 fF/um for the PMOS. The parts of the estimate are listed in the following table.
+A run per cell and corner forces the description's IOL into the pad with c2p low and draws its IOH with c2p high, and the pad levels must equal VOL and VOH of the cell's DC bench within 2 %. The bench sets its own current, so a description whose rating differs from the bench's fails here. VOH is compared as its distance from vddio. skidpad_out_16ma gives VOL = 0.197 V, 0.337 V and 0.134 V and VOH = 3.001 V, 2.491 V and 3.400 V at tt, ss and ff in both runs.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
+5.3 Energy per edge and supply
+------------------------------
 
-   * - part
-     - capacitance (fF)
-   * - gates on pre (stage 2)
-     - 1281
-   * - gates on lvl, x1_a and x1_b
-     - 209
-   * - extracted wiring on pad, pre, lvl, x1_a and x1_b
-     - 589
-   * - drain and source junctions on those nets
-     - 338
-   * - total
-     - 2416
+The estimate follows the charge of every capacitor of the extracted netlist on each edge. Each net of the description moves by its swing, and the rails stay. A capacitor takes, on each plate, C times the change of the voltage across it, and the supply that drives the plate's net at that moment delivers that charge: a rail its own source, a rising net the supply that charges it, and a falling net ground, at no energy. The extracted wiring capacitors and the drain and source junctions at zero bias count this way, with the bottom and STI sidewall values of the kit's model cards.
 
-The crowbar current of stage 1 and stage 2 is not in the estimate, so the table lies above it, and the bound is a factor of 1.4 either way. The comparison is listed in the following table.
+A gate that swings by V holds Cox · W · L · (V - Vt) of channel charge, which leaves or enters half through the source and half through the drain. Below threshold the gate keeps the share Cd / (Cox + Cd) of Cox against the body, where Cd is the depletion capacitance at strong inversion from the substrate doping of the model cards. Cox follows from toxo of the model cards, and Vt is the target of the SG13G2 Process Specification (sections 2.1, 2.2, 2.4 and 2.5), 0.50 V, 0.47 V, 0.70 V and 0.65 V for the LV NMOS, LV PMOS, HV NMOS and HV PMOS. Overlap capacitance and crowbar current are not in the estimate. The comparison is listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 20 20 20
 
-   * - figure
+   * - figure, estimate (pJ), ratio
      - tt
      - ss
      - ff
-   * - rise plus fall energy, table (pJ)
-     - 29.51
-     - 23.58
-     - 37.60
-   * - 2416 fF · vddio² (pJ)
-     - 26.31
-     - 21.74
-     - 31.31
-   * - ratio
-     - 1.12
-     - 1.08
-     - 1.20
+   * - rise energy of iovdd
+     - 14.28, 15.83, 0.90
+     - 11.46, 12.91, 0.89
+     - 18.16, 19.05, 0.95
+   * - rise energy of vdd
+     - -0.0037, -0.0034, 1.08
+     - -0.0026, -0.0026, 0.97
+     - -0.0051, -0.0043, 1.19
+   * - fall energy of iovdd
+     - 15.18, 15.18, 1.00
+     - 12.08, 12.38, 0.98
+     - 19.38, 18.27, 1.06
+   * - fall energy of vdd
+     - 0.0521, 0.0426, 1.22
+     - 0.0408, 0.0330, 1.24
+     - 0.0661, 0.0535, 1.24
 
-4.3 c2p capacitance
+On the rising edge iovdd supplies the channel charge of the stage 2 PMOS, which turns on as pre falls, and half that of the stage 2 NMOS, which leaves through the pad. On the falling edge it charges the stage 2 gates on pre, and half of the PMOS channel charge returns to it. The two edges therefore cost iovdd about the same. Taking the load's C · vddio² off the falling edge instead of the rising one moves 54 pJ at tt and 5 pF from one row to the other, which fails both iovdd rows and makes the falling edge's total negative.
+
+5.4 Negative vdd energy on the rising edge
+------------------------------------------
+
+vdd delivers -0.0037 pJ on the rising edge at tt, so it takes back more charge than it gives. The estimate of -0.0034 pJ names the parts in the following table, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - part of the vdd energy, rising edge
+     - pJ
+   * - extracted wiring between c2p and vdd (4.78 fF), back to vdd as c2p rises
+     - -0.0069
+   * - half the channel charge of the LV inverter's PMOS, back through its source as it turns off
+     - -0.0020
+   * - depletion charge of the same PMOS, back through its body
+     - -0.0003
+   * - wiring between pre and vdd, as pre falls by vddio
+     - 0.0050
+   * - junctions and wiring of x1_inb to vdd, as x1_inb falls
+     - 0.0017
+   * - wiring between lvl and vdd, back to vdd as lvl rises by vddio
+     - -0.0011
+
+c2p's coupling to vdd and the PMOS's channel charge return 0.0092 pJ to vdd as c2p rises, and the falling nets pre and x1_inb draw 0.0067 pJ back from it, so the edge comes out negative. The crowbar current of the LV inverter is not in the estimate, and the ratio of 0.97 to 1.19 leaves little room for it.
+
+5.5 c2p capacitance
 -------------------
 
-c2p drives the gates of the LV inverter of the level-up (1 um and 2 um at 0.13 um) and of the HV pull-down XMPULL_A (10 um at 0.45 um). Their gate area times the oxide capacitance, with 15.4 fF/um² for sg13_lv_nmos and 17.5 fF/um² for sg13_lv_pmos, gives 27.5 fF, and the extracted wiring on c2p adds 19.3 fF, so the estimate is 46.8 fF. The table gives 46.3 fF at tt, 44.8 fF at ss and 48.3 fF at ff, a ratio of 0.96 to 1.03 against a bound of a factor of 1.4.
+c2p drives the gates of the LV inverter of the level-up and of the HV pull-down XMPULL_A. Their gate area times Cox, with the extracted wiring on c2p, gives 46.8 fF. The tables give 46.3 fF at tt, 44.8 fF at ss and 48.3 fF at ff, a ratio of 0.96 to 1.03.
 
-5. Runs
+6. Runs
 =======
 
-The figures of sections 3 and 4 come from the run of 2026-12-19 on this machine (8 cores), made from the project's root with ngspice 45 by the following commands. The characterisation made 45 ngspice runs (36 edge runs and three more at each corner). The runs took 16.1 s on 8 workers and 58.5 s on 2, and the whole script about 5 s more, which goes to reading the waveforms. Both worker counts gave the same figures to the last digit.
+The figures of sections 3 to 5 come from one run on commit 17ba57c, made from the project's root on a machine with 8 cores with ngspice 45, by the following commands after ``make extract``. The characterisation made 48 ngspice runs (36 edge runs and four more at each corner) in 45.6 s on 3 workers, and the whole script took 50.5 s.
 
 .. code-block:: sh
 
-   tclsh char/characterise.tcl
+   tclsh char/characterise.tcl -workers 3 -cells skidpad_out_16ma
    tclsh char/write_liberty.tcl
    tclsh char/write_verilog.tcl
-   tclsh char/check_hand.tcl
+   tclsh char/check_hand.tcl -parts 1
 
-characterise.tcl takes ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. The sign-off items of the views were run with ``signoff run signoff/wip_char.toml --only liberty,logic,arcs -v`` on the same day, and liberty, logic and arcs passed at every corner.
+characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. check_hand.tcl with ``-parts 1`` also prints the parts of each energy estimate. The views were then checked on the same commit with ``signoff run signoff/skidpad.toml --only liberty,logic,arcs,rebuilt``. rebuilt, logic and arcs passed at every corner. liberty passed every item but the pad pin's direction at each corner, because the committed abstract of that commit still states the pad as INOUT.

@@ -56,7 +56,7 @@ The figures are defined as follows.
 
 - Delay runs from 50 % of vdd on c2p to 50 % of vddio on the pad.
 - Transition runs from 10 % to 90 % of vddio on the pad, which are the slew thresholds of the kit's Liberty.
-- Energy per transition is the charge that vdd and iovdd deliver in the 100 ns window of the edge times their voltage, less the standing current at the end of the window (the leakage of the new state). On a rising edge the energy that iovdd gives the load, C times vddio times the pad's swing, is taken out. vss and iovss deliver no energy at 0 V.
+- Energy per transition is the charge that vdd and iovdd deliver in the 100 ns window of the edge, less the standing current at the end of the window (the leakage of the new state), times their voltage. On a rising edge the load's C · vddio² is taken off iovdd. vss and iovss deliver no energy at 0 V. This is the edge measurement of the characterisation, defined in Output pad characterisation, section 2.
 - IOL is the pad current with c2p low and the pad held at 0.4 V. IOH is the pad current with c2p high and the pad held at vddio - 0.4 V = 2.9 V.
 
 At both ends of every edge window the pad must lie within 0.5 % of vddio of its rail. A run that stops early, a failed measure or an ngspice error line fails the whole run. Every ngspice run has one thread and the options method=gear, reltol=1e-4, abstol=1e-13, vntol=1e-7 and chgtol=1e-17.
@@ -74,7 +74,7 @@ skidpad_out_16ma is simulated on the netlist that ``signoff extract`` writes, wi
 
 Without the joined rails it also reported the iovss and iovdd labels as not connected. The kit's netlist puts the bodies of its level-up NMOS on vss and those of its output NMOS on iovss, while both sit in the one p-substrate, which Magic extracts as one net. The kit's own SPICE netlist of the sg13g2_io library therefore stands in for the extracted cell, so the kit's figures hold no wiring capacitance.
 
-The darea and dperim cards of the kit's dantenna diode carry a transit time of 0.7 us. With them, ngspice 45 stopped every transient of the kit cell that was tried (1 pF, 15 pF and 50 pF, several option sets) with "Timestep too small" at the gate antenna diode of the output NMOS, about 1.7 ns after the rising c2p edge. The driver therefore writes a copy of the kit's diode models with the transit time of those two cards set to 0, and every deck of both cells includes that copy. The transit time only adds charge under forward bias, and in these runs the pad stays between -5.5 mV and 3.3025 V. A hand run of the unchanged models into 1 pF, which stops after the rising edge, gave a rising delay and transition within 0.02 ps of the same run with the transit time at 0.
+The darea and dperim cards of the kit's dantenna diode carry a transit time of 0.7 us. With them, ngspice 45 stopped every transient of the kit cell that was tried (1 pF, 15 pF and 50 pF, several option sets) with "Timestep too small" at the gate antenna diode of the output NMOS, about 1.7 ns after the rising c2p edge. The driver therefore writes a copy of the kit's diode models with the transit time of those two cards set to 0, and every deck of both cells includes that copy. The transit time only adds charge under forward bias, and in these runs the kit cell's pad stays between -5.5 mV and 3.303 V, which the driver reports for every netlist. No run with the unchanged models reached the end of an edge, so the effect of the transit time on the figures was not measured.
 
 At 15 pF and 0.1 ns input transition, the kit's typical Liberty library (sg13g2_io_typ_1p2V_3p3V_25C) gives rising and falling delays of 3.15 ns and 2.78 ns and transitions of 3.55 ns and 3.27 ns. The stand-in gives 2.97 ns, 2.58 ns, 3.48 ns and 3.21 ns in the bench of section 3. It is 6 % to 7 % faster on delay and 2 % faster on transition.
 
@@ -185,17 +185,17 @@ Nearly all the energy comes from iovdd, and vdd gives less than 0.06 pJ per edge
 
 The kit's 16 mA pad sinks 6.70 mA at VOL = 0.4 V at tt, so its current name is not a VOL rating at 0.4 V. Stage 2 of skidpad_out_16ma is sized for 16 mA at 0.4 V at ss with a 15 % margin, which takes 4.43 times the kit's NMOS width, and it sinks 30.26 mA at tt. The IOL ratio of 4.52 follows that width ratio. The IOH ratio of 3.76 follows the PMOS width ratio of 3.19 together with the shorter gate.
 
-The wider stage 2 and its tapered stage 1 make the transitions shorter than the kit's by a factor of 3.6 to 4.4 and the delays by a factor of 1.5 to 2.9. They cost 1.9 to 2.9 times the kit's energy per edge. That energy stays inside the cell, because the load's share is taken out, and it changes by less than 3 % between 15 pF and 50 pF. The kit cell's falling-edge energy does depend on the load (7.78 pJ at 15 pF against 5.59 pJ at 50 pF). At 15 pF most of it is drawn from iovdd in the first nanosecond of the pad's fall. Both output gates have the same driver, but the PMOS gate is three times as wide, so in a hand run of the same deck the NMOS gate had reached 3.14 V while the PMOS gate stood at 1.39 V, and both output devices conducted.
+The wider stage 2 and its tapered stage 1 make the transitions shorter than the kit's by a factor of 3.6 to 4.4 and the delays by a factor of 1.5 to 2.9. They cost 1.9 to 2.9 times the kit's energy per edge. That energy stays inside the cell, because the load's share is taken out, and it changes by less than 3 % between 15 pF and 50 pF. The kit cell's falling-edge energy does depend on the load (7.78 pJ at 15 pF against 5.59 pJ at 50 pF). Both of its output gates have drivers of the same size while its PMOS is three times as wide as its NMOS, which points to crowbar current in its output devices during a fast fall, but the gate voltages were not recorded in these runs.
 
 The wiring of skidpad_out_16ma adds 6 % to 20 % to its energy per edge and changes its delays and transitions by at most 2.1 %.
 
 7. Run
 ======
 
-The figures of section 5 and those of the stand-in in section 4 come from one run on 2026-12-19 at 22:16 UTC, made from the project's root on a machine with 8 cores (Intel Xeon at 2.60 GHz) with ngspice 45. It made 9 ngspice runs on 8 workers in 17.4 s. A run with ``-workers 2`` gave the same figures in 38.4 s.
+The figures of section 5 and those of the stand-in in section 4 come from one run on commit 17ba57c on 2026-12-19 at 23:56 UTC, made from the project's root on a machine with 8 cores with ngspice 45. It made 9 ngspice runs on 3 workers in 31.9 s.
 
 .. code-block:: sh
 
-   tclsh char/kit_compare.tcl
+   tclsh char/kit_compare.tcl -workers 3
 
 The driver runs ``signoff extract signoff/kit_compare.toml sg13g2_IOPadOut16mA`` itself, uses the netlist that it writes when it succeeds, and otherwise prints the tool's words and uses the kit's SPICE netlist. The extracted netlist of skidpad_out_16ma was written by ``make extract`` beforehand. The decks, logs and waveforms of the run lie under build/kit_compare/, one folder per worker, and the figures in build/kit_compare/kit_compare.results.
