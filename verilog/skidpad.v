@@ -23,3 +23,24 @@ module skidpad_out_16ma (c2p, pad, iovdd, iovss, vdd, vss);
     endspecify
 endmodule
 `endcelldefine
+
+// skidpad_out_8ma: delays (rise, fall) from its Liberty tables
+//   cell_rise  c2p to pad, slew 0.2 ns, load 15 pF: 1.707 ns
+//   cell_fall  c2p to pad, slew 0.2 ns, load 15 pF: 2.0152 ns
+`timescale 1ns/1ps
+`celldefine
+module skidpad_out_8ma (c2p, pad, iovdd, iovss, vdd, vss);
+    input c2p;
+    output pad;
+    inout iovdd;
+    inout iovss;
+    inout vdd;
+    inout vss;
+
+    assign pad = c2p;
+
+    specify
+        (c2p => pad) = (1.707, 2.0152);
+    endspecify
+endmodule
+`endcelldefine
