@@ -230,11 +230,8 @@ proc char::bench_deck {job} {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*\.param\s} $line] && [regexp {\mvdd=} $line] && [regexp {\mvddio=} $line]} {
-            regsub {\mvdd=\S+} $line "vdd=[dict get $corner vdd]" line
-            regsub {\mvddio=\S+} $line "vddio=[dict get $corner vddio]" line
-            set changed 1
-        }
+        lassign [corners::supply_line $line $corner] found line
+        set changed [expr {$changed || $found}]
         lappend body $line
     }
     if {!$changed} {

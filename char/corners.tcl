@@ -119,3 +119,14 @@ proc corners::read {path} {
     }
     return $corners
 }
+
+# A bench line with vdd and vddio of its .param line set to the corner's.
+# Returns {1 line} for such a line and {0 line} for any other line.
+proc corners::supply_line {line corner} {
+    if {![regexp -nocase {^\s*\.param\s} $line] || ![regexp {\mvdd=} $line] || ![regexp {\mvddio=} $line]} {
+        return [list 0 $line]
+    }
+    regsub {\mvdd=\S+} $line "vdd=[dict get $corner vdd]" line
+    regsub {\mvddio=\S+} $line "vddio=[dict get $corner vddio]" line
+    return [list 1 $line]
+}

@@ -85,6 +85,15 @@ test corners-5 {a missing limits file fails} -body {
     fails {corners::read [file join $cases char_nothing.toml]} {*missing*}
 } -result 1
 
+test corners-6 {a bench's supply line takes the corner's vdd and vddio} -body {
+    corners::supply_line ".param vdd=1.2 vddio=3.3 iload=16m" {vdd 1.08 vddio 3.0}
+} -result {1 {.param vdd=1.08 vddio=3.0 iload=16m}}
+
+test corners-7 {a parameter line without vddio and any other line stay as they are} -body {
+    list [corners::supply_line ".param vdd=1.2 edge=100p" {vdd 1.08 vddio 3.0}] \
+        [corners::supply_line "vvdd vdd 0 {vdd}" {vdd 1.08 vddio 3.0}]
+} -result {{0 {.param vdd=1.2 edge=100p}} {0 {vvdd vdd 0 {vdd}}}}
+
 # ------------------------------------------------------------------------------
 # Cell descriptions
 # ------------------------------------------------------------------------------

@@ -99,11 +99,8 @@ proc sizing::deck_text {bench corner netlist cell} {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*\.param\s} $line] && [regexp {\mvdd=} $line] && [regexp {\mvddio=} $line]} {
-            regsub {\mvdd=\S+} $line "vdd=[dict get $corner vdd]" line
-            regsub {\mvddio=\S+} $line "vddio=[dict get $corner vddio]" line
-            incr supplies
-        }
+        lassign [corners::supply_line $line $corner] found line
+        incr supplies $found
         if {[regexp -nocase {^\s*x} $line]} {
             incr instances [regsub "\\s$written_for\\s*$" $line " $cell" line]
         }
