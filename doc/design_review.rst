@@ -2,7 +2,7 @@
 skid-pad design review
 =======================
 
-The plan of the library was reviewed before design work began, and a second reading of the plan and the specification followed. Each finding below names the failing case, its severity, the fix that the design took (or the reason for none) and the test, run or open row that covers it. An open row is a row of signoff/pending, which CI prints.
+The plan of the library was reviewed before design work began, a second reading of the plan and the specification followed, and the first signed-off cell was then tried from outside as a chip integrator and a library engineer would try it. Each finding below names the failing case, its severity, the fix that the design took (or the reason for none) and the test, run or open row that covers it. An open row is a row of signoff/pending, which CI prints.
 
 1. Findings of the plan review
 ==============================
@@ -168,3 +168,103 @@ The following findings came up while the frame reader and the first layout were 
      - low
      - None in the library's cells, which keep the plan's lengths. The kit QA report will state it.
      - open row ``qa:kit``
+
+4. Findings of the review of the first landing
+==============================================
+
+The first landed cell, skidpad_out_16ma, was tried in OpenSTA with the kit's standard cells, in an OpenROAD pad ring beside kit pads, behind package inductance against the kit's 16 mA pad, and by changing the project's own measurement code to see which test failed. The findings and their repairs are listed in the following table. R25 to R28 concern the views, R29 to R33 the characterisation and its tests, and R34 to R36 the records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R25
+     - OpenSTA with a kit flip-flop driving c2p and 50 pF on the pad reports a max-slew violation on the pad pin, because the library's default_max_transition of 1.6 ns lies below the pad's own slew near 40 pF while max_capacitance allows 100 pF.
+     - high
+     - The pad pin carries max_capacitance, the largest load of its tables, and max_transition, the slowest entry of its transition tables rounded up in the fourth digit, per cell and corner.
+     - tests/sta.test (no violation at 50 and 100 pF, both at 100.5 pF, the slew violation with the old limits), tests/liberty.test (transition-1 to transition-3, capacitance-3)
+   * - R26
+     - The Liberty pad pin of an output-only pad was inout with a function and no three_state, and the abstract stated it INOUT.
+     - medium
+     - The pad pin is an output in Liberty and Verilog, and the abstract takes its direction from the cell class (OUTPUT for PAD OUTPUT). The kit's own abstract states INOUT where its Liberty states output, and ``signoff`` refuses that disagreement in the project's views.
+     - ``signoff`` liberty (pins agree with the abstract) at every corner, tests/write_lef.test (direction by class), tests/liberty.test (write-3)
+   * - R27
+     - The abstract left Metal1 and Metal2 open near the side edges and above y 167, had no Via1 and Via2 obstruction, and obstructed the c2p Metal3 tab, the only place where a router reaches c2p on Metal3.
+     - high
+     - The abstract takes the kit pads' obstructions: Metal1, Via1, Metal2 and Via2 over the whole cell, Metal3 to TopMetal1 from side edge to side edge below the 2.0 um core-edge band, TopMetal2 over the height of its metal. The writer checks pin access on what it writes and refuses a side-edge opening below the band or an obstruction over a core-side pin's tab. The abstract is read from the GDS without Magic, which took the step from about 17 s to 0.3 s per cell.
+     - tests/write_lef.test (openings at each side edge, cover 5 nm short of the band, an obstruction over and into the c2p tab, the kit's 22 abstracts pass), the routing trial flow/route_trial.tcl (c2p reached on the Metal3 tab, no wire below the band)
+   * - R28
+     - The iovdd and iovss rails of the signal pad are cut on TopMetal1 (x 34.36 to 45.64) and TopMetal2 (x 34 to 46) to pass the pad strap, where the kit's signal pads keep every rail whole.
+     - medium
+     - None in the cell, because the pad connection cannot pass under the rails: about 100 mA would cross the PMOS row on Metal1 and Metal2, where about 67 of the 80 um are taken. The ring resistance that one pad adds against a kit pad is measured for each rail and stated in the datasheet.
+     - the resistance driver char/resistance.tcl and its tests, datasheet section on ring and strap resistance
+   * - R29
+     - Taking the load's C·V² off the falling instead of the rising edge passed the unit tests, the hand check and the ``signoff`` arcs check, which judges only rise plus fall.
+     - high
+     - The hand check compares the energy of each edge and supply with an estimate from the netlist's gate, junction and wiring capacitance, and the characterisation refuses an edge on which the supplies together deliver less than nothing. The negative vdd figure of the rising edge (about -0.0037 pJ at tt) is the charge that the c2p wiring to vdd and the channel of the level-up's LV PMOS return to vdd, less what vdd spends on coupling to pre and x1_inb. The hand estimate gives -0.0034 pJ.
+     - tests/char.test (hand-8, the load's energy taken off the wrong edge fails both iovdd rows), the hand check in every ``make char``
+   * - R30
+     - The edge figures, the settle check and the check that the pad follows c2p had no unit test, and the characterisation and the kit comparison measured an edge twice with different energy formulas and settle checks.
+     - medium
+     - One edge measurement in char/measure.tcl serves both, with one energy formula (the load's C·vddio² off iovdd on the rising edge) and one settle check.
+     - tests/measure.test (synthetic waveforms, both edge orders, a case just past each limit, garbled and missing input, interpolation and the charge tail)
+   * - R31
+     - The hand check's exit path could be disabled without a failing test, its ln2 row had no upper bound, and its IOL was a constant.
+     - medium
+     - Every row is bounded on both sides, the delay row uses the equivalent resistance three quarters of vddio over the stage 2 current, and IOL and IOH come from the cell's description and are forced into the pad in a run of their own, whose levels must match the DC bench.
+     - tests/char.test (hand-5, each row fails doubled and halved; hand-6 and hand-7; the script run as a process on a doubled case exits non-zero)
+   * - R32
+     - The characterisation named one cell in its code (cell, ports, bench, area, current).
+     - medium
+     - Each cell is described once in char/cells.tcl, and ``make char`` characterises every cell of the sign-off configuration into one Liberty per corner. skidpad_out_8ma needed a description and no new code.
+     - tests/char.test (describe-1 to describe-8), ``signoff`` liberty, logic and arcs of skidpad_out_16ma and skidpad_out_8ma
+   * - R33
+     - Test gaps: the pick of the larger pin capacitance was tested in one order, the Liberty reader had no truncated or garbled case, 28 of the 41 failure branches of the frame reader could be turned into notes without a failing test, and the wide-space deck had no case for its inductor exclusion or corner-to-corner space and stepped its limits by two grid steps.
+     - medium
+     - The cases were added.
+     - tests/liberty.test (capacitance-1 and capacitance-2), tests/char.test and tests/liberty.test (reader cases), tests/template.test, tests/wide_space.test
+   * - R34
+     - Figures in the sizing, characterisation and kit comparison reports came from runs that were never committed, two reports named an ignored working configuration, and the run times were taken on a commit before the worker pool changed.
+     - medium
+     - The sizing figures come from studies/sizing/run_sizing.tcl and ``signoff sim`` on the committed configuration. The gate-current figure of the characterisation report is taken from the sign-off's own leakage line, and the two hand-run figures of the kit comparison were dropped. The run times were taken again.
+     - tests/sizing.test, the runs sections of each report
+   * - R35
+     - The open row of the kit pad's extraction left out that, with the substrate split, the kit's layout still differs from its own netlist in the gate antenna diodes, and the open row of the datasheet named a file that did not exist.
+     - low
+     - The row states the diode areas from studies/kit_extract/run_split.tcl (dantenna 0.6084 against 0.3072 um², dpantenna 0.2304 against 0.3072 um²). The datasheet exists and its row is gone.
+     - open row ``qa:kit_extract``
+   * - R36
+     - The extracted netlist holds no wire resistance, though the pad's straps carry about 100 mA at ff. Magic's resistance extraction joins the level-up's LV NMOS body to iovss across the DigiBnd split, and with that body on iovss its junction clamps iovss to vss and hides the ground bounce.
+     - medium
+     - parasitics stays "c" on both output cells, and an open row records what the tool printed. The smallest own check stands in: the resistance from the pad pin to the stage 2 drains and from the stage 2 sources to their rails, computed from the drawn metal and the kit's sheet and via resistances, stated in the datasheet for the package runs.
+     - open row ``pex:rc_body_split``, char/resistance.tcl and its tests
+
+5. Findings while building the half-drive cell
+==============================================
+
+The following findings came up while skidpad_out_8ma and the repairs above were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R37
+     - The metal option changed Metal1, Via1 and Metal2 between the full and the half drive, so the two cells were not one layout with a metal option.
+     - medium
+     - Both cells carry the same Via1 and Metal2 landings on the half B gate pads and on the guard rings, and only a Metal2 piece differs (to the pre channel for full drive, to the ring landing for half drive). The project's metal-option check compares the two GDS on every layer.
+     - tests/metal_option.test (a 5 nm Activ shift caught, a Metal2 change allowed, a change above the option layer caught, missing or garbled GDS fail), the metal-option step of ``make test``, the faults half_strap_full and out_16ma_half
+   * - R38
+     - The plan's pin-access rule asks for cover only below the core-edge band, and the wire of the review's router run entered at local y 179.6, inside the band, so an abstract with Metal2 open there would pass the rule.
+     - low
+     - The abstract obstructs Metal1 to Via2 up to the top edge as the kit does. The rule stays as the plan states it, and the frame deck that will carry it comes with its own issue.
+     - open row ``decks:QA.PIN.3``
