@@ -10,7 +10,7 @@ Output pad characterisation
 1. Design
 =========
 
-Every cell of the sign-off configuration's library is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. The driver reads those corners at run time. The input swings 0 V to vdd and the pad swings 0 V to vddio, and both are driven and loaded directly, with no package.
+Every cell of the sign-off configuration's library is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. That netlist holds the wiring capacitance and no wire resistance, because the configuration does not set parasitics = "rc" for these cells. The driver reads those corners at run time. The input swings 0 V to vdd and the pad swings 0 V to vddio, and both are driven and loaded directly, with no package.
 
 All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state, the stage 2 currents, the pad levels at the rated currents and the cell's DC bench.
 
@@ -45,7 +45,7 @@ The description of each cell holds the keys in the following table.
      - x1_inb falls on vdd, x1_a falls, x1_b rises, lvl rises, pre falls and pad rises on iovdd
      - the same
 
-skidpad_out_8ma is described, and is characterised once it stands in the configuration's cell list. The figures below are those of skidpad_out_16ma.
+Both cells stand in the configuration's cell list, and every figure below is given for each of them.
 
 2. Conditions
 =============
@@ -85,77 +85,123 @@ The views are written as listed in the following table. Each Liberty file holds 
    * - build/verilog/skidpad.v, one module per cell
      - char/write_verilog.tcl from build/lib/skidpad_tt.lib
 
-The pad pin is an output with the function of its description, and the Verilog model declares it ``output``. Its max_capacitance is the largest load of the tables, 100 pF. Its max_transition is the slowest entry of its rise and fall transition tables, rounded up in the fourth digit, so that a timer reports no slew violation inside the characterised range. The library's default_max_transition of 1.6 ns applies to c2p only. The limits of the pad pin are given in the following table.
+The pad pin is an output with the function of its description, and the Verilog model declares it ``output``. Its max_capacitance is the largest load of the tables, 100 pF. Its max_transition is the slowest entry of its rise and fall transition tables, rounded up in the fourth digit, so that a timer reports no slew violation inside the characterised range. The slowest entry differs per cell, so max_transition does too. The library's default_max_transition of 1.6 ns applies to c2p only. The limits of the pad pin of each cell are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 22 22 18 19 19
 
-   * - pad pin limit
+   * - cell
+     - pad pin limit
      - tt
      - ss
      - ff
-   * - max_capacitance (pF)
+   * - skidpad_out_16ma
+     - max_capacitance (pF)
      - 100
      - 100
      - 100
-   * - max_transition (ns)
+   * - skidpad_out_16ma
+     - max_transition (ns)
      - 4.089
      - 6.328
      - 2.829
+   * - skidpad_out_8ma
+     - max_capacitance (pF)
+     - 100
+     - 100
+     - 100
+   * - skidpad_out_8ma
+     - max_transition (ns)
+     - 8.157
+     - 12.63
+     - 5.641
 
-The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p. With 50 pF and with 100 pF on the pad port it reports no slew or capacitance violation. At 100.5 pF it reports both, and a copy of the library without the pad's max_transition reports the slew violation at 50 pF.
+The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of skidpad_out_16ma. With 50 pF and with 100 pF on the pad port it reports no slew or capacitance violation. At 100.5 pF it reports both, and a copy of the library without the pad's max_transition reports the slew violation at 50 pF. The test places skidpad_out_16ma only, so no OpenSTA run of this kind has been made with skidpad_out_8ma.
 
 4. Results
 ==========
 
-The main figures of skidpad_out_16ma are listed in the following table. Delays and slews are given at an input slew of 0.2 ns, and energies at 0.05 ns and 5 pF.
+The main figures of both cells are listed in the following table. Delays and slews are given at an input slew of 0.2 ns, and energies at 0.05 ns and 5 pF.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 22 13 13 13 13 13 13
 
    * - figure
-     - tt
-     - ss
-     - ff
+     - skidpad_out_16ma, tt
+     - skidpad_out_16ma, ss
+     - skidpad_out_16ma, ff
+     - skidpad_out_8ma, tt
+     - skidpad_out_8ma, ss
+     - skidpad_out_8ma, ff
    * - cell_rise, 15 pF (ns)
      - 1.396
      - 2.291
      - 0.967
+     - 1.707
+     - 2.777
+     - 1.175
    * - cell_fall, 15 pF (ns)
      - 1.803
      - 2.857
      - 1.253
+     - 2.015
+     - 3.184
+     - 1.408
    * - cell_rise, 100 pF (ns)
      - 3.823
      - 6.027
      - 2.646
+     - 6.558
+     - 10.246
+     - 4.533
    * - cell_fall, 100 pF (ns)
      - 3.821
      - 5.967
      - 2.704
+     - 6.048
+     - 9.396
+     - 4.310
    * - rise_transition, 100 pF (ns)
      - 4.089
      - 6.328
      - 2.828
+     - 8.156
+     - 12.626
+     - 5.641
    * - fall_transition, 100 pF (ns)
      - 3.213
      - 5.021
      - 2.288
+     - 6.408
+     - 10.009
+     - 4.565
    * - rise_power of iovdd (pJ)
      - 14.285
      - 11.465
-     - 18.161
+     - 18.162
+     - 9.605
+     - 7.871
+     - 11.775
    * - rise_power of vdd (pJ)
      - -0.0037
      - -0.0026
      - -0.0051
+     - -0.0037
+     - -0.0026
+     - -0.0051
    * - fall_power of iovdd (pJ)
-     - 15.175
-     - 12.080
-     - 19.376
+     - 15.177
+     - 12.081
+     - 19.378
+     - 10.336
+     - 8.478
+     - 12.659
    * - fall_power of vdd (pJ)
+     - 0.0521
+     - 0.0408
+     - 0.0661
      - 0.0521
      - 0.0408
      - 0.0661
@@ -163,7 +209,13 @@ The main figures of skidpad_out_16ma are listed in the following table. Delays a
      - 46.3
      - 44.8
      - 48.3
+     - 46.3
+     - 44.8
+     - 48.3
    * - leakage, c2p low (pW)
+     - 165.5
+     - 16520
+     - 802.4
      - 165.5
      - 16520
      - 802.4
@@ -171,10 +223,15 @@ The main figures of skidpad_out_16ma are listed in the following table. Delays a
      - 109.8
      - 4490
      - 133.5
+     - 109.8
+     - 4490
+     - 133.5
 
-The Verilog model holds cell_rise and cell_fall of the tt library at 0.2 ns and 15 pF, 1.3964 ns and 1.8034 ns.
+skidpad_out_8ma has the level-up and stage 1 of skidpad_out_16ma, so its delays into 5 pF lie within 3.1 % of those of skidpad_out_16ma at every corner. The load part of its delay (100 pF less 50 pF) is 2.00 times that of skidpad_out_16ma, and its transitions into 100 pF are 1.99 to 2.00 times as long. Its c2p capacitance, leakage and vdd energies equal those of skidpad_out_16ma to the digits given.
 
-The leakage does not hold the gate current that the driver of c2p delivers. At ff with c2p high the sign-off's arcs check finds 313.7 pW from all sources against the 133.5 pW of the library, so that current adds 180 pW.
+The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma and 1.707 ns and 2.0152 ns for skidpad_out_8ma.
+
+The leakage does not hold the gate current that the driver of c2p delivers. At ff with c2p high the sign-off's arcs check finds 313.7 pW from all sources against the 133.5 pW of the library in each cell, so that current adds 180 pW.
 
 5. Hand estimates
 =================
@@ -211,7 +268,7 @@ Delays are compared at the smallest slew, and energies at the smallest slew and 
 
 The load part of each delay is the delay into 100 pF less the delay into 50 pF. While the pad swings from a rail to half of vddio, the driving stage 2 device has at least vddio / 2 across it and stays saturated, so its current hardly moves. The estimate is therefore the charge 50 pF · vddio / 2 over the mean of the stage 2 currents at vddio and at vddio / 2 across the device, which the stage 2 runs give with the gate fully driven. Since the NMOS and PMOS differ by about 20 % in this slope, the bound also fails rise and fall tables that are exchanged.
 
-The whole delay into 100 pF is set against ln 2 · R_eq · C, where R_eq = 3/4 · vddio / I is the switching resistance of the stage 2 device over the first half of the swing, from its current I at full voltage. The delay lies above it by the delay of the level-up and stage 1, and below twice it, because at 100 pF the load part is the larger. The two rows are listed in the following table.
+The whole delay into 100 pF is set against ln 2 · R_eq · C, where R_eq = 3/4 · vddio / I is the switching resistance of the stage 2 device over the first half of the swing, from its current I at full voltage. The delay lies above it by the delay of the level-up and stage 1, and below twice it, because at 100 pF the load part is the larger. The two rows of skidpad_out_16ma are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -238,17 +295,44 @@ The whole delay into 100 pF is set against ln 2 · R_eq · C, where R_eq = 3/4 �
      - 5.943, 4.328
      - 2.568, 1.950
 
+The same rows of skidpad_out_8ma, whose stage 2 current is that of half A alone, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure, estimate (ns)
+     - tt
+     - ss
+     - ff
+   * - cell_fall, 100 less 50 pF
+     - 2.372, 2.401
+     - 3.653, 3.703
+     - 1.707, 1.725
+   * - cell_rise, 100 less 50 pF
+     - 2.853, 2.905
+     - 4.393, 4.475
+     - 1.975, 2.011
+   * - cell_fall, 100 pF, and ln 2 · R_eq · C
+     - 5.996, 4.782
+     - 9.344, 7.326
+     - 4.263, 3.452
+   * - cell_rise, 100 pF, and ln 2 · R_eq · C
+     - 6.475, 5.632
+     - 10.161, 8.656
+     - 4.455, 3.900
+
 5.2 Pad levels at the rated currents
 ------------------------------------
 
-A run per cell and corner forces the description's IOL into the pad with c2p low and draws its IOH with c2p high, and the pad levels must equal VOL and VOH of the cell's DC bench within 2 %. The bench sets its own current, so a description whose rating differs from the bench's fails here. VOH is compared as its distance from vddio. skidpad_out_16ma gives VOL = 0.197 V, 0.337 V and 0.134 V and VOH = 3.001 V, 2.491 V and 3.400 V at tt, ss and ff in both runs.
+A run per cell and corner forces the description's IOL into the pad with c2p low and draws its IOH with c2p high, and the pad levels must equal VOL and VOH of the cell's DC bench within 2 %. The bench sets its own current, so a description whose rating differs from the bench's fails here. VOH is compared as its distance from vddio. skidpad_out_16ma gives VOL = 0.197 V, 0.337 V and 0.134 V and VOH = 3.001 V, 2.491 V and 3.400 V at tt, ss and ff in both runs. skidpad_out_8ma gives the same levels at 8 mA, to the digits given, in both runs.
 
 5.3 Energy per edge and supply
 ------------------------------
 
 The estimate follows the charge of every capacitor of the extracted netlist on each edge. Each net of the description moves by its swing, and the rails stay. A capacitor takes, on each plate, C times the change of the voltage across it, and the supply that drives the plate's net at that moment delivers that charge: a rail its own source, a rising net the supply that charges it, and a falling net ground, at no energy. The extracted wiring capacitors and the drain and source junctions at zero bias count this way, with the bottom and STI sidewall values of the kit's model cards.
 
-A gate that swings by V holds Cox · W · L · (V - Vt) of channel charge, which leaves or enters half through the source and half through the drain. Below threshold the gate keeps the share Cd / (Cox + Cd) of Cox against the body, where Cd is the depletion capacitance at strong inversion from the substrate doping of the model cards. Cox follows from toxo of the model cards, and Vt is the target of the SG13G2 Process Specification (sections 2.1, 2.2, 2.4 and 2.5), 0.50 V, 0.47 V, 0.70 V and 0.65 V for the LV NMOS, LV PMOS, HV NMOS and HV PMOS. Overlap capacitance and crowbar current are not in the estimate. The comparison is listed in the following table.
+A gate that swings by V holds Cox · W · L · (V - Vt) of channel charge, which leaves or enters half through the source and half through the drain. Below threshold the gate keeps the share Cd / (Cox + Cd) of Cox against the body, where Cd is the depletion capacitance at strong inversion from the substrate doping of the model cards. Cox follows from toxo of the model cards, and Vt is the target of the SG13G2 Process Specification (sections 2.1, 2.2, 2.4 and 2.5), 0.50 V, 0.47 V, 0.70 V and 0.65 V for the LV NMOS, LV PMOS, HV NMOS and HV PMOS. Overlap capacitance and crowbar current are not in the estimate. The comparison for skidpad_out_16ma is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +343,8 @@ A gate that swings by V holds Cox · W · L · (V - Vt) of channel charge, which
      - ss
      - ff
    * - rise energy of iovdd
-     - 14.28, 15.83, 0.90
-     - 11.46, 12.91, 0.89
+     - 14.29, 15.83, 0.90
+     - 11.47, 12.91, 0.89
      - 18.16, 19.05, 0.95
    * - rise energy of vdd
      - -0.0037, -0.0034, 1.08
@@ -275,12 +359,41 @@ A gate that swings by V holds Cox · W · L · (V - Vt) of channel charge, which
      - 0.0408, 0.0330, 1.24
      - 0.0661, 0.0535, 1.24
 
+The comparison for skidpad_out_8ma is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure, estimate (pJ), ratio
+     - tt
+     - ss
+     - ff
+   * - rise energy of iovdd
+     - 9.60, 10.59, 0.91
+     - 7.87, 8.65, 0.91
+     - 11.77, 12.72, 0.93
+   * - rise energy of vdd
+     - -0.0037, -0.0034, 1.08
+     - -0.0026, -0.0026, 0.97
+     - -0.0051, -0.0043, 1.19
+   * - fall energy of iovdd
+     - 10.34, 11.08, 0.93
+     - 8.48, 9.06, 0.94
+     - 12.66, 13.30, 0.95
+   * - fall energy of vdd
+     - 0.0521, 0.0426, 1.22
+     - 0.0408, 0.0330, 1.24
+     - 0.0661, 0.0535, 1.24
+
 On the rising edge iovdd supplies the channel charge of the stage 2 PMOS, which turns on as pre falls, and half that of the stage 2 NMOS, which leaves through the pad. On the falling edge it charges the stage 2 gates on pre, and half of the PMOS channel charge returns to it. The two edges therefore cost iovdd about the same. Taking the load's C · vddio² off the falling edge instead of the rising one moves 54 pJ at tt and 5 pF from one row to the other, which fails both iovdd rows and makes the falling edge's total negative.
+
+In skidpad_out_8ma the gates of half B stay on their rails, so only half of the stage 2 gate and channel charge moves on either edge. Its estimate for iovdd is therefore lower by 5.24 pJ on the rising edge and 4.10 pJ on the falling edge at tt, and its vdd estimate is that of skidpad_out_16ma.
 
 5.4 Negative vdd energy on the rising edge
 ------------------------------------------
 
-vdd delivers -0.0037 pJ on the rising edge at tt, so it takes back more charge than it gives. The estimate of -0.0034 pJ names the parts in the following table, at tt.
+vdd delivers -0.0037 pJ on the rising edge at tt, so it takes back more charge than it gives. The estimate of -0.0034 pJ names the parts in the following table, at tt. They are the same in both cells.
 
 .. list-table::
    :header-rows: 1
@@ -306,18 +419,31 @@ c2p's coupling to vdd and the PMOS's channel charge return 0.0092 pJ to vdd as c
 5.5 c2p capacitance
 -------------------
 
-c2p drives the gates of the LV inverter of the level-up and of the HV pull-down XMPULL_A. Their gate area times Cox, with the extracted wiring on c2p, gives 46.8 fF. The tables give 46.3 fF at tt, 44.8 fF at ss and 48.3 fF at ff, a ratio of 0.96 to 1.03.
+c2p drives the gates of the LV inverter of the level-up and of the HV pull-down XMPULL_A. Their gate area times Cox, with the extracted wiring on c2p, gives 46.8 fF. The tables of both cells give 46.3 fF at tt, 44.8 fF at ss and 48.3 fF at ff, a ratio of 0.96 to 1.03.
 
 6. Runs
 =======
 
-The figures of sections 3 to 5 come from one run on commit 17ba57c, made from the project's root on a machine with 8 cores with ngspice 45, by the following commands after ``make extract``. The characterisation made 48 ngspice runs (36 edge runs and four more at each corner) in 45.6 s on 3 workers, and the whole script took 50.5 s.
+The figures of sections 3 to 5 come from one run on commit ee6e5b6, made from the project's root with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by the following commands.
 
 .. code-block:: sh
 
-   tclsh char/characterise.tcl -workers 3 -cells skidpad_out_16ma
+   make setup
+   tclsh flow/flow.tcl template
+   tclsh flow/flow.tcl netlist
+   tclsh flow/flow.tcl layout
+   tclsh flow/flow.tcl lef
+   tclsh flow/flow.tcl extract
+
+They were then characterised, and the views and the hand check written, by the following commands. The characterisation made 96 ngspice runs (72 edge runs and four more for each cell and corner) in 71.3 s on 4 workers, and the whole script took 82.0 s.
+
+.. code-block:: sh
+
+   tclsh char/characterise.tcl -workers 4 -cells "skidpad_out_16ma skidpad_out_8ma"
    tclsh char/write_liberty.tcl
    tclsh char/write_verilog.tcl
    tclsh char/check_hand.tcl -parts 1
 
-characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. check_hand.tcl with ``-parts 1`` also prints the parts of each energy estimate. The views were then checked on the same commit with ``signoff run signoff/skidpad.toml --only liberty,logic,arcs,rebuilt``. rebuilt, logic and arcs passed at every corner. liberty passed every item but the pad pin's direction at each corner, because the committed abstract of that commit still states the pad as INOUT.
+characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. check_hand.tcl with ``-parts 1`` also prints the parts of each energy estimate, and every one of its rows passed for both cells at every corner. The Liberty files and the Verilog models that the run wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, as ``diff`` showed.
+
+The views were checked on the same commit with ``signoff run signoff/skidpad.toml``. liberty, logic and arcs passed for both cells at every corner, and rebuilt passed for every committed view. The 313.7 pW of all sources in section 4 comes from the arcs check of that run. The OpenSTA test of section 3 was run on the same commit with ``tclsh tests/sta.test`` and passed its five tests.
