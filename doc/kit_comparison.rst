@@ -149,7 +149,7 @@ The figures of both cells are listed in the following table. The ratio is that o
      - 2.89
    * - energy, falling, 15 pF
      - pJ
-     - 14.67
+     - 14.68
      - 12.26
      - 7.78
      - 1.89
@@ -192,10 +192,10 @@ The wiring of skidpad_out_16ma adds 6 % to 20 % to its energy per edge and chang
 7. Run
 ======
 
-The figures of section 5 and those of the stand-in in section 4 come from one run on commit 17ba57c on 2026-12-19 at 23:56 UTC, made from the project's root on a machine with 8 cores with ngspice 45. It made 9 ngspice runs on 3 workers in 31.9 s.
+The figures of section 5 and those of the stand-in in section 4 come from one run on commit ee6e5b6 on 2026-12-20 at 00:15 UTC, made from the project's root with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. It made 9 ngspice runs on 4 workers in 25.8 s.
 
 .. code-block:: sh
 
-   tclsh char/kit_compare.tcl -workers 3
+   tclsh char/kit_compare.tcl -workers 4
 
-The driver runs ``signoff extract signoff/kit_compare.toml sg13g2_IOPadOut16mA`` itself, uses the netlist that it writes when it succeeds, and otherwise prints the tool's words and uses the kit's SPICE netlist. The extracted netlist of skidpad_out_16ma was written by ``make extract`` beforehand. The decks, logs and waveforms of the run lie under build/kit_compare/, one folder per worker, and the figures in build/kit_compare/kit_compare.results.
+The driver runs ``signoff extract signoff/kit_compare.toml sg13g2_IOPadOut16mA`` itself, uses the netlist that it writes when it succeeds, and otherwise prints the tool's words and uses the kit's SPICE netlist. In this run the tool printed the line of section 4 again, so the kit's SPICE netlist stood in. The schematic and extracted netlists of skidpad_out_16ma were written beforehand on the same commit by the build commands of Output pad characterisation, section 6. The decks, logs and waveforms of the run lie under build/kit_compare/, one folder per worker, and the figures in build/kit_compare/kit_compare.results.
