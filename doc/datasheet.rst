@@ -287,7 +287,7 @@ The figures of this section are given in its next revision, by the resistance dr
 
 skidpad_out_8ma has every device and every drawn shape of skidpad_out_16ma but its metal option, which lies on Metal2 alone. The option ties the gates of half B of each stage 2 type to that half's own source rail, so the NMOS half B stays off on iovss and the PMOS half B stays off on iovdd, and half A alone drives the pad. The level-up and stage 1 are those of section 2.1, and the cell is non-inverting (pad = c2p).
 
-Half A carries the 8 mA rating. At ss, half A of the NMOS sinks 9.24 mA at 0.4 V and half A of the PMOS sources 9.13 mA at 2.4 V (run 4). The sign-off tells the two cells apart by LVS, because each has its own schematic, and run 3 checked this with two planted faults. The metal option of skidpad_out_8ma set to full drive (half_strap_full) failed its LVS, and the metal option of skidpad_out_16ma set to half drive (out_16ma_half) failed its own. The driving devices are listed in the following table, and the table of section 2.1 holds for the other devices.
+Half A carries the 8 mA rating. At ss, half A of the NMOS sinks 9.24 mA at 0.4 V and half A of the PMOS sources 9.13 mA at 2.4 V (run 4). The sign-off tells the two cells apart by LVS, because each has its own schematic, and run 3 checked this with two planted faults. The metal option of skidpad_out_8ma set to full drive (half_strap_full) failed its LVS, and the metal option of skidpad_out_16ma set to half drive (out_16ma_half) failed its own. The stage 2 devices are listed in the following table, and the table of section 2.1 holds for the other devices.
 
 .. list-table::
    :header-rows: 1
