@@ -15,6 +15,8 @@ set cases  [file join $work cases]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set kit_rules [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
 
+package require json
+
 source $driver
 
 file delete -force $work
@@ -25,32 +27,57 @@ exec $python $maker $cases
 # Runs
 # ------------------------------------------------------------------------------
 
-# Every run of the file is started at once and collected before the tests,
-# because each KLayout start costs about two seconds of Ruby set-up.
-set runs [dict create]
+# Every run of the file is queued and the queue is worked off three runs at a
+# time before the tests. Each KLayout start costs about two seconds of Ruby
+# set-up, so the runs overlap, and three leaves the machine to other jobs.
+set queue {}
+set jobs  3
 
-proc start {name args} {
-    global runs work
-    set stderr [file join $work $name.stderr]
-    set channel [open |[list {*}$args 2> $stderr] r]
-    dict set runs $name [list $channel $stderr]
+proc queue_run {name args} {
+    lappend ::queue $name $args
 }
 
-proc start_driver {name args} {
+proc queue_driver {name args} {
     global driver cases work
-    start $name [info nameofexecutable] $driver -gds $cases -out [file join $work $name] {*}$args
+    queue_run $name [info nameofexecutable] $driver -gds $cases -out [file join $work $name] {*}$args
+}
+
+proc launch {name command} {
+    global work running
+    set stderr [file join $work $name.stderr]
+    set channel [open |[list {*}$command 2> $stderr] r]
+    fconfigure $channel -blocking 0
+    dict set running $channel [list $name $stderr ""]
+    fileevent $channel readable [list finish $channel]
+}
+
+proc finish {channel} {
+    global running results
+    lassign [dict get $running $channel] name stderr stdout
+    append stdout [read $channel]
+    if {![eof $channel]} {
+        dict set running $channel [list $name $stderr $stdout]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel}]
+    dict unset running $channel
+    set handle [open $stderr]
+    set message [string trim [read $handle]]
+    close $handle
+    set results($name) [list $code $stdout $message]
+    set ::finished $name
 }
 
 proc collect {} {
-    global runs results
-    dict for {name run} $runs {
-        lassign $run channel stderr
-        set stdout [read $channel]
-        set code [catch {close $channel}]
-        set handle [open $stderr]
-        set message [string trim [read $handle]]
-        close $handle
-        set results($name) [list $code $stdout $message]
+    global queue jobs running
+    set running [dict create]
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+            set queue [lassign $queue name command]
+            launch $name $command
+        }
+        vwait ::finished
     }
 }
 
@@ -87,28 +114,34 @@ proc message {name} {
     return [lindex $results($name) 2]
 }
 
-start_driver m2_under    m2_pair_under
-start_driver m2_past     m2_pair_past
-start_driver m1_under    m1_pair_under
-start_driver m1_past     m1_pair_past
-start_driver wide_narrow m2_wide_narrow
-start_driver under       limits_under
-start_driver past        limits_past
-start_driver short       limits_short
-start_driver missing     absent_cell
-start_driver garbled     garbled
-start_driver truncated   truncated
-start_driver lost        lost_cell
-start_driver no_mn_e     -rules [file join $cases rules_no_mn_e.json] m2_pair_past
-start_driver bad_rules   -rules [file join $cases rules_garbled.json] m2_pair_past
-start_driver no_metal3   -layers [file join $cases layers_no_metal3.drc] m2_pair_past
-start_driver mixed       m2_pair_past absent_cell
-start deck_no_gds klayout -b -r $deck -rd gds=[file join $cases absent_cell.gds] \
+queue_driver m2_under    m2_pair_under
+queue_driver m2_past     m2_pair_past
+queue_driver m1_under    m1_pair_under
+queue_driver m1_past     m1_pair_past
+queue_driver wide_narrow m2_wide_narrow
+foreach family {space width run} {
+    foreach position {under at past} {
+        queue_driver ${family}_$position ${family}_$position
+    }
+}
+foreach name {corners inductor_none inductor_narrow inductor_both inductor_one
+              inductor_strip_under inductor_strip_past} {
+    queue_driver $name $name
+}
+queue_driver missing     absent_cell
+queue_driver garbled     garbled
+queue_driver truncated   truncated
+queue_driver lost        lost_cell
+queue_driver no_mn_e     -rules [file join $cases rules_no_mn_e.json] m2_pair_past
+queue_driver bad_rules   -rules [file join $cases rules_garbled.json] m2_pair_past
+queue_driver no_metal3   -layers [file join $cases layers_no_metal3.drc] m2_pair_past
+queue_driver mixed       m2_pair_past absent_cell
+queue_run deck_no_gds klayout -b -r $deck -rd gds=[file join $cases absent_cell.gds] \
     -rd cell=absent_cell -rd report=[file join $work deck_no_gds.lyrdb] -rd rules=$kit_rules
 collect
 
 # ------------------------------------------------------------------------------
-# Limits
+# Wide pairs
 # ------------------------------------------------------------------------------
 
 test wide-space-1 {two 12 um Metal2 squares 0.235 um apart fail M2.e and M2.f} -body {
@@ -136,17 +169,106 @@ test wide-space-5 {a narrow line 0.235 um from a wide square fails on either sid
     list [exit_code wide_narrow] [failures wide_narrow]
 } -result {1 {M2.e {fail 2} M2.f {fail 2}}}
 
-test wide-space-6 {every rule fails one step under its space} -body {
-    list [exit_code under] [failures under]
-} -result {1 {M1.e {fail 2} M1.f {fail 2} M2.e {fail 2} M2.f {fail 2} M3.e {fail 2} M3.f {fail 2} M4.e {fail 2} M4.f {fail 2} M5.e {fail 2} M5.f {fail 2} TM2.bR {fail 2}}}
+# ------------------------------------------------------------------------------
+# Rule limits
+# ------------------------------------------------------------------------------
 
-test wide-space-7 {every rule passes one step past its space} -body {
-    list [exit_code past] [failures past] [dict size [verdicts past]]
-} -result {0 {} 11}
+# Key of each rule in the kit's rule file, which the driver hands to the deck
+# and the case script reads its values from
+set rule_keys {
+    M1.e   M1_e
+    M1.f   M1_f
+    M2.e   Mn_e
+    M2.f   Mn_f
+    M3.e   Mn_e
+    M3.f   Mn_f
+    M4.e   Mn_e
+    M4.f   Mn_f
+    M5.e   Mn_e
+    M5.f   Mn_f
+    TM2.bR TM2_bR
+}
 
-test wide-space-8 {lines under the width or run of a rule pass at a space under it} -body {
-    list [exit_code short] [failures short] [dict size [verdicts short]]
-} -result {0 {} 11}
+set handle [open $kit_rules]
+set kit_values [dict get [json::json2dict [read $handle]] drc_rules]
+close $handle
+set step [dict get $kit_values grid]
+
+# Each family steps one value of every rule to one grid step under it, onto it
+# and one step past it, with the other two values one step on the failing side.
+# The width case pairs the stepped line with a line one step under the width,
+# once on each side.
+set limits {
+    space {}  {under {fail 2} at pass past pass}
+    width _w  {under pass at pass past {fail 2}}
+    run   _cr {under pass at pass past {fail 2}}
+}
+set offsets {under -1 at 0 past 1}
+
+set number 0
+foreach {family suffix expected} $limits {
+    foreach {position verdict} $expected {
+        set name ${family}_$position
+        set code [expr {$verdict eq "pass" ? 0 : 1}]
+        test wide-space-6.[incr number] "$name: every rule gives a verdict and the exit code is $code" -body {
+            list [exit_code $name] [dict size [verdicts $name]]
+        } -result [list $code 11]
+
+        foreach {rule key} $rule_keys {
+            set value [dict get $kit_values $key$suffix]
+            set probe [format %.3f [expr {$value + [dict get $offsets $position] * $step}]]
+            test wide-space-6.[incr number] "$rule: $family $probe um against $key$suffix $value um gives $verdict" -body {
+                dict get [verdicts $name] "$rule $name"
+            } -result $verdict
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# The kit deck's projection limit leaves out edge pairs without a parallel run,
+# so wide squares that meet only corner to corner are no violation.
+test wide-space-7.1 {corner-to-corner wide squares give a verdict per rule and exit 0} -body {
+    list [exit_code corners] [dict size [verdicts corners]]
+} -result {0 11}
+
+set number 1
+foreach {rule key} $rule_keys {
+    set corner [format %.3f [expr {sqrt(2.0) / 2 * [dict get $kit_values $key]}]]
+    test wide-space-7.[incr number] "$rule: wide squares with corners $corner um apart, under $key [dict get $kit_values $key] um, pass" -body {
+        dict get [verdicts corners] "$rule corners"
+    } -result pass
+}
+
+# ------------------------------------------------------------------------------
+# Inductor marker
+# ------------------------------------------------------------------------------
+
+# TopMetal2 lines one step under TM2_bR apart over one step past TM2_bR_cr,
+# wide lines one step past TM2_bR_w and narrow ones one step under it
+set inductor_cases {
+    inductor_none        {wide and narrow line without the marker fail TM2.bR}
+        {1 {TM2.bR {fail 1}}}
+    inductor_narrow      {wide line under the marker beside a narrow line passes}
+        {0 {}}
+    inductor_both        {two wide lines under the marker pass}
+        {0 {}}
+    inductor_one         {wide line under the marker beside an open wide line fails TM2.bR}
+        {1 {TM2.bR {fail 1}}}
+    inductor_strip_under {open strip one step under TM2_bR_w facing a narrow line passes}
+        {0 {}}
+    inductor_strip_past  {open strip one step past TM2_bR_w facing a narrow line fails TM2.bR}
+        {1 {TM2.bR {fail 1}}}
+}
+
+set number 0
+foreach {name description expected} $inductor_cases {
+    test wide-space-8.[incr number] $description -body {
+        list [exit_code $name] [failures $name]
+    } -result $expected
+}
 
 # ------------------------------------------------------------------------------
 # Inputs that cannot be checked

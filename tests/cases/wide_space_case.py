@@ -22,26 +22,38 @@ KIT_PROPERTIES = kit / "sg13g2.lyp"
 KIT_RULES = kit / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 KIT_LAYERS = kit / "drc" / "rule_decks" / "layers_def.drc"
 
-# Values of the SG13G2 Layout Rules, sections 5.16, 5.17 and 5.25, typed here
-# so that the deck's reading of the kit's rule file is checked against them.
+# Rule keys of the kit's rule file (tables 5.16, 5.17 and 5.25 of the SG13G2
+# Layout Rules). Each key gives the space, KEY_w the width that a line must
+# exceed and KEY_cr the parallel run that the pair must exceed.
 RULES = [
-    # rule     layer        space  width  run
-    ("M1.e",   "Metal1",    0.22,  0.30,  1.0),
-    ("M1.f",   "Metal1",    0.60,  10.0,  10.0),
-    ("M2.e",   "Metal2",    0.24,  0.39,  1.0),
-    ("M2.f",   "Metal2",    0.60,  10.0,  10.0),
-    ("M3.e",   "Metal3",    0.24,  0.39,  1.0),
-    ("M3.f",   "Metal3",    0.60,  10.0,  10.0),
-    ("M4.e",   "Metal4",    0.24,  0.39,  1.0),
-    ("M4.f",   "Metal4",    0.60,  10.0,  10.0),
-    ("M5.e",   "Metal5",    0.24,  0.39,  1.0),
-    ("M5.f",   "Metal5",    0.60,  10.0,  10.0),
-    ("TM2.bR", "TopMetal2", 5.0,   5.0,   50.0),
+    # rule     layer        key
+    ("M1.e",   "Metal1",    "M1_e"),
+    ("M1.f",   "Metal1",    "M1_f"),
+    ("M2.e",   "Metal2",    "Mn_e"),
+    ("M2.f",   "Metal2",    "Mn_f"),
+    ("M3.e",   "Metal3",    "Mn_e"),
+    ("M3.f",   "Metal3",    "Mn_f"),
+    ("M4.e",   "Metal4",    "Mn_e"),
+    ("M4.f",   "Metal4",    "Mn_f"),
+    ("M5.e",   "Metal5",    "Mn_e"),
+    ("M5.f",   "Metal5",    "Mn_f"),
+    ("TM2.bR", "TopMetal2", "TM2_bR"),
 ]
-STEP = 0.005
 ROW_PITCH = 200.0
+PAIR_PITCH = 100.0
 SQUARE = 12.0
 NARROW = 0.30
+
+
+def rule_values():
+    values = json.loads(KIT_RULES.read_text())["drc_rules"]
+    table = {}
+    for rule, layer, key in RULES:
+        table[rule] = (layer, values[key], values[f"{key}_w"], values[f"{key}_cr"])
+    return table, values["grid"]
+
+
+VALUES, STEP = rule_values()
 
 
 # ------------------------------------------------------------------------------
@@ -52,7 +64,7 @@ def drawing_layers():
     text = KIT_PROPERTIES.read_text()
     found = dict(re.findall(r"<name>(\w+)\.drawing</name>\s*<source>(\d+/\d+)</source>", text))
     layers = {}
-    for name in {rule[1] for rule in RULES}:
+    for name in {rule[1] for rule in RULES} | {"IND"}:
         if name not in found:
             sys.exit(f"wide_space_case: no {name}.drawing in {KIT_PROPERTIES}")
         layer, datatype = found[name].split("/")
@@ -94,23 +106,6 @@ def square_pair(name, layer, gap):
     case.write()
 
 
-# One pair per rule and row, one step under or past the rule's space. Both
-# lines are 0.01 um over the rule's width and run. In the short cell one pair
-# is 0.01 um under the width and the other overlaps 0.01 um under the run.
-def limits(name, gap_step, short=False):
-    case = Case(name)
-    for row, (rule, layer, space, width, run) in enumerate(RULES):
-        y = row * ROW_PITCH
-        gap = space + gap_step * STEP
-        if not short:
-            case.pair(layer, y, gap, width + 2 * STEP, run + 2 * STEP)
-            continue
-        case.pair(layer, y, gap, width - 2 * STEP, run + 2 * STEP)
-        case.pair(layer, y + ROW_PITCH / 2, gap, width + 2 * STEP, run + 1.0,
-                  offset=1.0 + 2 * STEP)
-    case.write()
-
-
 square_pair("m2_pair_under", "Metal2", 0.235)
 square_pair("m2_pair_past", "Metal2", 0.605)
 square_pair("m1_pair_under", "Metal1", 0.215)
@@ -123,9 +118,90 @@ case.box("Metal2", 0.0, 50.0, NARROW, SQUARE)
 case.box("Metal2", NARROW + 0.235, 50.0, SQUARE, SQUARE)
 case.write()
 
-limits("limits_under", -1)
-limits("limits_past", 1)
-limits("limits_short", -1, short=True)
+# ------------------------------------------------------------------------------
+# Rule limits
+# ------------------------------------------------------------------------------
+
+# One row per rule. Outside the value that a cell steps, every line is one grid
+# step wider than the rule's width, every run one step longer than its run and
+# every space one step under its space, so the stepped value alone decides.
+def space_limit(name, steps):
+    case = Case(name)
+    for row, (layer, space, width, run) in enumerate(VALUES.values()):
+        case.pair(layer, row * ROW_PITCH, space + steps * STEP, width + STEP, run + STEP)
+    case.write()
+
+
+# The stepped line is left of a line one step under the width, then right of it
+def width_limit(name, steps):
+    case = Case(name)
+    for row, (layer, space, width, run) in enumerate(VALUES.values()):
+        y = row * ROW_PITCH
+        stepped = width + steps * STEP
+        narrow = width - STEP
+        gap = space - STEP
+        case.box(layer, 0.0, y, stepped, run + STEP)
+        case.box(layer, stepped + gap, y, narrow, run + STEP)
+        case.box(layer, PAIR_PITCH, y, narrow, run + STEP)
+        case.box(layer, PAIR_PITCH + narrow + gap, y, stepped, run + STEP)
+    case.write()
+
+
+# Lines one unit longer than the run, the right one raised so that they overlap
+# over the run plus the given steps
+def run_limit(name, steps):
+    case = Case(name)
+    for row, (layer, space, width, run) in enumerate(VALUES.values()):
+        case.pair(layer, row * ROW_PITCH, space - STEP, width + STEP, run + 1.0,
+                  offset=1.0 - steps * STEP)
+    case.write()
+
+
+# Wide squares that meet corner to corner only, half the space apart along
+# each axis, so their corners are 0.71 times the space apart
+def corners(name):
+    case = Case(name)
+    for row, (layer, space, width, run) in enumerate(VALUES.values()):
+        side = max(width, run) + 1.0
+        y = row * ROW_PITCH
+        case.box(layer, 0.0, y, side, side)
+        case.box(layer, side + space / 2, y + side + space / 2, side, side)
+    case.write()
+
+
+for suffix, steps in (("under", -1), ("at", 0), ("past", 1)):
+    space_limit(f"space_{suffix}", steps)
+    width_limit(f"width_{suffix}", steps)
+    run_limit(f"run_{suffix}", steps)
+corners("corners")
+
+# ------------------------------------------------------------------------------
+# Inductor marker
+# ------------------------------------------------------------------------------
+
+# TopMetal2 lines one step under TM2.bR's space apart over one step more than
+# its run. The marker covers each marked line, or with a strip given it stops
+# short of the line's right side and leaves a strip of that width facing the gap.
+def inductor(name, widths, marked, strip=None):
+    layer, space, width, run = VALUES["TM2.bR"]
+    case = Case(name)
+    left = 0.0
+    for index, line_width in enumerate(widths):
+        case.box(layer, left, 0.0, line_width, run + STEP)
+        if index in marked:
+            right = left + line_width + 1.0 if strip is None else left + line_width - strip
+            case.box("IND", left - 1.0, -1.0, right - left + 1.0, run + STEP + 2.0)
+        left += line_width + space - STEP
+    case.write()
+
+
+TM2_WIDTH = VALUES["TM2.bR"][2]
+inductor("inductor_none", [TM2_WIDTH + STEP, TM2_WIDTH - STEP], [])
+inductor("inductor_both", [TM2_WIDTH + STEP, TM2_WIDTH + STEP], [0, 1])
+inductor("inductor_one", [TM2_WIDTH + STEP, TM2_WIDTH + STEP], [0])
+inductor("inductor_narrow", [TM2_WIDTH + STEP, TM2_WIDTH - STEP], [0])
+inductor("inductor_strip_under", [2 * TM2_WIDTH, TM2_WIDTH - STEP], [0], strip=TM2_WIDTH - STEP)
+inductor("inductor_strip_past", [2 * TM2_WIDTH, TM2_WIDTH - STEP], [0], strip=TM2_WIDTH + STEP)
 
 # ------------------------------------------------------------------------------
 # Broken inputs
