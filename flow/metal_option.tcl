@@ -2,6 +2,8 @@
 # metal_option.tcl  Driver of the metal-option comparison deck
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] klayout.tcl]
+
 namespace eval metal_option {
     variable root   [file normalize [file join [file dirname [info script]] ..]]
     variable deck   [file join $root decks metal_option.drc]
@@ -20,16 +22,6 @@ namespace eval metal_option {
 proc metal_option::fail {message} {
     puts stderr "metal_option: $message"
     exit 1
-}
-
-proc metal_option::read_file {path} {
-    if {![file isfile $path]} {
-        return ""
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # ------------------------------------------------------------------------------
@@ -130,30 +122,16 @@ proc metal_option::run_pair {cell_a cell_b} {
     set gds_b [file join $gds $cell_b.gds]
     set name ${cell_a}_${cell_b}
     set report [file join $out $name.lyrdb]
-    set stdout [file join $out $name.stdout]
-    set stderr [file join $out $name.stderr]
-    file delete -force $report $stdout $stderr
+    file delete -force $report
 
-    set arguments [list -rd gds_a=$gds_a -rd cell_a=$cell_a -rd gds_b=$gds_b -rd cell_b=$cell_b \
-                       -rd option=$option -rd report=$report]
+    set values [dict create gds_a $gds_a cell_a $cell_a gds_b $gds_b cell_b $cell_b \
+                    option $option report $report]
     if {$layers ne ""} {
-        lappend arguments -rd layers=$layers
+        dict set values layers $layers
     }
-    set code [catch {exec klayout -b -r $deck {*}$arguments > $stdout 2> $stderr} message]
+    set text [klayout::run $deck metal_option $out $name $values]
 
-    if {$code != 0} {
-        set lines [split [string trim [read_file $stderr]] \n]
-        set own [lsearch -all -inline $lines {metal_option: *}]
-        if {[llength $own] > 0} {
-            error [join [lmap line $own {string range $line 14 end}] "; "]
-        }
-        if {[llength $lines] == 0 || [lindex $lines 0] eq ""} {
-            set lines [list $message]
-        }
-        error "klayout failed: [join [lrange $lines end-4 end] { / }]"
-    }
-
-    set measured [parse [read_file $stdout]]
+    set measured [parse $text]
     if {![file isfile $report]} {
         error "no report database written: $report"
     }

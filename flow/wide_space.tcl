@@ -2,6 +2,8 @@
 # wide_space.tcl  Driver of the wide-metal space deck
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] klayout.tcl]
+
 namespace eval wide_space {
     variable root   [file normalize [file join [file dirname [info script]] ..]]
     variable deck   [file join $root decks wide_space.drc]
@@ -95,42 +97,15 @@ proc wide_space::run_cell {cell} {
         error "layout missing: $layout"
     }
     set report [file join $out $cell.lyrdb]
-    set stdout [file join $out $cell.stdout]
-    set stderr [file join $out $cell.stderr]
-    file delete -force $report $stdout $stderr
+    file delete -force $report
+    set text [klayout::run $deck wide_space $out $cell [dict create \
+        gds $layout cell $cell report $report rules $rules layers $layers]]
 
-    set code [catch {
-        exec klayout -b -r $deck -rd gds=$layout -rd cell=$cell -rd report=$report \
-            -rd rules=$rules -rd layers=$layers > $stdout 2> $stderr
-    } message]
-
-    if {$code != 0} {
-        set lines [split [string trim [read_file $stderr]] \n]
-        set own [lsearch -all -inline $lines {wide_space: *}]
-        if {[llength $own] > 0} {
-            error [join [lmap line $own {string range $line 12 end}] "; "]
-        }
-        if {[llength $lines] == 0 || [lindex $lines 0] eq ""} {
-            set lines [list $message]
-        }
-        error "klayout failed: [join [lrange $lines end-4 end] { / }]"
-    }
-
-    set verdicts [parse [read_file $stdout] $cell]
+    set verdicts [parse $text $cell]
     if {![file isfile $report]} {
         error "no report database written: $report"
     }
     return $verdicts
-}
-
-proc wide_space::read_file {path} {
-    if {![file isfile $path]} {
-        return ""
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # ------------------------------------------------------------------------------
