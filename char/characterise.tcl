@@ -31,11 +31,19 @@ namespace eval char {
     variable leak_gmin 1e-15
 
     # Time given to each edge: fixed part plus a part per pF of load (ns),
-    # and the share of the swing within which the pad must have settled
+    # and the share of the swing within which the pad must have settled.
+    # At 0.5 ns per pF the window of skidpad_out_8ma at ss and 100 pF closes
+    # on a charging tail of 1.6 % of its rising edge's energy, past the tail
+    # share below, so each pF takes 0.55 ns.
     variable settle_ns     10.0
-    variable settle_per_pf 0.5
+    variable settle_per_pf 0.55
     variable settle        0.005
     variable points        2000
+
+    # Energy that the supplies may still deliver after a window, as a share
+    # of the edge's energy, extrapolated over the last tenth of the window
+    variable tail_share    0.01
+    variable tail_span     0.1
 }
 
 proc char::fail {message} {
@@ -264,13 +272,33 @@ proc char::output {done job suffix} {
     file join [dict get $done [dict get $job name]] [dict get $job name].$suffix
 }
 
+# Static current of each supply after each output edge, from the static
+# power of the leakage run in the state that the edge leaves.
+proc char::static_currents {description corner leakage} {
+    set volts [dict create vdd [dict get $corner vdd] iovdd [dict get $corner vddio]]
+    set static [dict create]
+    foreach direction {rise fall} {
+        set state [expr {($direction eq "rise") == ([dict get $description sense] eq "positive_unate")}]
+        foreach supply {vdd iovdd} {
+            if {![dict exists $leakage $state $supply]} {
+                fail "no static power of $supply with the input [expr {$state ? "high" : "low"}]"
+            }
+            dict set static $direction $supply [expr {[dict get $leakage $state $supply] / [dict get $volts $supply]}]
+        }
+    }
+    return $static
+}
+
 # Delay, transition and energy of both output edges of one edge run, and
 # the input's capacitance on each input edge.
-proc char::edge_figures {done job} {
+proc char::edge_figures {done job static} {
     variable lower
     variable middle
     variable upper
     variable settle
+    variable tail_share
+    variable tail_span
+    variable options
     set description [dict get $job description]
     set corner [dict get $job corner]
     set vdd [dict get $corner vdd]
@@ -287,7 +315,8 @@ proc char::edge_figures {done job} {
         input_swing $vdd output_swing $vddio sense [dict get $description sense] \
         lower $lower middle $middle upper $upper settle $settle \
         supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
-        load [expr {[dict get $job load] * 1e-12}] load_supply iovdd input_source i(vin)]
+        load [expr {[dict get $job load] * 1e-12}] load_supply iovdd input_source i(vin) \
+        static $static tail_share $tail_share tail_span $tail_span floor [measure::option $options abstol]]
     if {[catch {
         measure::read_log [output $done $job log]
         set waves [measure::read_waves [output $done $job txt]]
@@ -303,6 +332,8 @@ proc char::edge_figures {done job} {
         foreach supply {vdd iovdd} {
             dict set figures ${direction}_energy_$supply [dict get $edge energy $supply]
         }
+        set total [dict get $edge total]
+        dict set figures ${direction}_tail [expr {$total > 0.0 ? [dict get $edge tail] / $total : 0.0}]
         set input_direction [expr {$direction eq $first ? "rise" : "fall"}]
         dict set figures ${input_direction}_capacitance [dict get $edge capacitance]
     }
@@ -351,28 +382,42 @@ proc char::collect {cell description corner done jobs} {
         vdd [dict get $corner vdd] vddio [dict get $corner vddio] temp [dict get $corner temp] \
         slews $slews loads $loads lower $lower middle $middle upper $upper \
         options $options leak_gmin $leak_gmin netlist [file tail [netlist $cell]]]
+    set mine [lmap job $jobs {
+        expr {[dict get $job cell] eq $cell && [dict get $job corner name] eq $name ? $job : [continue]}
+    }]
+
+    # Leakage first, because every edge takes its static currents
+    set leakage [lmap job $mine {expr {[dict get $job kind] eq "leakage" ? $job : [continue]}}]
+    if {[llength $leakage] != 1} {
+        fail "no leakage run of $cell at $name, so no edge has its static currents"
+    }
+    set leakage [lindex $leakage 0]
+    set figures [log_figures $done $leakage {leak0_vdd leak0_iovdd leak0_pad leak1_vdd leak1_iovdd leak1_pad}]
+    if {[catch {measure::follows [dict get $description sense] [dict get $figures leak0_pad] \
+            [dict get $figures leak1_pad] [dict get $corner vddio]} message]} {
+        fail "[dict get $leakage name]: $message"
+    }
+    dict set results leakage [dict create \
+        0 [dict create vdd [dict get $figures leak0_vdd] iovdd [dict get $figures leak0_iovdd]] \
+        1 [dict create vdd [dict get $figures leak1_vdd] iovdd [dict get $figures leak1_iovdd]]]
+    set static [static_currents $description $corner [dict get $results leakage]]
+
     set edges [dict create]
     set capacitance {rise {} fall {}}
-    foreach job $jobs {
-        if {[dict get $job cell] ne $cell || [dict get $job corner name] ne $name} {
-            continue
-        }
+    set largest {0.0}
+    foreach job $mine {
         switch -- [dict get $job kind] {
             edge {
-                set figures [edge_figures $done $job]
+                set figures [edge_figures $done $job $static]
                 dict set edges [list [dict get $job slew] [dict get $job load]] $figures
                 dict lappend capacitance rise [dict get $figures rise_capacitance]
                 dict lappend capacitance fall [dict get $figures fall_capacitance]
-            }
-            leakage {
-                set figures [log_figures $done $job {leak0_vdd leak0_iovdd leak0_pad leak1_vdd leak1_iovdd leak1_pad}]
-                if {[catch {measure::follows [dict get $description sense] [dict get $figures leak0_pad] \
-                        [dict get $figures leak1_pad] [dict get $corner vddio]} message]} {
-                    fail "[dict get $job name]: $message"
+                foreach direction {rise fall} {
+                    set share [dict get $figures ${direction}_tail]
+                    if {$share > [lindex $largest 0]} {
+                        set largest [list $share [dict get $job slew] [dict get $job load] $direction]
+                    }
                 }
-                dict set results leakage [dict create \
-                    0 [dict create vdd [dict get $figures leak0_vdd] iovdd [dict get $figures leak0_iovdd]] \
-                    1 [dict create vdd [dict get $figures leak1_vdd] iovdd [dict get $figures leak1_iovdd]]]
             }
             drive {
                 dict set results drive [log_figures $done $job {i_sink_full i_sink_half i_source_full i_source_half}]
@@ -389,6 +434,10 @@ proc char::collect {cell description corner done jobs} {
     foreach key {width input pad direction function sense iol ioh} {
         dict set results $key [dict get $description $key]
     }
+
+    # Largest tail after a window: share of its edge's energy, slew, load and edge
+    dict set results largest_tail $largest
+
     foreach key {cell_rise cell_fall rise_transition fall_transition
                  rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd} {
         dict set results $key [table $edges $key]
@@ -498,8 +547,12 @@ proc char::main {argv} {
         file mkdir $folder
         dict for {cell description} $described {
             set path [file join $folder $cell.results]
-            write_file $path "[collect $cell $description $corner $done $jobs]\n"
-            puts "characterise: $cell at [dict get $corner name] written to $path"
+            set results [collect $cell $description $corner $done $jobs]
+            write_file $path "$results\n"
+            lassign [dict get $results largest_tail] share slew load direction
+            puts [format "characterise: %s at %s written to %s, largest tail %.3g %% of the edge's energy%s" \
+                $cell [dict get $corner name] $path [expr {$share * 100.0}] \
+                [expr {$share > 0.0 ? " ($direction edge, $slew ns, $load pF)" : ""}]]
         }
     }
     set summary [format "%d cells, %d ngspice runs on %d workers in %.1f s" \

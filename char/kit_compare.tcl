@@ -37,6 +37,11 @@ namespace eval kit_compare {
     variable step      10e-12
     variable settle    0.005
     variable pad_drop  0.4
+
+    # Energy that the supplies may still deliver after a window, as a share
+    # of the edge's energy, extrapolated over the last tenth of the window
+    variable tail_share 0.01
+    variable tail_span  0.1
     variable options   "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
 }
 
@@ -199,8 +204,9 @@ proc kit_compare::deck_values {job} {
 
 proc kit_compare::deck {job} {
     set values [deck_values $job]
-    if {[dict get $job kind] eq "dc"} {
-        return [fill kit_compare_dc.sp $values]
+    switch -- [dict get $job kind] {
+        dc     { return [fill kit_compare_dc.sp $values] }
+        static { return [fill kit_compare_static.sp $values] }
     }
     set times [timeline]
     set pwl [string map [list VDD [dict get $values vdd]] [dict get $times pwl]]
@@ -228,28 +234,47 @@ proc kit_compare::run_jobs {jobs count} {
 
 # Delay, transition and energy of every edge of one run, by the edge
 # measurement of the characterisation, and the lowest and highest pad level.
-proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load} {
+# static holds the supply currents of static_figures.
+proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load static} {
     variable lower
     variable middle
     variable upper
     variable settle
+    variable tail_share
+    variable tail_span
+    variable options
     measure::read_log $log_path
     set waves [measure::read_waves $wave_path]
     set setup [dict create \
         input v(c2p) output v(pad) input_swing $vdd output_swing $vddio sense positive_unate \
         lower $lower middle $middle upper $upper settle $settle \
         supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
-        load $load load_supply iovdd input_source ""]
+        load $load load_supply iovdd input_source "" static $static \
+        tail_share $tail_share tail_span $tail_span floor [measure::option $options abstol]]
     set figures [dict create]
     dict for {direction edge} [measure::edges $waves $setup $edges $stop] {
         dict set figures $direction [dict create \
             delay [dict get $edge delay] transition [dict get $edge transition] \
             energy_vdd [dict get $edge energy vdd] energy_iovdd [dict get $edge energy iovdd] \
-            energy [dict get $edge total]]
+            energy [dict get $edge total] tail [dict get $edge tail]]
     }
     set pad [measure::vector $waves v(pad)]
     dict set figures pad_range [list [tcl::mathfunc::min {*}$pad] [tcl::mathfunc::max {*}$pad]]
     return $figures
+}
+
+# Static current of each supply after each pad edge, from the operating
+# points of the static deck: c2p high after the rising edge, low after the
+# falling one.
+proc kit_compare::static_figures {log_path} {
+    set values [measure::read_log $log_path]
+    set static [dict create]
+    foreach direction {rise fall} state {1 0} {
+        foreach supply {vdd iovdd} {
+            dict set static $direction $supply [measure::value $values static${state}_$supply]
+        }
+    }
+    return $static
 }
 
 # Pad currents of the DC deck, both positive for a working driver.
@@ -408,29 +433,43 @@ proc kit_compare::main {argv} {
     }
     foreach name $names {
         lassign [dict get $netlists $name] cell path
-        lappend jobs [dict create kind dc case $name cell $cell netlist $path \
-            ports [subckt_ports $path $cell] corner $tt diodes $diodes name ${name}_dc]
+        foreach kind {dc static} {
+            lappend jobs [dict create kind $kind case $name cell $cell netlist $path \
+                ports [subckt_ports $path $cell] corner $tt diodes $diodes name ${name}_$kind]
+        }
     }
     set count [expr {min($workers, [llength $jobs])}]
     set done [run_jobs $jobs $count]
 
-    # Figures
+    # Figures, the static currents ahead of the edges that take them
     set results [dict create]
     set times [timeline]
-    foreach job $jobs {
-        set name [dict get $job name]
-        set base [file join [dict get $done $name] $name]
-        if {[catch {
-            if {[dict get $job kind] eq "dc"} {
-                dict set results [dict get $job case] dc [dc_figures $base.log]
-            } else {
-                set load [dict get $job load]
-                dict set results [dict get $job case] edge $load [edge_figures $base.log $base.txt \
-                    [dict get $times edges] [dict get $times stop] \
-                    [dict get $tt vdd] [dict get $tt vddio] [expr {$load * 1e-12}]]
+    foreach kind {static dc edge} {
+        foreach job $jobs {
+            if {[dict get $job kind] ne $kind} {
+                continue
             }
-        } message]} {
-            fail "$name: $message"
+            set name [dict get $job name]
+            set case [dict get $job case]
+            set base [file join [dict get $done $name] $name]
+            if {[catch {
+                switch -- $kind {
+                    static {
+                        dict set results $case static [static_figures $base.log]
+                    }
+                    dc {
+                        dict set results $case dc [dc_figures $base.log]
+                    }
+                    edge {
+                        set load [dict get $job load]
+                        dict set results $case edge $load [edge_figures $base.log $base.txt \
+                            [dict get $times edges] [dict get $times stop] \
+                            [dict get $tt vdd] [dict get $tt vddio] [expr {$load * 1e-12}] [dict get $results $case static]]
+                    }
+                }
+            } message]} {
+                fail "$name: $message"
+            }
         }
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]

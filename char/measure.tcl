@@ -27,6 +27,14 @@ proc measure::finite {word} {
     expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}
 }
 
+# Value of one name=value entry of a simulator option line.
+proc measure::option {options name} {
+    if {![regexp -nocase "(?:^|\\s)$name\\s*=\\s*(\\S+)" $options -> value] || ![finite $value]} {
+        fail "the options '$options' give no number for $name"
+    }
+    return $value
+}
+
 # ------------------------------------------------------------------------------
 # Waveforms written by wrdata with wr_singlescale and wr_vecnames
 # ------------------------------------------------------------------------------
@@ -214,10 +222,11 @@ proc measure::transition {waves output direction lower upper after until} {
     expr {$end - $start}
 }
 
-# Charge that a source delivers between two times, less the standing current
-# that it carries at the end. The current is the branch current of the source,
-# so a source that feeds the circuit gives a positive charge.
-proc measure::charge {waves current from to} {
+# Charge that a source delivers between two times, less a standing current
+# over the same time. The current is the branch current of the source, so a
+# source that feeds the circuit gives a positive charge, and the standing
+# current is taken in that sense too.
+proc measure::charge {waves current from to standing} {
     set times [vector $waves time]
     set amperes [vector $waves $current]
     if {$from >= $to} {
@@ -226,7 +235,9 @@ proc measure::charge {waves current from to} {
     if {$from < [lindex $times 0] || $to > [lindex $times end]} {
         fail "charge window $from to $to lies outside the run, [lindex $times 0] to [lindex $times end]"
     }
-    set standing [sample $times $amperes $to]
+    if {![finite $standing]} {
+        fail "standing current '$standing' is no finite number"
+    }
     set total 0.0
     set time0 $from
     set current0 [sample $times $amperes $from]
@@ -237,12 +248,35 @@ proc measure::charge {waves current from to} {
         if {$time1 >= $to} {
             break
         }
-        set total [expr {$total + ($current0 + $current1 - 2.0 * $standing) / 2.0 * ($time1 - $time0)}]
+        set total [expr {$total + ($current0 + $current1) / 2.0 * ($time1 - $time0)}]
         set time0 $time1
         set current0 $current1
     }
-    set total [expr {$total + ($current0 - $standing) / 2.0 * ($to - $time0)}]
-    expr {-$total}
+    set total [expr {$total + ($current0 + [sample $times $amperes $to]) / 2.0 * ($to - $time0)}]
+    expr {-$total - $standing * ($to - $from)}
+}
+
+# Charge that a source would still deliver above its standing current after
+# $to, from an exponential through its excess current at $to and a span
+# earlier. An excess within the floor counts as none, because the simulator
+# solves currents no closer than its abstol, and an excess that does not
+# decay over the span fails.
+proc measure::tail {waves current to span standing floor} {
+    set times [vector $waves time]
+    set amperes [vector $waves $current]
+    if {$span <= 0.0 || $to - $span < [lindex $times 0]} {
+        fail "tail span $span before $to does not lie inside the run"
+    }
+    set end [expr {-[sample $times $amperes $to] - $standing}]
+    if {abs($end) <= $floor} {
+        return 0.0
+    }
+    set start [expr {-[sample $times $amperes [expr {$to - $span}]] - $standing}]
+    if {$start / $end <= 1.0} {
+        fail [format "%s carries %.4g A above its static current at %.4g ns, and %.4g A %.4g ns earlier, so its tail does not decay" \
+            $current $end [expr {$to * 1e9}] $start [expr {$span * 1e9}]]
+    }
+    expr {$end * $span / log($start / $end)}
 }
 
 # Linear interpolation of a vector at one time, held at its ends.
@@ -307,11 +341,27 @@ proc measure::follows {sense low high swing {share 0.1}} {
     }
 }
 
+# Static current of a supply in the state that an edge leaves, from the
+# setup's static dict of direction, supply and amperes.
+proc measure::static {setup direction supply} {
+    if {![dict exists $setup static $direction $supply]} {
+        fail "no static current of $supply after the $direction edge"
+    }
+    set amperes [dict get $setup static $direction $supply]
+    if {![finite $amperes]} {
+        fail "static current of $supply after the $direction edge is '$amperes', no finite number"
+    }
+    return $amperes
+}
+
 # Figures of one output edge in the window from $from to $to. The energy of
-# each supply is its charge over the window, less the standing current at
-# the end, times its voltage. On a rising output the load's C * swing^2 comes
-# off the supply that charges it, and an edge whose supplies deliver less
-# than nothing is refused.
+# each supply is its charge over the window above its static current in the
+# new state, times its voltage. On a rising output the charge that the load
+# took in the window, at the voltage of the supply that charges it, comes
+# off that supply. An edge whose supplies deliver less than nothing fails,
+# and so does one whose supplies would still deliver more than tail_share
+# of its energy after the window closes, by their tail over the last
+# tail_span share of the window.
 proc measure::edge {waves setup direction from to} {
     other $direction
     set times [vector $waves time]
@@ -336,22 +386,38 @@ proc measure::edge {waves setup direction from to} {
         delay [delay $waves [dict get $setup input] $input_direction $input_middle $output $direction $middle $from $to] \
         transition [transition $waves $output $direction $lower $upper $from $to]]
 
+    # Energy of each supply, less the load's charge
+    set moved [expr {[sample $times $values $to] - [sample $times $values $from]}]
+    set span [expr {[dict get $setup tail_span] * ($to - $from)}]
     set total 0.0
+    set missed 0.0
     dict for {supply entry} [dict get $setup supplies] {
         lassign $entry current volts
-        set energy [expr {$volts * [charge $waves $current $from $to]}]
+        set standing [static $setup $direction $supply]
+        set energy [expr {$volts * [charge $waves $current $from $to $standing]}]
         if {$direction eq "rise" && $supply eq [dict get $setup load_supply]} {
-            set energy [expr {$energy - [dict get $setup load] * $swing * $swing}]
+            set energy [expr {$energy - [dict get $setup load] * $volts * $moved}]
         }
         dict set figures energy $supply $energy
         set total [expr {$total + $energy}]
+        set missed [expr {$missed + $volts * abs([tail $waves $current $to $span $standing [dict get $setup floor]])}]
     }
     if {$total < 0.0} {
         fail [format "the supplies deliver %.4g pJ on the %s edge, below zero" [expr {$total * 1e12}] $direction]
     }
+    if {$missed > [dict get $setup tail_share] * $total} {
+        fail [format "the supplies would deliver %.4g pJ after the %s window closes at %.4g ns, more than %.3g %% of the edge's %.4g pJ" \
+            [expr {$missed * 1e12}] $direction [expr {$to * 1e9}] [expr {[dict get $setup tail_share] * 100.0}] [expr {$total * 1e12}]]
+    }
     dict set figures total $total
+    dict set figures tail $missed
+
+    # The input source is ideal and settles at once, so its current at the
+    # window's end is its static one.
     if {[dict get $setup input_source] ne ""} {
-        dict set figures capacitance [expr {abs([charge $waves [dict get $setup input_source] $from $to]) / $input_swing}]
+        set source [dict get $setup input_source]
+        set standing [expr {-[sample $times [vector $waves $source] $to]}]
+        dict set figures capacitance [expr {abs([charge $waves $source $from $to $standing]) / $input_swing}]
     }
     return $figures
 }

@@ -207,6 +207,28 @@ test deck-4 {a bench without supplies in its parameter line fails, and a missing
     list $first [fails {char::bench_deck $job} {*DC bench of char_case is missing*}]
 } -result {1 1}
 
+# Static power of 1 nW on vdd and 3 nW on iovdd with the input low, and of
+# 2 nW and 6 nW with it high
+set leakage {0 {vdd 1e-9 iovdd 3e-9} 1 {vdd 2e-9 iovdd 6e-9}}
+
+test static-1 {a rising pad takes the static currents of the input high, and of it low when inverting} -body {
+    set description [dict get [job edge] description]
+    set positive [char::static_currents $description $corner_tt $leakage]
+    dict set description sense negative_unate
+    set negative [char::static_currents $description $corner_tt $leakage]
+    list [near [dict get $positive rise vdd] [expr {2e-9 / 1.2}] 1e-24] \
+         [near [dict get $positive rise iovdd] [expr {6e-9 / 3.3}] 1e-24] \
+         [near [dict get $positive fall iovdd] [expr {3e-9 / 3.3}] 1e-24] \
+         [near [dict get $negative rise iovdd] [expr {3e-9 / 3.3}] 1e-24] \
+         [near [dict get $negative fall vdd] [expr {2e-9 / 1.2}] 1e-24]
+} -result {1 1 1 1 1}
+
+test static-2 {leakage without one state's supply fails} -body {
+    set description [dict get [job edge] description]
+    fails {char::static_currents $description $corner_tt {0 {vdd 1e-9 iovdd 3e-9} 1 {vdd 2e-9}}} \
+        {*no static power of iovdd with the input high*}
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Energy estimate
 # ------------------------------------------------------------------------------

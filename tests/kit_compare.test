@@ -49,11 +49,14 @@ proc waves_case {name columns} {
 set expect_rise_energy [expr {3.3 * $wave_rise_charge + 1.2 * $wave_vdd_charge - 0.5e-12 * 3.3 * 3.3}]
 set expect_fall_energy [expr {3.3 * $wave_fall_charge + 1.2 * $wave_vdd_charge}]
 
+# The case waveforms' 1 uA on iovdd is its static current in both states
+set static {rise {vdd 0 iovdd 1e-6} fall {vdd 0 iovdd 1e-6}}
+
 proc edges {path order} {
-    global clean_log
+    global clean_log static
     kit_compare::edge_figures $clean_log $path \
         [list [list [lindex $order 0] 0.95e-9] [list [lindex $order 1] 10.95e-9]] \
-        20e-9 1.2 3.3 0.5e-12
+        20e-9 1.2 3.3 0.5e-12 $static
 }
 
 # ------------------------------------------------------------------------------
@@ -142,7 +145,7 @@ test output-1 {a missing waveform file fails} -body {
 test output-2 {a missing log fails} -body {
     set path [waves_case no_log $low_first]
     fails {kit_compare::edge_figures [file join $work nowhere.log] $path \
-        {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12} "*ngspice log is missing*"
+        {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12 $static} "*ngspice log is missing*"
 } -result 1
 
 test output-3 {a garbled waveform line fails} -body {
@@ -156,7 +159,29 @@ test output-3 {a garbled waveform line fails} -body {
 test output-4 {a log with ngspice's time step failure fails} -body {
     set log [write_case timestep.log "doAnalyses: TRAN:  Timestep too small; time = 6.745e-09, timestep = 1.25e-23: trouble with node \"d.xdut.xnclamp.xdgate.d1#internal\"\n"]
     set path [waves_case timestep $low_first]
-    fails {kit_compare::edge_figures $log $path {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12} "*Timestep too small*"
+    fails {kit_compare::edge_figures $log $path {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12 $static} "*Timestep too small*"
+} -result 1
+
+test edge-8 {a static current 1 uA below the run's steady one fails, as a tail that does not decay} -body {
+    fails {kit_compare::edge_figures $clean_log [waves_case static_low $low_first] \
+        {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12 {rise {vdd 0 iovdd 0} fall {vdd 0 iovdd 1e-6}}} \
+        "*i(viovdd) carries 1e-06 A above its static current*does not decay*"
+} -result 1
+
+test static-1 {static currents of both states are read from the log, c2p high after the rising edge} -body {
+    set log [write_case static_good.log "static0_vdd = 1.5e-10\nstatic0_iovdd = 2.5e-11\nstatic1_vdd = 6.0e-11\nstatic1_iovdd = 3.0e-11\n"]
+    kit_compare::static_figures $log
+} -result {rise {vdd 6.0e-11 iovdd 3.0e-11} fall {vdd 1.5e-10 iovdd 2.5e-11}}
+
+test static-2 {a static log without one of its currents fails, and a missing log} -body {
+    set log [write_case static_short.log "static0_vdd = 1.5e-10\nstatic0_iovdd = 2.5e-11\nstatic1_vdd = 6.0e-11\n"]
+    list [fails {kit_compare::static_figures $log} "*no figure static1_iovdd*"] \
+         [fails {kit_compare::static_figures [file join $work nowhere_static.log]} "*ngspice log is missing*"]
+} -result {1 1}
+
+test static-3 {edges without the static currents of a state fail} -body {
+    fails {kit_compare::edge_figures $clean_log [waves_case no_static $low_first] \
+        {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12 {rise {vdd 0 iovdd 1e-6}}} "*no static current of vdd after the fall edge*"
 } -result 1
 
 test dc-1 {pad currents are read from the log} -body {
@@ -229,6 +254,15 @@ test deck-1 {a deck with every value given has no placeholder left} -body {
     list [regexp {@[A-Z_]+@} $text] [regexp {(?n)^xdut vss vdd iovss iovdd c2p pad test_pad$} $text] \
         [regexp {(?n)^alter vpad dc = 2.9$} $text]
 } -result {0 1 1}
+
+test deck-3 {the static deck takes two operating points, c2p low and then high} -body {
+    set values [dict create cell test_pad corner tt process tt temp 25 vdd 1.2 vddio 3.3 \
+        vol 0.4 voh 2.9 models /models diodes /diodes.lib netlist /test.spi \
+        ports {vss vdd iovss iovdd c2p pad} options "method=gear" name test_static step 1e-11]
+    set text [kit_compare::fill kit_compare_static.sp $values]
+    list [regexp {@[A-Z_]+@} $text] [regexp -all {(?n)^op$} $text] [regexp {(?n)^vc2p c2p 0 0$} $text] \
+        [regexp {(?n)^alter vc2p dc = 1.2$} $text]
+} -result {0 2 1 1}
 
 test deck-2 {a deck with a value left out fails} -body {
     fails {kit_compare::fill kit_compare_edge.sp [dict create cell test_pad]} "*is not filled*"

@@ -12,6 +12,7 @@ set work  [file join $root build tests measure]
 
 source [file join $root char measure.tcl]
 source [file join $cases char_waves.tcl]
+source [file join $cases char_tail_waves.tcl]
 
 file delete -force $work
 file mkdir $work
@@ -38,13 +39,16 @@ proc write_text {name text} {
     return $path
 }
 
-# Setup of the characterisation: 20 % to 80 %, 0.5 % settling, 0.5 pF.
+# Setup of the characterisation: 20 % to 80 %, 0.5 % settling, 0.5 pF,
+# 1 uA static on iovdd, and a tail of 1 % of the edge's energy at most.
 proc setup {args} {
     dict merge [dict create \
         input v(c2p) output v(pad) input_swing 1.2 output_swing 3.3 sense positive_unate \
         lower 20 middle 50 upper 80 settle 0.005 \
         supplies [dict create vdd {i(vvdd) 1.2} iovdd {i(viovdd) 3.3}] \
-        load 0.5e-12 load_supply iovdd input_source i(vin)] $args
+        load 0.5e-12 load_supply iovdd input_source i(vin) \
+        static {rise {vdd 0 iovdd 1e-6} fall {vdd 0 iovdd 1e-6}} \
+        tail_share 0.01 tail_span 0.1 floor 1e-13] $args
 }
 
 # A ramp of the input at 1 ns and a pad that follows 1 ns later. The pad
@@ -172,30 +176,83 @@ test sample-4 {times and values of unequal length fail, and an empty vector} -bo
 
 test charge-1 {a pulse of current, less the standing current} -body {
     set waves [dict create time {0 1 2 3 4} i(v) {-1e-6 -3e-6 -3e-6 -1e-6 -1e-6}]
-    near [measure::charge $waves i(v) 0 4] 4e-6 1e-18
+    near [measure::charge $waves i(v) 0 4 1e-6] 4e-6 1e-18
 } -result 1
 
 test charge-2 {a source that takes current back gives a negative charge} -body {
     set waves [dict create time {0 1 2 3 4} i(v) {0 2e-6 2e-6 0 0}]
-    near [measure::charge $waves i(v) 0 4] -4e-6 1e-18
+    near [measure::charge $waves i(v) 0 4 0.0] -4e-6 1e-18
 } -result 1
 
 test charge-3 {a window outside the run fails} -body {
     set waves [dict create time {0 1 2} i(v) {0 0 0}]
-    fails {measure::charge $waves i(v) 0 3} {*outside the run*}
+    fails {measure::charge $waves i(v) 0 3 0.0} {*outside the run*}
 } -result 1
 
 # The window closes halfway through the last step, where the current is
 # the standing one: the tail adds half a step of the current before it.
 test charge-4 {the last part step before the window's end is counted} -body {
     set waves [dict create time {0 1 2 4} i(v) {0 -2 -2 0}]
-    measure::charge $waves i(v) 0 3
+    measure::charge $waves i(v) 0 3 1.0
 } -result 1.5
 
 test charge-5 {a window that ends where it starts fails} -body {
     set waves [dict create time {0 1 2} i(v) {0 0 0}]
-    fails {measure::charge $waves i(v) 1 1} {*is empty*}
+    fails {measure::charge $waves i(v) 1 1 0.0} {*is empty*}
 } -result 1
+
+test charge-6 {a standing current that is no number fails} -body {
+    set waves [dict create time {0 1 2} i(v) {0 0 0}]
+    list [fails {measure::charge $waves i(v) 0 2 nan} {*no finite number*}] \
+         [fails {measure::charge $waves i(v) 0 2 {}} {*no finite number*}]
+} -result {1 1}
+
+test option-1 {abstol is read from an option line, and a line without it fails} -body {
+    list [measure::option "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7" abstol] \
+         [fails {measure::option "method=gear reltol=1e-4 vntol=1e-7" abstol} {*no number for abstol*}] \
+         [fails {measure::option "method=gear xabstol=1e-13" abstol} {*no number for abstol*}] \
+         [fails {measure::option "abstol=tight" abstol} {*no number for abstol*}]
+} -result {1e-13 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Tail after a window
+# ------------------------------------------------------------------------------
+
+# Branch current of a source with 1 nA static and an excess of 1 uA times
+# e^(-t / 2), at whole times.
+proc exponential {times} {
+    lmap time $times {expr {-1e-9 - 1e-6 * exp(-$time / 2.0)}}
+}
+
+test tail-1 {an exponential excess extrapolates to its end value times its time constant} -body {
+    set waves [dict create time {0 2 4 6 8 10} i(v) [exponential {0 2 4 6 8 10}]]
+    near [measure::tail $waves i(v) 10 2 1e-9 1e-13] [expr {1e-6 * exp(-5.0) * 2.0}] 1e-18
+} -result 1
+
+test tail-2 {an excess just within the floor counts as none, just past it fails for want of decay} -body {
+    set inside [dict create time {0 1 2} i(v) {-0.9999e-13 -0.9999e-13 -0.9999e-13}]
+    set outside [dict create time {0 1 2} i(v) {-1.0001e-13 -1.0001e-13 -1.0001e-13}]
+    list [measure::tail $inside i(v) 2 1 0.0 1e-13] \
+         [fails {measure::tail $outside i(v) 2 1 0.0 1e-13} {*does not decay*}]
+} -result {0.0 1}
+
+test tail-3 {an excess that grows, or that changes sign over the span, fails} -body {
+    set growing [dict create time {0 1 2} i(v) {-1e-9 -2e-9 -3e-9}]
+    set turning [dict create time {0 1 2} i(v) {-3e-9 -3e-9 1e-9}]
+    list [fails {measure::tail $growing i(v) 2 1 0 1e-13} {*does not decay*}] \
+         [fails {measure::tail $turning i(v) 2 1 0 1e-13} {*does not decay*}]
+} -result {1 1}
+
+test tail-4 {a decaying excess below the static current is a negative tail} -body {
+    set waves [dict create time {0 2 4} i(v) [lmap time {0 2 4} {expr {-1e-9 + 1e-6 * exp(-$time / 2.0)}}]]
+    near [measure::tail $waves i(v) 4 2 1e-9 1e-13] [expr {-1e-6 * exp(-2.0) * 2.0}] 1e-18
+} -result 1
+
+test tail-5 {a span that reaches before the run fails} -body {
+    set waves [dict create time {0 1 2} i(v) {0 0 0}]
+    list [fails {measure::tail $waves i(v) 2 3 0 1e-13} {*does not lie inside*}] \
+         [fails {measure::tail $waves i(v) 2 0 0 1e-13} {*does not lie inside*}]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # Settling and following
@@ -336,6 +393,107 @@ test edges-12 {a waveform file with a garbled line fails before any figure} -bod
     puts $handle "2.1e-08 1.2 3.3 0 0 -1e-6-"
     close $handle
     fails {measure::read_waves $path} "*is no finite number*"
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Slow charging tail
+# ------------------------------------------------------------------------------
+
+# The runs of char_tail_waves.tcl in both edge orders, with 100 pF
+proc tail_figures {first args} {
+    global tail_static
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    measure::edges [wave_seconds [tail_columns $first]] \
+        [setup load 100e-12 input_source "" static $tail_static {*}$args] \
+        [list [list $first 0.95e-9] [list $second 60.95e-9]] 120.95e-9
+}
+
+# The window that closes on the rising edge's tail, in each order
+proc rise_window {first} {
+    expr {$first eq "rise" ? {0.95e-9 60.95e-9} : {60.95e-9 120.95e-9}}
+}
+
+set tail_rise_energy [expr {3.3 * [dict get $tail_iovdd_charge rise] + 1.2 * [dict get $tail_vdd_charge rise]}]
+set tail_fall_energy [expr {3.3 * [dict get $tail_iovdd_charge fall] + 1.2 * [dict get $tail_vdd_charge fall]}]
+
+# The rising window closes at 12 time constants, with the pad 20 uV short
+# of its rail and iovdd still carrying 0.41 uA of the load's current. The
+# internal energy comes out within 1e-6 of the pulses on the rising edge in
+# both orders. Where the falling edge follows, its window opens 0.05 ns
+# before the rising tail ends, so it holds 1e-4 more.
+test slow-1 {a slow tail costs no error, with the rising edge first or last} -body {
+    set results {}
+    foreach first {rise fall} {
+        set figures [tail_figures $first]
+        lappend results \
+            [near [dict get $figures rise total] $tail_rise_energy [expr {1e-6 * $tail_rise_energy}]] \
+            [near [dict get $figures fall total] $tail_fall_energy [expr {1e-4 * $tail_fall_energy}]]
+    }
+    set results
+} -result {1 1 1 1}
+
+# The end-of-window current over the whole window and the load's C V^2, as
+# before: 8 % short of the internal energy.
+test slow-2 {the end-of-window current taken as static errs on the same tail} -body {
+    set results {}
+    foreach first {rise fall} {
+        set waves [wave_seconds [tail_columns $first]]
+        lassign [rise_window $first] from to
+        set old 0.0
+        foreach {current volts} {i(vvdd) 1.2 i(viovdd) 3.3} {
+            set end [expr {-[measure::sample [dict get $waves time] [dict get $waves $current] $to]}]
+            set old [expr {$old + $volts * [measure::charge $waves $current $from $to $end]}]
+        }
+        set old [expr {$old - 100e-12 * 3.3 * 3.3}]
+        lappend results [expr {$old < 0.93 * $tail_rise_energy}]
+    }
+    set results
+} -result {1 1}
+
+# Energy that iovdd would still deliver: its excess at the window's end
+# times the 5 ns time constant
+proc expected_tail {first} {
+    global tail_static
+    set waves [wave_seconds [tail_columns $first]]
+    set to [lindex [rise_window $first] 1]
+    set end [expr {-[measure::sample [dict get $waves time] [dict get $waves i(viovdd)] $to] - [dict get $tail_static rise iovdd]}]
+    expr {3.3 * $end * 5e-9}
+}
+
+test slow-3 {the tail is the excess at the end times its time constant, in both orders} -body {
+    lmap first {rise fall} {
+        set tail [dict get [tail_figures $first] rise tail]
+        near $tail [expr {[expected_tail $first]}] [expr {1e-6 * $tail}]
+    }
+} -result {1 1}
+
+test slow-4 {a tail just inside its share of the edge's energy passes, just past it fails} -body {
+    set results {}
+    foreach first {rise fall} {
+        set share [expr {[expected_tail $first] / $tail_rise_energy}]
+        lappend results \
+            [catch {tail_figures $first tail_share [expr {$share * (1 + 1e-4)}]}] \
+            [fails {tail_figures $first tail_share [expr {$share * (1 - 1e-4)}]} "*after the rise window closes*"]
+    }
+    set results
+} -result {0 1 0 1}
+
+test slow-5 {a missing static current fails, and one that is no number} -body {
+    set missing [dict remove [dict get $tail_static rise] iovdd]
+    list \
+        [fails {tail_figures rise static [dict create rise $missing fall [dict get $tail_static fall]]} "*no static current of iovdd after the rise edge*"] \
+        [fails {tail_figures rise static [dict create rise [dict get $tail_static rise]]} "*no static current of vdd after the fall edge*"] \
+        [fails {tail_figures rise static [dict create rise {vdd 8e-10 iovdd nan} fall [dict get $tail_static fall]]} "*'nan', no finite number*"]
+} -result {1 1 1}
+
+# iovdd held over the last 10 ns of the run at its current 10 ns before the end
+test slow-6 {a window that closes on a tail that does not decay fails} -body {
+    set columns [tail_columns fall]
+    set iovdd [dict get $columns i(viovdd)]
+    set held [lindex $iovdd end-200]
+    dict set columns i(viovdd) [lreplace $iovdd end-200 end {*}[lrepeat 201 $held]]
+    fails {measure::edges [wave_seconds $columns] [setup load 100e-12 input_source "" static $tail_static] \
+        {{fall 0.95e-9} {rise 60.95e-9}} 120.95e-9} "*i(viovdd) carries * so its tail does not decay*"
 } -result 1
 
 # ------------------------------------------------------------------------------
