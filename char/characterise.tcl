@@ -298,7 +298,6 @@ proc char::edge_figures {done job static} {
     variable settle
     variable tail_share
     variable tail_span
-    variable options
     set description [dict get $job description]
     set corner [dict get $job corner]
     set vdd [dict get $corner vdd]
@@ -316,7 +315,7 @@ proc char::edge_figures {done job static} {
         lower $lower middle $middle upper $upper settle $settle \
         supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
         load [expr {[dict get $job load] * 1e-12}] load_supply iovdd input_source i(vin) \
-        static $static tail_share $tail_share tail_span $tail_span floor [measure::option $options abstol]]
+        static $static tail_share $tail_share tail_span $tail_span]
     if {[catch {
         measure::read_log [output $done $job log]
         set waves [measure::read_waves [output $done $job txt]]

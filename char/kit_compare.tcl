@@ -242,7 +242,6 @@ proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load sta
     variable settle
     variable tail_share
     variable tail_span
-    variable options
     measure::read_log $log_path
     set waves [measure::read_waves $wave_path]
     set setup [dict create \
@@ -250,7 +249,7 @@ proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load sta
         lower $lower middle $middle upper $upper settle $settle \
         supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
         load $load load_supply iovdd input_source "" static $static \
-        tail_share $tail_share tail_span $tail_span floor [measure::option $options abstol]]
+        tail_share $tail_share tail_span $tail_span]
     set figures [dict create]
     dict for {direction edge} [measure::edges $waves $setup $edges $stop] {
         dict set figures $direction [dict create \

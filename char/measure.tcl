@@ -27,14 +27,6 @@ proc measure::finite {word} {
     expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}
 }
 
-# Value of one name=value entry of a simulator option line.
-proc measure::option {options name} {
-    if {![regexp -nocase "(?:^|\\s)$name\\s*=\\s*(\\S+)" $options -> value] || ![finite $value]} {
-        fail "the options '$options' give no number for $name"
-    }
-    return $value
-}
-
 # ------------------------------------------------------------------------------
 # Waveforms written by wrdata with wr_singlescale and wr_vecnames
 # ------------------------------------------------------------------------------
@@ -256,25 +248,24 @@ proc measure::charge {waves current from to standing} {
     expr {-$total - $standing * ($to - $from)}
 }
 
-# Charge that a source would still deliver above its standing current after
-# $to, from an exponential through its excess current at $to and a span
-# earlier. An excess within the floor counts as none, because the simulator
-# solves currents no closer than its abstol, and an excess that does not
-# decay over the span fails.
-proc measure::tail {waves current to span standing floor} {
+# Charge that a source leaves uncounted at the end of the window from
+# $from to $to, by its excess over its standing current at $to and a span
+# earlier. An excess that decays is a tail, extrapolated as an exponential
+# through both. One that holds or grows over the span is taken as an error
+# of the standing current, which the energy carries over the whole window.
+proc measure::tail {waves current from to span standing} {
     set times [vector $waves time]
     set amperes [vector $waves $current]
-    if {$span <= 0.0 || $to - $span < [lindex $times 0]} {
-        fail "tail span $span before $to does not lie inside the run"
+    if {$span <= 0.0 || $span > $to - $from} {
+        fail "tail span $span does not lie inside the window from $from to $to"
     }
     set end [expr {-[sample $times $amperes $to] - $standing}]
-    if {abs($end) <= $floor} {
+    if {$end == 0.0} {
         return 0.0
     }
     set start [expr {-[sample $times $amperes [expr {$to - $span}]] - $standing}]
     if {$start / $end <= 1.0} {
-        fail [format "%s carries %.4g A above its static current at %.4g ns, and %.4g A %.4g ns earlier, so its tail does not decay" \
-            $current $end [expr {$to * 1e9}] $start [expr {$span * 1e9}]]
+        return [expr {$end * ($to - $from)}]
     }
     expr {$end * $span / log($start / $end)}
 }
@@ -359,9 +350,8 @@ proc measure::static {setup direction supply} {
 # new state, times its voltage. On a rising output the charge that the load
 # took in the window, at the voltage of the supply that charges it, comes
 # off that supply. An edge whose supplies deliver less than nothing fails,
-# and so does one whose supplies would still deliver more than tail_share
-# of its energy after the window closes, by their tail over the last
-# tail_span share of the window.
+# and so does one whose supplies leave more than tail_share of its energy
+# uncounted, by their tail over the last tail_span share of the window.
 proc measure::edge {waves setup direction from to} {
     other $direction
     set times [vector $waves time]
@@ -400,13 +390,13 @@ proc measure::edge {waves setup direction from to} {
         }
         dict set figures energy $supply $energy
         set total [expr {$total + $energy}]
-        set missed [expr {$missed + $volts * abs([tail $waves $current $to $span $standing [dict get $setup floor]])}]
+        set missed [expr {$missed + $volts * abs([tail $waves $current $from $to $span $standing])}]
     }
     if {$total < 0.0} {
         fail [format "the supplies deliver %.4g pJ on the %s edge, below zero" [expr {$total * 1e12}] $direction]
     }
     if {$missed > [dict get $setup tail_share] * $total} {
-        fail [format "the supplies would deliver %.4g pJ after the %s window closes at %.4g ns, more than %.3g %% of the edge's %.4g pJ" \
+        fail [format "the supplies leave %.4g pJ uncounted at the end of the %s window at %.4g ns, more than %.3g %% of the edge's %.4g pJ" \
             [expr {$missed * 1e12}] $direction [expr {$to * 1e9}] [expr {[dict get $setup tail_share] * 100.0}] [expr {$total * 1e12}]]
     }
     dict set figures total $total

@@ -162,11 +162,15 @@ test output-4 {a log with ngspice's time step failure fails} -body {
     fails {kit_compare::edge_figures $log $path {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12 $static} "*Timestep too small*"
 } -result 1
 
-test edge-8 {a static current 1 uA below the run's steady one fails, as a tail that does not decay} -body {
-    fails {kit_compare::edge_figures $clean_log [waves_case static_low $low_first] \
-        {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12 {rise {vdd 0 iovdd 0} fall {vdd 0 iovdd 1e-6}}} \
-        "*i(viovdd) carries 1e-06 A above its static current*does not decay*"
-} -result 1
+# The 1 uA that the static current lacks holds over the last 1 ns of the
+# rising window, so it counts over all 10 ns of it.
+test edge-8 {a static current 1 uA short of the run's adds its charge over the window to the energy and the tail} -body {
+    set figures [kit_compare::edge_figures $clean_log [waves_case static_low $low_first] \
+        {{rise 0.95e-9} {fall 10.95e-9}} 20e-9 1.2 3.3 0.5e-12 {rise {vdd 0 iovdd 0} fall {vdd 0 iovdd 1e-6}}]
+    list [near [dict get $figures rise energy] [expr {$expect_rise_energy + 3.3 * 1e-6 * 10e-9}] 1e-16] \
+         [near [dict get $figures rise tail] [expr {3.3 * 1e-6 * 10e-9}] 1e-20] \
+         [dict get $figures fall tail]
+} -result {1 1 0.0}
 
 test static-1 {static currents of both states are read from the log, c2p high after the rising edge} -body {
     set log [write_case static_good.log "static0_vdd = 1.5e-10\nstatic0_iovdd = 2.5e-11\nstatic1_vdd = 6.0e-11\nstatic1_iovdd = 3.0e-11\n"]

@@ -48,7 +48,7 @@ proc setup {args} {
         supplies [dict create vdd {i(vvdd) 1.2} iovdd {i(viovdd) 3.3}] \
         load 0.5e-12 load_supply iovdd input_source i(vin) \
         static {rise {vdd 0 iovdd 1e-6} fall {vdd 0 iovdd 1e-6}} \
-        tail_share 0.01 tail_span 0.1 floor 1e-13] $args
+        tail_share 0.01 tail_span 0.1] $args
 }
 
 # A ramp of the input at 1 ns and a pad that follows 1 ns later. The pad
@@ -207,13 +207,6 @@ test charge-6 {a standing current that is no number fails} -body {
          [fails {measure::charge $waves i(v) 0 2 {}} {*no finite number*}]
 } -result {1 1}
 
-test option-1 {abstol is read from an option line, and a line without it fails} -body {
-    list [measure::option "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7" abstol] \
-         [fails {measure::option "method=gear reltol=1e-4 vntol=1e-7" abstol} {*no number for abstol*}] \
-         [fails {measure::option "method=gear xabstol=1e-13" abstol} {*no number for abstol*}] \
-         [fails {measure::option "abstol=tight" abstol} {*no number for abstol*}]
-} -result {1e-13 1 1 1}
-
 # ------------------------------------------------------------------------------
 # Tail after a window
 # ------------------------------------------------------------------------------
@@ -226,32 +219,31 @@ proc exponential {times} {
 
 test tail-1 {an exponential excess extrapolates to its end value times its time constant} -body {
     set waves [dict create time {0 2 4 6 8 10} i(v) [exponential {0 2 4 6 8 10}]]
-    near [measure::tail $waves i(v) 10 2 1e-9 1e-13] [expr {1e-6 * exp(-5.0) * 2.0}] 1e-18
+    near [measure::tail $waves i(v) 0 10 2 1e-9] [expr {1e-6 * exp(-5.0) * 2.0}] 1e-18
 } -result 1
 
-test tail-2 {an excess just within the floor counts as none, just past it fails for want of decay} -body {
-    set inside [dict create time {0 1 2} i(v) {-0.9999e-13 -0.9999e-13 -0.9999e-13}]
-    set outside [dict create time {0 1 2} i(v) {-1.0001e-13 -1.0001e-13 -1.0001e-13}]
-    list [measure::tail $inside i(v) 2 1 0.0 1e-13] \
-         [fails {measure::tail $outside i(v) 2 1 0.0 1e-13} {*does not decay*}]
-} -result {0.0 1}
+test tail-2 {an excess that holds over the span counts over the whole window} -body {
+    set waves [dict create time {0 1 2 3 4} i(v) {-5e-9 -5e-9 -3e-9 -3e-9 -3e-9}]
+    near [measure::tail $waves i(v) 1 4 2 1e-9] 6e-9 1e-21
+} -result 1
 
-test tail-3 {an excess that grows, or that changes sign over the span, fails} -body {
+test tail-3 {an excess that grows, or that changes sign over the span, counts over the whole window} -body {
     set growing [dict create time {0 1 2} i(v) {-1e-9 -2e-9 -3e-9}]
     set turning [dict create time {0 1 2} i(v) {-3e-9 -3e-9 1e-9}]
-    list [fails {measure::tail $growing i(v) 2 1 0 1e-13} {*does not decay*}] \
-         [fails {measure::tail $turning i(v) 2 1 0 1e-13} {*does not decay*}]
+    list [near [measure::tail $growing i(v) 0 2 1 0.0] 6e-9 1e-21] \
+         [near [measure::tail $turning i(v) 0 2 1 0.0] -2e-9 1e-21]
 } -result {1 1}
 
-test tail-4 {a decaying excess below the static current is a negative tail} -body {
+test tail-4 {a decaying excess below the static current is a negative tail, and none is none} -body {
     set waves [dict create time {0 2 4} i(v) [lmap time {0 2 4} {expr {-1e-9 + 1e-6 * exp(-$time / 2.0)}}]]
-    near [measure::tail $waves i(v) 4 2 1e-9 1e-13] [expr {-1e-6 * exp(-2.0) * 2.0}] 1e-18
-} -result 1
+    list [near [measure::tail $waves i(v) 0 4 2 1e-9] [expr {-1e-6 * exp(-2.0) * 2.0}] 1e-18] \
+         [measure::tail [dict create time {0 1 2} i(v) {-2e-9 -1e-9 -1e-9}] i(v) 0 2 1 1e-9]
+} -result {1 0.0}
 
-test tail-5 {a span that reaches before the run fails} -body {
+test tail-5 {a span longer than the window, or of no length, fails} -body {
     set waves [dict create time {0 1 2} i(v) {0 0 0}]
-    list [fails {measure::tail $waves i(v) 2 3 0 1e-13} {*does not lie inside*}] \
-         [fails {measure::tail $waves i(v) 2 0 0 1e-13} {*does not lie inside*}]
+    list [fails {measure::tail $waves i(v) 1 2 1.5 0} {*does not lie inside*}] \
+         [fails {measure::tail $waves i(v) 0 2 0 0} {*does not lie inside*}]
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
@@ -473,7 +465,7 @@ test slow-4 {a tail just inside its share of the edge's energy passes, just past
         set share [expr {[expected_tail $first] / $tail_rise_energy}]
         lappend results \
             [catch {tail_figures $first tail_share [expr {$share * (1 + 1e-4)}]}] \
-            [fails {tail_figures $first tail_share [expr {$share * (1 - 1e-4)}]} "*after the rise window closes*"]
+            [fails {tail_figures $first tail_share [expr {$share * (1 - 1e-4)}]} "*uncounted at the end of the rise window*"]
     }
     set results
 } -result {0 1 0 1}
@@ -486,14 +478,15 @@ test slow-5 {a missing static current fails, and one that is no number} -body {
         [fails {tail_figures rise static [dict create rise {vdd 8e-10 iovdd nan} fall [dict get $tail_static fall]]} "*'nan', no finite number*"]
 } -result {1 1 1}
 
-# iovdd held over the last 10 ns of the run at its current 10 ns before the end
-test slow-6 {a window that closes on a tail that does not decay fails} -body {
+# iovdd held over the last 10 ns of the run at its current 10 ns before
+# the end, 3 uA above the static current
+test slow-6 {a window that closes on an excess that does not decay fails} -body {
     set columns [tail_columns fall]
     set iovdd [dict get $columns i(viovdd)]
     set held [lindex $iovdd end-200]
     dict set columns i(viovdd) [lreplace $iovdd end-200 end {*}[lrepeat 201 $held]]
     fails {measure::edges [wave_seconds $columns] [setup load 100e-12 input_source "" static $tail_static] \
-        {{fall 0.95e-9} {rise 60.95e-9}} 120.95e-9} "*i(viovdd) carries * so its tail does not decay*"
+        {{fall 0.95e-9} {rise 60.95e-9}} 120.95e-9} "*uncounted at the end of the rise window at 121 ns*"
 } -result 1
 
 # ------------------------------------------------------------------------------
