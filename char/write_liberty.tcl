@@ -268,8 +268,9 @@ proc liberty::library {cells} {
         "   Corner $corner: process [dict get $results process], vdd [number $vdd] V, vddio [number $vddio] V, [number $temp] C." \
         "   Input edges are straight ramps. Delays run from $middle % of the input swing" \
         "   to $middle % of the output swing. Slews run between $lower % and $upper %." \
-        "   Energies are from all supplies, less leakage, and rise_power is less the" \
-        "   load's C * vddio^2, which iovdd delivers on the rising edge." \
+        "   Energies are from all supplies, less the static power of the new state," \
+        "   and rise_power is less the charge that iovdd gives the load in the edge's" \
+        "   window, at vddio." \
         "*/" \
         "" \
         "library (skidpad_$corner) \{" \

@@ -7,8 +7,9 @@
    Corner case: process tt, vdd 1.2 V, vddio 3.3 V, 25 C.
    Input edges are straight ramps. Delays run from 50 % of the input swing
    to 50 % of the output swing. Slews run between 20 % and 80 %.
-   Energies are from all supplies, less leakage, and rise_power is less the
-   load's C * vddio^2, which iovdd delivers on the rising edge.
+   Energies are from all supplies, less the static power of the new state,
+   and rise_power is less the charge that iovdd gives the load in the edge's
+   window, at vddio.
 */
 
 library (skidpad_case) {
