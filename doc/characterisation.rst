@@ -12,7 +12,7 @@ Output pad characterisation
 
 Every cell of the sign-off configuration's library is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. That netlist holds the wiring capacitance and no wire resistance, because the configuration does not set parasitics = "rc" for these cells. The driver reads those corners at run time. The input swings 0 V to vdd and the pad swings 0 V to vddio, and both are driven and loaded directly, with no package.
 
-All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state, the stage 2 currents, the pad levels at the rated currents and the cell's DC bench.
+All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state, the stage 2 currents, the pad levels at the rated currents and the cell's DC bench. The leakage run also gives the static supply currents that the edge measurement subtracts.
 
 The description of each cell holds the keys in the following table.
 
@@ -63,9 +63,11 @@ The tables span the slews and loads in the following table. Slews are measured b
    * - load (pF)
      - 5, 15, 50, 100
 
-Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.5 ns per pF of load. The pad must lie within 0.5 % of vddio of its old rail when a window opens and of its new rail when it closes, or the run fails.
+Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.55 ns per pF of load. The pad must lie within 0.5 % of vddio of its old rail when a window opens and of its new rail when it closes, or the run fails.
 
-The energy of an edge is, for each supply, the charge that it delivers over the window, less the standing current at the end of the window, times its voltage. On the pad's rising edge the load's C · vddio² is taken off iovdd, which charges it, as the sign-off's arcs check takes it. An edge on which the supplies together deliver less than nothing fails the characterisation. One supply alone may deliver less than nothing, and section 5.4 explains where vdd does.
+The energy of an edge is, for each supply, the charge that it delivers over the window above its static current, times its voltage. The static current is that of the state in which the edge leaves the cell, from the static power of the leakage run over the supply's voltage. On the pad's rising edge the charge that the load took in the window, C times the change of the pad voltage between the window's ends, is taken off iovdd at vddio. The sign-off's arcs check takes the load's C · vddio² instead, and the two differ by less than the settling band of 0.5 % of the swing. An edge on which the supplies together deliver less than nothing fails the characterisation. One supply alone may deliver less than nothing, and section 5.4 explains where vdd does.
+
+A window must not close while a supply still carries much more than its static current. The excess of each supply at the window's end and one tenth of the window earlier defines an exponential tail, and the charge of that tail beyond the window is extrapolated. An excess that does not decay over that tenth is taken as an error of the static current and counted over the whole window. The energy that the supplies leave uncounted in this way must stay below 1 % of the edge's energy, or the characterisation fails. The largest share of any table point is 0.661 %, on the rising edge of skidpad_out_8ma at ss, 0.8 ns and 100 pF, and every point of skidpad_out_16ma stays below 1e-5 %. The load's own tail is counted in that share, although the energy leaves it out on both sides, so the bound is conservative.
 
 Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15, and cell_leakage_power is the mean of the two states. The pad must sit within 10 % of vddio of the rail that c2p asks for in both states. The pin capacitance of c2p is the charge of its source over its swing, the larger of all runs and of the two edges.
 
@@ -227,6 +229,38 @@ The main figures of both cells are listed in the following table. Delays and sle
      - 4490
      - 133.5
 
+The energy from iovdd at ss and an input slew of 0.2 ns, the corner with the slowest tails, is listed in the following table. It changes by less than 5 % between 5 pF and 100 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - energy from iovdd at ss, 0.2 ns (pJ)
+     - 5 pF
+     - 15 pF
+     - 50 pF
+     - 100 pF
+   * - skidpad_out_16ma, rise_power
+     - 11.47
+     - 11.29
+     - 11.26
+     - 11.27
+   * - skidpad_out_16ma, fall_power
+     - 12.07
+     - 11.74
+     - 11.57
+     - 11.51
+   * - skidpad_out_8ma, rise_power
+     - 7.87
+     - 7.92
+     - 7.95
+     - 7.96
+   * - skidpad_out_8ma, fall_power
+     - 8.47
+     - 8.49
+     - 8.51
+     - 8.52
+
 skidpad_out_8ma has the level-up and stage 1 of skidpad_out_16ma, so its delays into 5 pF lie within 3.1 % of those of skidpad_out_16ma at every corner. The load part of its delay (100 pF less 50 pF) is 2.00 times that of skidpad_out_16ma, and its transitions into 100 pF are 1.99 to 2.00 times as long. Its c2p capacitance, leakage and vdd energies equal those of skidpad_out_16ma to the digits given.
 
 The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma and 1.707 ns and 2.0152 ns for skidpad_out_8ma.
@@ -307,7 +341,7 @@ The same rows of skidpad_out_8ma, whose stage 2 current is that of half A alone,
      - ff
    * - cell_fall, 100 less 50 pF
      - 2.372, 2.401
-     - 3.653, 3.703
+     - 3.654, 3.703
      - 1.707, 1.725
    * - cell_rise, 100 less 50 pF
      - 2.853, 2.905
@@ -315,7 +349,7 @@ The same rows of skidpad_out_8ma, whose stage 2 current is that of half A alone,
      - 1.975, 2.011
    * - cell_fall, 100 pF, and ln 2 · R_eq · C
      - 5.996, 4.782
-     - 9.344, 7.326
+     - 9.345, 7.326
      - 4.263, 3.452
    * - cell_rise, 100 pF, and ln 2 · R_eq · C
      - 6.475, 5.632
@@ -424,7 +458,7 @@ c2p drives the gates of the LV inverter of the level-up and of the HV pull-down 
 6. Runs
 =======
 
-The figures of sections 3 to 5 come from one run on commit ee6e5b6, made from the project's root with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by the following commands.
+The figures of sections 2 to 5 come from one run on commit 0a7ed95, made from the project's root with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by the following commands.
 
 .. code-block:: sh
 
@@ -435,7 +469,7 @@ The figures of sections 3 to 5 come from one run on commit ee6e5b6, made from th
    tclsh flow/flow.tcl lef
    tclsh flow/flow.tcl extract
 
-They were then characterised, and the views and the hand check written, by the following commands. The characterisation made 96 ngspice runs (72 edge runs and four more for each cell and corner) in 71.3 s on 4 workers, and the whole script took 82.0 s.
+They were then characterised, and the views and the hand check written, by the following commands. The characterisation made 96 ngspice runs (72 edge runs and four more for each cell and corner) in 62.5 s on 4 workers, and the whole script took 72.9 s. It prints the largest uncounted share of section 2 for each cell and corner.
 
 .. code-block:: sh
 

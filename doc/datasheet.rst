@@ -175,7 +175,7 @@ The locked row out_16ma_levelup_delay holds the delay from c2p to the level-up o
 2.4 Typical figures
 -------------------
 
-The timing and energy of the tt Liberty at an input slew of 0.2 ns, as run 2 wrote it, are listed in the following table. The energies are per transition and exclude leakage. On the rising edge they also exclude the load's C · vddio², which iovdd delivers as well.
+The timing and energy of the tt Liberty at an input slew of 0.2 ns, as run 2 wrote it, are listed in the following table. The energies are per transition and exclude the static power. On the rising edge they also exclude the charge that iovdd gives the load, at vddio.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,7 @@ No locked row measures the level-up delay of skidpad_out_8ma. Its level-up is th
 3.4 Typical figures
 -------------------
 
-The timing and energy of the tt Liberty at an input slew of 0.2 ns, as run 2 wrote it, are listed in the following table. The energies are per transition and exclude leakage. On the rising edge they also exclude the load's C · vddio², which iovdd delivers as well.
+The timing and energy of the tt Liberty at an input slew of 0.2 ns, as run 2 wrote it, are listed in the following table. The energies are per transition and exclude the static power. On the rising edge they also exclude the charge that iovdd gives the load, at vddio.
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +485,7 @@ The figures of this section are given in its next revision, by the resistance dr
 4. Runs
 =======
 
-Every figure of this datasheet comes from one of the runs in the following table. All four ran on commit ee6e5b6 from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores.
+Every figure of this datasheet comes from one of the runs in the following table. All four ran on commit 0a7ed95 from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +507,7 @@ Every figure of this datasheet comes from one of the runs in the following table
      - ``tclsh studies/sizing/run_sizing.tcl skidpad_out_16ma stage2`` and ``tclsh studies/sizing/run_sizing.tcl skidpad_out_8ma stage2``
      - stage 2 currents at ss and ff
 
-Run 2 made 96 ngspice runs on 4 workers in 71.3 s. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for both cells at every corner (Output pad characterisation, section 5).
+Run 2 made 96 ngspice runs on 4 workers in 62.5 s. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for both cells at every corner (Output pad characterisation, section 5).
 
 Run 3 ended with SIGNOFF OPEN. lock, original, lef, rebuilt, liberty, pex, lvs, arcs, logic, drc and faults passed, and the spec rows of both cells were met. The open items are the locked rows of cells not built yet, which stand in signoff/pending. The library as a whole is therefore not signed off. abutment and routed do not apply, because no cell is a row cell, and goals does not apply, because no goal has a bound. The drc check ran without the antenna rules, and without the density rules, which it runs only on cells marked for density. pex extracted no wire resistance, because the configuration sets no parasitics = "rc" for these cells.
 

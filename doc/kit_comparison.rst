@@ -56,10 +56,10 @@ The figures are defined as follows.
 
 - Delay runs from 50 % of vdd on c2p to 50 % of vddio on the pad.
 - Transition runs from 10 % to 90 % of vddio on the pad, which are the slew thresholds of the kit's Liberty.
-- Energy per transition is the charge that vdd and iovdd deliver in the 100 ns window of the edge, less the standing current at the end of the window (the leakage of the new state), times their voltage. On a rising edge the load's C · vddio² is taken off iovdd. vss and iovss deliver no energy at 0 V. This is the edge measurement of the characterisation, defined in Output pad characterisation, section 2.
+- Energy per transition is the charge that vdd and iovdd deliver in the 100 ns window of the edge above their static current in the new state, times their voltage. On a rising edge the charge that the load took in the window is taken off iovdd at vddio. vss and iovss deliver no energy at 0 V. This is the edge measurement of the characterisation, defined in Output pad characterisation, section 2, with its bound of 1 % on the energy that a window leaves uncounted.
 - IOL is the pad current with c2p low and the pad held at 0.4 V. IOH is the pad current with c2p high and the pad held at vddio - 0.4 V = 2.9 V.
 
-At both ends of every edge window the pad must lie within 0.5 % of vddio of its rail. A run that stops early, a failed measure or an ngspice error line fails the whole run. Every ngspice run has one thread and the options method=gear, reltol=1e-4, abstol=1e-13, vntol=1e-7 and chgtol=1e-17.
+The static currents come from a further run per netlist, which takes the operating point with c2p low and with c2p high, with the pad left to the cell. At both ends of every edge window the pad must lie within 0.5 % of vddio of its rail. A run that stops early, a failed measure or an ngspice error line fails the whole run. Every ngspice run has one thread and the options method=gear, reltol=1e-4, abstol=1e-13, vntol=1e-7 and chgtol=1e-17.
 
 skidpad_out_16ma is simulated on the netlist that ``signoff extract`` writes, with its wiring capacitance, and also on its schematic netlist. The schematic netlist is the like-for-like partner of the kit netlist of section 4, which has no wiring.
 
@@ -192,7 +192,7 @@ The wiring of skidpad_out_16ma adds 6 % to 20 % to its energy per edge and chang
 7. Run
 ======
 
-The figures of section 5 and those of the stand-in in section 4 come from one run on commit ee6e5b6 on 2026-12-20 at 00:15 UTC, made from the project's root with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. It made 9 ngspice runs on 4 workers in 25.8 s.
+The figures of section 5 and those of the stand-in in section 4 come from one run on commit 0a7ed95 on 2026-12-20 at 01:07 UTC, made from the project's root with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. It made 12 ngspice runs on 4 workers in 27.4 s, one per netlist and load for the edges and two per netlist for the pad currents and the static currents.
 
 .. code-block:: sh
 
