@@ -32,9 +32,9 @@ namespace eval char {
 
     # Time given to each edge: fixed part plus a part per pF of load (ns),
     # and the share of the swing within which the pad must have settled.
-    # At 0.5 ns per pF the window of skidpad_out_8ma at ss and 100 pF closes
-    # on a charging tail of 1.6 % of its rising edge's energy, past the tail
-    # share below, so each pF takes 0.55 ns.
+    # At 0.5 ns per pF the rising window of skidpad_out_8ma at ss and 100 pF
+    # closes on a charging tail above the tail share below, so each pF takes
+    # 0.55 ns.
     variable settle_ns     10.0
     variable settle_per_pf 0.55
     variable settle        0.005
