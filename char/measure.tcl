@@ -214,10 +214,11 @@ proc measure::transition {waves output direction lower upper after until} {
     expr {$end - $start}
 }
 
-# Charge that a source delivers between two times, less the standing current
-# that it carries at the end. The current is the branch current of the source,
-# so a source that feeds the circuit gives a positive charge.
-proc measure::charge {waves current from to} {
+# Charge that a source delivers between two times, less a standing current
+# over the same time. The current is the branch current of the source, so a
+# source that feeds the circuit gives a positive charge, and the standing
+# current is taken in that sense too.
+proc measure::charge {waves current from to standing} {
     set times [vector $waves time]
     set amperes [vector $waves $current]
     if {$from >= $to} {
@@ -226,7 +227,9 @@ proc measure::charge {waves current from to} {
     if {$from < [lindex $times 0] || $to > [lindex $times end]} {
         fail "charge window $from to $to lies outside the run, [lindex $times 0] to [lindex $times end]"
     }
-    set standing [sample $times $amperes $to]
+    if {![finite $standing]} {
+        fail "standing current '$standing' is no finite number"
+    }
     set total 0.0
     set time0 $from
     set current0 [sample $times $amperes $from]
@@ -237,12 +240,34 @@ proc measure::charge {waves current from to} {
         if {$time1 >= $to} {
             break
         }
-        set total [expr {$total + ($current0 + $current1 - 2.0 * $standing) / 2.0 * ($time1 - $time0)}]
+        set total [expr {$total + ($current0 + $current1) / 2.0 * ($time1 - $time0)}]
         set time0 $time1
         set current0 $current1
     }
-    set total [expr {$total + ($current0 - $standing) / 2.0 * ($to - $time0)}]
-    expr {-$total}
+    set total [expr {$total + ($current0 + [sample $times $amperes $to]) / 2.0 * ($to - $time0)}]
+    expr {-$total - $standing * ($to - $from)}
+}
+
+# Charge that a source leaves uncounted at the end of the window from
+# $from to $to, by its excess over its standing current at $to and a span
+# earlier. An excess that decays is a tail, extrapolated as an exponential
+# through both. One that holds or grows over the span is taken as an error
+# of the standing current, which the energy carries over the whole window.
+proc measure::tail {waves current from to span standing} {
+    set times [vector $waves time]
+    set amperes [vector $waves $current]
+    if {$span <= 0.0 || $span > $to - $from} {
+        fail "tail span $span does not lie inside the window from $from to $to"
+    }
+    set end [expr {-[sample $times $amperes $to] - $standing}]
+    if {$end == 0.0} {
+        return 0.0
+    }
+    set start [expr {-[sample $times $amperes [expr {$to - $span}]] - $standing}]
+    if {$start / $end <= 1.0} {
+        return [expr {$end * ($to - $from)}]
+    }
+    expr {$end * $span / log($start / $end)}
 }
 
 # Linear interpolation of a vector at one time, held at its ends.
@@ -307,11 +332,26 @@ proc measure::follows {sense low high swing {share 0.1}} {
     }
 }
 
+# Static current of a supply in the state that an edge leaves, from the
+# setup's static dict of direction, supply and amperes.
+proc measure::static {setup direction supply} {
+    if {![dict exists $setup static $direction $supply]} {
+        fail "no static current of $supply after the $direction edge"
+    }
+    set amperes [dict get $setup static $direction $supply]
+    if {![finite $amperes]} {
+        fail "static current of $supply after the $direction edge is '$amperes', no finite number"
+    }
+    return $amperes
+}
+
 # Figures of one output edge in the window from $from to $to. The energy of
-# each supply is its charge over the window, less the standing current at
-# the end, times its voltage. On a rising output the load's C * swing^2 comes
-# off the supply that charges it, and an edge whose supplies deliver less
-# than nothing is refused.
+# each supply is its charge over the window above its static current in the
+# new state, times its voltage. On a rising output the charge that the load
+# took in the window, at the voltage of the supply that charges it, comes
+# off that supply. An edge whose supplies deliver less than nothing fails,
+# and so does one whose supplies leave more than tail_share of its energy
+# uncounted, by their tail over the last tail_span share of the window.
 proc measure::edge {waves setup direction from to} {
     other $direction
     set times [vector $waves time]
@@ -336,22 +376,38 @@ proc measure::edge {waves setup direction from to} {
         delay [delay $waves [dict get $setup input] $input_direction $input_middle $output $direction $middle $from $to] \
         transition [transition $waves $output $direction $lower $upper $from $to]]
 
+    # Energy of each supply, less the load's charge
+    set moved [expr {[sample $times $values $to] - [sample $times $values $from]}]
+    set span [expr {[dict get $setup tail_span] * ($to - $from)}]
     set total 0.0
+    set missed 0.0
     dict for {supply entry} [dict get $setup supplies] {
         lassign $entry current volts
-        set energy [expr {$volts * [charge $waves $current $from $to]}]
+        set standing [static $setup $direction $supply]
+        set energy [expr {$volts * [charge $waves $current $from $to $standing]}]
         if {$direction eq "rise" && $supply eq [dict get $setup load_supply]} {
-            set energy [expr {$energy - [dict get $setup load] * $swing * $swing}]
+            set energy [expr {$energy - [dict get $setup load] * $volts * $moved}]
         }
         dict set figures energy $supply $energy
         set total [expr {$total + $energy}]
+        set missed [expr {$missed + $volts * abs([tail $waves $current $from $to $span $standing])}]
     }
     if {$total < 0.0} {
         fail [format "the supplies deliver %.4g pJ on the %s edge, below zero" [expr {$total * 1e12}] $direction]
     }
+    if {$missed > [dict get $setup tail_share] * $total} {
+        fail [format "the supplies leave %.4g pJ uncounted at the end of the %s window at %.4g ns, more than %.3g %% of the edge's %.4g pJ" \
+            [expr {$missed * 1e12}] $direction [expr {$to * 1e9}] [expr {[dict get $setup tail_share] * 100.0}] [expr {$total * 1e12}]]
+    }
     dict set figures total $total
+    dict set figures tail $missed
+
+    # The input source is ideal and settles at once, so its current at the
+    # window's end is its static one.
     if {[dict get $setup input_source] ne ""} {
-        dict set figures capacitance [expr {abs([charge $waves [dict get $setup input_source] $from $to]) / $input_swing}]
+        set source [dict get $setup input_source]
+        set standing [expr {-[sample $times [vector $waves $source] $to]}]
+        dict set figures capacitance [expr {abs([charge $waves $source $from $to $standing]) / $input_swing}]
     }
     return $figures
 }
