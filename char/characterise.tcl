@@ -39,11 +39,6 @@ namespace eval char {
     variable settle_per_pf 0.55
     variable settle        0.005
     variable points        2000
-
-    # Energy that the supplies may still deliver after a window, as a share
-    # of the edge's energy, extrapolated over the last tenth of the window
-    variable tail_share    0.01
-    variable tail_span     0.1
 }
 
 proc char::fail {message} {
@@ -296,8 +291,6 @@ proc char::edge_figures {done job static} {
     variable middle
     variable upper
     variable settle
-    variable tail_share
-    variable tail_span
     set description [dict get $job description]
     set corner [dict get $job corner]
     set vdd [dict get $corner vdd]
@@ -315,7 +308,7 @@ proc char::edge_figures {done job static} {
         lower $lower middle $middle upper $upper settle $settle \
         supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
         load [expr {[dict get $job load] * 1e-12}] load_supply iovdd input_source i(vin) \
-        static $static tail_share $tail_share tail_span $tail_span]
+        static $static tail_share $measure::tail_share tail_span $measure::tail_span]
     if {[catch {
         measure::read_log [output $done $job log]
         set waves [measure::read_waves [output $done $job txt]]

@@ -37,11 +37,6 @@ namespace eval kit_compare {
     variable step      10e-12
     variable settle    0.005
     variable pad_drop  0.4
-
-    # Energy that the supplies may still deliver after a window, as a share
-    # of the edge's energy, extrapolated over the last tenth of the window
-    variable tail_share 0.01
-    variable tail_span  0.1
     variable options   "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
 }
 
@@ -240,8 +235,6 @@ proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load sta
     variable middle
     variable upper
     variable settle
-    variable tail_share
-    variable tail_span
     measure::read_log $log_path
     set waves [measure::read_waves $wave_path]
     set setup [dict create \
@@ -249,7 +242,7 @@ proc kit_compare::edge_figures {log_path wave_path edges stop vdd vddio load sta
         lower $lower middle $middle upper $upper settle $settle \
         supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
         load $load load_supply iovdd input_source "" static $static \
-        tail_share $tail_share tail_span $tail_span]
+        tail_share $measure::tail_share tail_span $measure::tail_span]
     set figures [dict create]
     dict for {direction edge} [measure::edges $waves $setup $edges $stop] {
         dict set figures $direction [dict create \

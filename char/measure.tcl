@@ -4,7 +4,13 @@
 
 package require Tcl 8.6
 
-namespace eval measure {}
+namespace eval measure {
+
+    # Energy that the supplies may still deliver after a window, as a share
+    # of the edge's energy, extrapolated over the last tenth of the window
+    variable tail_share 0.01
+    variable tail_span  0.1
+}
 
 proc measure::fail {message} {
     return -code error -errorcode {MEASURE} "measure: $message"
