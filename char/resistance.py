@@ -198,7 +198,10 @@ def flood(cell, seeds, metals):
     for name, seed in seeds:
         if name in metals:
             chosen[name] += cell.regions[name].interacting(seed)
+    for name in names:
+        chosen[name].merge()
 
+    # Each layer's polygons are disjoint, so a new one raises the count
     while True:
         before = sum(region.count() for region in chosen.values())
         for via in cell.spec["vias"]:
@@ -241,23 +244,31 @@ def rail_seeds(cell, net):
 # ------------------------------------------------------------------------------
 
 # Contact columns of the output devices, that is the devices with a
-# diffusion contacted from the pad net's Metal1. Returns a dict of
-# {pmos, nmos} to {drain: [boxes], net: [boxes]} per rail net given.
-def stage2_columns(cell, pad_metal1, rail_metal1):
+# diffusion contacted from the pad net's Metal1. A device whose gate is
+# tied to its own supply (the off half of a half-drive cell) carries no
+# current and is counted apart. Returns a dict of {nmos, pmos} to lists of
+# {box, contacts} for drain, source and off.
+def stage2_columns(cell, pad_metal1, supplies):
     regions = cell.regions
-    devices = regions["Activ"].interacting(regions["GatPoly"])
-    pieces = devices - regions["GatPoly"]
+    gates = regions["GatPoly"]
+    devices = regions["Activ"].interacting(gates)
+    pieces = devices - gates
     contacts = regions["Cont"]
+    gate_contacts = contacts.not_interacting(regions["Activ"])
     drains = pieces.interacting(contacts & pad_metal1)
     output = devices.interacting(drains)
     columns = {}
     for kind, group in (("pmos", output.interacting(regions["NWell"])),
                         ("nmos", output.not_interacting(regions["NWell"]))):
-        found = {"drain": column_boxes(drains.interacting(group), contacts & pad_metal1)}
-        for net, metal1 in rail_metal1.items():
-            sources = pieces.interacting(group).interacting(contacts & metal1)
-            found[net] = column_boxes(sources, contacts & metal1)
-        columns[kind] = found
+        metal1 = supplies[kind]
+        tied = gates.interacting(gate_contacts.interacting(metal1))
+        on = group.not_interacting(tied)
+        off = group.interacting(tied)
+        columns[kind] = {
+            "drain": column_boxes(drains.interacting(on), contacts & pad_metal1),
+            "source": column_boxes(pieces.interacting(on).interacting(contacts & metal1), contacts & metal1),
+            "off": column_boxes(drains.interacting(off), contacts & pad_metal1),
+        }
     return columns
 
 
@@ -492,21 +503,21 @@ def measure_strap(spec, gds, name, out):
     pad_metals, pad_vias = flood(cell, pad_seeds(cell), names)
     rails = {net: flood(cell, rail_seeds(cell, net), names) for net in ("iovdd", "iovss")}
     columns = stage2_columns(cell, pad_metals["Metal1"],
-                             {net: rails[net][0]["Metal1"] for net in rails})
+                             {"nmos": rails["iovss"][0]["Metal1"], "pmos": rails["iovdd"][0]["Metal1"]})
 
     pins = [pin["box"] for pin in spec["pad_pin"]]
     pin_edges = [(x0, y0, x1, y0 + EDGE_DEPTH) for x0, y0, x1, _ in pins]
     for kind, supply in (("nmos", "iovss"), ("pmos", "iovdd")):
         drains = [column_box(cell, box) for box, _ in columns[kind]["drain"]]
-        sources = [column_box(cell, box) for box, _ in columns[kind][supply]]
+        sources = [column_box(cell, box) for box, _ in columns[kind]["source"]]
         if not drains:
             raise MeshError(f"no stage 2 {kind.upper()} drain on the pad net of {name}")
         if not sources:
             raise MeshError(f"no stage 2 {kind.upper()} source on {supply} in {name}")
-        contacts = sum(count for _, count in columns[kind]["drain"])
-        out.append(f"COLUMNS {kind}_drain {len(drains)} {contacts}")
-        contacts = sum(count for _, count in columns[kind][supply])
-        out.append(f"COLUMNS {kind}_source {len(sources)} {contacts}")
+        for role in ("drain", "source", "off"):
+            found = columns[kind][role]
+            if found:
+                out.append(f"COLUMNS {kind}_{role} {len(found)} {sum(count for _, count in found)}")
 
         forced_x = [value for box in pin_edges + drains for value in (box[0], box[2])]
         forced_y = [value for box in pin_edges + drains for value in (box[1], box[3])]

@@ -341,17 +341,21 @@ proc resistance::measure {cells} {
         set columns [lindex [dict get $results $job] 1]
         foreach name $strap_figures {
             lassign [dict get $figures $name] ohms nodes iterations
-            set group [expr {[string match *drain $name] ? "[string range $name 4 7]_drain" : "[string range $name 0 3]_source"}]
-            lassign [dict get $columns $group] count contacts
+            regexp {(nmos|pmos)_(drain|source)} $name -> kind role
+            lassign [dict get $columns ${kind}_$role] count contacts
+            set off 0
+            if {[dict exists $columns ${kind}_off]} {
+                set off [lindex [dict get $columns ${kind}_off] 0]
+            }
             set contact [expr {$contact_ohms / $contacts}]
-            lappend lines [format "%-20s %-20s %9.4f %6d %7d %9.4f %7d %6d" \
-                               $cell $name $ohms $count $contacts $contact $nodes $iterations]
+            lappend lines [format "%-20s %-20s %9.4f %6d %4d %7d %9.4f %7d %6d" \
+                               $cell $name $ohms $count $off $contacts $contact $nodes $iterations]
             dict set rows $cell $name $ohms
             dict set rows $cell ${name}_contacts $contact
         }
     }
-    set strap_table [join [linsert $lines 0 [format "%-20s %-20s %9s %6s %7s %9s %7s %6s" \
-        cell figure ohm fingers contacts contact nodes steps]] \n]
+    set strap_table [join [linsert $lines 0 [format "%-20s %-20s %9s %6s %4s %7s %9s %7s %6s" \
+        cell figure ohm fingers off contacts contact nodes steps]] \n]
 
     # Rings
     set lines {}

@@ -48,6 +48,7 @@ proc gds {cell} {
 set jobs [list \
     output      [list strap $spec [gds output] output] \
     via_edge    [list strap $spec [gds output_via_edge] output_via_edge] \
+    half        [list strap $spec [gds output_half] output_half] \
     window      [list window $spec [gds output] output Metal2 13 2 16 10] \
     taper_up    [list window $fine [gds taper_up] taper_up Metal2 5 5 25 45] \
     taper_down  [list window $fine [gds taper_down] taper_down Metal2 5 5 25 45] \
@@ -125,6 +126,11 @@ test resistance-3 {sources to the side edges of their rails} -body {
     set pmos [expr {2 * $via / 4 + $sheet2 * 31.52 + 1.0 / (5.0 / $sheet2 / 61.38 + 5.0 / $sheet2 / 18.62)}]
     list [near [ohms output nmos_source_iovss] $nmos 0.03] [near [ohms output pmos_source_iovdd] $pmos 0.03]
 } -result {1 1}
+
+test resistance-4a {a finger whose gate is tied to its source is counted apart} -body {
+    set hand [expr {$sheet2 * 11.86 / 1.0 + $via / 4}]
+    list [lindex [dict get $outcomes half] 1 1] [near [ohms half pad_nmos_drain] $hand 0.03]
+} -result {{nmos_drain {1 4} nmos_source {1 4} nmos_off {1 4} pmos_drain {1 4} pmos_source {1 4}} 1}
 
 test resistance-4 {a Via1 cut whose centre is 0.05 um inside its metal counts} -body {
     list [status via_edge] [expr {[ohms via_edge pad_nmos_drain] > [ohms output pad_nmos_drain]}]

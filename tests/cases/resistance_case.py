@@ -134,6 +134,20 @@ def output(name, nmos=True, drain_cut=None, via_shift=None):
 output("output")
 output("output_cut", drain_cut=(5.0, 6.0))
 output("output_no_nmos", nmos=False)
+# A second NMOS finger whose gate is tied to its own source, as in the off
+# half of a half-drive cell, with its drain on the pad net
+case = Case("output_half")
+rails(case)
+finger(case, 10.0, 33.2, False)
+finger(case, 20.0, 33.2, False)
+finger(case, 60.0, 43.2, True)
+case.box("GatPoly", 22.6, 7.0, 23.4, 9.0)
+case.cuts("Cont", CONTACT, [(23.0, 7.4)])
+case.box("Metal1", 20.9, 7.0, 23.4, 7.8)
+case.box("Metal1", 20.9, 7.0, 21.9, 11.4)
+case.box("Metal2", 14.9, 1.0, 23.9, 2.0)
+case.write()
+
 # One drain Via1 cut moved to 0.05 um inside and 0.05 um past the Metal2 edge
 output("output_via_edge", via_shift=0.75)
 output("output_via_off", via_shift=0.85)
