@@ -46,12 +46,12 @@ namespace eval resistance {
         prBoundary   {189 4}
     }
 
-    # Hand checks: a uniform piece of the TopMetal pad strap, and the kit
-    # pad's whole rails
+    # The piece of pad strap for the hand check lies clear of the pad pin
+    # block and the bars at its top, where the drawn strap is 8 um wide
     variable strap_check {x0 30.0 y0 10.0 x1 50.0 y1 115.0 width 8.0 layers {TopMetal1 TopMetal2}}
     variable hand_tolerance 0.05
 
-    # Rings of kit pads around one pad under test, and the cell counts
+    # Ring nets, and kit pads on each side of the cell in the strip
     variable ring_nets  {iovss iovdd}
     variable strip_side 2
 
