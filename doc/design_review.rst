@@ -202,7 +202,7 @@ The first landed cell, skidpad_out_16ma, was tried in OpenSTA with the kit's sta
      - The iovdd and iovss rails of the signal pad are cut on TopMetal1 (x 34.36 to 45.64) and TopMetal2 (x 34 to 46) to pass the pad strap, where the kit's signal pads keep every rail whole.
      - medium
      - None in the cell, because the pad connection cannot pass under the rails: about 100 mA would cross the PMOS row on Metal1 and Metal2, where about 67 of the 80 um are taken. The ring resistance that one pad adds against a kit pad is measured for each rail and stated in the datasheet.
-     - the resistance driver char/resistance.tcl and its tests, datasheet section on ring and strap resistance
+     - char/resistance.tcl and tests/resistance.test (the kit pad's rails against length over width times sheet resistance), datasheet sections on ring and strap resistance
    * - R29
      - Taking the load's C·V² off the falling instead of the rising edge passed the unit tests, the hand check and the ``signoff`` arcs check, which judges only rise plus fall.
      - high
@@ -242,7 +242,7 @@ The first landed cell, skidpad_out_16ma, was tried in OpenSTA with the kit's sta
      - The extracted netlist holds no wire resistance, though the pad's straps carry about 100 mA at ff. Magic's resistance extraction joins the level-up's LV NMOS body to iovss across the DigiBnd split, and with that body on iovss its junction clamps iovss to vss and hides the ground bounce.
      - medium
      - parasitics stays "c" on both output cells, and an open row records what the tool printed. The smallest own check stands in: the resistance from the pad pin to the stage 2 drains and from the stage 2 sources to their rails, computed from the drawn metal and the kit's sheet and via resistances, stated in the datasheet for the package runs.
-     - open row ``pex:rc_body_split``, char/resistance.tcl and its tests
+     - open row ``pex:parasitics_rc``, char/resistance.tcl and tests/resistance.test
 
 5. Findings while building the half-drive cell
 ==============================================
