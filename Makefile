@@ -5,7 +5,7 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option kit-compare clean
+.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option resistance kit-compare clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -52,6 +52,9 @@ views: lef char
 
 kit-compare: extract
 	tclsh char/kit_compare.tcl
+
+resistance: layout
+	tclsh char/resistance.tcl $$($(FLOW) cells)
 
 wide-space: layout
 	tclsh flow/wide_space.tcl $$($(FLOW) cells)

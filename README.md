@@ -11,6 +11,8 @@ Two commands do all the set-up on a fresh machine and run the work. Both install
 | `make qa` | main job: rebuilds the frame, schematics, layouts and abstracts of every cell into build/, extracts and characterises them, runs the project's own checks and `signoff run signoff/skidpad.toml` |
 | `make test` | unit tests, the same rebuild and sign-off, the open list, and a closing line `N passed, N failed` |
 
+Outside CI, `make kit-compare` sets skidpad_out_16ma beside the kit's 16 mA pad, and `make resistance` computes the strap and ring resistance of every cell from its drawn metal, which the datasheet states because the extracted netlists hold no wire resistance.
+
 CI runs `.ci/run`, which calls `make test`.
 
 ## 2. Tools
