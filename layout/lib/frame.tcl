@@ -12,6 +12,12 @@ namespace eval skidpad {
 
     # TopMetal spaces beside a rail opening
     variable opening_space {TopMetal1 1.64 TopMetal2 2.0}
+
+    # Rail stitching keeps these distances from a rail opening (TopVia1 and
+    # TopVia2) and from each side edge (every via level). The edge distance
+    # keeps the cut arrays of two abutting cells from joining into one array.
+    variable opening_margin 2.5
+    variable stitch_edge    1.0
 }
 
 proc skidpad::frame_value {name} {
@@ -96,21 +102,7 @@ proc skidpad::draw_rails {openings} {
                     error "rail opening $x0 to $x1 reaches into the edge zone"
                 }
                 unpaint [metal_type $level] $cut0 $y0 $cut1 $y1
-                set kept {}
-                foreach piece $pieces {
-                    lassign $piece left right
-                    if {$cut1 <= $left || $cut0 >= $right} {
-                        lappend kept $piece
-                        continue
-                    }
-                    if {$cut0 > $left} {
-                        lappend kept [list $left $cut0]
-                    }
-                    if {$cut1 < $right} {
-                        lappend kept [list $cut1 $right]
-                    }
-                }
-                set pieces $kept
+                set pieces [cut_spans $pieces $cut0 $cut1]
             }
         }
         foreach piece $pieces {
@@ -132,10 +124,59 @@ proc skidpad::label_rails {net index} {
     }
 }
 
-# Join the layers of every rail with vias in blocks along the cell. Layers
-# of one net that do not overlap are left to the caller.
-proc skidpad::stitch_rails {openings blocks} {
-    variable opening_space
+# x spans {x0 x1} of one rail as draw_rails left it on one metal level
+proc skidpad::rail_spans {net level y0 y1} {
+    variable rail_pieces
+    set spans {}
+    foreach piece $rail_pieces {
+        lassign $piece piece_net piece_level x0 piece_y0 x1 piece_y1
+        if {$piece_net eq $net && $piece_level == $level
+            && $piece_y0 == $y0 && $piece_y1 == $y1} {
+            lappend spans [list $x0 $x1]
+        }
+    }
+    return $spans
+}
+
+proc skidpad::common_spans {first second} {
+    set spans {}
+    foreach span $first {
+        foreach other $second {
+            set x0 [expr {max([lindex $span 0], [lindex $other 0])}]
+            set x1 [expr {min([lindex $span 1], [lindex $other 1])}]
+            if {$x1 > $x0} {
+                lappend spans [list $x0 $x1]
+            }
+        }
+    }
+    return $spans
+}
+
+proc skidpad::cut_spans {spans cut0 cut1} {
+    set kept {}
+    foreach span $spans {
+        lassign $span x0 x1
+        if {$cut1 <= $x0 || $cut0 >= $x1} {
+            lappend kept $span
+            continue
+        }
+        if {$cut0 > $x0} {
+            lappend kept [list $x0 $cut0]
+        }
+        if {$cut1 < $x1} {
+            lappend kept [list $cut1 $x1]
+        }
+    }
+    return $kept
+}
+
+# Join the layers of every rail with vias along the whole overlap of each
+# pair of layers, as the kit's pads do. Layers of one net that do not
+# overlap are left to the caller.
+proc skidpad::stitch_rails {openings} {
+    variable opening_margin
+    variable stitch_edge
+    set inner [list [list $stitch_edge [expr {[cell_width] - $stitch_edge}]]]
     foreach net {iovss iovdd vdd vss} {
         for {set level 3} {$level < 7} {incr level} {
             set lower [lindex $skidpad::kit_metals [expr {$level - 1}]]
@@ -147,27 +188,28 @@ proc skidpad::stitch_rails {openings blocks} {
                     if {$y1 - $y0 < 1.0} {
                         continue
                     }
-                    foreach block $blocks {
-                        lassign $block x0 x1
-                        if {$level >= 5 && [blocked $x0 $x1 $openings 2.5]} {
-                            continue
+
+                    # Spans where both rails are drawn
+                    set spans [common_spans [rail_spans $net $level {*}$low] \
+                                   [rail_spans $net [expr {$level + 1}] {*}$high]]
+                    set spans [common_spans $spans $inner]
+                    if {$level >= 5} {
+                        foreach opening $openings {
+                            lassign $opening x0 x1 y_top
+                            if {$y0 < $y_top} {
+                                set spans [cut_spans $spans [expr {$x0 - $opening_margin}] \
+                                               [expr {$x1 + $opening_margin}]]
+                            }
                         }
-                        via $level $x0 $y0 $x1 $y1
+                    }
+
+                    foreach span $spans {
+                        via $level [lindex $span 0] $y0 [lindex $span 1] $y1
                     }
                 }
             }
         }
     }
-}
-
-proc skidpad::blocked {x0 x1 openings margin} {
-    foreach opening $openings {
-        lassign $opening open0 open1
-        if {$x1 > $open0 - $margin && $x0 < $open1 + $margin} {
-            return 1
-        }
-    }
-    return 0
 }
 
 # ------------------------------------------------------------------------------

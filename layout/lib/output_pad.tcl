@@ -46,9 +46,6 @@ namespace eval skidpad {
         lvl_wire   34.0
     }
 
-    # x ranges of the via blocks that join the layers of each rail
-    variable stitch_blocks {{6 10} {16 20} {26 30} {50 54} {60 64} {70 74}}
-
     variable plan {}
 
     # Device sizes of the standard pad, as its schematics give them
@@ -205,7 +202,6 @@ proc skidpad::make_plan {sizes} {
 
 proc skidpad::output_pad {cell sizes drive} {
     variable instance_count
-    variable stitch_blocks
     variable rail_edge_zone
     if {$drive ni {full half}} {
         error "drive must be full or half, not $drive"
@@ -222,7 +218,7 @@ proc skidpad::output_pad {cell sizes drive} {
     lassign [plan_value top_gap] ty0 ty1
     set openings [list [list $sx0 $sx1 $ty1]]
     draw_rails $openings
-    stitch_rails $openings $stitch_blocks
+    stitch_rails $openings
     set stubs [draw_strips 3.0]
     draw_pad_pin
     draw_core_pin
