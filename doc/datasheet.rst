@@ -272,12 +272,97 @@ The cell does not have the following in this release.
 - A tri-state driver or an input path. The cell has no c2p_en and no p2c pin.
 - Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the stage 2 NMOS sinks 108.5 mA with the pad held at vddio and the PMOS sources 95.97 mA with the pad held at 0 V (run 4). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
 - Package-level figures. Figures of the ringing behind a package come with the compensated driver.
-- Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 2.2). Along the openings the ring current passes the cell on Metal3 to Metal5. The kit's signal pads keep these rails whole.
+- Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 2.2). Along the openings the ring current passes the cell on Metal3 to Metal5. The kit's signal pads keep these rails whole, and the ring resistance that the openings add is given in section 2.7.
 
 2.7 Ring and strap resistance
 -----------------------------
 
-The figures of this section are given in its next revision, by the resistance driver.
+The netlist that ``signoff extract`` writes holds no wire resistance (open row ``pex:parasitics_rc``), so the wire resistance of the cell is computed from its drawn metal with a resistor mesh (run 5). Every metal of a net is divided into cells of at most 0.5 um on a grid through every metal edge, and each via cut joins the two metals in its grid cell. The sheet and via resistances are the target values of the SG13G2 Process Specification, sections 2.13 and 2.14, which the following table lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - layer
+     - resistance
+     - unit
+   * - Metal1
+     - 110
+     - mohm per square
+   * - Metal2 to Metal5
+     - 88
+     - mohm per square
+   * - TopMetal1
+     - 18
+     - mohm per square
+   * - TopMetal2
+     - 11
+     - mohm per square
+   * - Via1 to Via4
+     - 9
+     - ohm per cut
+   * - TopVia1
+     - 2.2
+     - ohm per cut
+   * - TopVia2
+     - 1.1
+     - ohm per cut
+   * - Cont
+     - 17
+     - ohm per contact
+
+The pad end of a path is the bottom edge of the pad pin on Metal2 to TopMetal2. The device end is the Metal1 over the contact columns of every stage 2 finger, all tied together, so each figure is the resistance to the fingers in parallel. A rail end is the metal of its net at both side edges of the cell, where the ring continues. The contacts are not part of the mesh and are listed apart. The paths of the cell are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 25
+
+   * - path
+     - fingers
+     - metal and vias
+     - contacts
+   * - pad pin to the NMOS drains
+     - 12
+     - 0.2305 ohm
+     - 840, 0.0202 ohm
+   * - NMOS sources to iovss
+     - 12
+     - 0.1525 ohm
+     - 840, 0.0202 ohm
+   * - pad pin to the PMOS drains
+     - 20
+     - 0.0481 ohm
+     - 1880, 0.0090 ohm
+   * - PMOS sources to iovdd
+     - 20
+     - 0.1259 ohm
+     - 1880, 0.0090 ohm
+
+In series with the devices, the pull-down path therefore holds 0.383 ohm of metal and vias and 0.040 ohm of contacts, and the pull-up path 0.174 ohm and 0.018 ohm. These are the series resistances for the package runs, which the capacitance-only netlist lacks. Most of the NMOS drain figure is the TopMetal pad strap. On a uniform piece of it, 8 um wide and 105 um long, the mesh gives 0.0896 ohm, and its length over its width times TopMetal1 and TopMetal2 in parallel gives the same. Halving the mesh step to 0.25 um lowered every strap figure by 0.4 % to 0.7 % (run 6). The figures are not scaled with temperature. The Process Specification gives metal temperature coefficients of 3400 to 3800 ppm/K, a sheet resistance spread of about 17 % (32 % on TopMetal2) and via resistances of 5 ohm to 20 ohm around the 9 ohm target.
+
+The iovss and iovdd rails of the cell are open on TopMetal1 (x 34.36 to 45.64 um) and TopMetal2 (x 34 to 46 um) to pass the pad strap, where the kit's sg13g2_IOPadOut16mA keeps them whole on Metal3 to TopMetal2. The rail layers of each net are joined by via arrays along their whole overlap, 1.0 um short of each side edge and 2.5 um clear of the openings on TopVia1 and TopVia2. The ring resistance is taken on the rail layers of each net with their vias, from the left side edge to the right. The following table gives it for one cell alone, with each edge tied across its layers, and for the cell placed between two kit pads on each side, less five kit pads. The second figure is the resistance that one cell adds in a ring of kit pads, and it is the one to use, because the tied edges of the cell alone let the current change layers without passing a via.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - net
+     - kit pad
+     - this cell
+     - added, cell alone
+     - added, between kit pads
+   * - iovss
+     - 8.134 mohm
+     - 17.778 mohm
+     - 9.643 mohm
+     - 11.203 mohm
+   * - iovdd
+     - 9.235 mohm
+     - 24.033 mohm
+     - 14.799 mohm
+     - 14.995 mohm
+
+The kit pad's figures agree within 0.003 % with 80 um over the sum of width over sheet resistance of its rail layers, 8.1345 mohm for iovss and 9.2348 mohm for iovdd. The current crowding at the ends of the openings is included, because the mesh places every via where it is drawn and resolves the metal around the openings. Before the rails were stitched along their whole overlap, one cell added 16.118 mohm (iovss) and 21.946 mohm (iovdd) between kit pads (run 7). What is left comes from the openings themselves, where TopMetal2, which carries the largest share of each rail's current, must hand it to the layers below through TopVia2.
 
 3. skidpad_out_8ma
 ==================
@@ -475,17 +560,42 @@ The cell does not have the following in this release.
 - A tri-state driver or an input path. The cell has no c2p_en and no p2c pin.
 - Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff half A of the NMOS sinks 54.25 mA with the pad held at vddio and half A of the PMOS sources 47.98 mA with the pad held at 0 V (run 4). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
 - Package-level figures. Figures of the ringing behind a package come with the compensated driver.
-- Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 3.2). Along the openings the ring current passes the cell on Metal3 to Metal5. The kit's signal pads keep these rails whole.
+- Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 3.2). Along the openings the ring current passes the cell on Metal3 to Metal5. The kit's signal pads keep these rails whole, and the ring resistance that the openings add is given in section 2.7.
 
 3.7 Ring and strap resistance
 -----------------------------
 
-The figures of this section are given in its next revision, by the resistance driver.
+skidpad_out_8ma has the rails and pad strap of skidpad_out_16ma, and its ring figures are those of section 2.7 (run 5). The gates of its half B devices are tied to their sources, so only the 6 NMOS and 10 PMOS fingers of half A carry current, and only their contact columns form the device end. The paths are given in the following table, by the method of section 2.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 25
+
+   * - path
+     - fingers
+     - metal and vias
+     - contacts
+   * - pad pin to the NMOS drains
+     - 6
+     - 0.3244 ohm
+     - 420, 0.0405 ohm
+   * - NMOS sources to iovss
+     - 6
+     - 0.2170 ohm
+     - 420, 0.0405 ohm
+   * - pad pin to the PMOS drains
+     - 10
+     - 0.0959 ohm
+     - 940, 0.0181 ohm
+   * - PMOS sources to iovdd
+     - 10
+     - 0.1715 ohm
+     - 940, 0.0181 ohm
 
 4. Runs
 =======
 
-Every figure of this datasheet comes from one of the runs in the following table. All four ran on commit 0a7ed95 from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores.
+Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit.
 
 .. list-table::
    :header-rows: 1
@@ -506,6 +616,15 @@ Every figure of this datasheet comes from one of the runs in the following table
    * - 4
      - ``tclsh studies/sizing/run_sizing.tcl skidpad_out_16ma stage2`` and ``tclsh studies/sizing/run_sizing.tcl skidpad_out_8ma stage2``
      - stage 2 currents at ss and ff
+   * - 5
+     - ``tclsh char/resistance.tcl skidpad_out_16ma skidpad_out_8ma`` (``make resistance``)
+     - strap, contact and ring resistance of sections 2.7 and 3.7, and their hand checks
+   * - 6
+     - ``tclsh char/resistance.tcl -grid 0.25 -out build/resistance_fine``
+     - the change of the strap figures with a halved mesh step
+   * - 7
+     - ``tclsh char/resistance.tcl skidpad_out_16ma``, on the layout with rails stitched in 4 um blocks
+     - the ring resistance before the stitching change
 
 Run 2 made 96 ngspice runs on 4 workers in 62.5 s. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for both cells at every corner (Output pad characterisation, section 5).
 

@@ -268,3 +268,8 @@ The following findings came up while skidpad_out_8ma and the repairs above were 
      - low
      - The abstract obstructs Metal1 to Via2 up to the top edge as the kit does. The rule stays as the plan states it, and the frame deck that will carry it comes with its own issue.
      - open row ``decks:QA.PIN.3``
+   * - R39
+     - The rail layers of the output pads were joined only in 4 um via blocks, so beside the TopMetal openings the ring current crowded through the nearest block, and one pad added 16.1 mohm (iovss) and 21.9 mohm (iovdd) to a ring of kit pads, against 8.1 and 9.2 mohm for a whole kit pad.
+     - medium
+     - The rails are stitched along their whole overlap on every via level from Via3 to TopVia2, 1.0 um short of each side edge and 2.5 um clear of the openings on TopVia1 and TopVia2, which lowered the added figures to 11.2 and 15.0 mohm. The rest comes from the openings themselves. The extracted netlists did not change.
+     - char/resistance.tcl (datasheet, section 2.7), ``signoff`` drc of both cells, the wide-space and metal-option steps of ``make test``

@@ -324,7 +324,12 @@ The level-up bench drives c2p with 100 ps edges and loads the pad with 15 pF. It
 
 With mismatch, 30 samples at each of the four ss points keep delay_ns between 0.974 ns and 1.362 ns.
 
-6. Runs
+6. Rail openings
+================
+
+The pad strap passes the iovss and iovdd rails through openings in TopMetal1 (11.28 um) and TopMetal2 (12.0 um). The pad connection cannot move under the rails instead, because the stage 2 PMOS plates take most of the Metal2 past the PMOS row, and about 100 mA at ff would have to cross that row on Metal1 and Metal2. Stitching the rail layers along their whole overlap, where they had been joined in 4 um via blocks, lowered the ring resistance that one cell adds between kit pads from 16.1 to 11.2 mohm on iovss and from 21.9 to 15.0 mohm on iovdd (skid-pad I/O pad datasheet, section 2.7). No floorplan of this cell closes the rest of the gap, which comes from the openings themselves. Only a narrower pad strap, which would raise the pull-down path's 0.383 ohm, or a whole TopMetal2 rail with the strap on TopMetal1 alone, would lower it.
+
+7. Runs
 =======
 
 Every figure of this document comes from runs of 2026-12-19 on commit 63845c9, made from the project's root with ngspice 45 on the schematic netlist. The netlist was written by the following command.
