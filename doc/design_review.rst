@@ -161,7 +161,7 @@ The following findings came up while the frame reader and the first layout were 
    * - R23
      - The kit's antenna diode cards carry a transit time of 0.7 us, and ngspice 45 stops every transient of sg13g2_IOPadOut16mA with "Timestep too small" at the output NMOS gate diode. The planned ff peak-current bench on the kit's driver cells will meet the same stop.
      - medium
-     - The kit comparison simulates a copy of the diode models with that transit time set to 0, which moved a 1 pF run that still converged by under 0.02 ps. The kit QA run will need the same, stated in its report.
+     - The kit comparison simulates a copy of the diode models with that transit time set to 0, which adds charge only under forward bias, while the kit cell's pad stays between -5.5 mV and 3.303 V. No run with the unchanged models reached the end of an edge, so the effect on the figures is not measured. The kit QA run will need the same, stated in its report.
      - doc/kit_comparison.rst, open row ``qa:kit``
    * - R24
      - The kit's level-up uses thick-oxide devices of L 0.45 um on gates that see the full iovdd swing, shorter than the 0.5 um and 0.6 um that the plan requires of the library's own cells for a 3.3 V gate.
