@@ -42,3 +42,20 @@ proc klayout::run {deck prefix out name values} {
     }
     return [read_file $stdout]
 }
+
+# Lines that a deck printed before its end line. Output that is empty, has
+# no end line or goes on after it raises an error.
+proc klayout::body {text end} {
+    set lines [split [string trimright $text \n] \n]
+    if {[llength $lines] == 0 || [lindex $lines 0] eq ""} {
+        error "the deck printed nothing"
+    }
+    set index [lsearch -exact $lines $end]
+    if {$index < 0} {
+        error "no end line"
+    }
+    if {$index < [llength $lines] - 1} {
+        error "line after the end line: '[lindex $lines $index+1]'"
+    }
+    return [lrange $lines 0 end-1]
+}

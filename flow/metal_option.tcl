@@ -33,19 +33,9 @@ proc metal_option::fail {message} {
 proc metal_option::parse {text} {
     set option ""
     set counts [dict create]
-    set ended 0
-    set text [string trimright $text \n]
-    if {$text eq ""} {
-        error "the deck printed nothing"
-    }
 
-    foreach line [split $text \n] {
-        if {$ended} {
-            error "line after the end line: '$line'"
-        }
-        if {$line eq "METAL_OPTION end"} {
-            set ended 1
-        } elseif {[regexp {^METAL_OPTION option (\d+/\d+)$} $line -> layer]} {
+    foreach line [klayout::body $text "METAL_OPTION end"] {
+        if {[regexp {^METAL_OPTION option (\d+/\d+)$} $line -> layer]} {
             if {$option ne "" || [dict size $counts] > 0} {
                 error "option line out of place: '$line'"
             }
@@ -63,9 +53,6 @@ proc metal_option::parse {text} {
         }
     }
 
-    if {!$ended} {
-        error "no end line"
-    }
     if {$option eq ""} {
         error "no option line"
     }

@@ -42,19 +42,9 @@ proc wide_space::kit_file {name} {
 proc wide_space::parse {text cell} {
     variable names
     set verdicts [dict create]
-    set ended 0
-    set text [string trimright $text \n]
-    if {$text eq ""} {
-        error "the deck printed nothing"
-    }
 
-    foreach line [split $text \n] {
-        if {$ended} {
-            error "line after the end line: '$line'"
-        }
-        if {$line eq "WIDE_SPACE end"} {
-            set ended 1
-        } elseif {[regexp {^WIDE_SPACE (\S+) (\S+) (pass|fail [1-9][0-9]*)$} $line -> rule name verdict]} {
+    foreach line [klayout::body $text "WIDE_SPACE end"] {
+        if {[regexp {^WIDE_SPACE (\S+) (\S+) (pass|fail [1-9][0-9]*)$} $line -> rule name verdict]} {
             if {$name ne $cell} {
                 error "verdict of cell '$name' in the run of $cell: '$line'"
             }
@@ -70,9 +60,6 @@ proc wide_space::parse {text cell} {
         }
     }
 
-    if {!$ended} {
-        error "no end line"
-    }
     foreach rule $names {
         if {![dict exists $verdicts $rule]} {
             error "no verdict for $rule"
