@@ -66,6 +66,20 @@ test stage2-6 {a missing log fails} -body {
     fails {sizing::stage2_figures [case sizing_nothing.out]} {*missing*}
 } -result 1
 
+test stage2-7 {the probed device currents are read beside the pad currents} -body {
+    set figures [sizing::stage2_figures [case sizing_stage2_comp.out] 1]
+    list [dict get $figures sink_limit_device] [dict get $figures source_limit_device] \
+        [dict get $figures sink_limit]
+} -result {4.618000e-03 4.564000e-03 4.625000e-03}
+
+test stage2-8 {a probed log without the device currents fails} -body {
+    fails {sizing::stage2_figures [case sizing_stage2.out] 1} {*no figure sink_limit_device*}
+} -result 1
+
+test stage2-9 {a probed device that does not conduct fails} -body {
+    fails {sizing::stage2_figures [case sizing_stage2_comp_off.out] 1} {*source_limit_device is -3.0*does not conduct*}
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Margins
 # ------------------------------------------------------------------------------
@@ -89,6 +103,10 @@ test margin-4 {just below and just above the 10 % edge of the window} -body {
 test margin-5 {just below and just above the 20 % edge of the window} -body {
     list [sizing::judge [sizing::margin 19.19e-3 16e-3]] [sizing::judge [sizing::margin 19.21e-3 16e-3]]
 } -result {inside above}
+
+test margin-9 {just below and just above both edges of the window at 4 mA} -body {
+    lmap current {4.39e-3 4.41e-3 4.79e-3 4.81e-3} {sizing::judge [sizing::margin $current 4e-3]}
+} -result {below inside inside above}
 
 test margin-6 {a current of 0 A fails} -body {
     fails {sizing::margin 0.0 16e-3} {*not positive*}
@@ -180,6 +198,52 @@ test resize-6 {a device without a width in um fails} -body {
     fails {sizing::drawn_width [case_text sizing_netlist_nowidth.spice] XMPULL_B} {*XMPULL_B has no width in um*}
 } -result 1
 
+test probe-1 {the sink device's source moves onto the probe, which returns to its rail} -body {
+    set text [sizing::probe [case_text sizing_netlist_comp.spice] XMNINV sink]
+    list [regexp -all -line {^XMNINV pad pre probe_sink iovss sg13_hv_nmos w=39u l=0.6u ng=3 m=1$} $text] \
+        [regexp -all -line {^vprobe_sink probe_sink iovss 0$} $text] \
+        [regexp -all -line {^XM1A pad g1n iovss iovss } $text] \
+        [expr {[lsearch [split $text \n] vprobe*] - [lsearch [split $text \n] XMNINV*]}]
+} -result {1 1 1 1}
+
+test probe-2 {the source device's probe runs from its rail to the probe node} -body {
+    set text [sizing::probe [case_text sizing_netlist_comp.spice] XMPINV source]
+    list [regexp -all -line {^XMPINV pad pre probe_source iovdd sg13_hv_pmos } $text] \
+        [regexp -all -line {^vprobe_source iovdd probe_source 0$} $text] \
+        [regexp -all -line {^XM1P_A pad g1p iovdd iovdd } $text]
+} -result {1 1 1}
+
+test probe-3 {a device that is not in the netlist fails} -body {
+    fails {sizing::probe [case_text sizing_netlist_comp.spice] XMOUT_NA sink} {*0 lines of XMOUT_NA*}
+} -result 1
+
+test probe-4 {a device named twice fails} -body {
+    fails {sizing::probe [case_text sizing_netlist_twice.spice] XMPULL_A sink} {*2 lines of XMPULL_A*}
+} -result 1
+
+test probe-5 {a device line without its four terminals fails} -body {
+    fails {sizing::probe [case_text sizing_netlist_comp.spice] XMSHORT sink} {*XMSHORT has no drain*}
+} -result 1
+
+test probe-6 {a probe of another name fails} -body {
+    fails {sizing::probe [case_text sizing_netlist_comp.spice] XMNINV drain} {*not 'drain'*}
+} -result 1
+
+test jobs-1 {stage 2 jobs of the compensated pad carry both probes and their print lines} -body {
+    set jobs [sizing::jobs skidpad_out_comp stage2 [case_text sizing_netlist_comp.spice]]
+    set job [lindex $jobs 0]
+    list [llength $jobs] \
+        [regexp -all -line {^vprobe_(sink probe_sink iovss|source iovdd probe_source) 0$} [dict get $job netlist]] \
+        [llength [dict get $job extra]] [dict get $job corner name] [dict get [lindex $jobs 1] corner name]
+} -result {2 2 3 ss ff}
+
+test jobs-2 {stage 2 jobs of the 16 mA pad are not probed} -body {
+    set netlist [case_text sizing_netlist.spice]
+    set jobs [sizing::jobs skidpad_out_16ma stage2 $netlist]
+    list [llength $jobs] [expr {[dict get [lindex $jobs 0] netlist] eq $netlist}] \
+        [dict get [lindex $jobs 0] extra]
+} -result {2 1 {}}
+
 test deck-1 {title first, corner sections, supplies and the given cell} -body {
     set text [sizing::deck_text [case sizing_bench.sp] $corner ".subckt stand_in\n.ends\n" skidpad_out_8ma]
     set lines [split $text \n]
@@ -198,6 +262,17 @@ test deck-2 {a bench without the supply parameters fails} -body {
 
 test deck-3 {a bench without the cell fails} -body {
     fails {sizing::deck_text [case sizing_bench_nocell.sp] $corner "" skidpad_out_16ma} {*no instance of skidpad_out_16ma*}
+} -result 1
+
+test deck-5 {extra control lines go in once, just before .endc} -body {
+    set text [sizing::deck_text [case sizing_bench.sp] $corner "" skidpad_out_16ma {{let a = 1} {print a}}]
+    set lines [split $text \n]
+    set at [lsearch -exact $lines {print a}]
+    list [regexp -all -line {^let a = 1$} $text] [lindex $lines [expr {$at - 2}]] [lindex $lines [expr {$at + 1}]]
+} -result {1 {print i(vpad)} .endc}
+
+test deck-6 {extra control lines without a .endc in the bench fail} -body {
+    fails {sizing::deck_text [case sizing_bench_noendc.sp] $corner "" skidpad_out_16ma {{print a}}} {*0 .endc lines*}
 } -result 1
 
 test deck-4 {a missing bench fails} -body {

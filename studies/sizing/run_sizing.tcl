@@ -20,8 +20,11 @@ namespace eval sizing {
     variable written_for skidpad_out_16ma
 
     # DC ratings (A) and the design window of the margin (percent)
-    variable ratings {skidpad_out_16ma 16e-3 skidpad_out_8ma 8e-3}
+    variable ratings {skidpad_out_16ma 16e-3 skidpad_out_8ma 8e-3 skidpad_out_comp 4e-3}
     variable window  {10 20}
+
+    # Cells whose rating one device carries alone: the IOL device, then the IOH device
+    variable carriers {skidpad_out_comp {XMNINV XMPINV}}
 
     # Stage 2 corners: the limit voltages at ss, full drain voltage at ff
     variable limit_corner ss
@@ -85,9 +88,43 @@ proc sizing::resize {netlist devices width} {
     join $lines \n
 }
 
+# The netlist with a zero-volt source in the source lead of a device, named
+# vprobe_NAME. Its current is positive for a sink device's drain current when
+# NAME is sink, and for a source device's when NAME is source.
+proc sizing::probe {netlist device name} {
+    if {$name ni {sink source}} {
+        fail "a probe is named sink or source, not '$name'"
+    }
+    set lines [split $netlist \n]
+    set index [device_line $lines $device]
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    if {[llength $fields] < 6} {
+        fail "$device has no drain, gate, source and bulk: [string trim [lindex $lines $index]]"
+    }
+    set rail [lindex $fields 3]
+    set node probe_$name
+    lset fields 3 $node
+    if {$name eq "sink"} {
+        set source "vprobe_$name $node $rail 0"
+    } else {
+        set source "vprobe_$name $rail $node 0"
+    }
+    join [lreplace $lines $index $index [join $fields] $source] \n
+}
+
+# Control lines that print the probed currents of the stage 2 deck's
+# instances at the limit voltages.
+proc sizing::probe_lines {} {
+    list \
+        "let sink_limit_device   = i(v.xsink_limit.vprobe_sink)" \
+        "let source_limit_device = i(v.xsource_limit.vprobe_source)" \
+        "print sink_limit_device source_limit_device"
+}
+
 # A run deck from a bench: the bench's title, the kit's MOS corner sections,
 # the netlist, then the bench with the corner's supplies and the given cell.
-proc sizing::deck_text {bench corner netlist cell} {
+# Extra control lines go in just before the bench's .endc.
+proc sizing::deck_text {bench corner netlist cell {extra {}}} {
     variable written_for
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set lines [split [read_file $bench "bench"] \n]
@@ -95,9 +132,14 @@ proc sizing::deck_text {bench corner netlist cell} {
     set body {}
     set supplies 0
     set instances 0
+    set inserted 0
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
+        }
+        if {[llength $extra] > 0 && [regexp -nocase {^\s*\.endc\s*$} $line]} {
+            lappend body {*}$extra
+            incr inserted
         }
         lassign [corners::supply_line $line $corner] found line
         incr supplies $found
@@ -112,6 +154,9 @@ proc sizing::deck_text {bench corner netlist cell} {
     if {$instances == 0} {
         fail "$bench has no instance of $written_for"
     }
+    if {[llength $extra] > 0 && $inserted != 1} {
+        fail "$bench has $inserted .endc lines, not 1"
+    }
     return [join [list \
         [lindex $lines 0] \
         ".lib $models/cornerMOSlv.lib mos_$process" \
@@ -124,7 +169,11 @@ proc sizing::deck_text {bench corner netlist cell} {
 }
 
 proc sizing::deck {job} {
-    deck_text [dict get $job bench] [dict get $job corner] [dict get $job netlist] [dict get $job cell]
+    set extra {}
+    if {[dict exists $job extra]} {
+        set extra [dict get $job extra]
+    }
+    deck_text [dict get $job bench] [dict get $job corner] [dict get $job netlist] [dict get $job cell] $extra
 }
 
 # ------------------------------------------------------------------------------
@@ -141,11 +190,19 @@ proc sizing::log_figures {path names} {
     return $figures
 }
 
-proc sizing::stage2_figures {path} {
-    set figures [log_figures $path {
+# Stage 2 figures of one log; with probed set, also the currents of the
+# devices that carry the rating.
+proc sizing::stage2_figures {path {probed 0}} {
+    set names {
         sink_limit sink_full source_limit source_full
-        sink_limit_pad sink_full_pad source_limit_pad source_full_pad}]
-    foreach name {sink_limit sink_full source_limit source_full} {
+        sink_limit_pad sink_full_pad source_limit_pad source_full_pad}
+    set currents {sink_limit sink_full source_limit source_full}
+    if {$probed} {
+        lappend names sink_limit_device source_limit_device
+        lappend currents sink_limit_device source_limit_device
+    }
+    set figures [log_figures $path $names]
+    foreach name $currents {
         if {[dict get $figures $name] <= 0.0} {
             fail "$path: $name is [dict get $figures $name] A, so stage 2 does not conduct"
         }
@@ -243,6 +300,7 @@ proc sizing::jobs {cell parts netlist} {
     variable sizing_vddio
     variable pull_downs
     variable widths
+    variable carriers
     set jobs {}
     if {"levelup" in $parts} {
         set point [corner $sizing_corner]
@@ -255,15 +313,23 @@ proc sizing::jobs {cell parts netlist} {
         }
     }
     if {"stage2" in $parts} {
+        set extra {}
+        set probed $netlist
+        if {[dict exists $carriers $cell]} {
+            lassign [dict get $carriers $cell] sink source
+            set probed [probe [probe $netlist $sink sink] $source source]
+            set extra [probe_lines]
+        }
         foreach name [list $limit_corner $full_corner] {
             lappend jobs [dict create part stage2 name stage2_$name \
-                bench $stage2 corner [corner $name] cell $cell netlist $netlist]
+                bench $stage2 corner [corner $name] cell $cell netlist $probed extra $extra]
         }
     }
     return $jobs
 }
 
 proc sizing::report {cell parts netlist done jobs} {
+    variable carriers
     variable ratings
     variable pull_downs
     variable window
@@ -278,7 +344,7 @@ proc sizing::report {cell parts netlist done jobs} {
     foreach job $jobs {
         set log [file join [dict get $done [dict get $job name]] [dict get $job name].log]
         if {[dict get $job part] eq "stage2"} {
-            set figures([dict get $job corner name]) [stage2_figures $log]
+            set figures([dict get $job corner name]) [stage2_figures $log [dict exists $carriers $cell]]
         } else {
             set levelup([dict get $job width]) [levelup_figures $log]
             dict set sweep [dict get $job width] [dict get $levelup([dict get $job width]) delay_ns]
@@ -292,14 +358,30 @@ proc sizing::report {cell parts netlist done jobs} {
                 $cell [expr {$rating * 1e3}] {*}$window] \
             "" \
             [format "%-20s  %-6s  %8s  %13s  %10s  %s" figure corner "pad (V)" "current (mA)" "margin (%)" window]
-        foreach {label name pad} {
+        set rows {
             "IOL, stage 2 NMOS" sink_limit   sink_limit_pad
             "IOH, stage 2 PMOS" source_limit source_limit_pad
-        } {
+        }
+        if {[dict exists $carriers $cell]} {
+            lassign [dict get $carriers $cell] sink source
+            set rows [list \
+                "IOL, [string range $sink 1 end]"   sink_limit_device   sink_limit_pad \
+                "IOH, [string range $source 1 end]" source_limit_device source_limit_pad]
+        }
+        foreach {label name pad} $rows {
             set current [dict get $figures($limit_corner) $name]
             set percent [margin $current $rating]
             lappend lines [format "%-20s  %-6s  %8.3f  %13.2f  %10.1f  %s" $label $limit_corner \
                 [dict get $figures($limit_corner) $pad] [expr {$current * 1e3}] $percent [judge $percent]]
+        }
+        if {[dict exists $carriers $cell]} {
+            foreach {label name pad} {
+                "IOL, whole pad" sink_limit   sink_limit_pad
+                "IOH, whole pad" source_limit source_limit_pad
+            } {
+                lappend lines [format "%-20s  %-6s  %8.3f  %13.2f" $label $limit_corner \
+                    [dict get $figures($limit_corner) $pad] [expr {[dict get $figures($limit_corner) $name] * 1e3}]]
+            }
         }
         foreach {label name pad} {
             "NMOS, full drain" sink_full   sink_full_pad
