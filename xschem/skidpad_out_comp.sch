@@ -262,8 +262,8 @@ C {lab_pin.sym} 600 380 1 0 {name=p84 lab=pre}
 C {lab_pin.sym} 640 330 0 1 {name=p85 lab=iovss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 330 0 0 {name=M2P
 l=0.6u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -310,8 +310,8 @@ C {lab_pin.sym} 600 580 1 0 {name=p96 lab=pre}
 C {lab_pin.sym} 640 530 0 1 {name=p97 lab=iovss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 530 0 0 {name=M2
 l=0.5u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
