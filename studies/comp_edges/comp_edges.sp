@@ -50,6 +50,7 @@ meas tran g1p_drop_end find drop at=79.9n
 meas tran q_m2p   integ im2p from=55n to=80n
 meas tran q_rise  integ isrc from=55n to=80n
 meas tran i_m2p_peak max im2p from=55n to=80n
+meas tran q_rise_iovss integ isink from=55n to=80n
 
 * falling pad edge
 meas tran fall_delay trig v(c2p) val=$&vin fall=2 targ v(pad) val=$&half fall=2
@@ -66,10 +67,14 @@ meas tran g1n_end find v(xdut.g1n) at=104.9n
 meas tran q_m2    integ im2 from=80n to=105n
 meas tran q_fall  integ isink from=80n to=105n
 meas tran i_m2_peak max im2 from=80n to=105n
+meas tran q_fall_iovdd integ isrc from=80n to=105n
 
+* M2 and M2P charge, and all that flows from the other rail, over the edge charge
 let crowbar_rise_pct = 100 * q_m2p / q_rise
 let crowbar_fall_pct = 100 * q_m2 / q_fall
-print crowbar_rise_pct crowbar_fall_pct
+let other_rise_pct   = 100 * q_rise_iovss / q_rise
+let other_fall_pct   = 100 * q_fall_iovdd / q_fall
+print crowbar_rise_pct crowbar_fall_pct other_rise_pct other_fall_pct
 .endc
 
 .end

@@ -20,8 +20,8 @@ namespace eval edges {
     variable finger   4
 
     # Figures of one run, in the columns of the report
-    variable rise_names {rise_delay rise_edge g1p_lag g1p_drop_1 g1p_drop_3 g1p_drop_10 g1p_drop_end crowbar_rise_pct}
-    variable fall_names {fall_delay fall_edge g1n_lag g1n_1 g1n_3 g1n_10 g1n_end crowbar_fall_pct}
+    variable rise_names {rise_delay rise_edge g1p_lag g1p_drop_1 g1p_drop_3 g1p_drop_10 g1p_drop_end crowbar_rise_pct other_rise_pct}
+    variable fall_names {fall_delay fall_edge g1n_lag g1n_1 g1n_3 g1n_10 g1n_end crowbar_fall_pct other_fall_pct}
     variable levels     {0p6 0p8 1p0 1p2 1p4}
 }
 
@@ -79,7 +79,7 @@ proc edges::figures {path} {
         }
         dict set figures $name [expr {$value * 1e9}]
     }
-    foreach name {crowbar_rise_pct crowbar_fall_pct} {
+    foreach name {crowbar_rise_pct crowbar_fall_pct other_rise_pct other_fall_pct} {
         if {[dict get $figures $name] < 0.0} {
             fail "$path: $name is [dict get $figures $name], so the charge runs the wrong way"
         }
@@ -154,9 +154,9 @@ proc edges::report {jobs done} {
         $header \
         {*}$shares \
         "" \
-        [table "Rising pad edge: times in ns, g1p drop below iovdd in V, M2P charge in %" $rise_names $rows] \
+        [table "Rising pad edge: times in ns, g1p drop below iovdd in V, M2P and iovss charge in %" $rise_names $rows] \
         "" \
-        [table "Falling pad edge: times in ns, g1n in V, M2 charge in %" $fall_names $rows]] \n
+        [table "Falling pad edge: times in ns, g1n in V, M2 and iovdd charge in %" $fall_names $rows]] \n
 }
 
 # ------------------------------------------------------------------------------
