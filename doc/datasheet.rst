@@ -75,7 +75,7 @@ Every dynamic figure is measured on the netlist that ``signoff extract`` writes 
 
 skidpad_out_16ma is non-inverting (pad = c2p). A level-up stage shifts c2p from vdd to iovdd levels onto the net lvl. Its LV inverter on vdd gives the true and complement of c2p, which drive the two HV NMOS pull-downs of a cross-coupled HV PMOS latch on iovdd, and an HV inverter buffers the latch output. Stage 1 (the pre-driver, one HV inverter) drives the net pre, and stage 2 (the output inverter) drives the pad. Each stage 2 device type is drawn as two equal halves, A and B, whose gates are both strapped to pre in this cell.
 
-Stage 2 is sized for 16 mA at VOL = 0.4 V and VOH = 2.4 V at the ss corner, and stage 1 is tapered from it by 7.4 for each device type. At ss the stage 2 NMOS sinks 18.47 mA at 0.4 V and the PMOS sources 18.26 mA at 2.4 V (run 4). The level-up is sized at ss, -40 C and vddio 3.6 V, where its pull-downs have the least overdrive against the latch. Every HV gate that swings the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS). The device sizes of Standard output pad device sizing, section 2, which the schematic netlist of run 1 holds, are summarised in the following table. The width is the total over all fingers.
+Stage 2 is sized for 16 mA at VOL = 0.4 V and VOH = 2.4 V at the ss corner, and stage 1 is tapered from it by 7.4 for each device type. At ss the stage 2 NMOS sinks 18.47 mA at 0.4 V and the PMOS sources 18.26 mA at 2.4 V (run 4). The level-up is sized at ss, -40 C and vddio 3.6 V, where its pull-downs have the least overdrive against the latch. Every HV gate that swings the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS). The device sizes of Output pad device sizing, section 2, which the schematic netlist of run 1 holds, are summarised in the following table. The width is the total over all fingers.
 
 .. list-table::
    :header-rows: 1
