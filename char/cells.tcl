@@ -39,3 +39,27 @@ describe skidpad_out_8ma [like skidpad_out_16ma \
     bench benches/out_8ma_dc.sp \
     iol   8e-3 \
     ioh   8e-3]
+
+# ------------------------------------------------------------------------------
+# Compensated output
+# ------------------------------------------------------------------------------
+
+# M2 leaves g1n near one threshold above iovss and M2P leaves g1p about 1 V
+# below iovdd, so neither swings the full rail in its steady states. Each is
+# listed by the way it moves between them, which draws the same charge from
+# iovdd over a cycle.
+describe skidpad_out_comp [like skidpad_out_16ma \
+    bench benches/out_comp_dc.sp \
+    iol   4e-3 \
+    ioh   4e-3 \
+    nets {
+        x1_inb fall vdd
+        x1_a   fall iovdd
+        x1_b   rise iovdd
+        lvl    rise iovdd
+        pre    fall iovdd
+        g1n    fall iovdd
+        g1p    fall iovdd
+        sense  fall iovdd
+        pad    rise iovdd
+    }]

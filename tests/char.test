@@ -154,10 +154,18 @@ test describe-6 {a description like another differs in the keys given only} -bod
 } -result {{bench ioh iol} 1}
 
 test describe-7 {characterisation of a cell without a description fails before any run} -body {
-    set code [catch {exec tclsh [file join $root char characterise.tcl] -cells skidpad_out_comp \
+    set code [catch {exec tclsh [file join $root char characterise.tcl] -cells skidpad_out_none \
         -out [file join $work noplace] 2>@1} message]
-    list $code [string match {*no description of skidpad_out_comp*} $message] [file exists [file join $work noplace]]
+    list $code [string match {*no description of skidpad_out_none*} $message] [file exists [file join $work noplace]]
 } -result {1 1 0}
+
+test describe-9 {the compensated pad is described with its rating, bench and every swinging net} -body {
+    set described [cells::read [file join $root char cells.tcl]]
+    set comp [dict get $described skidpad_out_comp]
+    list [dict get $comp iol] [dict get $comp ioh] [dict get $comp bench] [dict get $comp ports] \
+        [lmap {net direction supply} [dict get $comp nets] {set net}] \
+        [lsort -unique [lmap {net direction supply} [dict get $comp nets] {set supply}]]
+} -result {4e-3 4e-3 benches/out_comp_dc.sp {c2p iovdd iovss pad vdd vss} {x1_inb x1_a x1_b lvl pre g1n g1p sense pad} {iovdd vdd}}
 
 test describe-8 {characterisation of a described cell without its netlist fails} -body {
     set code [catch {exec tclsh [file join $root char characterise.tcl] -cells char_case \
