@@ -2,6 +2,22 @@
 # levelup.tcl  Level-up stage in the core band
 # ==============================================================================
 
+namespace eval skidpad {
+
+    # Device sizes of the level-up, as its schematic gives them
+    #   instance   type          w (um)   ng   l (um)
+    variable levelup_sizes {
+        MINV_N    {type sg13_lv_nmos  w   1.00  ng  1  l 0.13}
+        MINV_P    {type sg13_lv_pmos  w   2.00  ng  1  l 0.13}
+        MPULL_A   {type sg13_hv_nmos  w  10.00  ng  2  l 0.45}
+        MPULL_B   {type sg13_hv_nmos  w  10.00  ng  2  l 0.45}
+        MLATCH_A  {type sg13_hv_pmos  w   1.00  ng  1  l 0.50}
+        MLATCH_B  {type sg13_hv_pmos  w   1.00  ng  1  l 0.50}
+        MBUF_N    {type sg13_hv_nmos  w   4.00  ng  1  l 0.60}
+        MBUF_P    {type sg13_hv_pmos  w   8.00  ng  1  l 0.50}
+    }
+}
+
 # Level-up in the core band, on its own substrate region tied to vss
 proc skidpad::levelup {sizes lvl_end} {
     set width [cell_width]

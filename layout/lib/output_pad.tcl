@@ -48,24 +48,16 @@ namespace eval skidpad {
 
     variable plan {}
 
-    # Device sizes of the standard pad, as its schematics give them
+    # Device sizes of the standard pad stages, as its schematics give them
     #   instance   type          w (um)   ng   l (um)
-    variable standard_sizes {
+    variable standard_sizes [dict merge {
         MOUT_NA   {type sg13_hv_nmos  w  78.00  ng  6  l 0.60}
         MOUT_NB   {type sg13_hv_nmos  w  78.00  ng  6  l 0.60}
         MOUT_PA   {type sg13_hv_pmos  w 170.00  ng 10  l 0.50}
         MOUT_PB   {type sg13_hv_pmos  w 170.00  ng 10  l 0.50}
         MPRE_N    {type sg13_hv_nmos  w  21.20  ng  4  l 0.60}
         MPRE_P    {type sg13_hv_pmos  w  45.60  ng  6  l 0.50}
-        MINV_N    {type sg13_lv_nmos  w   1.00  ng  1  l 0.13}
-        MINV_P    {type sg13_lv_pmos  w   2.00  ng  1  l 0.13}
-        MPULL_A   {type sg13_hv_nmos  w  10.00  ng  2  l 0.45}
-        MPULL_B   {type sg13_hv_nmos  w  10.00  ng  2  l 0.45}
-        MLATCH_A  {type sg13_hv_pmos  w   1.00  ng  1  l 0.50}
-        MLATCH_B  {type sg13_hv_pmos  w   1.00  ng  1  l 0.50}
-        MBUF_N    {type sg13_hv_nmos  w   4.00  ng  1  l 0.60}
-        MBUF_P    {type sg13_hv_pmos  w   8.00  ng  1  l 0.50}
-    }
+    } $levelup_sizes]
 }
 
 proc skidpad::pad_rule {name} {
@@ -83,17 +75,28 @@ proc skidpad::plan_set {name value} {
     dict set plan $name $value
 }
 
+proc skidpad::plan_get {name default} {
+    variable plan
+    if {[dict exists $plan $name]} {
+        return [dict get $plan $name]
+    }
+    return $default
+}
+
+# Place of a core-side device; a cell may move stage 1 with the plan's
+# places entry
 proc skidpad::place_of {name} {
     variable core_places
-    return [dict get $core_places $name]
+    return [dict get [dict merge $core_places [plan_get places {}]] $name]
 }
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Bands and x ranges of the cell, from the frame and the stage 2 sizes
-proc skidpad::make_plan {sizes} {
+# Bands and x ranges of the cell, from the frame and the finger widths of
+# one stage 2 PMOS and one stage 2 NMOS
+proc skidpad::make_plan {sizes pmos nmos} {
     variable plan
     variable wide_space
     set width [cell_width]
@@ -117,7 +120,7 @@ proc skidpad::make_plan {sizes} {
 
     # Stage 2 PMOS block: P+ isolator, well, N+ ring, fingers
     set p_ring_in [expr {$outer + $ring + 2.0 * $well + $ring}]
-    set p_finger [expr {[size_of $sizes MOUT_PA w] / [size_of $sizes MOUT_PA ng]}]
+    set p_finger [expr {[size_of $sizes $pmos w] / [size_of $sizes $pmos ng]}]
     set base [pad_rule block_base]
     set p_iso [list $outer $base [expr {$width - $outer}] 0]
     set p_ring_y0 [expr {$base + $ring + 2.0 * $well}]
@@ -140,7 +143,7 @@ proc skidpad::make_plan {sizes} {
 
     # Stage 2 NMOS block, hung below the top gap of the iovdd rails
     set n_ring_in [expr {$outer + 2.0 * $well + $ring + $well + $ring}]
-    set n_finger [expr {[size_of $sizes MOUT_NA w] / [size_of $sizes MOUT_NA ng]}]
+    set n_finger [expr {[size_of $sizes $nmos w] / [size_of $sizes $nmos ng]}]
     set top_gap [rail_gap Metal3 iovdd iovss]
     set n_top [expr {[lindex $top_gap 0] + [pad_rule nmos_top_margin]}]
     set n_ring_y1 [expr {$n_top - $ring - 3.0 * $well}]
@@ -201,31 +204,16 @@ proc skidpad::make_plan {sizes} {
 # ------------------------------------------------------------------------------
 
 proc skidpad::output_pad {cell sizes drive} {
-    variable instance_count
-    variable rail_edge_zone
     if {$drive ni {full half}} {
         error "drive must be full or half, not $drive"
     }
-    set instance_count 0
-    drc off
-    load $cell -silent
-    select top cell
-    make_plan $sizes
-    set width [cell_width]
-
-    # Frame
-    lassign [plan_value strap_x] sx0 sx1
-    lassign [plan_value top_gap] ty0 ty1
-    set openings [list [list $sx0 $sx1 $ty1]]
-    draw_rails $openings
-    stitch_rails $openings
-    set stubs [draw_strips 3.0]
-    draw_pad_pin
-    draw_core_pin
+    equal_halves $sizes MOUT_PA MOUT_PB
+    equal_halves $sizes MOUT_NA MOUT_NB
+    set stubs [begin_pad $cell $sizes MOUT_PA MOUT_NA]
 
     # Stage 2
-    lassign [stage2_pmos $sizes] p_left p_right
-    lassign [stage2_nmos $sizes] n_left n_right
+    lassign [stage2_pmos $sizes {MOUT_PA MOUT_PB}] p_left p_right
+    lassign [stage2_nmos $sizes {MOUT_NA MOUT_NB}] n_left n_right
     gate_stub_left $p_left
     gate_stub_left $n_left
     drive_strap $drive $p_right [plan_value p_ring]
@@ -240,8 +228,31 @@ proc skidpad::output_pad {cell sizes drive} {
     strip_ties $stubs
     set lvl_end [stage1 $sizes]
     levelup $sizes $lvl_end
+    finish_pad
+}
 
-    # Ports, in the order of the schematic
+# Opens the cell, makes its plan and draws the frame: rails, edge strips and
+# pins. Returns the strip stubs.
+proc skidpad::begin_pad {cell sizes pmos nmos} {
+    variable instance_count
+    set instance_count 0
+    drc off
+    load $cell -silent
+    select top cell
+    make_plan $sizes $pmos $nmos
+    lassign [plan_value strap_x] sx0 sx1
+    lassign [plan_value top_gap] ty0 ty1
+    set openings [list [list $sx0 $sx1 $ty1]]
+    draw_rails $openings
+    stitch_rails $openings
+    set stubs [draw_strips 3.0]
+    draw_pad_pin
+    draw_core_pin
+    return $stubs
+}
+
+# Port labels, in the order of the schematic, and the abutment box
+proc skidpad::finish_pad {} {
     set index 0
     foreach port {c2p iovdd iovss pad vdd vss} {
         incr index
@@ -259,8 +270,8 @@ proc skidpad::output_pad {cell sizes drive} {
         }
     }
 
-    # Abutment box, written as prBoundary
-    set_box 0 0 $width [frame_value height]
+    # Written as prBoundary
+    set_box 0 0 [cell_width] [frame_value height]
     units internal
     property FIXED_BBOX [box values]
     units microns

@@ -15,6 +15,13 @@ proc skidpad::hung_fet {sizes instance top} {
     return [list $geometry $ng $x0 $y0 [expr {$x0 + [dict get $geometry width]}]]
 }
 
+# Lines of stage 1 below the level-up region: the pre bus {y0 y1} and the
+# line that the devices hang from, as {bus0 bus1 top}
+proc skidpad::stage1_lines {} {
+    set bus0 [expr {[plan_value digital_y] - 2.4}]
+    return [list $bus0 [expr {$bus0 + 0.8}] [expr {$bus0 - 1.5}]]
+}
+
 # Stage 1 inverter under the core rails; returns the upper end of the lvl
 # wire as {x y}
 proc skidpad::stage1 {sizes} {
@@ -24,9 +31,7 @@ proc skidpad::stage1 {sizes} {
     lassign [plan_value channel_right] cr0 cr1
     lassign [plan_value top_gap] ty0 ty1
     set digital [plan_value digital_y]
-    set bus0 [expr {$digital - 2.4}]
-    set bus1 [expr {$bus0 + 0.8}]
-    set top [expr {$bus0 - 1.5}]
+    lassign [stage1_lines] bus0 bus1 top
 
     # NMOS with its P+ tie to the iovss rail above
     lassign [hung_fet $sizes MPRE_N $top] n_geo n_ng n_x0 n_y0 n_x1
@@ -64,7 +69,7 @@ proc skidpad::stage1 {sizes} {
     set line_l0 [expr {$ch1 + $wide_space}]
     set line_l1 [expr {$bar_x0 - 0.9}]
     set line_r0 [expr {$width - $line_l1}]
-    set line_r1 [expr {$width - $line_l0}]
+    set line_r1 [plan_get iovdd_line_right_x1 [expr {$width - $line_l0}]]
     foreach {x0 x1} [list $line_l0 $line_l1 $line_r0 $line_r1] {
         rect m3 [expr {$x0 - 0.3}] [expr {$ty0 - 0.5}] [expr {$x1 + 0.3}] [expr {$ty1 - $wide_space}]
         rect m2 $x0 [expr {$ty0 + $wide_space}] $x1 [expr {$ty1 - $wide_space}]
@@ -82,10 +87,13 @@ proc skidpad::stage1 {sizes} {
     via 1 $line_l0 [expr {$bus1 + $wide_space}] $line_l1 [lindex $jump 3]
     plan_set iovdd_line [list $line_l0 [expr {$bus1 + $wide_space}] $line_l1]
 
-    # pre bus and channels
-    rect m2 $ch0 $bus0 $cr1 $bus1
+    # pre bus and channels; a cell that uses the right channel for another
+    # net ends the bus short of it
+    rect m2 $ch0 $bus0 [plan_get pre_bus_x1 $cr1] $bus1
     rect m2 $ch0 [lindex [plan_value p_bar] 0] $ch1 $bus1
-    rect m2 $cr0 [lindex [plan_value p_bar] 0] $cr1 $bus1
+    if {[plan_get pre_right_channel 1]} {
+        rect m2 $cr0 [lindex [plan_value p_bar] 0] $cr1 $bus1
+    }
     net_label pre 2 [expr {$ch1 + 8.0}] $bus0 [expr {$ch1 + 9.0}] $bus1
 
     # lvl: gate bars joined on Metal1, then up to the level-up
@@ -95,5 +103,6 @@ proc skidpad::stage1 {sizes} {
     set lvl_x [place_of lvl_wire]
     rect m1 [expr {$lvl_x - 0.2}] $g0 [expr {$lvl_x + 0.2}] [expr {$digital - 0.5}]
     net_label lvl 1 [expr {$lvl_x - 0.2}] [expr {$bus1 + 0.2}] [expr {$lvl_x + 0.2}] [expr {$bus1 + 0.5}]
+    plan_set stage1 [dict create p_tie $p_tie line_right [list $line_r0 $line_r1]]
     return [list $lvl_x [expr {$digital - 0.72}]]
 }

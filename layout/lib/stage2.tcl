@@ -7,13 +7,13 @@
 # ------------------------------------------------------------------------------
 
 # One stage 2 block: a row of single-finger devices spread over the active
-# range, half A on the left and half B on the right. Sources meet a plate at
-# the gate bar end, drains a plate at the other end. Returns the gate
-# contact pads {left right} as {x0 y0 x1 y1}.
-proc skidpad::output_row {type half_w half_ng l activ bar source_end} {
+# range in two groups, the first at the left end of the row and the second at
+# the right end. Sources meet a plate at the gate bar end, drains a plate at
+# the other end. Returns the gate contact pads {left right} as {x0 y0 x1 y1}.
+proc skidpad::output_row {type finger l groups activ bar source_end} {
     set ccols 2
-    set count [expr {2 * $half_ng}]
-    set finger [expr {$half_w / $half_ng}]
+    lassign $groups left_count right_count
+    set count [expr {$left_count + $right_count}]
     set geometry [finger_geometry $l 1 $ccols]
     set device_width [dict get $geometry width]
     lassign $activ ax0 ay0 ax1 ay1
@@ -56,14 +56,14 @@ proc skidpad::output_row {type half_w half_ng l activ bar source_end} {
         }
     }
 
-    # Gate bars, one per half, reaching past the row ends to a contact pad
+    # Gate bars, one per group, reaching past the row ends to a contact pad
     set pad_in [expr {[pad_rule entry_gap] - 0.4}]
     set left_x0 [expr {$ax0 - $pad_in}]
     set right_x1 [expr {$ax1 + $pad_in}]
-    set half_a_end [lindex $gates [expr {$half_ng - 1}] 1]
-    set half_b_start [lindex $gates $half_ng 0]
-    rect poly $left_x0 $bar_y0 $half_a_end $bar_y1
-    rect poly $half_b_start $bar_y0 $right_x1 $bar_y1
+    set left_end [lindex $gates [expr {$left_count - 1}] 1]
+    set right_start [lindex $gates $left_count 0]
+    rect poly $left_x0 $bar_y0 $left_end $bar_y1
+    rect poly $right_start $bar_y0 $right_x1 $bar_y1
     set pads {}
     foreach pad_x0 [list $left_x0 [expr {$right_x1 - 0.6}]] {
         set pad_x1 [expr {$pad_x0 + 0.6}]
@@ -76,30 +76,55 @@ proc skidpad::output_row {type half_w half_ng l activ bar source_end} {
     return $pads
 }
 
-# Row of one stage 2 device, whose halves A and B must be equal
-proc skidpad::stage2_row {sizes half_a half_b activ bar source_end} {
+# Row of stage 2 devices in two groups of instances, left end first. Every
+# instance of the row must have the same type, length and finger width.
+proc skidpad::stage2_row {sizes groups activ bar source_end} {
+    set first [lindex $groups 0 0]
+    set type [size_of $sizes $first type]
+    set l [size_of $sizes $first l]
+    set finger [expr {[size_of $sizes $first w] / [size_of $sizes $first ng]}]
+    set counts {}
+    foreach group $groups {
+        set count 0
+        foreach instance $group {
+            set ng [size_of $sizes $instance ng]
+            set width [expr {[size_of $sizes $instance w] / $ng}]
+            if {[size_of $sizes $instance type] ne $type || [size_of $sizes $instance l] != $l
+                || abs($width - $finger) > 0.001} {
+                error "$instance differs from $first in type, length or finger width"
+            }
+            incr count $ng
+        }
+        lappend counts $count
+    }
+    if {[llength $counts] != 2} {
+        error "a stage 2 row has two groups, not [llength $counts]"
+    }
+    return [output_row $type $finger $l $counts $activ $bar $source_end]
+}
+
+# Halves A and B of a standard pad row must be equal for the metal option
+proc skidpad::equal_halves {sizes half_a half_b} {
     foreach key {type w ng l} {
         if {[size_of $sizes $half_a $key] ne [size_of $sizes $half_b $key]} {
             error "$half_a and $half_b must be equal halves, their $key differs"
         }
     }
-    return [output_row [size_of $sizes $half_a type] [size_of $sizes $half_a w] \
-                [size_of $sizes $half_a ng] [size_of $sizes $half_a l] $activ $bar $source_end]
 }
 
-proc skidpad::stage2_pmos {sizes} {
+proc skidpad::stage2_pmos {sizes groups} {
     set ring [pad_rule ring_width]
     guard_ring p_hv {*}[plan_value p_iso] $ring
     rect nwell {*}[plan_value p_well]
     guard_ring n_hv {*}[plan_value p_ring] $ring
-    return [stage2_row $sizes MOUT_PA MOUT_PB [plan_value p_activ] [plan_value p_bar] top]
+    return [stage2_row $sizes $groups [plan_value p_activ] [plan_value p_bar] top]
 }
 
-proc skidpad::stage2_nmos {sizes} {
+proc skidpad::stage2_nmos {sizes groups} {
     set ring [pad_rule ring_width]
     nwell_isolator {*}[plan_value n_iso] $ring
     guard_ring p_hv {*}[plan_value n_ring] $ring
-    return [stage2_row $sizes MOUT_NA MOUT_NB [plan_value n_activ] [plan_value n_bar] bottom]
+    return [stage2_row $sizes $groups [plan_value n_activ] [plan_value n_bar] bottom]
 }
 
 # Metal option of half B. Both options land the gate pad and the inner part
