@@ -276,7 +276,7 @@ proc skidpad::control_block {sizes n_right} {
     set control [plan_value control]
     set rows [dict get $control rows]
     set tracks [dict get $control tracks]
-    lassign [dict get $control rail] rail0 rail1
+    set rail1 [lindex [dict get $control rail] 1]
     set stage [plan_value stage1]
     lassign [stage1_lines] bus0 bus1
     foreach instance [dict keys $control_devices] {
