@@ -48,10 +48,15 @@ describe skidpad_out_8ma [like skidpad_out_16ma \
 # below iovdd, so neither swings the full rail in its steady states. Each is
 # listed by the way it moves between them, which draws the same charge from
 # iovdd over a cycle.
+#
+# M2P charges g1p below threshold after a rise, which at ff and 100 pF still
+# draws more than the tail share of the edge's energy when the standard
+# window closes, so each window of this cell is 10 ns longer.
 describe skidpad_out_comp [like skidpad_out_16ma \
-    bench benches/out_comp_dc.sp \
-    iol   4e-3 \
-    ioh   4e-3 \
+    bench     benches/out_comp_dc.sp \
+    iol       4e-3 \
+    ioh       4e-3 \
+    settle_ns 20.0 \
     nets {
         x1_inb fall vdd
         x1_a   fall iovdd

@@ -111,13 +111,18 @@ proc char::instance {job} {
 }
 
 # Edge times of a run with a rising and a falling input ramp, in seconds.
-proc char::timeline {slew load} {
+# A description may set its own fixed part of the window (settle_ns).
+proc char::timeline {description slew load} {
     variable lower
     variable upper
     variable settle_ns
     variable settle_per_pf
+    set fixed $settle_ns
+    if {[dict exists $description settle_ns]} {
+        set fixed [dict get $description settle_ns]
+    }
     set ramp [expr {$slew * 1e-9 * 100.0 / ($upper - $lower)}]
-    set window [expr {($settle_ns + $settle_per_pf * $load) * 1e-9}]
+    set window [expr {($fixed + $settle_per_pf * $load) * 1e-9}]
     set rise [expr {0.5e-9 + $ramp}]
     set fall [expr {$rise + $window}]
     dict create ramp $ramp window $window rise $rise fall $fall stop [expr {$fall + $window}]
@@ -129,7 +134,7 @@ proc char::edge_deck {job} {
     set input [dict get $description input]
     set pad [dict get $description pad]
     set vdd [dict get $job corner vdd]
-    set times [timeline [dict get $job slew] [dict get $job load]]
+    set times [timeline $description [dict get $job slew] [dict get $job load]]
     dict with times {}
     set half [expr {$ramp / 2.0}]
     set source [format "vin %s 0 pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)" $input \
@@ -295,7 +300,7 @@ proc char::edge_figures {done job static} {
     set corner [dict get $job corner]
     set vdd [dict get $corner vdd]
     set vddio [dict get $corner vddio]
-    set times [timeline [dict get $job slew] [dict get $job load]]
+    set times [timeline $description [dict get $job slew] [dict get $job load]]
     dict with times {}
     set guard 50e-12
     set first [expr {[dict get $description sense] eq "positive_unate" ? "rise" : "fall"}]

@@ -10,6 +10,7 @@ namespace eval cells {
     variable needed {
         ports width input pad direction function sense bench figures iol ioh nets
     }
+    variable optional {settle_ns}
     variable supplies {iovdd iovss vdd vss}
 }
 
@@ -27,12 +28,13 @@ proc cells::positive {value what} {
 proc cells::describe {cell body} {
     variable described
     variable needed
+    variable optional
     variable supplies
     if {[catch {dict size $body}]} {
         fail "the description of $cell is no list of keys and values"
     }
     foreach key [dict keys $body] {
-        if {$key ni $needed} {
+        if {$key ni $needed && $key ni $optional} {
             fail "$cell: unknown key '$key'"
         }
     }
@@ -48,6 +50,9 @@ proc cells::describe {cell body} {
         }
     }
     positive [dict get $body width] "$cell width"
+    if {[dict exists $body settle_ns]} {
+        positive [dict get $body settle_ns] "$cell settle_ns"
+    }
     positive [dict get $body iol] "$cell iol"
     positive [dict get $body ioh] "$cell ioh"
     if {[dict get $body direction] ne "output"} {

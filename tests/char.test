@@ -130,12 +130,14 @@ test describe-4 {each broken key of a description fails} -setup {
         supply    {nets {pre fall vddio}}               {*swings to vdd or iovdd*}
         triple    {nets {pre fall}}                     {*triples*}
         unknown   {colour blue}                         {*unknown key 'colour'*}
+        settle    {settle_ns 0}                         {*settle_ns must be a positive number*}
+        garbled   {settle_ns long}                      {*settle_ns must be a positive number*}
     } {
         set path [description_file broken_$name {*}$change]
         lappend results $name [fails {cells::read $path} $pattern]
     }
     set results
-} -result {sense 1 function 1 direction 1 input 1 iol 1 width 1 net 1 supply 1 triple 1 unknown 1}
+} -result {sense 1 function 1 direction 1 input 1 iol 1 width 1 net 1 supply 1 triple 1 unknown 1 settle 1 garbled 1}
 
 test describe-5 {a description without its bench fails, and a missing or empty file} -body {
     cells::read [file join $cases char_cells.tcl]
@@ -166,6 +168,13 @@ test describe-9 {the compensated pad is described with its rating, bench and eve
         [lmap {net direction supply} [dict get $comp nets] {set net}] \
         [lsort -unique [lmap {net direction supply} [dict get $comp nets] {set supply}]]
 } -result {4e-3 4e-3 benches/out_comp_dc.sp {c2p iovdd iovss pad vdd vss} {x1_inb x1_a x1_b lvl pre g1n g1p sense pad} {iovdd vdd}}
+
+test describe-10 {a description's own settle_ns sets the fixed part of each window} -body {
+    set standard [dict get [char::timeline {} 0.1 50] window]
+    set longer [dict get [char::timeline {settle_ns 20.0} 0.1 50] window]
+    list [near $standard [expr {(10.0 + 0.55 * 50) * 1e-9}] 1e-18] [near $longer [expr {$standard + 10e-9}] 1e-18] \
+        [dict get [cells::read [file join $root char cells.tcl]] skidpad_out_comp settle_ns]
+} -result {1 1 20.0}
 
 test describe-8 {characterisation of a described cell without its netlist fails} -body {
     set code [catch {exec tclsh [file join $root char characterise.tcl] -cells char_case \
