@@ -44,3 +44,24 @@ module skidpad_out_8ma (c2p, pad, iovdd, iovss, vdd, vss);
     endspecify
 endmodule
 `endcelldefine
+
+// skidpad_out_comp: delays (rise, fall) from its Liberty tables
+//   cell_rise  c2p to pad, slew 0.2 ns, load 15 pF: 1.436 ns
+//   cell_fall  c2p to pad, slew 0.2 ns, load 15 pF: 1.8055 ns
+`timescale 1ns/1ps
+`celldefine
+module skidpad_out_comp (c2p, pad, iovdd, iovss, vdd, vss);
+    input c2p;
+    output pad;
+    inout iovdd;
+    inout iovss;
+    inout vdd;
+    inout vss;
+
+    assign pad = c2p;
+
+    specify
+        (c2p => pad) = (1.436, 1.8055);
+    endspecify
+endmodule
+`endcelldefine
