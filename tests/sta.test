@@ -34,13 +34,16 @@ proc write_text {name text} {
     return $path
 }
 
+# One kit flip-flop drives every output pad of the library
 set design [write_text top.v [join {
-    "module top (clock, reset, data, pad);"
+    "module top (clock, reset, data, pad_full, pad_half, pad_comp);"
     "  input clock, reset, data;"
-    "  output pad;"
+    "  output pad_full, pad_half, pad_comp;"
     "  wire q;"
     "  sg13g2_dfrbp_1 flop (.CLK(clock), .RESET_B(reset), .D(data), .Q(q));"
-    "  skidpad_out_16ma driver (.c2p(q), .pad(pad));"
+    "  skidpad_out_16ma full (.c2p(q), .pad(pad_full));"
+    "  skidpad_out_8ma half (.c2p(q), .pad(pad_half));"
+    "  skidpad_out_comp comp (.c2p(q), .pad(pad_comp));"
     "endmodule"
     ""} \n]]
 
@@ -57,7 +60,7 @@ proc violations {liberty load} {
         "read_verilog $design" \
         "link_design top" \
         "create_clock -name clock -period 50 \[get_ports clock\]" \
-        "set_load $load \[get_ports pad\]" \
+        "set_load $load \[get_ports pad_*\]" \
         "report_check_types -max_slew -max_capacitance -violators -digits 6" \
         "puts \"run finished\"" \
         ""] \n]]
@@ -93,7 +96,7 @@ proc old_limits {} {
 # Tests
 # ------------------------------------------------------------------------------
 
-test sta-1 {a kit flip-flop drives the pad: no slew or capacitance violation at 50 pF} -body {
+test sta-1 {a kit flip-flop drives every pad: no slew or capacitance violation at 50 pF} -body {
     violations $ours 50
 } -result {}
 
@@ -101,13 +104,13 @@ test sta-2 {no violation at 100 pF, the top of the tables} -body {
     violations $ours 100
 } -result {}
 
-test sta-3 {the library's old limits give the slew violation at 50 pF} -body {
-    violations [old_limits] 50
-} -result {{slew driver/pad}}
+test sta-3 {the library's old limits give the slew violation of every pad at 50 pF} -body {
+    lsort [violations [old_limits] 50]
+} -result {{slew comp/pad} {slew full/pad} {slew half/pad}}
 
-test sta-4 {a load just past 100 pF violates both limits of the pad} -body {
+test sta-4 {a load just past 100 pF violates both limits of every pad} -body {
     lsort [violations $ours 100.5]
-} -result {{capacitance driver/pad} {slew driver/pad}}
+} -result {{capacitance comp/pad} {capacitance full/pad} {capacitance half/pad} {slew comp/pad} {slew full/pad} {slew half/pad}}
 
 test sta-5 {a missing Liberty ends the run with an error} -body {
     set code [catch {violations [file join $work nothing.lib] 50} message]
