@@ -554,4 +554,11 @@ test log-5 {a missing log fails} -body {
     fails {measure::read_log [file join $work nothing.log]} {*missing*}
 } -result 1
 
+test log-6 {an error line of ngspice fails the log, a word that only begins with error does not} -body {
+    set good [measure::read_text [file join $cases char_good.out] log]
+    list [fails {measure::read_log [write_text error.log "$good\nError: singular matrix\n"]} {*singular matrix*}] \
+         [fails {measure::read_log [write_text fatal.log "$good\n  fatal error in netlist\n"]} {*fatal error*}] \
+         [dict exists [measure::read_log [write_text errors.log "$good\nerrors_seen = 0\n"]] errors_seen]
+} -result {1 1 1}
+
 cleanupTests
