@@ -5,7 +5,7 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option resistance kit-compare clean
+.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option resistance kit-compare gates clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -55,6 +55,10 @@ kit-compare: extract
 
 resistance: layout
 	tclsh char/resistance.tcl $$($(FLOW) cells)
+
+gates: extract
+	tclsh benches/gates/gates.tcl
+	tclsh benches/gates/hand.tcl
 
 wide-space: layout
 	tclsh flow/wide_space.tcl $$($(FLOW) cells)
