@@ -10,7 +10,7 @@ skid-pad I/O pad datasheet
 1. Design
 =========
 
-The skid-pad library holds I/O pad cells for the ihp-sg13g2 kit. This release contains two output pads, skidpad_out_16ma and skidpad_out_8ma, which drive the pad from the core signal c2p with the kit's 3.3 V thick-oxide devices. skidpad_out_16ma is the standard two-stage driver at full drive. skidpad_out_8ma is the same layout with its metal option set to half drive.
+The skid-pad library holds I/O pad cells for the ihp-sg13g2 kit. This release contains three output pads, skidpad_out_16ma, skidpad_out_8ma and skidpad_out_comp, which drive the pad from the core signal c2p with the kit's 3.3 V thick-oxide devices. skidpad_out_16ma is the standard two-stage driver at full drive. skidpad_out_8ma is the same layout with its metal option set to half drive. skidpad_out_comp is the compensated driver, whose output devices turn most of their drive off once the pad has switched.
 
 Every cell uses the pad frame of the kit's signal pads, 80 um wide and 180 um high, and is placed on 80 sites of the kit's sg13g2_ioSite (1 um by 180 um). The frame is read from the kit's sg13g2_IOPadOut16mA. Its rails, pin positions and the well and tie strips at its side edges are therefore those of the kit's pads. The pad pin lies at the bottom edge, and the core pins at the top edge, which faces the core.
 
@@ -65,7 +65,7 @@ The corners of this datasheet are those of the locked limits file (signoff/skidp
      - 3.60 V
      - -40 C
 
-Every dynamic figure is measured on the netlist that ``signoff extract`` writes for the cell, which holds the wiring capacitance and no wire resistance. The pad drives a capacitor to ground directly, with no package. Delays run from 50 % of vdd on c2p to 50 % of vddio on the pad, and transitions between 20 % and 80 % of vddio. The method is given in Output pad characterisation, sections 2 and 3. The runs behind every figure are listed in section 4.
+Every dynamic figure is measured on the netlist that ``signoff extract`` writes for the cell, which holds the wiring capacitance and no wire resistance. The pad drives a capacitor to ground directly, with no package. Delays run from 50 % of vdd on c2p to 50 % of vddio on the pad, and transitions between 20 % and 80 % of vddio. The method is given in Output pad characterisation, sections 2 and 3. The runs behind every figure are listed in section 5.
 
 2. skidpad_out_16ma
 ===================
@@ -592,7 +592,372 @@ skidpad_out_8ma has the rails and pad strap of skidpad_out_16ma, and its ring fi
      - 0.1715 ohm
      - 940, 0.0181 ohm
 
-4. Runs
+4. skidpad_out_comp
+===================
+
+4.1 Circuit
+-----------
+
+skidpad_out_comp is the compensated driver (skid-pad architecture, section 4.5). It is non-inverting (pad = c2p), and its level-up stage is that of section 2.1. Stage 1 drives the net pre as in skidpad_out_16ma. It is tapered by 7.4 from the whole of stage 2, whose gates pre drives during an edge, directly or through the pass gates. Each stage 2 device type is split 4:1. MNinv and MPinv have their gates on pre. M1 and M1p, four times as wide, have their gates on the nets g1n and g1p, which follow pre only until the pad has switched. During an edge the pad is driven by all five parts of one type, and once it has switched, MNinv or MPinv alone holds it.
+
+On a falling edge pre rises. M3 is a transmission gate of an HV NMOS gated by the pad and an HV PMOS gated by sense, the output of an HV inverter on the pad. It conducts while the pad is high, so g1n follows pre up to iovdd, and M1 and MNinv pull the pad down together. As the pad falls, M3 turns off and M2, an HV PMOS from g1n to iovss with its gate on the pad, discharges g1n. With the pad low, M2 has its gate and drain at 0 V and turns itself off when g1n has fallen to about one PMOS threshold. M1 then keeps only a small share of its drive, and the pad is held through the higher output resistance of MNinv alone, which is meant to damp ringing behind a package (skid-pad architecture, section 4.5). On the next rising edge pre falls, and once the pad has risen past a threshold, M3 joins g1n to pre, which holds M1 off. The pull-up is the dual. M3p passes pre to g1p while the pad is low, and M2P, an HV NMOS from g1p to iovdd with its gate on the pad, raises g1p after a rising edge until it is about one NMOS threshold below iovdd.
+
+M2 sits in an N-well of its own that is tied to g1n, its source, so it has no body effect and g1n ends one zero-bias threshold above iovss. M2P sits in the substrate with its body on iovss, because an isolated p-well needs the kit's isolation layer, which the extraction does not handle (skid-pad design review, finding R5). M2P therefore works with its source about 2 V above its body, and g1p ends one body-affected threshold below iovdd. This leaves M1p more residual drive than M1, as section 4.2 gives.
+
+MNinv and MPinv carry the 4 mA rating alone. At ss, MNinv sinks 4.62 mA at 0.4 V and MPinv sources 4.56 mA at 2.4 V, margins of 15.4 % and 14.1 % (run 10). The devices of the schematic netlist of run 8 are listed in the following table, with the level-up stage as in section 2.1. The width is the total over all fingers. Every device whose gate can swing the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 26 24
+
+   * - device
+     - type, L
+     - width
+     - drain, gate, source, body
+   * - M1 (M1A to M1D)
+     - sg13_hv_nmos, 0.6 um
+     - 156 um in four parts of 39 um, 3 fingers each
+     - pad, g1n, iovss, iovss
+   * - MNinv
+     - sg13_hv_nmos, 0.6 um
+     - 39 um, 3 fingers
+     - pad, pre, iovss, iovss
+   * - M1p (M1P_A to M1P_D)
+     - sg13_hv_pmos, 0.5 um
+     - 340 um in four parts of 85 um, 5 fingers each
+     - pad, g1p, iovdd, iovdd
+   * - MPinv
+     - sg13_hv_pmos, 0.5 um
+     - 85 um, 5 fingers
+     - pad, pre, iovdd, iovdd
+   * - M2
+     - sg13_hv_pmos, 0.5 um
+     - 4 um
+     - iovss, pad, g1n, g1n
+   * - M2P
+     - sg13_hv_nmos, 0.6 um
+     - 4 um
+     - iovdd, pad, g1p, iovss
+   * - M3 (M3_N, M3_P)
+     - sg13_hv_nmos, 0.6 um, and sg13_hv_pmos, 0.5 um
+     - 10 um and 20 um, 2 fingers each
+     - g1n, pad, pre, iovss and g1n, sense, pre, iovdd
+   * - M3p (M3P_N, M3P_P)
+     - sg13_hv_nmos, 0.6 um, and sg13_hv_pmos, 0.5 um
+     - 10 um and 20 um, 2 fingers each
+     - g1p, sense, pre, iovss and g1p, pad, pre, iovdd
+   * - pad-sense inverter (MSENSE_N, MSENSE_P)
+     - sg13_hv_nmos, 0.6 um, and sg13_hv_pmos, 0.5 um
+     - 4 um and 8 um
+     - sense, pad, iovss, iovss and sense, pad, iovdd, iovdd
+   * - stage 1 (MPRE_N, MPRE_P)
+     - sg13_hv_nmos, 0.6 um, and sg13_hv_pmos, 0.5 um
+     - 26.4 um in 4 fingers and 57.6 um in 6 fingers
+     - pre, lvl, iovss, iovss and pre, lvl, iovdd, iovdd
+
+Stage 2 holds 195 um of NMOS and 425 um of PMOS, 1.25 times the stage 2 of skidpad_out_16ma.
+
+4.2 Gate nodes and residual drive
+---------------------------------
+
+The gate bench (run 9) drives c2p of the schematic netlist with a square wave of 60 ns period at the vdd level. Its ramps take 0.333 ns from 0 % to 100 %, which is 0.2 ns between 20 % and 80 %, the middle input slew of the characterisation. The pad drives 50 pF with no package. The second period is measured, so every node starts from the state that the square wave leaves. Each gate is judged 20 ns after the pad's 50 % crossing, and it counts as settled once it stays within 0.1 V of its level at that time. The figures at tt and ss are listed in the following table. Times run from the pad's 50 % crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - figure
+     - tt
+     - ss
+   * - pad fall, highest g1n as it follows pre up (V)
+     - 3.212
+     - 2.925
+   * - pad fall, g1n behind pre at 50 % of vddio (ns)
+     - 0.154
+     - 0.239
+   * - pad fall, g1n 20 ns after the crossing (V)
+     - 0.773
+     - 0.768
+   * - pad fall, g1n within 0.1 V of that level from (ns)
+     - 12.97
+     - 14.25
+   * - pad fall, g1n still falling at 20 ns (mV/ns)
+     - 10.2
+     - 13.6
+   * - pad rise, lowest g1p as it follows pre down (V)
+     - 0.072
+     - 0.063
+   * - pad rise, g1p behind pre at 50 % of vddio (ns)
+     - 0.228
+     - 0.355
+   * - pad rise, g1p 20 ns after the crossing, and its distance below vddio (V)
+     - 2.196, 1.104 below vddio
+     - 1.890, 1.110 below vddio
+   * - pad rise, g1p within 0.1 V of that level from (ns)
+     - 9.44
+     - 11.35
+   * - pad rise, g1p still rising at 20 ns (mV/ns)
+     - 4.9
+     - 7.0
+   * - pad rise, g1n before the edge and highest during it (V)
+     - 0.718 and 0.871
+     - 0.705 and 0.847
+   * - pad rise, g1n within 0.1 V of pre from (ns)
+     - 0.10
+     - 0.28
+   * - pad fall, g1p before the edge and lowest during it (V)
+     - 2.223 and 2.030
+     - 1.922 and 1.741
+   * - pad fall, g1p within 0.1 V of pre from (ns)
+     - 0.87
+     - 1.35
+
+The transmission gates take g1n and g1p to within 0.1 V of the rail during the edge, so M1 and M1p start each edge at full drive. After the edge, g1n and g1p approach their final levels slowly, because M2 and M2P end each edge near their own threshold. At 20 ns both are still moving, and they keep drooping below threshold afterwards. During the opposite edge, the gate of the device that is off is moved toward on by its coupling to the pad before M3 or M3p ties it to pre, so M1 and M1p conduct a little while the other side switches.
+
+The residual drive is the current of M1 with its gate at the level of g1n 20 ns after a fall and the pad held at vddio, and of M1p with its gate at the level of g1p 20 ns after a rise and the pad held at 0 V. Each is set against the current of the same device with its gate at the opposite rail. The ratio of the drive during an edge to the drive that holds the pad after it adds MNinv or MPinv, at full gate drive and the same pad voltage, to both. The figures of run 9 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - figure
+     - tt
+     - ss
+   * - M1, gate at the settled g1n (mA)
+     - 0.484
+     - 0.408
+   * - M1, gate at vddio (mA)
+     - 71.8
+     - 42.6
+   * - M1, residual share of its full drive
+     - 0.674 %
+     - 0.957 %
+   * - M1p, gate at the settled g1p (mA)
+     - 2.69
+     - 2.44
+   * - M1p, gate at 0 V (mA)
+     - 60.9
+     - 36.0
+   * - M1p, residual share of its full drive
+     - 4.41 %
+     - 6.78 %
+   * - pull-down, edge to hold drive
+     - 4.87 to 1
+     - 4.82 to 1
+   * - pull-up, edge to hold drive
+     - 4.25 to 1
+     - 3.93 to 1
+
+M2P's body effect leaves M1p with the larger residual drive, and the pull-up the smaller edge-to-hold ratio. Both ratios are short of 5 to 1 by the residual drive alone.
+
+The settled gate levels are compared with a hand estimate (run 9). g1n settles about one PMOS threshold above iovss, and g1p about one body-affected NMOS threshold below iovdd. The thresholds come from a DC run of the netlist's own M2 and M2P, each with its gate and drain at the rail that the pad has reached, its body as the netlist connects it, and a drain current of 100 nA per square (0.8 uA for M2 and 0.67 uA for M2P) drawn through its source. A figure passes between 0.9 and 1.5 times its estimate. Below its threshold M2 carries less than that current, which moves g1n, loaded by the gate oxide of M1, by only tens of mV in 20 ns, so g1n cannot lie far below one threshold. At 20 ns, g1n still falls at the rate in the table above, which takes several times the criterion current through M2, so g1n lies above the threshold by the overdrive of that current. Below threshold the gate then droops on by one sub-threshold swing per decade of time, so the level at 20 ns is not a final one. The same holds for g1p and M2P. Half or twice the estimate fails. The estimates and ratios are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - figure
+     - tt
+     - ss
+   * - M2 threshold, body on its source (V)
+     - 0.646
+     - 0.582
+   * - g1n 20 ns after the fall, over that threshold
+     - 1.20
+     - 1.32
+   * - M2P threshold, body on iovss (V)
+     - 1.034
+     - 1.000
+   * - M2P threshold with its body on its source, for comparison (V)
+     - 0.617
+     - 0.580
+   * - vddio less g1p 20 ns after the rise, over the M2P threshold
+     - 1.07
+     - 1.11
+
+4.3 Pins
+--------
+
+4.4 DC ratings
+--------------
+
+The DC ratings are the locked rows out_comp_vol and out_comp_voh. Their limits and the levels measured by the sign-off on the extracted netlist are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 17 17 18
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - VOL at IOL = 4 mA
+     - at most 0.4 V
+     -
+     -
+     -
+   * - VOH at IOH = 4 mA
+     - at least 2.4 V
+     -
+     -
+     -
+
+No locked row measures the level-up delay of skidpad_out_comp. Its level-up is that of skidpad_out_16ma, whose row is given in section 2.3.
+
+4.5 Typical figures
+-------------------
+
+The timing and energy of the tt Liberty at an input slew of 0.2 ns are listed in the following table. The energies are per transition and exclude the static power. On the rising edge they also exclude the charge that iovdd gives the load, at vddio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure at tt, input slew 0.2 ns
+     - 15 pF
+     - 50 pF
+     - 100 pF
+   * - cell_rise (ns)
+     -
+     -
+     -
+   * - cell_fall (ns)
+     -
+     -
+     -
+   * - rise_transition (ns)
+     -
+     -
+     -
+   * - fall_transition (ns)
+     -
+     -
+     -
+   * - rise energy from iovdd (pJ)
+     -
+     -
+     -
+   * - fall energy from iovdd (pJ)
+     -
+     -
+     -
+   * - rise energy from vdd (pJ)
+     -
+     -
+     -
+   * - fall energy from vdd (pJ)
+     -
+     -
+     -
+
+The further figures of the same library are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure at tt
+     - value
+   * - c2p capacitance
+     -
+   * - leakage with c2p low
+     -
+   * - leakage with c2p high
+     -
+   * - cell_leakage_power, the mean of both states
+     -
+   * - pad max_capacitance
+     -
+   * - pad max_transition
+     -
+
+4.6 Area and views
+------------------
+
+The cell is 80 um by 180 um, an area of 14400 um2, in the pad frame of section 1. The views of the cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - view
+     - file
+     - name
+   * - Liberty
+     - lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib
+     - cell skidpad_out_comp in libraries skidpad_tt, skidpad_ss and skidpad_ff
+   * - LEF
+     - lef/skidpad.lef
+     - macro skidpad_out_comp, CLASS PAD OUTPUT, SITE sg13g2_ioSite
+   * - Verilog
+     - verilog/skidpad.v
+     - module skidpad_out_comp
+
+4.7 Not in this release
+-----------------------
+
+The cell does not have the following in this release.
+
+- ESD protection. The ESD clamps belong to the next release (skid-pad architecture, section 3).
+- A tri-state driver or an input path. The cell has no c2p_en and no p2c pin.
+- Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the whole stage 2 NMOS sinks 135.6 mA with the pad held at vddio and the whole PMOS sources 120.0 mA with the pad held at 0 V (run 10). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
+- Package-level figures and a statement of the package and load at which the pad rings clear of VIL and VIH. They wait for the package runs and the proof (skid-pad architecture, section 9.3).
+- An isolated p-well for M2P (section 4.1).
+
+4.8 Ring and strap resistance
+-----------------------------
+
+The paths of the cell are given in the following table, by the method of section 2.7 (``make resistance``). Every stage 2 finger carries current, since no gate is tied to its source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 25
+
+   * - path
+     - fingers
+     - metal and vias
+     - contacts
+   * - pad pin to the NMOS drains
+     - 15
+     -
+     -
+   * - NMOS sources to iovss
+     - 15
+     -
+     -
+   * - pad pin to the PMOS drains
+     - 25
+     -
+     -
+   * - PMOS sources to iovdd
+     - 25
+     -
+     -
+
+The ring resistance that one cell adds between kit pads is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - net
+     - kit pad
+     - this cell
+     - added, cell alone
+     - added, between kit pads
+   * - iovss
+     -
+     -
+     -
+     -
+   * - iovdd
+     -
+     -
+     -
+     -
+
+5. Runs
 =======
 
 Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit.
@@ -625,6 +990,15 @@ Every figure of this datasheet comes from one of the runs in the following table
    * - 7
      - ``tclsh char/resistance.tcl skidpad_out_16ma``, on the layout with rails stitched in 4 um blocks
      - the ring resistance before the stitching change
+   * - 8
+     - ``tclsh flow/flow.tcl netlist skidpad_out_comp`` and ``tclsh flow/flow.tcl extract skidpad_out_comp``
+     - schematic and extracted netlists of skidpad_out_comp, its device sizes
+   * - 9
+     - ``make gates``, which runs ``tclsh benches/gates/gates.tcl`` and then ``tclsh benches/gates/hand.tcl``
+     - gate nodes, residual drive, thresholds and the hand estimate of section 4.2
+   * - 10
+     - ``tclsh studies/sizing/run_sizing.tcl skidpad_out_comp stage2``
+     - stage 2 currents of skidpad_out_comp at ss and ff
 
 Run 2 made 96 ngspice runs on 4 workers in 62.5 s. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for both cells at every corner (Output pad characterisation, section 5).
 
