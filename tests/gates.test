@@ -237,6 +237,16 @@ test edge-8 {a pad that does not switch and a gate that does not follow pre fail
          [fails {rise_edge [changed_waves v(xdut.g1p) {0 3.3}]} {*never falls*}]
 } -result {1 1}
 
+test edge-9 {a pad 0.5 % of its swing short of the new rail 20 ns after its crossing fails} -body {
+    list [fails {rise_edge [changed_waves v(pad) {0 0 62 0 64 3.2834 92 3.2834 94 0}]} {*the pad is at 3.283 V*}] \
+         [dict exists [rise_edge [changed_waves v(pad) {0 0 62 0 64 3.2836 92 3.2836 94 0}]] g1p]
+} -result {1 1}
+
+test edge-10 {a gate that stops just short of 50 % of vddio has no lag and fails, one just past it passes} -body {
+    list [fails {rise_edge [changed_waves v(xdut.g1p) {0 3.3 61.5 3.3 62.2 1.6501 73 2.0 82 2.2 83 2.22}]} {*never falls through 1.65*}] \
+         [near [dict get [rise_edge [changed_waves v(xdut.g1p) {0 3.3 61.5 3.3 62.2 1.6499 73 2.0 82 2.2 83 2.22}]] g1p drive] 1.6499]
+} -result {1 1}
+
 test edges-1 {both edges of the run by direction} -body {
     set figures [gates::edges [case_waves] [case_setup] {{rise 61e-9} {fall 91e-9}} 121e-9]
     list [lsort [dict keys $figures]] [dict get $figures fall g1n level] [dict get $figures rise g1p level]
@@ -367,8 +377,8 @@ test deck-3 {the drive deck places every group and prints every figure} -body {
     set text [gates::drive_deck [dict create kind drive cell skidpad_out_comp name drive_tt parts $parts \
         g1n 0.77 g1p 2.2 corner {name tt process tt vdd 1.2 vddio 3.3 temp 25}]]
     list [regexp {vm1_gate m1_gate 0 0\.77} $text] [regexp {vm1p_gate m1p_gate 0 2\.2} $text] \
-         [regexp {im2 0 m2_gate_node 8\.0+e-07} $text] [regexp {Xthr_5 iovss 0 m2_gate_node m2_gate_node} $text] \
-         [regexp {Xzero_6 m2p_zero_node iovdd iovdd m2p_zero_node} $text] [llength [regexp -all -inline {(?m)^X} $text]]
+         [regexp {im2 0 m2_source 8\.0+e-07} $text] [regexp {Xthr_5 iovss 0 m2_source m2_source} $text] \
+         [regexp {Xzero_6 m2p_zero_source iovdd iovdd m2p_zero_source} $text] [llength [regexp -all -inline {(?m)^X} $text]]
 } -result {1 1 1 1 1 11}
 
 test drive-1 {shares and edge to hold ratios of a drive log} -body {

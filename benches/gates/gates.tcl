@@ -425,9 +425,9 @@ proc gates::transient_deck {job} {
 # Current of M1 with its gate at the measured g1n level and at vddio, and
 # of M1p with its gate at the measured g1p level and at 0, each with the
 # pad at the opposite rail. M2 and M2P sit as they do once their edge has
-# settled, each carrying the criterion current out of its gate node, so the
-# node gives its threshold at the bias it really has; M2P once more with its
-# body on its source for the threshold without body effect.
+# settled, each with the criterion current drawn through its source, so
+# the source gives the threshold at the bias it really has. M2P sits once
+# more with its body on its source, for the threshold without body effect.
 proc gates::drive_deck {job} {
     variable criterion
     set parts [dict get $job parts]
@@ -460,14 +460,14 @@ proc gates::drive_deck {job} {
         [place [dict get $parts mpinv devices] full {pad mpinv_pad pre mpinv_gate iovdd iovdd}] \
         "" \
         "* M2 after a fall, pad and iovss at 0" \
-        [format "im2 0 m2_gate_node %.6e" [dict get $current m2]] \
-        [place [dict get $parts m2 devices] thr {pad 0 iovss iovss g1n m2_gate_node}] \
+        [format "im2 0 m2_source %.6e" [dict get $current m2]] \
+        [place [dict get $parts m2 devices] thr {pad 0 iovss iovss g1n m2_source}] \
         "" \
         "* M2P after a rise, pad at vddio" \
-        [format "im2p m2p_gate_node 0 %.6e" [dict get $current m2p]] \
-        [place [dict get $parts m2p devices] thr {pad iovdd iovdd iovdd g1p m2p_gate_node iovss iovss}] \
-        [format "im2p_zero m2p_zero_node 0 %.6e" [dict get $current m2p]] \
-        [place [dict get $parts m2p devices] zero {pad iovdd iovdd iovdd g1p m2p_zero_node} m2p_zero_node] \
+        [format "im2p m2p_source 0 %.6e" [dict get $current m2p]] \
+        [place [dict get $parts m2p devices] thr {pad iovdd iovdd iovdd g1p m2p_source iovss iovss}] \
+        [format "im2p_zero m2p_zero_source 0 %.6e" [dict get $current m2p]] \
+        [place [dict get $parts m2p devices] zero {pad iovdd iovdd iovdd g1p m2p_zero_source} m2p_zero_source] \
         "" \
         ".control" \
         "op" \
@@ -477,9 +477,9 @@ proc gates::drive_deck {job} {
         "let m1p_full = i(vm1p_full_pad)" \
         "let mninv_full = -i(vmninv_pad)" \
         "let mpinv_full = i(vmpinv_pad)" \
-        "let m2_threshold = v(m2_gate_node)" \
-        "let m2p_threshold = $vddio - v(m2p_gate_node)" \
-        "let m2p_threshold_zero = $vddio - v(m2p_zero_node)" \
+        "let m2_threshold = v(m2_source)" \
+        "let m2p_threshold = $vddio - v(m2p_source)" \
+        "let m2p_threshold_zero = $vddio - v(m2p_zero_source)" \
         "print m1_residual m1_full m1p_residual m1p_full mninv_full mpinv_full" \
         "print m2_threshold m2p_threshold m2p_threshold_zero" \
         "quit" \
