@@ -604,7 +604,7 @@ On a falling edge pre rises. M3 is a transmission gate of an HV NMOS gated by th
 
 M2 sits in an N-well of its own that is tied to g1n, its source, so it has no body effect and g1n ends one zero-bias threshold above iovss. M2P sits in the substrate with its body on iovss, because an isolated p-well needs the kit's isolation layer, which the extraction does not handle (skid-pad design review, finding R5). M2P therefore works with its source about 2 V above its body, and g1p ends one body-affected threshold below iovdd. This leaves M1p more residual drive than M1, as section 4.2 gives.
 
-MNinv and MPinv carry the 4 mA rating alone. At ss, MNinv sinks 4.62 mA at 0.4 V and MPinv sources 4.56 mA at 2.4 V, margins of 15.4 % and 14.1 % (run 10). The devices of the schematic netlist of run 8 are listed in the following table, with the level-up stage as in section 2.1. The width is the total over all fingers. Every device whose gate can swing the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS).
+MNinv and MPinv carry the 4 mA rating alone. At ss, MNinv sinks 4.62 mA at 0.4 V and MPinv sources 4.56 mA at 2.4 V, margins of 15.4 % and 14.1 % (run 4). The devices of the schematic netlist of run 8 are listed in the following table, with the level-up stage as in section 2.1. The width is the total over all fingers. Every device whose gate can swing the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS).
 
 .. list-table::
    :header-rows: 1
@@ -632,11 +632,11 @@ MNinv and MPinv carry the 4 mA rating alone. At ss, MNinv sinks 4.62 mA at 0.4 V
      - pad, pre, iovdd, iovdd
    * - M2
      - sg13_hv_pmos, 0.5 um
-     - 4 um
+     - 16 um, 4 fingers
      - iovss, pad, g1n, g1n
    * - M2P
      - sg13_hv_nmos, 0.6 um
-     - 4 um
+     - 16 um, 4 fingers
      - iovdd, pad, g1p, iovss
    * - M3 (M3_N, M3_P)
      - sg13_hv_nmos, 0.6 um, and sg13_hv_pmos, 0.5 um
@@ -670,49 +670,49 @@ The gate bench (run 9) drives c2p of the schematic netlist with a square wave of
      - tt
      - ss
    * - pad fall, highest g1n as it follows pre up (V)
-     - 3.212
-     - 2.925
+     - 3.186
+     - 2.902
    * - pad fall, g1n behind pre at 50 % of vddio (ns)
-     - 0.154
-     - 0.239
+     - 0.164
+     - 0.253
    * - pad fall, g1n 20 ns after the crossing (V)
-     - 0.773
-     - 0.768
+     - 0.603
+     - 0.550
    * - pad fall, g1n within 0.1 V of that level from (ns)
-     - 12.97
-     - 14.25
+     - 9.41
+     - 11.92
    * - pad fall, g1n still falling at 20 ns (mV/ns)
-     - 10.2
-     - 13.6
+     - 5.3
+     - 8.1
    * - pad rise, lowest g1p as it follows pre down (V)
-     - 0.072
-     - 0.063
+     - 0.088
+     - 0.077
    * - pad rise, g1p behind pre at 50 % of vddio (ns)
-     - 0.228
-     - 0.355
+     - 0.230
+     - 0.358
    * - pad rise, g1p 20 ns after the crossing, and its distance below vddio (V)
-     - 2.196, 1.104 below vddio
-     - 1.890, 1.110 below vddio
+     - 2.274, 1.026 below vddio
+     - 1.995, 1.005 below vddio
    * - pad rise, g1p within 0.1 V of that level from (ns)
-     - 9.44
-     - 11.35
+     - 7.05
+     - 9.27
    * - pad rise, g1p still rising at 20 ns (mV/ns)
-     - 4.9
-     - 7.0
+     - 2.7
+     - 4.2
    * - pad rise, g1n before the edge and highest during it (V)
-     - 0.718 and 0.871
-     - 0.705 and 0.847
+     - 0.574 and 0.767
+     - 0.513 and 0.705
    * - pad rise, g1n within 0.1 V of pre from (ns)
      - 0.10
-     - 0.28
+     - 0.26
    * - pad fall, g1p before the edge and lowest during it (V)
-     - 2.223 and 2.030
-     - 1.922 and 1.741
+     - 2.289 and 2.102
+     - 2.014 and 1.841
    * - pad fall, g1p within 0.1 V of pre from (ns)
-     - 0.87
-     - 1.35
+     - 0.86
+     - 1.31
 
-The transmission gates take g1n and g1p to within 0.1 V of the rail during the edge, so M1 and M1p start each edge at full drive. After the edge, g1n and g1p approach their final levels slowly, because M2 and M2P end each edge near their own threshold. At 20 ns both are still moving, and they keep drooping below threshold afterwards. During the opposite edge, the gate of the device that is off is moved toward on by its coupling to the pad before M3 or M3p ties it to pre, so M1 and M1p conduct a little while the other side switches.
+The transmission gates take g1n and g1p to within 0.12 V of the rail during the edge, so M1 and M1p start each edge at nearly full drive. After the edge, g1n and g1p approach their final levels slowly, because M2 and M2P end each edge near their own threshold, and at 20 ns both are still moving. During the opposite edge, the gate of the device that is off is moved toward on by its coupling to the pad before M3 or M3p ties it to pre, so M1 and M1p conduct a little while the other side switches.
 
 The residual drive is the current of M1 with its gate at the level of g1n 20 ns after a fall and the pad held at vddio, and of M1p with its gate at the level of g1p 20 ns after a rise and the pad held at 0 V. Each is set against the current of the same device with its gate at the opposite rail. The ratio of the drive during an edge to the drive that holds the pad after it adds MNinv or MPinv, at full gate drive and the same pad voltage, to both. The figures of run 9 are listed in the following table.
 
@@ -724,33 +724,33 @@ The residual drive is the current of M1 with its gate at the level of g1n 20 ns 
      - tt
      - ss
    * - M1, gate at the settled g1n (mA)
-     - 0.484
-     - 0.408
+     - 0.0364
+     - 0.0244
    * - M1, gate at vddio (mA)
      - 71.8
      - 42.6
    * - M1, residual share of its full drive
-     - 0.674 %
-     - 0.957 %
+     - 0.0507 %
+     - 0.0573 %
    * - M1p, gate at the settled g1p (mA)
-     - 2.69
-     - 2.44
+     - 1.93
+     - 1.64
    * - M1p, gate at 0 V (mA)
      - 60.9
      - 36.0
    * - M1p, residual share of its full drive
-     - 4.41 %
-     - 6.78 %
+     - 3.17 %
+     - 4.56 %
    * - pull-down, edge to hold drive
-     - 4.87 to 1
-     - 4.82 to 1
+     - 4.99 to 1
+     - 4.99 to 1
    * - pull-up, edge to hold drive
-     - 4.25 to 1
-     - 3.93 to 1
+     - 4.44 to 1
+     - 4.23 to 1
 
-M2P's body effect leaves M1p with the larger residual drive, and the pull-up the smaller edge-to-hold ratio. Both ratios are short of 5 to 1 by the residual drive alone.
+M2P's body effect leaves M1p with the larger residual drive, and the pull-up with the smaller edge-to-hold ratio. Without residual drive both ratios would be 5 to 1, because M1 and M1p are four times MNinv and MPinv.
 
-The settled gate levels are compared with a hand estimate (run 9). g1n settles about one PMOS threshold above iovss, and g1p about one body-affected NMOS threshold below iovdd. The thresholds come from a DC run of the netlist's own M2 and M2P, each with its gate and drain at the rail that the pad has reached, its body as the netlist connects it, and a drain current of 100 nA per square (0.8 uA for M2 and 0.67 uA for M2P) drawn through its source. A figure passes between 0.9 and 1.5 times its estimate. Below its threshold M2 carries less than that current, which moves g1n, loaded by the gate oxide of M1, by only tens of mV in 20 ns, so g1n cannot lie far below one threshold. At 20 ns, g1n still falls at the rate in the table above, which takes several times the criterion current through M2, so g1n lies above the threshold by the overdrive of that current. Below threshold the gate then droops on by one sub-threshold swing per decade of time, so the level at 20 ns is not a final one. The same holds for g1p and M2P. Half or twice the estimate fails. The estimates and ratios are listed in the following table.
+The settled gate levels are compared with a hand estimate (run 9). g1n settles about one PMOS threshold above iovss, and g1p about one body-affected NMOS threshold below iovdd. The thresholds come from a DC run of the netlist's own M2 and M2P, each with its gate and drain at the rail that the pad has reached, its body as the netlist connects it, and a drain current of 100 nA per square drawn through its source. A figure passes between 0.8 and 1.5 times its estimate, so half or twice the estimate fails. Once M2 is below its threshold, it discharges g1n further by about n·vT·ln(I·t/(C·n·vT)) in the time t, where I is the criterion current and C is mostly the gate oxide of M1, which comes to one or two sub-threshold swings in 20 ns. The lower bound leaves a fifth of a threshold for this. Where M2 has not reached its threshold at 20 ns, g1n lies above it by the overdrive of the current that M2 still carries, as the droop rate in the first table shows, and the upper bound leaves half a threshold for that. The gate droops on after 20 ns by about one sub-threshold swing per decade of time, so the level at 20 ns is not a final one. The same holds for g1p and M2P. The estimates and ratios are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -763,8 +763,8 @@ The settled gate levels are compared with a hand estimate (run 9). g1n settles a
      - 0.646
      - 0.582
    * - g1n 20 ns after the fall, over that threshold
-     - 1.20
-     - 1.32
+     - 0.93
+     - 0.94
    * - M2P threshold, body on iovss (V)
      - 1.034
      - 1.000
@@ -772,8 +772,8 @@ The settled gate levels are compared with a hand estimate (run 9). g1n settles a
      - 0.617
      - 0.580
    * - vddio less g1p 20 ns after the rise, over the M2P threshold
-     - 1.07
-     - 1.11
+     - 0.99
+     - 1.01
 
 4.3 Pins
 --------
@@ -901,7 +901,7 @@ The cell does not have the following in this release.
 
 - ESD protection. The ESD clamps belong to the next release (skid-pad architecture, section 3).
 - A tri-state driver or an input path. The cell has no c2p_en and no p2c pin.
-- Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the whole stage 2 NMOS sinks 135.6 mA with the pad held at vddio and the whole PMOS sources 120.0 mA with the pad held at 0 V (run 10). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
+- Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the whole stage 2 NMOS sinks 135.6 mA with the pad held at vddio and the whole PMOS sources 120.0 mA with the pad held at 0 V (run 4). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
 - Package-level figures and a statement of the package and load at which the pad rings clear of VIL and VIH. They wait for the package runs and the proof (skid-pad architecture, section 9.3).
 - An isolated p-well for M2P (section 4.1).
 

@@ -418,12 +418,12 @@ test hand-1 {g1n and g1p of the case lie within their bounds} -body {
 } -result {{g1n 0.7500 0.6 1.2500 1} {g1p 1.1000 1.0 1.1000 1}}
 
 test hand-2 {g1n just inside and just past each bound} -body {
-    list [hand_rows 0.5401 0.6 2.2 1.0] [hand_rows 0.5399 0.6 2.2 1.0] \
+    list [hand_rows 0.4801 0.6 2.2 1.0] [hand_rows 0.4799 0.6 2.2 1.0] \
          [hand_rows 0.8999 0.6 2.2 1.0] [hand_rows 0.9001 0.6 2.2 1.0]
 } -result {{1 1} {0 1} {1 1} {0 1}}
 
 test hand-3 {g1p just inside and just past each bound} -body {
-    list [hand_rows 0.75 0.6 2.3999 1.0] [hand_rows 0.75 0.6 2.4001 1.0] \
+    list [hand_rows 0.75 0.6 2.4999 1.0] [hand_rows 0.75 0.6 2.5001 1.0] \
          [hand_rows 0.75 0.6 1.8001 1.0] [hand_rows 0.75 0.6 1.7999 1.0]
 } -result {{1 1} {1 0} {1 1} {1 0}}
 

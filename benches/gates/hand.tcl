@@ -9,15 +9,15 @@ namespace eval estimate {
     variable results [file join $root build gates]
     variable corners {tt ss}
 
-    # Figure over estimate. Below its threshold M2 carries less than the
-    # criterion current, which moves the 0.44 pF of M1's gate oxide by about
-    # 40 mV in 20 ns, so g1n cannot lie far below one threshold. At 20 ns M2
-    # still carries several times that current, so g1n lies above the
-    # threshold by the overdrive of that current, and from there it droops
-    # on below threshold by about 80 mV (25 C) to 110 mV (125 C) per decade
-    # of time. The upper bound leaves half a threshold for that. The same
-    # holds for g1p and M2P. Half or twice the estimate fails.
-    variable bounds {0.9 1.5}
+    # Figure over estimate. Once below its threshold, M2 discharges g1n
+    # further by about n vT ln(I t / (C n vT)) in the time t, with I the
+    # criterion current and C mostly the gate oxide of M1, one or two
+    # sub-threshold swings in 20 ns. Where M2 has not yet reached its
+    # threshold at 20 ns, g1n lies above it by the overdrive of the current
+    # that M2 still carries. The bounds leave a fifth of a threshold below
+    # and half a threshold above for these, and the same holds for g1p and
+    # M2P. Half or twice the estimate fails.
+    variable bounds {0.8 1.5}
 }
 
 proc estimate::fail {message} {
