@@ -604,6 +604,8 @@ On a falling edge pre rises. M3 is a transmission gate of an HV NMOS gated by th
 
 M2 sits in an N-well of its own that is tied to g1n, its source, so it has no body effect and g1n ends one zero-bias threshold above iovss. M2P sits in the substrate with its body on iovss, because an isolated p-well needs the kit's isolation layer, which the extraction does not handle (skid-pad design review, finding R5). M2P therefore works with its source about 2 V above its body, and g1p ends one body-affected threshold below iovdd. This leaves M1p more residual drive than M1, as section 4.2 gives.
 
+In the layout, M2, M2P, M3, M3p and the pad-sense inverter form a gate control block in the core band, beside stage 1. Its NMOS row stands on the iovss substrate and holds M2P, its PMOS row lies in the iovdd well of stage 1, and M2 has a row of its own in an N-well that is tied to g1n. The extracted netlist of run 8 gives M2 its body on g1n and M2P its body on iovss.
+
 MNinv and MPinv carry the 4 mA rating alone. At ss, MNinv sinks 4.62 mA at 0.4 V and MPinv sources 4.56 mA at 2.4 V, margins of 15.4 % and 14.1 % (run 4). The devices of the schematic netlist of run 8 are listed in the following table, with the level-up stage as in section 2.1. The width is the total over all fingers. Every device whose gate can swing the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS).
 
 .. list-table::
@@ -660,7 +662,7 @@ Stage 2 holds 195 um of NMOS and 425 um of PMOS, 1.25 times the stage 2 of skidp
 4.2 Gate nodes and residual drive
 ---------------------------------
 
-The gate bench (run 9) drives c2p of the schematic netlist with a square wave of 60 ns period at the vdd level. Its ramps take 0.333 ns from 0 % to 100 %, which is 0.2 ns between 20 % and 80 %, the middle input slew of the characterisation. The pad drives 50 pF with no package. The second period is measured, so every node starts from the state that the square wave leaves. Each gate is judged 20 ns after the pad's 50 % crossing, and it counts as settled once it stays within 0.1 V of its level at that time. The figures at tt and ss are listed in the following table. Times run from the pad's 50 % crossing.
+The gate bench (run 9) drives c2p of the extracted netlist with a square wave of 60 ns period at the vdd level. Its ramps take 0.333 ns from 0 % to 100 %, which is 0.2 ns between 20 % and 80 %, the middle input slew of the characterisation. The pad drives 50 pF with no package. The second period is measured, so every node starts from the state that the square wave leaves. Each gate is judged 20 ns after the pad's 50 % crossing, and it counts as settled once it stays within 0.1 V of its level at that time. The figures at tt and ss are listed in the following table. Times run from the pad's 50 % crossing.
 
 .. list-table::
    :header-rows: 1
@@ -670,51 +672,51 @@ The gate bench (run 9) drives c2p of the schematic netlist with a square wave of
      - tt
      - ss
    * - pad fall, highest g1n as it follows pre up (V)
-     - 3.186
-     - 2.902
+     - 3.190
+     - 2.904
    * - pad fall, g1n behind pre at 50 % of vddio (ns)
-     - 0.164
-     - 0.253
+     - 0.167
+     - 0.259
    * - pad fall, g1n 20 ns after the crossing (V)
-     - 0.603
-     - 0.550
+     - 0.611
+     - 0.561
    * - pad fall, g1n within 0.1 V of that level from (ns)
-     - 9.41
-     - 11.92
+     - 9.52
+     - 11.98
    * - pad fall, g1n still falling at 20 ns (mV/ns)
-     - 5.3
-     - 8.1
+     - 5.4
+     - 8.2
    * - pad rise, lowest g1p as it follows pre down (V)
-     - 0.088
-     - 0.077
+     - 0.061
+     - 0.054
    * - pad rise, g1p behind pre at 50 % of vddio (ns)
-     - 0.230
-     - 0.358
+     - 0.200
+     - 0.314
    * - pad rise, g1p 20 ns after the crossing, and its distance below vddio (V)
-     - 2.274, 1.026 below vddio
-     - 1.995, 1.005 below vddio
+     - 2.280, 1.020 below vddio
+     - 2.002, 0.998 below vddio
    * - pad rise, g1p within 0.1 V of that level from (ns)
-     - 7.05
-     - 9.27
+     - 7.04
+     - 9.30
    * - pad rise, g1p still rising at 20 ns (mV/ns)
      - 2.7
      - 4.2
    * - pad rise, g1n before the edge and highest during it (V)
-     - 0.574 and 0.767
-     - 0.513 and 0.705
+     - 0.581 and 0.599
+     - 0.525 and 0.537
    * - pad rise, g1n within 0.1 V of pre from (ns)
-     - 0.10
-     - 0.26
+     - 0.04
+     - 0.16
    * - pad fall, g1p before the edge and lowest during it (V)
-     - 2.289 and 2.102
-     - 2.014 and 1.841
+     - 2.295 and 2.236
+     - 2.021 and 1.967
    * - pad fall, g1p within 0.1 V of pre from (ns)
-     - 0.86
-     - 1.31
+     - 0.64
+     - 0.98
 
-The transmission gates take g1n and g1p to within 0.12 V of the rail during the edge, so M1 and M1p start each edge at nearly full drive. After the edge, g1n and g1p approach their final levels slowly, because M2 and M2P end each edge near their own threshold, and at 20 ns both are still moving. During the opposite edge, the gate of the device that is off is moved toward on by its coupling to the pad before M3 or M3p ties it to pre, so M1 and M1p conduct a little while the other side switches.
+The transmission gates take g1n and g1p to within 0.12 V of the rail during the edge, so M1 and M1p start each edge at nearly full drive. After the edge, g1n and g1p approach their final levels slowly, because M2 and M2P end each edge near their own threshold, and at 20 ns both are still moving. During the opposite edge, the gate of the device that is off moves toward on by less than 0.06 V before M3 or M3p ties it to pre, so M1 and M1p conduct little while the other side switches.
 
-The residual drive is the current of M1 with its gate at the level of g1n 20 ns after a fall and the pad held at vddio, and of M1p with its gate at the level of g1p 20 ns after a rise and the pad held at 0 V. Each is set against the current of the same device with its gate at the opposite rail. The ratio of the drive during an edge to the drive that holds the pad after it adds MNinv or MPinv, at full gate drive and the same pad voltage, to both. The figures of run 9 are listed in the following table.
+The residual drive is the current of M1 with its gate at the level of g1n 20 ns after a fall and the pad held at vddio, and of M1p with its gate at the level of g1p 20 ns after a rise and the pad held at 0 V. Each is set against the current of the same device with its gate at the opposite rail. The edge-to-hold ratio divides the drive during an edge, M1 at full drive with MNinv, by the drive that holds the pad after it, M1 at its residual drive with MNinv, all at the same pad voltage (M1p and MPinv for the pull-up). The figures of run 9 are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -724,33 +726,33 @@ The residual drive is the current of M1 with its gate at the level of g1n 20 ns 
      - tt
      - ss
    * - M1, gate at the settled g1n (mA)
-     - 0.0364
-     - 0.0244
+     - 0.0433
+     - 0.0301
    * - M1, gate at vddio (mA)
      - 71.8
      - 42.6
    * - M1, residual share of its full drive
-     - 0.0507 %
-     - 0.0573 %
+     - 0.0603 %
+     - 0.0708 %
    * - M1p, gate at the settled g1p (mA)
-     - 1.93
-     - 1.64
+     - 1.88
+     - 1.59
    * - M1p, gate at 0 V (mA)
      - 60.9
      - 36.0
    * - M1p, residual share of its full drive
-     - 3.17 %
-     - 4.56 %
+     - 3.08 %
+     - 4.42 %
    * - pull-down, edge to hold drive
      - 4.99 to 1
      - 4.99 to 1
    * - pull-up, edge to hold drive
-     - 4.44 to 1
-     - 4.23 to 1
+     - 4.45 to 1
+     - 4.25 to 1
 
 M2P's body effect leaves M1p with the larger residual drive, and the pull-up with the smaller edge-to-hold ratio. Without residual drive both ratios would be 5 to 1, because M1 and M1p are four times MNinv and MPinv.
 
-The settled gate levels are compared with a hand estimate (run 9). g1n settles about one PMOS threshold above iovss, and g1p about one body-affected NMOS threshold below iovdd. The thresholds come from a DC run of the netlist's own M2 and M2P, each with its gate and drain at the rail that the pad has reached, its body as the netlist connects it, and a drain current of 100 nA per square drawn through its source. A figure passes between 0.8 and 1.5 times its estimate, so half or twice the estimate fails. Once M2 is below its threshold, it discharges g1n further by about n·vT·ln(I·t/(C·n·vT)) in the time t, where I is the criterion current and C is mostly the gate oxide of M1, which comes to one or two sub-threshold swings in 20 ns. The lower bound leaves a fifth of a threshold for this. Where M2 has not reached its threshold at 20 ns, g1n lies above it by the overdrive of the current that M2 still carries, as the droop rate in the first table shows, and the upper bound leaves half a threshold for that. The gate droops on after 20 ns by about one sub-threshold swing per decade of time, so the level at 20 ns is not a final one. The same holds for g1p and M2P. The estimates and ratios are listed in the following table.
+The settled gate levels are compared with a hand estimate (run 9). g1n settles about one PMOS threshold above iovss, and g1p about one body-affected NMOS threshold below iovdd. The thresholds come from a DC run of the netlist's own M2 and M2P, each with its gate and drain at the rail that the pad has reached, its body as the netlist connects it, and a drain current of 100 nA per square drawn through its source. A figure passes between 0.8 and 1.5 times its estimate, so half or twice the estimate fails. Once M2 is below its threshold, it discharges g1n further by about n·vT·ln(I·t/(C·n·vT)) in the time t, where I is the criterion current and C is mostly the gate oxide of M1, which comes to one or two sub-threshold swings in 20 ns. The lower bound leaves a fifth of a threshold for this. Where M2 has not reached its threshold at 20 ns, g1n lies above it by the overdrive of the current that M2 still carries, and the upper bound leaves half a threshold for that. The gate droops on after 20 ns by about one sub-threshold swing per decade of time, so the level at 20 ns is not a final one. The same holds for g1p and M2P. The estimates and ratios are listed in the following table, and every ratio lies within its bounds.
 
 .. list-table::
    :header-rows: 1
@@ -763,8 +765,8 @@ The settled gate levels are compared with a hand estimate (run 9). g1n settles a
      - 0.646
      - 0.582
    * - g1n 20 ns after the fall, over that threshold
-     - 0.93
-     - 0.94
+     - 0.95
+     - 0.96
    * - M2P threshold, body on iovss (V)
      - 1.034
      - 1.000
@@ -773,10 +775,52 @@ The settled gate levels are compared with a hand estimate (run 9). g1n settles a
      - 0.580
    * - vddio less g1p 20 ns after the rise, over the M2P threshold
      - 0.99
-     - 1.01
+     - 1.00
 
 4.3 Pins
 --------
+
+The pins of the abstract lef/skidpad.lef (run 8) are listed in the following table. They are placed as those of skidpad_out_16ma. Coordinates are in um from the lower left corner of the cell, and every rail runs across the full width of the cell (x 0 to 80) unless an opening is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 11 11 45 24
+
+   * - pin
+     - direction
+     - domain
+     - layer and location
+     - description
+   * - c2p
+     - input
+     - vdd, vss
+     - Metal2 x 37.985 to 41.695, y 167.0 to 180.0, with a Metal3 tab y 179.71 to 180.0
+     - core signal, which the pad follows
+   * - pad
+     - output
+     - iovdd, iovss
+     - Metal2 to TopMetal2, x 5.0 to 75.0, y 0.0 to 3.0
+     - pad connection
+   * - vdd
+     - inout, power
+     - vdd
+     - Metal3 y 160.0 to 178.0, Metal4 y 140.0 to 155.8, Metal5 and TopMetal1 y 140.0 to 158.0
+     - core supply
+   * - vss
+     - inout, ground
+     - vss
+     - Metal3 y 140.0 to 158.0, Metal4 y 162.2 to 178.0, Metal5 and TopMetal1 y 160.0 to 178.0
+     - core ground
+   * - iovdd
+     - inout, power
+     - iovdd
+     - Metal3 to TopMetal1 y 66.0 to 91.5 and 93.5 to 119.0, TopMetal2 y 67.5 to 90.0 and 95.0 to 117.5, with TopMetal1 open at x 34.36 to 45.64 and TopMetal2 open at x 34.0 to 46.0
+     - I/O supply
+   * - iovss
+     - inout, ground
+     - iovss
+     - Metal3 to TopMetal1 y 7.0 to 32.5, 34.5 to 60.0 and 126.0 to 134.0, TopMetal2 y 8.5 to 31.0, 36.0 to 58.5 and 127.5 to 132.5, with the two lower rails open on TopMetal1 at x 34.36 to 45.64 and on TopMetal2 at x 34.0 to 46.0
+     - I/O ground
 
 4.4 DC ratings
 --------------
@@ -904,6 +948,7 @@ The cell does not have the following in this release.
 - Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the whole stage 2 NMOS sinks 135.6 mA with the pad held at vddio and the whole PMOS sources 120.0 mA with the pad held at 0 V (run 4). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
 - Package-level figures and a statement of the package and load at which the pad rings clear of VIL and VIH. They wait for the package runs and the proof (skid-pad architecture, section 9.3).
 - An isolated p-well for M2P (section 4.1).
+- Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 4.3), as in skidpad_out_16ma.
 
 4.8 Ring and strap resistance
 -----------------------------
@@ -991,8 +1036,8 @@ Every figure of this datasheet comes from one of the runs in the following table
      - ``tclsh char/resistance.tcl skidpad_out_16ma``, on the layout with rails stitched in 4 um blocks
      - the ring resistance before the stitching change
    * - 8
-     - ``tclsh flow/flow.tcl netlist skidpad_out_comp`` and ``tclsh flow/flow.tcl extract skidpad_out_comp``
-     - schematic and extracted netlists of skidpad_out_comp, its device sizes
+     - ``tclsh flow/flow.tcl netlist skidpad_out_comp``, then ``layout``, ``lef`` and ``extract`` of the same cell
+     - schematic and extracted netlists of skidpad_out_comp, its device sizes and bodies, and the abstract's pins
    * - 9
      - ``make gates``, which runs ``tclsh benches/gates/gates.tcl`` and then ``tclsh benches/gates/hand.tcl``
      - gate nodes, residual drive, thresholds and the hand estimate of section 4.2

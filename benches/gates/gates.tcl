@@ -382,7 +382,7 @@ proc gates::timeline {} {
 
 proc gates::ramp {} {
     variable slew
-    dict get [char::timeline $slew 0] ramp
+    dict get [char::timeline {} $slew 0] ramp
 }
 
 proc gates::transient_deck {job} {
