@@ -36,7 +36,7 @@ The cells use the four supplies in the following table.
      - 0 V
      - I/O ground, for stage 1 and stage 2
 
-vss and iovss are kept apart inside each cell. The level-up and the core-side strips are drawn under the kit's DigiBnd layer, which forms a substrate region of its own tapped only by vss, and the rest of the cell is tapped only by iovss (skid-pad design review, finding R20). The sign-off's LVS extracts the two grounds as separate nets, and it passed on both cells in run 3.
+vss and iovss are kept apart inside each cell. The level-up and the core-side strips are drawn under the kit's DigiBnd layer, which forms a substrate region of its own tapped only by vss, and the rest of the cell is tapped only by iovss (skid-pad design review, finding R20). The sign-off's LVS extracts the two grounds as separate nets, and it passed on every cell in run 3.
 
 The corners of this datasheet are those of the locked limits file (signoff/skidpad.limits.toml), which match the kit's I/O Liberty corners. They are listed in the following table.
 
@@ -825,7 +825,7 @@ The pins of the abstract lef/skidpad.lef (run 8) are listed in the following tab
 4.4 DC ratings
 --------------
 
-The DC ratings are the locked rows out_comp_vol and out_comp_voh. Their limits and the levels measured by the sign-off on the extracted netlist are listed in the following table.
+The DC ratings are the locked rows out_comp_vol and out_comp_voh. Their limits and the levels measured by the sign-off on the extracted netlist in run 3 are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -838,21 +838,23 @@ The DC ratings are the locked rows out_comp_vol and out_comp_voh. Their limits a
      - ff
    * - VOL at IOL = 4 mA
      - at most 0.4 V
-     -
-     -
-     -
+     - 0.197 V
+     - 0.337 V
+     - 0.134 V
    * - VOH at IOH = 4 mA
      - at least 2.4 V
-     -
-     -
-     -
+     - 3.038 V
+     - 2.494 V
+     - 3.423 V
+
+MNINV and MPINV alone hold the levels at ss, so VOL and VOH there equal those of skidpad_out_16ma at a quarter of its current. At tt and ff the DC bench leaves g1p at 2.486 V and 2.807 V with the pad high, so M1p still conducts and VOH lies above that of skidpad_out_16ma at 4 mA. With the pad low g1n rests at 0.238 V (tt), 0.379 V (ss) and 0.363 V (ff), below the threshold of M1.
 
 No locked row measures the level-up delay of skidpad_out_comp. Its level-up is that of skidpad_out_16ma, whose row is given in section 2.3.
 
 4.5 Typical figures
 -------------------
 
-The timing and energy of the tt Liberty at an input slew of 0.2 ns are listed in the following table. The energies are per transition and exclude the static power. On the rising edge they also exclude the charge that iovdd gives the load, at vddio.
+The timing and energy of the tt Liberty at an input slew of 0.2 ns, as run 2 wrote it, are listed in the following table. The energies are per transition and exclude the static power. On the rising edge they also exclude the charge that iovdd gives the load, at vddio.
 
 .. list-table::
    :header-rows: 1
@@ -863,37 +865,37 @@ The timing and energy of the tt Liberty at an input slew of 0.2 ns are listed in
      - 50 pF
      - 100 pF
    * - cell_rise (ns)
-     -
-     -
-     -
+     - 1.436
+     - 2.272
+     - 3.448
    * - cell_fall (ns)
-     -
-     -
-     -
+     - 1.806
+     - 2.514
+     - 3.491
    * - rise_transition (ns)
-     -
-     -
-     -
+     - 0.627
+     - 2.051
+     - 4.320
    * - fall_transition (ns)
-     -
-     -
-     -
+     - 0.523
+     - 1.472
+     - 3.031
    * - rise energy from iovdd (pJ)
-     -
-     -
-     -
+     - 16.74
+     - 18.27
+     - 19.98
    * - fall energy from iovdd (pJ)
-     -
-     -
-     -
+     - 20.90
+     - 23.86
+     - 27.21
    * - rise energy from vdd (pJ)
-     -
-     -
-     -
+     - -0.0056
+     - -0.0056
+     - -0.0056
    * - fall energy from vdd (pJ)
-     -
-     -
-     -
+     - 0.0525
+     - 0.0525
+     - 0.0526
 
 The further figures of the same library are listed in the following table.
 
@@ -904,22 +906,24 @@ The further figures of the same library are listed in the following table.
    * - figure at tt
      - value
    * - c2p capacitance
-     -
-   * - leakage with c2p low
-     -
-   * - leakage with c2p high
-     -
+     - 46.3 fF
+   * - leakage with c2p low (iovdd 133.3 pW, vdd 62.4 pW)
+     - 195.7 pW
+   * - leakage with c2p high (iovdd 34.3 pW, vdd 86.8 pW)
+     - 121.1 pW
    * - cell_leakage_power, the mean of both states
-     -
+     - 158.4 pW
    * - pad max_capacitance
-     -
+     - 100 pF
    * - pad max_transition
-     -
+     - 4.321 ns
+
+The pad pin's max_transition is 6.424 ns at ss and 3.079 ns at ff, and its max_capacitance is 100 pF at every corner. Unlike those of skidpad_out_16ma, both iovdd energies grow with the load, the fall energy by 6.3 pJ from 15 pF to 100 pF. A longer falling edge leaves longer the time in which M1p, with g1p below iovdd by its residual level (section 4.2), conducts against the pull-down until the pass gate returns g1p to pre. No run splits the energy by device, so this reading is not measured.
 
 4.6 Area and views
 ------------------
 
-The cell is 80 um by 180 um, an area of 14400 um2, in the pad frame of section 1. The views of the cell are listed in the following table.
+The cell is 80 um by 180 um, an area of 14400 um2, which the Liberty area and the LEF size state alike (liberty check of run 3). The sign-off reports the layout's extent as area_um2 = 14623.2 (81.24 um by 180 um) in run 3, with the frame's N-well band 0.62 um beyond each side edge. The views of the cell are listed in the following table, with the Verilog delays that run 2 wrote.
 
 .. list-table::
    :header-rows: 1
@@ -936,7 +940,7 @@ The cell is 80 um by 180 um, an area of 14400 um2, in the pad frame of section 1
      - macro skidpad_out_comp, CLASS PAD OUTPUT, SITE sg13g2_ioSite
    * - Verilog
      - verilog/skidpad.v
-     - module skidpad_out_comp
+     - module skidpad_out_comp, delays 1.436 ns (rise) and 1.8055 ns (fall)
 
 4.7 Not in this release
 -----------------------
