@@ -957,7 +957,7 @@ The cell does not have the following in this release.
 4.8 Ring and strap resistance
 -----------------------------
 
-The paths of the cell are given in the following table, by the method of section 2.7 (``make resistance``). Every stage 2 finger carries current, since no gate is tied to its source.
+The paths of the cell are given in the following table, by the method of section 2.7 (run 11). Every stage 2 finger carries current, since no gate is tied to its source.
 
 .. list-table::
    :header-rows: 1
@@ -969,22 +969,22 @@ The paths of the cell are given in the following table, by the method of section
      - contacts
    * - pad pin to the NMOS drains
      - 15
-     -
-     -
+     - 0.2154 ohm
+     - 1050, 0.0162 ohm
    * - NMOS sources to iovss
      - 15
-     -
-     -
+     - 0.1376 ohm
+     - 1050, 0.0162 ohm
    * - pad pin to the PMOS drains
      - 25
-     -
-     -
+     - 0.0393 ohm
+     - 2350, 0.0072 ohm
    * - PMOS sources to iovdd
      - 25
-     -
-     -
+     - 0.1170 ohm
+     - 2350, 0.0072 ohm
 
-The ring resistance that one cell adds between kit pads is listed in the following table.
+In series with the devices, the pull-down path holds 0.353 ohm of metal and vias and 0.032 ohm of contacts, and the pull-up path 0.156 ohm and 0.014 ohm, somewhat less than in skidpad_out_16ma because the wider rows spread the current over more fingers. The ring resistance that one cell adds between kit pads is listed in the following table. The rails, their stitching and their openings are those of skidpad_out_16ma, and so are the added figures within 0.001 mohm.
 
 .. list-table::
    :header-rows: 1
@@ -996,15 +996,15 @@ The ring resistance that one cell adds between kit pads is listed in the followi
      - added, cell alone
      - added, between kit pads
    * - iovss
-     -
-     -
-     -
-     -
+     - 8.134 mohm
+     - 17.778 mohm
+     - 9.643 mohm
+     - 11.203 mohm
    * - iovdd
-     -
-     -
-     -
-     -
+     - 9.235 mohm
+     - 24.035 mohm
+     - 14.800 mohm
+     - 14.996 mohm
 
 5. Runs
 =======
@@ -1048,6 +1048,9 @@ Every figure of this datasheet comes from one of the runs in the following table
    * - 10
      - ``tclsh studies/sizing/run_sizing.tcl skidpad_out_comp stage2``
      - stage 2 currents of skidpad_out_comp at ss and ff
+   * - 11
+     - ``tclsh char/resistance.tcl skidpad_out_comp``
+     - strap, contact and ring resistance of section 4.8
 
 Run 2 made 96 ngspice runs on 4 workers in 62.5 s. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for both cells at every corner (Output pad characterisation, section 5).
 
