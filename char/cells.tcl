@@ -44,10 +44,10 @@ describe skidpad_out_8ma [like skidpad_out_16ma \
 # Compensated output
 # ------------------------------------------------------------------------------
 
-# M2 leaves g1n near one threshold above iovss and M2P leaves g1p about 1 V
-# below iovdd, so neither swings the full rail in its steady states. Each is
-# listed by the way it moves between them, which draws the same charge from
-# iovdd over a cycle.
+# During an edge the pass gates hold g1n and g1p at pre, so the stage 2
+# runs join them to it (follow). After the edge M2 and M2P leave them off
+# the rails (g1n near one threshold above iovss, g1p about 1 V below
+# iovdd), and the hand check takes those levels from the leakage runs.
 #
 # M2P charges g1p below threshold after a rise, which at ff and 100 pF still
 # draws more than the tail share of the edge's energy when the standard
@@ -57,6 +57,7 @@ describe skidpad_out_comp [like skidpad_out_16ma \
     iol       4e-3 \
     ioh       4e-3 \
     settle_ns 20.0 \
+    follow    {g1n pre g1p pre} \
     nets {
         x1_inb fall vdd
         x1_a   fall iovdd

@@ -105,9 +105,21 @@ proc char::header {job title {supplies 1}} {
     return "[join $lines \n]\n"
 }
 
-proc char::instance {job} {
+proc char::instance {job {subcircuit ""}} {
     set description [dict get $job description]
-    return "xdut [dict get $description ports] [dict get $job cell]"
+    if {$subcircuit eq ""} {
+        set subcircuit [dict get $job cell]
+    }
+    return "xdut [dict get $description ports] $subcircuit"
+}
+
+# Node of a described net in the decks: a port by its own name, an internal
+# net inside the instance.
+proc char::node {description net} {
+    if {$net in [dict get $description ports]} {
+        return $net
+    }
+    return xdut.$net
 }
 
 # Edge times of a run with a rising and a falling input ramp, in seconds.
@@ -172,19 +184,58 @@ proc char::leakage_deck {job} {
             "print leak${state}_vdd" \
             "print leak${state}_iovdd" \
             "print leak${state}_pad"
+
+        # Rest level of each described net
+        foreach {net direction supply} [dict get $description nets] {
+            lappend lines \
+                "let rest${state}_$net = v([node $description $net])" \
+                "print rest${state}_$net"
+        }
     }
     lappend lines "quit" ".endc" ".end" ""
     return [header $job leakage][join $lines \n]
 }
 
+# A copy of the cell's subcircuit in which each net of the description's
+# follow key is joined to the net that it follows by a 0 V source; returns
+# {name text}.
+proc char::followed {job} {
+    set cell [dict get $job cell]
+    set path [netlist $cell]
+    if {![file isfile $path]} {
+        fail "extracted netlist is missing: $path"
+    }
+    set lines [split [read_file $path] \n]
+    set first [lsearch -regexp $lines "(?i)^\\s*\\.subckt\\s+[string map {. \\.} $cell](\\s|\$)"]
+    set last [lsearch -start [expr {max($first, 0)}] -regexp $lines {(?i)^\s*\.ends\M}]
+    if {$first < 0 || $last < 0} {
+        fail "$path holds no subcircuit $cell"
+    }
+    set name ${cell}_followed
+    set copy [list [regsub -nocase "^(\\s*\\.subckt\\s+)\\S+" [lindex $lines $first] "\\1$name"]]
+    lappend copy {*}[lrange $lines [expr {$first + 1}] [expr {$last - 1}]]
+    dict for {net leader} [dict get $job description follow] {
+        lappend copy "vfollow_$net $net $leader 0"
+    }
+    lappend copy ".ends $name"
+    list $name "[join $copy \n]\n"
+}
+
 # Output stage currents with the pad held at the rail and at half of vddio.
+# A net that follows another during an edge is joined to it, because in DC
+# the cell's own devices would pull it where they do only after the edge.
 proc char::drive_deck {job} {
     set description [dict get $job description]
     set vddio [dict get $job corner vddio]
     set half [expr {$vddio / 2.0}]
     lassign [input_levels $job] low high
+    set copy ""
+    set subcircuit ""
+    if {[dict exists $description follow]} {
+        lassign [followed $job] subcircuit copy
+    }
     set lines [list "vin [dict get $description input] 0 0" "vpad [dict get $description pad] 0 $vddio" \
-        [instance $job] ".control"]
+        [instance $job $subcircuit] ".control"]
     foreach {name input pad sign} [list \
             sink_full   $low  $vddio -1 \
             sink_half   $low  $half  -1 \
@@ -198,7 +249,7 @@ proc char::drive_deck {job} {
             "print i_$name"
     }
     lappend lines "quit" ".endc" ".end" ""
-    return [header $job "output stage currents"][join $lines \n]
+    return [header $job "output stage currents"]$copy[join $lines \n]
 }
 
 # Pad levels at the rated currents of the description, for the hand check
@@ -287,6 +338,21 @@ proc char::static_currents {description corner leakage} {
         }
     }
     return $static
+}
+
+# Level (V) of each described net in each input state, {state {net level}}.
+proc char::rest_levels {description figures} {
+    set rest [dict create]
+    foreach state {0 1} {
+        foreach {net direction supply} [dict get $description nets] {
+            set name [string tolower rest${state}_$net]
+            if {![dict exists $figures $name]} {
+                fail "no rest level of $net with the input [expr {$state ? "high" : "low"}]"
+            }
+            dict set rest $state $net [dict get $figures $name]
+        }
+    }
+    return $rest
 }
 
 # Delay, transition and energy of both output edges of one edge run, and
@@ -389,7 +455,13 @@ proc char::collect {cell description corner done jobs} {
         fail "no leakage run of $cell at $name, so no edge has its static currents"
     }
     set leakage [lindex $leakage 0]
-    set figures [log_figures $done $leakage {leak0_vdd leak0_iovdd leak0_pad leak1_vdd leak1_iovdd leak1_pad}]
+    set names {leak0_vdd leak0_iovdd leak0_pad leak1_vdd leak1_iovdd leak1_pad}
+    foreach state {0 1} {
+        foreach {net direction supply} [dict get $description nets] {
+            lappend names [string tolower rest${state}_$net]
+        }
+    }
+    set figures [log_figures $done $leakage $names]
     if {[catch {measure::follows [dict get $description sense] [dict get $figures leak0_pad] \
             [dict get $figures leak1_pad] [dict get $corner vddio]} message]} {
         fail "[dict get $leakage name]: $message"
@@ -398,6 +470,7 @@ proc char::collect {cell description corner done jobs} {
         0 [dict create vdd [dict get $figures leak0_vdd] iovdd [dict get $figures leak0_iovdd]] \
         1 [dict create vdd [dict get $figures leak1_vdd] iovdd [dict get $figures leak1_iovdd]]]
     set static [static_currents $description $corner [dict get $results leakage]]
+    dict set results rest [rest_levels $description $figures]
 
     set edges [dict create]
     set capacitance {rise {} fall {}}

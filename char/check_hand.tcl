@@ -40,6 +40,14 @@ namespace eval hand {
         sg13_lv_pmos 0.47
     }
 
+    # Sign of the gate charge that forms the channel
+    variable polarity {
+        sg13_hv_nmos  1
+        sg13_hv_pmos -1
+        sg13_lv_nmos  1
+        sg13_lv_pmos -1
+    }
+
     # Junction capacitance at zero bias of the same cards: bottom (F/m2) and
     # STI sidewall (F/m)
     variable junction {
@@ -62,6 +70,10 @@ namespace eval hand {
     variable rating_tolerance   0.02
     variable energy_factor      1.4
     variable capacitance_factor 1.4
+
+    # Share of its swing within which a net at rest is held on the rail that
+    # it was driven to, the settling band of the characterisation
+    variable held_share 0.005
 
     variable light_pf 50
     variable heavy_pf 100
@@ -204,42 +216,92 @@ proc hand::wiring_capacitance {capacitors nets} {
 # Energy of one edge
 # ------------------------------------------------------------------------------
 
-# How each net moves on one output edge: {net {step source}}, where step is
-# the signed swing (V) and source the supply that delivers the net's charge
-# (empty for a ground or the input's driver). Rails stay and feed their own
-# plates. A net that rises is charged from its supply, one that falls is
-# discharged into a ground.
-proc hand::motion {description levels edge} {
+# How each net moves on one output edge, in two phases of {net {from to
+# source rail}}: the described nets are driven from their rest levels to
+# the rail of their direction, then relax into their rest levels after the
+# edge. source delivers the net's charge in the phase (empty for a ground
+# or the input's driver), and rail is the top of the net's swing. A net
+# that rises is charged from its supply and one that falls is discharged
+# into a ground. A net that rests within the held share of its driven rail
+# stays held by its driver, so the charge that relaxing nets couple onto
+# it goes to that rail whatever the sign of its leakage offset.
+proc hand::motion {description levels rest edge} {
     variable supplies
     variable grounds
+    variable held_share
     set rising [expr {($edge eq "rise") == ([dict get $description sense] eq "positive_unate")}]
-    set sign [expr {$rising ? 1.0 : -1.0}]
-    set motion [dict create]
+    set before [expr {$rising ? 0 : 1}]
+    set after [expr {$rising ? 1 : 0}]
+    set drive [dict create]
+    set relax [dict create]
     foreach {net supply} $supplies {
-        dict set motion $net [list 0.0 $net]
+        set level [dict get $levels $net]
+        dict set drive $net [list $level $level $net $level]
+        dict set relax $net [list $level $level $net $level]
     }
     foreach net $grounds {
-        dict set motion $net [list 0.0 ""]
+        dict set drive $net [list 0.0 0.0 "" 0.0]
+        dict set relax $net [list 0.0 0.0 "" 0.0]
     }
-    dict set motion [dict get $description input] [list [expr {$sign * [dict get $levels vdd]}] ""]
+    set input [dict get $description input]
+    set vdd [dict get $levels vdd]
+    set driven [expr {$rising ? $vdd : 0.0}]
+    dict set drive $input [list [expr {$vdd - $driven}] $driven "" $vdd]
+    dict set relax $input [list $driven $driven "" $vdd]
     foreach {net direction supply} [dict get $description nets] {
-        set step [expr {$sign * ($direction eq "rise" ? 1.0 : -1.0) * [dict get $levels $supply]}]
-        dict set motion $net [list $step [expr {$step > 0 ? $supply : ""}]]
+        set rail [dict get $levels $supply]
+        set up [expr {($direction eq "rise") == $rising}]
+        set driven [expr {$up ? $rail : 0.0}]
+        set holder [expr {$up ? $supply : ""}]
+        set start [rest_level $rest $before $net]
+        set end [rest_level $rest $after $net]
+        if {abs($end - $driven) <= $held_share * $rail} {
+            set source $holder
+        } else {
+            set source [expr {$end > $driven ? $supply : ""}]
+        }
+        dict set drive $net [list $start $driven $holder $rail]
+        dict set relax $net [list $driven $end $source $rail]
     }
-    return $motion
+    list $drive $relax
+}
+
+# Level of a described net with the input low (state 0) or high (1).
+proc hand::rest_level {rest state net} {
+    set which [expr {$state ? "high" : "low"}]
+    if {[catch {dict exists $rest $state $net} found] || !$found} {
+        fail "no rest level of $net with the input $which"
+    }
+    set level [dict get $rest $state $net]
+    if {![string is double -strict $level]} {
+        fail "the rest level of $net with the input $which is no number: '$level'"
+    }
+    return $level
+}
+
+# Channel and depletion charge per unit of gate capacitance (V) of a device
+# whose gate sits at a level between 0 and the rail of its net. The source
+# is taken on the rail at which the device is off.
+proc hand::inversion {model level rail} {
+    variable polarity
+    variable threshold
+    set overdrive [expr {[model_value $polarity $model polarity] > 0 ? $level : $rail - $level}]
+    set limit [model_value $threshold $model threshold]
+    list [expr {max($overdrive - $limit, 0.0)}] \
+         [expr {min(max($overdrive, 0.0), $limit) * [depletion_share $model]}]
 }
 
 # Energy (J) that each supply delivers on one output edge, without the load,
-# as {supply energy ...} and its parts as {{supply part} energy ...}. Every
-# capacitor plate takes C times the change of its voltage across, and the
-# net's source delivers it at its voltage. The gate charge above threshold
-# is channel charge and passes half through the source and half through the
-# drain; below threshold the gate keeps its depletion share of Cox, against
-# the body. Overlap capacitance and crowbar current are left out.
-proc hand::edge_energy {devices capacitors description levels edge} {
-    variable threshold
+# as {supply energy ...} and its parts as {{supply part} energy ...}, summed
+# over both phases of the motion. Every capacitor plate takes C times the
+# change of its voltage across, and the net's source delivers it at its
+# voltage. The gate charge above threshold is channel charge and passes
+# half through the source and half through the drain; below threshold the
+# gate keeps its depletion share of Cox, against the body. Overlap
+# capacitance and crowbar current are left out.
+proc hand::edge_energy {devices capacitors description levels rest edge} {
+    variable polarity
     variable junction
-    set motion [motion $description $levels $edge]
     set energy [dict create vdd 0.0 iovdd 0.0]
     set parts [dict create]
 
@@ -256,7 +318,7 @@ proc hand::edge_energy {devices capacitors description levels edge} {
         }
     }
 
-    # Wiring and junctions: C times the change across
+    # Wiring and junctions
     set plates {}
     foreach capacitor $capacitors {
         lassign $capacitor one other farads
@@ -274,49 +336,54 @@ proc hand::edge_energy {devices capacitors description levels edge} {
                            [list $body $farads $net "junctions of $net"]
         }
     }
-    foreach plate $plates {
-        lassign $plate net farads across part
-        set charge [expr {$farads * ([step $motion $net] - [step $motion $across])}]
-        deliver $motion $levels $net $charge $part
-    }
 
-    # Gates
-    foreach device $devices {
-        set gate [dict get $device gate]
-        set swing [step $motion $gate]
-        if {$swing == 0} {
-            continue
+    foreach phase [motion $description $levels $rest $edge] label {"" ", relaxing"} {
+        foreach plate $plates {
+            lassign $plate net farads across part
+            set charge [expr {$farads * ([step $phase $net] - [step $phase $across])}]
+            deliver $phase $levels $net $charge $part$label
         }
-        set model [dict get $device model]
-        set oxide [expr {[dict get $device w] * [dict get $device l] * [cox $model]}]
-        set sign [expr {$swing > 0 ? 1.0 : -1.0}]
-        set limit [model_value $threshold $model threshold]
-        set above [expr {$oxide * max(abs($swing) - $limit, 0.0)}]
-        set below [expr {$oxide * min(abs($swing), $limit) * [depletion_share $model]}]
-        deliver $motion $levels $gate [expr {$sign * ($above + $below)}] "gates on $gate"
-        deliver $motion $levels [dict get $device body] [expr {-$sign * $below}] "depletion of $model on $gate"
-        foreach terminal {source drain} {
-            deliver $motion $levels [dict get $device $terminal] [expr {-$sign * $above / 2.0}] "channel of $model on $gate"
+
+        # Gates
+        foreach device $devices {
+            set gate [dict get $device gate]
+            if {[step $phase $gate] == 0} {
+                continue
+            }
+            lassign [dict get $phase $gate] from to source rail
+            set model [dict get $device model]
+            set oxide [expr {[dict get $device w] * [dict get $device l] * [cox $model]}]
+            set sign [model_value $polarity $model polarity]
+            lassign [inversion $model $from $rail] channel_from depletion_from
+            lassign [inversion $model $to $rail] channel_to depletion_to
+            set channel [expr {$oxide * ($channel_to - $channel_from)}]
+            set depletion [expr {$oxide * ($depletion_to - $depletion_from)}]
+            deliver $phase $levels $gate [expr {$sign * ($channel + $depletion)}] "gates on $gate$label"
+            deliver $phase $levels [dict get $device body] [expr {-$sign * $depletion}] "depletion of $model on $gate$label"
+            foreach terminal {source drain} {
+                deliver $phase $levels [dict get $device $terminal] [expr {-$sign * $channel / 2.0}] "channel of $model on $gate$label"
+            }
         }
     }
     list $energy $parts
 }
 
-proc hand::step {motion net} {
-    if {![dict exists $motion $net]} {
+proc hand::step {phase net} {
+    if {![dict exists $phase $net]} {
         return 0.0
     }
-    lindex [dict get $motion $net] 0
+    lassign [dict get $phase $net] from to
+    expr {$to - $from}
 }
 
 # Adds the energy of a charge on a net's plates to the supply that feeds
-# it, in the caller's energy and parts.
-proc hand::deliver {motion levels net charge part} {
+# it in the phase, in the caller's energy and parts.
+proc hand::deliver {phase levels net charge part} {
     upvar 1 energy energy parts parts
-    if {![dict exists $motion $net]} {
+    if {![dict exists $phase $net]} {
         return
     }
-    set source [lindex [dict get $motion $net] 1]
+    set source [lindex [dict get $phase $net] 2]
     if {$source eq ""} {
         return
     }
@@ -337,7 +404,7 @@ proc hand::read_results {path} {
     set handle [open $path]
     set results [string trim [read $handle]]
     close $handle
-    foreach key {cell corner vdd vddio drive bench rating} {
+    foreach key {cell corner vdd vddio drive bench rating rest} {
         if {[catch {dict exists $results $key} found] || !$found} {
             fail "$path has no $key"
         }
@@ -430,7 +497,7 @@ proc hand::cell {library cell description results devices capacitors} {
     # Energy of each supply on each edge
     set low [expr {1.0 / $energy_factor}]
     foreach edge {rise fall} {
-        set estimate [lindex [edge_energy $devices $capacitors $description $levels $edge] 0]
+        set estimate [lindex [edge_energy $devices $capacitors $description $levels [dict get $results rest] $edge] 0]
         foreach supply {iovdd vdd} {
             set figure [energy_entry $library $cell $pad $supply ${edge}_power $slew $load]
             lappend rows [row "$edge energy of $supply (pJ)" $figure [expr {[dict get $estimate $supply] * 1e12}] $low $energy_factor]
@@ -451,9 +518,9 @@ proc hand::cell {library cell description results devices capacitors} {
 
 # Parts of the energy estimate of each edge and supply, largest first,
 # down to a thousandth of the largest.
-proc hand::print_parts {cell corner devices capacitors description levels} {
+proc hand::print_parts {cell corner devices capacitors description levels rest} {
     foreach edge {rise fall} {
-        lassign [edge_energy $devices $capacitors $description $levels $edge] energy parts
+        lassign [edge_energy $devices $capacitors $description $levels $rest $edge] energy parts
         foreach supply {iovdd vdd} {
             puts [format "PART %-3s %-17s %s edge, %s, estimate %.4g pJ" $corner $cell $edge $supply [expr {[dict get $energy $supply] * 1e12}]]
             set mine [dict filter $parts script {key value} {expr {[lindex $key 0] eq $supply}}]
@@ -524,7 +591,8 @@ proc hand::main {argv} {
             }
             if {$show_parts} {
                 print_parts $cell $corner $devices $capacitors $description \
-                    [dict create vdd [dict get $figures vdd] iovdd [dict get $figures vddio]]
+                    [dict create vdd [dict get $figures vdd] iovdd [dict get $figures vddio]] \
+                    [dict get $figures rest]
             }
         }
     }

@@ -10,7 +10,7 @@ namespace eval cells {
     variable needed {
         ports width input pad direction function sense bench figures iol ioh nets
     }
-    variable optional {settle_ns}
+    variable optional {settle_ns follow}
     variable supplies {iovdd iovss vdd vss}
 }
 
@@ -82,6 +82,23 @@ proc cells::describe {cell body} {
         }
         if {$net in $supplies || $net eq [dict get $body input]} {
             fail "$cell: net $net is a supply or the input"
+        }
+    }
+    if {[dict exists $body follow]} {
+        set follow [dict get $body follow]
+        if {[catch {dict size $follow}] || [llength $follow] == 0} {
+            fail "$cell: follow holds pairs of a net and the net it follows, not '$follow'"
+        }
+        set listed [lmap {net direction supply} [dict get $body nets] {set net}]
+        dict for {net leader} $follow {
+            foreach one [list $net $leader] {
+                if {$one ni $listed} {
+                    fail "$cell: $one of follow is not a described net"
+                }
+            }
+            if {$net eq $leader || $net in $ports} {
+                fail "$cell: $net cannot follow $leader, because only an internal net follows another"
+            }
         }
     }
     dict set described $cell $body

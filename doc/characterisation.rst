@@ -12,7 +12,7 @@ Output pad characterisation
 
 Every cell of the sign-off configuration's library is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. That netlist holds the wiring capacitance and no wire resistance, because the configuration does not set parasitics = "rc" for these cells. The driver reads those corners at run time. The input swings 0 V to vdd and the pad swings 0 V to vddio, and both are driven and loaded directly, with no package.
 
-All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state, the stage 2 currents, the pad levels at the rated currents and the cell's DC bench. The leakage run also gives the static supply currents that the edge measurement subtracts.
+All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state, the stage 2 currents, the pad levels at the rated currents and the cell's DC bench. The leakage run also gives the static supply currents that the edge measurement subtracts, and the level of every net of the description in each state.
 
 The description of each cell holds the keys in the following table.
 
@@ -45,7 +45,7 @@ The description of each cell holds the keys in the following table.
      - x1_inb falls on vdd, x1_a falls, x1_b rises, lvl rises, pre falls and pad rises on iovdd
      - the same
 
-Both cells stand in the configuration's cell list, and every figure below is given for each of them.
+Both cells stand in the configuration's cell list, and every figure below is given for each of them. A description can also name nets that follow another net during an edge (key follow), which only the stage 2 runs use (section 5.1). The compensated driver skidpad_out_comp names g1n and g1p, which follow pre, and section 5.6 gives its hand check.
 
 2. Conditions
 =============
@@ -302,6 +302,8 @@ Delays are compared at the smallest slew, and energies at the smallest slew and 
 
 The load part of each delay is the delay into 100 pF less the delay into 50 pF. While the pad swings from a rail to half of vddio, the driving stage 2 device has at least vddio / 2 across it and stays saturated, so its current hardly moves. The estimate is therefore the charge 50 pF · vddio / 2 over the mean of the stage 2 currents at vddio and at vddio / 2 across the device, which the stage 2 runs give with the gate fully driven. Since the NMOS and PMOS differ by about 20 % in this slope, the bound also fails rise and fall tables that are exchanged.
 
+A net that follows another during the edge is joined to it by a 0 V source in a copy of the cell's subcircuit for these runs. In DC the cell's own devices would pull such a net where they pull it only after the edge, and the currents at vddio / 2 would then belong to a later part of the edge than the one that the slope describes.
+
 The whole delay into 100 pF is set against ln 2 · R_eq · C, where R_eq = 3/4 · vddio / I is the switching resistance of the stage 2 device over the first half of the swing, from its current I at full voltage. The delay lies above it by the delay of the level-up and stage 1, and below twice it, because at 100 pF the load part is the larger. The two rows of skidpad_out_16ma are listed in the following table.
 
 .. list-table::
@@ -364,9 +366,11 @@ A run per cell and corner forces the description's IOL into the pad with c2p low
 5.3 Energy per edge and supply
 ------------------------------
 
-The estimate follows the charge of every capacitor of the extracted netlist on each edge. Each net of the description moves by its swing, and the rails stay. A capacitor takes, on each plate, C times the change of the voltage across it, and the supply that drives the plate's net at that moment delivers that charge: a rail its own source, a rising net the supply that charges it, and a falling net ground, at no energy. The extracted wiring capacitors and the drain and source junctions at zero bias count this way, with the bottom and STI sidewall values of the kit's model cards.
+The estimate follows the charge of every capacitor of the extracted netlist on each edge, in two phases. In the first, each net of the description is driven from its level before the edge to the rail of its direction. In the second, it relaxes from that rail into its level after the edge. Both levels are those of the leakage runs in the two input states, and the rails stay. A capacitor takes, on each plate, C times the change of the voltage across it in each phase, and the supply that drives the plate's net in that phase delivers that charge: a rail its own source, a rising net the supply that charges it, and a falling net ground, at no energy. A net that rests within 0.5 % of its swing of the rail it was driven to, the settling band of section 2, is held there by its driver in the second phase, so the charge that a relaxing net couples onto it goes to that rail. The extracted wiring capacitors and the drain and source junctions at zero bias count this way, with the bottom and STI sidewall values of the kit's model cards.
 
-A gate that swings by V holds Cox · W · L · (V - Vt) of channel charge, which leaves or enters half through the source and half through the drain. Below threshold the gate keeps the share Cd / (Cox + Cd) of Cox against the body, where Cd is the depletion capacitance at strong inversion from the substrate doping of the model cards. Cox follows from toxo of the model cards, and Vt is the target of the SG13G2 Process Specification (sections 2.1, 2.2, 2.4 and 2.5), 0.50 V, 0.47 V, 0.70 V and 0.65 V for the LV NMOS, LV PMOS, HV NMOS and HV PMOS. Overlap capacitance and crowbar current are not in the estimate. The comparison for skidpad_out_16ma is listed in the following table.
+The charge that a rail delivers through wiring to a switched net therefore depends only on the change between the net's two levels, and that is how g1n and g1p of section 5.6 reach vdd. The charge that a net draws from its own supply depends also on the path, because a net that falls into ground in the first phase and rises again in the second is charged from its supply. Every net of skidpad_out_16ma and skidpad_out_8ma rests on its rails, so their second phase is empty to the digits printed, and every row of their hand check is the same as with one phase.
+
+The gate charge follows the gate's level. An NMOS gate at V holds Cox · W · L · (V - Vt) of channel charge, and a PMOS gate at V holds Cox · W · L · (S - V - Vt), where S is the supply of the gate's net. The charge that moves in a phase is the difference between its two ends, and channel charge leaves or enters half through the source and half through the drain. For a gate that swings between its rails this is the charge of the whole swing, and a gate that relaxes within strong inversion moves channel charge only. Below threshold the gate keeps the share Cd / (Cox + Cd) of Cox against the body, where Cd is the depletion capacitance at strong inversion from the substrate doping of the model cards. Cox follows from toxo of the model cards, and Vt is the target of the SG13G2 Process Specification (sections 2.1, 2.2, 2.4 and 2.5), 0.50 V, 0.47 V, 0.70 V and 0.65 V for the LV NMOS, LV PMOS, HV NMOS and HV PMOS. Overlap capacitance and crowbar current are not in the estimate. The comparison for skidpad_out_16ma is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -455,6 +459,73 @@ c2p's coupling to vdd and the PMOS's channel charge return 0.0092 pJ to vdd as c
 
 c2p drives the gates of the LV inverter of the level-up and of the HV pull-down XMPULL_A. Their gate area times Cox, with the extracted wiring on c2p, gives 46.8 fF. The tables of both cells give 46.3 fF at tt, 44.8 fF at ss and 48.3 fF at ff, a ratio of 0.96 to 1.03.
 
+5.6 Compensated driver
+----------------------
+
+In skidpad_out_comp the transmission gate M3 holds g1n at pre while the pad leaves the high rail, and M3P holds g1p at pre while it leaves the low rail, so M1 and MNINV pull down together and M1p and MPINV pull up together. After the edge M2 and M2P take the two nets off the rails. Both facts enter the hand check, the first through the stage 2 runs of section 5.1 and the second through the rest levels of section 5.3. The leakage runs give the rest levels in the following table (V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - net, state
+     - tt
+     - ss
+     - ff
+   * - g1n, c2p low (after a fall)
+     - 0.058
+     - 0.061
+     - 0.238
+   * - g1n, c2p high
+     - 0.000
+     - 0.000
+     - 0.000
+   * - g1p, c2p low
+     - 3.300
+     - 3.000
+     - 3.600
+   * - g1p, c2p high (after a rise)
+     - 2.707
+     - 2.561
+     - 2.957
+
+On the rising edge g1p falls from vddio to ground and relaxes to its rest level, charged from iovdd through M2P, while g1n moves only from its rest level to ground. On the falling edge g1n is charged to vddio and relaxes into iovss through M2, while g1p rises from its rest level to vddio. The rows that depend on these nets are listed in the following table, as figure, estimate and ratio. Delays are in ns and energies in pJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - row
+     - tt
+     - ss
+     - ff
+   * - cell_fall, 100 less 50 pF
+     - 0.9767, 0.9706, 1.006
+     - 1.515, 1.500, 1.010
+     - 0.7011, 0.6972, 1.006
+   * - cell_rise, 100 less 50 pF
+     - 1.176, 1.188, 0.990
+     - 1.802, 1.824, 0.988
+     - 0.8198, 0.8253, 0.993
+   * - rise energy of iovdd
+     - 15.53, 19.75, 0.79
+     - 12.62, 16.14, 0.78
+     - 19.02, 23.76, 0.80
+   * - rise energy of vdd
+     - -0.0048, -0.0046, 1.03
+     - -0.0035, -0.0037, 0.95
+     - -0.0064, -0.0057, 1.12
+   * - fall energy of iovdd
+     - 19.06, 17.06, 1.12
+     - 16.80, 13.93, 1.21
+     - 22.46, 20.46, 1.10
+   * - fall energy of vdd
+     - 0.0530, 0.0439, 1.21
+     - 0.0416, 0.0340, 1.22
+     - 0.0672, 0.0549, 1.23
+
+The energy of iovdd lies further from its estimate than in the standard cells, below it on the rising edge and above it on the falling edge. The estimate takes g1p to ground and g1n to vddio within the edge. Into 5 pF the pad can finish its edge before that, and the transmission gate then cuts off with M1p or M1 only partly on. The estimate also leaves out the current that flows from pre through M3 and M2 on the falling edge, and from M2P through M3P into pre on the rising edge, while both devices of a pair conduct. The energies of iovdd grow with the load, at tt and 0.05 ns from 15.53 pJ at 5 pF to 19.97 pJ at 100 pF on the rising edge and from 19.06 pJ to 27.23 pJ on the falling edge, where those of skidpad_out_16ma stay within 7 %. The other rows of this cell print as they did before the follow key and the second phase.
+
 6. Runs
 =======
 
@@ -479,5 +550,7 @@ They were then characterised, and the views and the hand check written, by the f
    tclsh char/check_hand.tcl -parts 1
 
 characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. check_hand.tcl with ``-parts 1`` also prints the parts of each energy estimate, and every one of its rows passed for both cells at every corner. The Liberty files and the Verilog models that the run wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, as ``diff`` showed.
+
+The figures of section 5.6 come from a later run of ``tclsh flow/flow.tcl char`` with all three cells, after ``make extract``, on 3 workers (``OMP_NUM_THREADS=3``, which sets the count of ``nproc`` that characterise.tcl takes by default). Its hand check passed all 99 rows at tt, ss and ff, and the rows of skidpad_out_16ma and skidpad_out_8ma printed exactly as in the same run on commit a40f6bc, before the second phase and the follow key. The Liberty files of both runs are identical.
 
 The views were checked on the same commit with ``signoff run signoff/skidpad.toml``. liberty, logic and arcs passed for both cells at every corner, and rebuilt passed for every committed view. The 313.7 pW of all sources in section 4 comes from the arcs check of that run. The OpenSTA test of section 3 was run on the same commit with ``tclsh tests/sta.test`` and passed its five tests.

@@ -132,12 +132,17 @@ test describe-4 {each broken key of a description fails} -setup {
         unknown   {colour blue}                         {*unknown key 'colour'*}
         settle    {settle_ns 0}                         {*settle_ns must be a positive number*}
         garbled   {settle_ns long}                      {*settle_ns must be a positive number*}
+        follower  {follow {nowhere pre}}                {*nowhere of follow is not a described net*}
+        leader    {follow {lvl nowhere}}                {*nowhere of follow is not a described net*}
+        pairs     {follow {lvl}}                        {*follow holds pairs*}
+        port      {follow {pad pre}}                    {*only an internal net follows*}
+        itself    {follow {pre pre}}                    {*only an internal net follows*}
     } {
         set path [description_file broken_$name {*}$change]
         lappend results $name [fails {cells::read $path} $pattern]
     }
     set results
-} -result {sense 1 function 1 direction 1 input 1 iol 1 width 1 net 1 supply 1 triple 1 unknown 1 settle 1 garbled 1}
+} -result {sense 1 function 1 direction 1 input 1 iol 1 width 1 net 1 supply 1 triple 1 unknown 1 settle 1 garbled 1 follower 1 leader 1 pairs 1 port 1 itself 1}
 
 test describe-5 {a description without its bench fails, and a missing or empty file} -body {
     cells::read [file join $cases char_cells.tcl]
@@ -175,6 +180,14 @@ test describe-10 {a description's own settle_ns sets the fixed part of each wind
     list [near $standard [expr {(10.0 + 0.55 * 50) * 1e-9}] 1e-18] [near $longer [expr {$standard + 10e-9}] 1e-18] \
         [dict get [cells::read [file join $root char cells.tcl]] skidpad_out_comp settle_ns]
 } -result {1 1 20.0}
+
+test describe-11 {a net that follows another is read, and the standard pads have none} -body {
+    set described [cells::read [file join $root char cells.tcl]]
+    set path [description_file follows follow {lvl pre}]
+    list [dict get $described skidpad_out_comp follow] \
+        [dict exists $described skidpad_out_16ma follow] [dict exists $described skidpad_out_8ma follow] \
+        [dict get [cells::read $path] char_case follow]
+} -result {{g1n pre g1p pre} 0 0 {lvl pre}}
 
 test describe-8 {characterisation of a described cell without its netlist fails} -body {
     set code [catch {exec tclsh [file join $root char characterise.tcl] -cells char_case \
@@ -224,6 +237,50 @@ test deck-4 {a bench without supplies in its parameter line fails, and a missing
     list $first [fails {char::bench_deck $job} {*DC bench of char_case is missing*}]
 } -result {1 1}
 
+test deck-5 {the leakage deck prints the level of every described net in both states} -body {
+    set deck [char::leakage_deck [job leakage]]
+    list [regexp {(?n)^let rest0_pre = v\(xdut\.pre\)$} $deck] [regexp {(?n)^let rest1_inb = v\(xdut\.inb\)$} $deck] \
+         [regexp {(?n)^let rest1_pad = v\(pad\)$} $deck] [regexp -all {(?n)^print rest[01]_} $deck]
+} -result {1 1 1 8}
+
+test deck-6 {the drive deck joins each following net to its leader in a copy of the cell} -setup {
+    set saved $char::netlists
+    set char::netlists $cases
+} -body {
+    set plain [char::drive_deck [job drive]]
+    set job [job drive]
+    dict set job description follow {lvl pre}
+    set deck [char::drive_deck $job]
+    list [regexp {(?n)^xdut c2p iovdd iovss pad vdd vss char_case$} $plain] [string match {*followed*} $plain] \
+         [regexp {(?n)^\.subckt char_case_followed c2p iovdd iovss pad vdd vss$} $deck] \
+         [regexp {(?n)^vfollow_lvl lvl pre 0\n\.ends char_case_followed$} $deck] \
+         [regexp -all {(?n)^X[0-9]+ } $deck] \
+         [regexp {(?n)^xdut c2p iovdd iovss pad vdd vss char_case_followed$} $deck]
+} -cleanup {
+    set char::netlists $saved
+} -result {1 0 1 1 10 1}
+
+test deck-7 {a following net in a netlist without the cell's subcircuit fails} -setup {
+    set saved $char::netlists
+    set char::netlists $work
+} -body {
+    write_text [file join $work char_case.spice] ".subckt other a b\nX0 a b b b sg13_hv_nmos w=1u l=1u\n.ends\n"
+    set job [job drive]
+    dict set job description follow {lvl pre}
+    fails {char::drive_deck $job} {*holds no subcircuit char_case*}
+} -cleanup {
+    set char::netlists $saved
+} -result 1
+
+test rest-1 {rest levels are read for each state, and a missing one fails} -body {
+    set description [dict get [job leakage] description]
+    set figures {rest0_inb 1.2 rest0_lvl 0 rest0_pre 3.3 rest0_pad 1e-9
+                 rest1_inb 0 rest1_lvl 3.3 rest1_pre 0.25 rest1_pad 3.3}
+    set rest [char::rest_levels $description $figures]
+    list [dict get $rest 0 pre] [dict get $rest 1 pre] [dict get $rest 0 pad] \
+         [fails {char::rest_levels $description [dict remove $figures rest1_lvl]} {*no rest level of lvl with the input high*}]
+} -result {3.3 0.25 1e-9 1}
+
 # Static power of 1 nW on vdd and 3 nW on iovdd with the input low, and of
 # 2 nW and 6 nW with it high
 set leakage {0 {vdd 1e-9 iovdd 3e-9} 1 {vdd 2e-9 iovdd 6e-9}}
@@ -252,10 +309,16 @@ test static-2 {leakage without one state's supply fails} -body {
 
 set levels {vdd 1.2 iovdd 3.3}
 
-proc estimate {devices capacitors edge} {
-    global levels
+# Every described net of the case at rest on its rails
+set rails {0 {inb 1.2 lvl 0 pre 3.3 pad 0} 1 {inb 0 lvl 3.3 pre 0 pad 3.3}}
+
+proc estimate {devices capacitors edge {rest ""}} {
+    global levels rails
+    if {$rest eq ""} {
+        set rest $rails
+    }
     cells::read [file join $::cases char_cells.tcl]
-    lindex [hand::edge_energy $devices $capacitors [cells::get char_case] $levels $edge] 0
+    lindex [hand::edge_energy $devices $capacitors [cells::get char_case] $levels $rest $edge] 0
 }
 
 # A device with no junction area, so that only its gate counts.
@@ -312,6 +375,97 @@ test energy-7 {a described net that the netlist lacks fails} -body {
 test energy-8 {a device of an unknown model fails} -body {
     fails {estimate [list {*}$quiet [bare pad pre iovss iovss nokit_nmos 1e-6 1e-6]] {} rise} {*no junction capacitance for nokit_nmos*}
 } -result 1
+
+# Estimates of the case netlists written before the second phase existed
+test energy-9 {with every net at rest on its rails the estimates of both case cells are unchanged} -body {
+    set results {}
+    foreach cell {char_case char_half} expected {
+        {8.051496262196e-12 -8.507254944103e-15 7.248105415092e-12 4.344510003527e-14}
+        {5.127923862457e-12 -8.507254944103e-15 4.892304766294e-12 4.344510003527e-14}
+    } {
+        lassign [hand::read_netlist [file join $cases $cell.spice]] devices capacitors
+        foreach edge {rise fall} {
+            set energy [lindex [hand::edge_energy $devices $capacitors [cells::get $cell] $levels $rails $edge] 0]
+            foreach supply {iovdd vdd} {
+                set value [lindex $expected 0]
+                set expected [lrange $expected 1 end]
+                lappend results [near [dict get $energy $supply] $value [expr {abs($value) * 1e-11}]]
+            }
+        }
+    }
+    lsort -unique $results
+} -result 1
+
+# pre rests 0.3 V above its low rail with the input high, lvl 0.8 V below
+# its high rail
+set offset {0 {inb 1.2 lvl 0 pre 3.3 pad 0} 1 {inb 0 lvl 2.5 pre 0.3 pad 3.3}}
+
+test motion-1 {each net is driven from its rest level to its rail and relaxes into the next, in both orders} -body {
+    cells::read [file join $cases char_cells.tcl]
+    set description [cells::get char_case]
+    set results {}
+    foreach edge {rise fall} {
+        lassign [hand::motion $description $levels $offset $edge] drive relax
+        foreach net {pre lvl} {
+            lappend results $edge $net [dict get $drive $net] [dict get $relax $net]
+        }
+    }
+    set results
+} -result {rise pre {3.3 0.0 {} 3.3} {0.0 0.3 iovdd 3.3} rise lvl {0 3.3 iovdd 3.3} {3.3 2.5 {} 3.3} fall pre {0.3 3.3 iovdd 3.3} {3.3 3.3 iovdd 3.3} fall lvl {2.5 0.0 {} 3.3} {0.0 0 {} 3.3}}
+
+test motion-2 {a net off its rail is charged from its supply only on the way up} -body {
+    set below [estimate $quiet {{lvl iovss 100e-15}} rise $offset]
+    set below_fall [estimate $quiet {{lvl iovss 100e-15}} fall $offset]
+    set above [estimate $quiet {{pre iovss 100e-15}} rise $offset]
+    set above_fall [estimate $quiet {{pre iovss 100e-15}} fall $offset]
+    list [near [dict get $below iovdd] [expr {100e-15 * 3.3 * 3.3}] 1e-20] [dict get $below_fall iovdd] \
+         [near [dict get $above iovdd] [expr {100e-15 * 0.3 * 3.3}] 1e-20] \
+         [near [dict get $above_fall iovdd] [expr {100e-15 * 3.0 * 3.3}] 1e-20]
+} -result {1 0.0 1 1}
+
+# A vdd plate gives back or takes C times the net change of the net.
+test motion-3 {coupling to vdd costs the change between rest levels, whatever the path} -body {
+    set rise [estimate $quiet {{lvl vdd 1e-15} {pre vdd 1e-15}} rise $offset]
+    set fall [estimate $quiet {{lvl vdd 1e-15} {pre vdd 1e-15}} fall $offset]
+    list [near [dict get $rise vdd] [expr {-1e-15 * (2.5 + 0.3 - 3.3) * 1.2}] 1e-24] \
+         [near [dict get $fall vdd] [expr {1e-15 * (2.5 + 0.3 - 3.3) * 1.2}] 1e-24]
+} -result {1 1}
+
+# An NMOS gate that relaxes from 3.3 V to 2.5 V stays in strong inversion
+test motion-4 {channel and depletion charge follow the gate's level, not its swing} -body {
+    set share [hand::depletion_share sg13_hv_nmos]
+    set pshare [hand::depletion_share sg13_hv_pmos]
+    lassign [hand::inversion sg13_hv_nmos 3.3 3.3] channel_high depletion_high
+    lassign [hand::inversion sg13_hv_nmos 2.5 3.3] channel_low depletion_low
+    lassign [hand::inversion sg13_hv_pmos 0.3 3.3] channel_p depletion_p
+    lassign [hand::inversion sg13_hv_pmos 3.0 3.3] channel_off depletion_off
+    list [near [expr {$channel_high - $channel_low}] 0.8 1e-12] [near $depletion_high $depletion_low 1e-15] \
+         [near $channel_p 2.35 1e-12] [near $depletion_p [expr {0.65 * $pshare}] 1e-12] \
+         [near $channel_off 0.0 0.0] [near $depletion_off [expr {0.3 * $pshare}] 1e-12] \
+         [fails {hand::inversion nokit_nmos 1.0 3.3} {*no polarity for nokit_nmos*}]
+} -result {1 1 1 1 1 1 1}
+
+test motion-5 {a missing or garbled rest level fails} -body {
+    cells::read [file join $cases char_cells.tcl]
+    set description [cells::get char_case]
+    list [fails {hand::motion $description $levels [dict remove $rails 1] rise} {*no rest level of inb with the input high*}] \
+         [fails {hand::motion $description $levels {0 {inb 1.2 lvl 0 pre 3.3 pad 0} 1 {inb 0 lvl high pre 0 pad 3.3}} rise} \
+            {*rest level of lvl with the input high is no number*}] \
+         [fails {hand::motion $description $levels {0 garbled} fall} {*no rest level of inb with the input high*}]
+} -result {1 1 1}
+
+# 0.5 % of 3.3 V is 16.5 mV
+test motion-6 {a net just inside the settling band of its driven rail stays held by its driver, just outside it relaxes} -body {
+    cells::read [file join $cases char_cells.tcl]
+    set description [cells::get char_case]
+    set results {}
+    foreach pad {3.2868 3.2802} pre {0.0132 0.0198} {
+        set rest [list 0 {inb 1.2 lvl 0 pre 3.3 pad 0} 1 [list inb 0 lvl 3.3 pre $pre pad $pad]]
+        set relax [lindex [hand::motion $description $levels $rest rise] 1]
+        lappend results [lindex [dict get $relax pad] 2] [lindex [dict get $relax pre] 2]
+    }
+    set results
+} -result {iovdd {} {} iovdd}
 
 # ------------------------------------------------------------------------------
 # Hand check rows
@@ -437,12 +591,14 @@ test hand-10 {a library without cell_fall fails} -body {
     fails {rows_of [file join $cases char_case_nofall.lib] char_case} {*has no cell_fall*}
 } -result 1
 
-test hand-11 {results without stage 2 currents or rated levels fail} -body {
+test hand-11 {results without stage 2 currents, rated levels or rest levels fail} -body {
     set results [case_results char_case]
     set one [write_text [file join $work nodrive.results] [dict remove $results drive]]
     set other [write_text [file join $work norating.results] [dict remove $results rating]]
-    list [fails {hand::read_results $one} {*has no drive*}] [fails {hand::read_results $other} {*has no rating*}]
-} -result {1 1}
+    set third [write_text [file join $work norest.results] [dict remove $results rest]]
+    list [fails {hand::read_results $one} {*has no drive*}] [fails {hand::read_results $other} {*has no rating*}] \
+         [fails {hand::read_results $third} {*has no rest*}]
+} -result {1 1 1}
 
 test hand-12 {a missing netlist fails, and a capacitor line that is cut off} -body {
     set path [write_text [file join $work cut.spice] "X0 a b c d sg13_hv_nmos w=1u l=1u ad=0 pd=0 as=0 ps=0\nC1 a b\n"]
