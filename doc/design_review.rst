@@ -273,3 +273,53 @@ The following findings came up while skidpad_out_8ma and the repairs above were 
      - medium
      - The rails are stitched along their whole overlap on every via level from Via3 to TopVia2, 1.0 um short of each side edge and 2.5 um clear of the openings on TopVia1 and TopVia2, which lowered the added figures to 11.2 and 15.0 mohm. The rest comes from the openings themselves. The extracted netlists did not change.
      - char/resistance.tcl (datasheet, section 2.7), ``signoff`` drc of both cells, the wide-space and metal-option steps of ``make test``
+
+6. Findings while building the compensated driver
+=================================================
+
+The following findings came up while skidpad_out_comp was drawn, characterised and compared behind a package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R40
+     - With M2 and M2P 4 um wide, g1n was still at 1.36 V 3 ns after the pad fell, where M1 drives slightly more than MNINV, and g1p stayed more than 1.1 V below iovdd for 10 ns after a rise, so the compensation acted well after the edge.
+     - medium
+     - M2 and M2P are 16 um wide in four fingers. The edges at 50 pF became 12 % (fall) and 16 % (rise) slower at tt, and the 50 % delays changed by less than 0.02 ns.
+     - studies/comp_edges/run_edges.tcl (Output pad device sizing, section 7), ``make gates`` (datasheet, section 4.2)
+   * - R41
+     - After a rise M2P charges g1p below threshold, and at ff, 0.2 ns and 100 pF the supplies still left 0.277 pJ uncounted when the rising window closed, more than 1 % of the edge's 25.1 pJ, so the characterisation stopped.
+     - medium
+     - A cell description may set its own fixed part of the edge window. skidpad_out_comp takes 20 ns instead of 10 ns, and its largest tail fell to 0.027 %. The tail limit is unchanged.
+     - tests/char.test (describe-4 refuses a zero or garbled settle_ns, describe-10 checks the window), ``make char``
+   * - R42
+     - The hand estimates took the slope from the stage 2 currents at DC, where M2P has already raised g1p at half the pad swing, and moved every described net fully between the rails, while g1n and g1p rest between them. Six rows of skidpad_out_comp failed (cell_rise slope ratio 0.81, vdd rise energy ratio 1.76), and the iovdd rise energy passed only at 0.72 against a bound of 0.714.
+     - medium
+     - The description lists the nets that follow pre during an edge, and the stage 2 runs join them to pre. The leakage runs record the rest level of every described net, and the energy estimate adds a second phase in which each net relaxes from its driven rail to its rest level. The bounds are unchanged, and the rows of the standard cells print as before.
+     - tests/char.test (follow key, rest levels, two-phase motion in both orders), the hand check of ``make char`` (Output pad characterisation, section 5.6)
+   * - R43
+     - The ngspice log reader did not fail on an ``Error:`` line, because ``\b`` in a Tcl expression is a backspace and not a word boundary, so a run that printed an error and still wrote figures would have been read.
+     - medium
+     - The reader uses ``\y``, and a bare error line fails too.
+     - tests/measure.test (log-6), tests/package.test
+   * - R44
+     - The extracted netlist holds no junction between M2's N-well on g1n (x 59.0 to 65.2 um, y 128.9 to 136.1 um, about 45 um²) and the iovss substrate, so the benches miss that capacitance on g1n and the diode that would conduct if g1n fell more than a junction drop below iovss.
+     - low
+     - None in this cell. g1n never falls below iovss in the gate bench, where it stays at or above 0.054 V, and the well's capacitance is small beside the gate oxide of M1.
+     - ``make gates`` (datasheet, section 4.2)
+   * - R45
+     - The OpenSTA test placed skidpad_out_16ma only, so the views of the other pads were not tried in a timer.
+     - low
+     - One kit flip-flop drives all three output pads. The test checks for no violation at 50 and 100 pF, the slew violation of every pad with the old limits, and both limits of every pad just past 100 pF.
+     - tests/sta.test
+   * - R46
+     - No locked row bounds the level-up delay of skidpad_out_comp, although its stage 1 loads the level-up buffer with 84 um of gate against 66.8 um in skidpad_out_16ma.
+     - low
+     - None here: the locked rows are the specification's. The sizing run gives the delay at the sizing point, 1.041 ns against 1.002 ns for skidpad_out_16ma.
+     - ``tclsh studies/sizing/run_sizing.tcl skidpad_out_comp`` (Output pad device sizing, section 7)
