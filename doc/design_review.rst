@@ -311,8 +311,8 @@ The following findings came up while skidpad_out_comp was drawn, characterised a
    * - R44
      - The extracted netlist holds no junction between M2's N-well on g1n (x 59.0 to 65.2 um, y 128.9 to 136.1 um, about 45 um²) and the iovss substrate, so the benches miss that capacitance on g1n and the diode that would conduct if g1n fell more than a junction drop below iovss.
      - low
-     - None in this cell. g1n never falls below iovss in the gate bench, where it stays at or above 0.054 V, and the well's capacitance is small beside the gate oxide of M1.
-     - ``make gates`` (datasheet, section 4.2)
+     - None in this cell. The devices on g1n (M2, M3_N and M3_P) conduct only toward iovss or pre, which stay within the rails, and the well's capacitance is small beside the gate oxide of M1 (156 um by 0.6 um) that g1n carries.
+     - no test; the gate bench (``make gates``) runs without the junction
    * - R45
      - The OpenSTA test placed skidpad_out_16ma only, so the views of the other pads were not tried in a timer.
      - low
