@@ -11,7 +11,14 @@ Two commands do all the set-up on a fresh machine and run the work. Both install
 | `make qa` | main job: rebuilds the frame, schematics, layouts and abstracts of every cell into build/, extracts and characterises them, runs the project's own checks and `signoff run signoff/skidpad.toml` |
 | `make test` | unit tests, the same rebuild and sign-off, the open list, and a closing line `N passed, N failed` |
 
-Outside CI, `make kit-compare` sets skidpad_out_16ma beside the kit's 16 mA pad, and `make resistance` computes the strap and ring resistance of every cell from its drawn metal, which the datasheet states because the extracted netlists hold no wire resistance.
+Some runs stay outside CI because they take minutes. Their commands are listed in the following table.
+
+| command | what it does |
+|---|---|
+| `make kit-compare` | sets skidpad_out_16ma beside the kit's 16 mA pad |
+| `make resistance` | computes the strap and ring resistance of every cell from its drawn metal, which the datasheet states because the extracted netlists hold no wire resistance |
+| `make gates` | measures g1n and g1p of skidpad_out_comp during and after each edge, and the residual drive they leave |
+| `make package` | runs skidpad_out_comp, skidpad_out_16ma and the kit's 16 mA pad behind package inductance, one pad and four pads per supply pair |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -39,13 +46,13 @@ The flow needs the tools below on PATH. Apart from Tcl and make, they are part o
 | template/ | the kit frame reader and the committed frame |
 | xschem/ | schematics and symbols of every cell and block |
 | layout/ | Magic Tcl generators, with shared procedures in layout/lib/ |
-| benches/ | ngspice decks of the specification |
+| benches/ | ngspice decks of the specification, the gate bench and the package bench |
 | char/ | characterisation driver, measurement code, Liberty and Verilog writers |
 | decks/ | KLayout checks of the project (wide-metal space, metal option) |
 | lef/, lib/, verilog/ | the committed abstract, Liberty and Verilog views, generated |
 | studies/ | stand-in runs of the review cases, the sizing driver and the kit pad's extraction trial |
 | signoff/ | configuration, locked limits and the open list |
 | tests/ | unit tests, own cases and fixtures |
-| doc/ | datasheet, design review table, sizing, characterisation, kit comparison and run times |
+| doc/ | datasheet, design review table, sizing, characterisation, kit comparison, package run of the compensated pad and run times |
 
 Views that are committed are copies of the ones built under build/, renewed by `make views`, and the sign-off compares each with the one it has just rebuilt.
