@@ -99,7 +99,7 @@ proc measure::read_log {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|not a valid} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such command|not a valid} $line]} {
             fail "$path line $number: [string trim $line]"
         }
         if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+).*failed} $line -> name]} {

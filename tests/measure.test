@@ -554,4 +554,18 @@ test log-5 {a missing log fails} -body {
     fails {measure::read_log [file join $work nothing.log]} {*missing*}
 } -result 1
 
+test log-6 {an error line alone fails the log, and a word that only starts with error does not} -body {
+    set error_log [file join $work error_line.out]
+    set handle [open $error_log w]
+    puts $handle "Circuit: case\nError: unknown subckt: xdut c2p pad cell\nleak0_vdd = 1.0e-11"
+    close $handle
+    set word_log [file join $work error_word.out]
+    set handle [open $word_log w]
+    puts $handle "Circuit: case\nerrors_counted = 0\nleak0_vdd = 1.0e-11"
+    close $handle
+    list \
+        [fails {measure::read_log $error_log} {*line 2: Error: unknown subckt*}] \
+        [measure::value [measure::read_log $word_log] leak0_vdd]
+} -result {1 1.0e-11}
+
 cleanupTests
