@@ -87,11 +87,12 @@ test figures-2 {extremes, ring-back, currents and supplies of the default case} 
         [near [dict get $figures ring_back_rise] 2.5] \
         [dict get $figures past_fall] [dict get $figures past_rise] \
         [dict get $figures cut_fall] [dict get $figures cut_rise] \
+        [dict get $figures short_fall] [dict get $figures short_rise] \
         [near [dict get $figures peak_iovdd] 0.12] \
         [near [dict get $figures peak_iovss] 0.15] \
         [near [dict get $figures bounce] 0.4] \
         [near [dict get $figures lowest_supply] [expr {3.3 - 0.6 - 0.4}]]
-} -result {1 1 1 1 0 0 0 0 1 1 1 1}
+} -result {1 1 1 1 0 0 0 0 0 0 1 1 1 1}
 
 test figures-3 {ring-back after a fall just below and just past VIL} -body {
     list \
@@ -114,9 +115,9 @@ test figures-6 {no overshoot and no undershoot give zero, not a negative figure}
     list [dict get $figures overshoot] [dict get $figures undershoot]
 } -result {0.0 0.0}
 
-test figures-7 {bounce takes the larger excursion of either sign, in both orders} -body {
+test figures-7 {bounce takes the larger excursion of either sign with its sign, in both orders} -body {
     list \
-        [near [dict get [figures ground_down [case ground_up 0.5 ground_down -0.7]] bounce] 0.7] \
+        [near [dict get [figures ground_down [case ground_up 0.5 ground_down -0.7]] bounce] -0.7] \
         [near [dict get [figures ground_up [case ground_up 0.7 ground_down -0.5]] bounce] 0.7]
 } -result {1 1}
 
@@ -138,7 +139,7 @@ test figures-10 {the highest ring-back is taken, in both orders} -body {
         {3.3 3.3 0.2 -0.5 0.6 0.0 0.81 0.0}
         {3.3 3.3 0.2 -0.5 0.81 0.0 0.6 0.0}
     } {
-        dict get [package_figures::ring_back $times $values fall 0.33 0 7] level
+        dict get [package_figures::ring_back $times $values fall 0.33 0.33 0 7] level
     }
 } -result {0.81 0.81}
 
@@ -148,17 +149,22 @@ test figures-11 {the lowest ring-back after a rise is taken, in both orders} -bo
         {0 0 3.1 3.8 2.7 3.3 1.99 3.3}
         {0 0 3.1 3.8 1.99 3.3 2.7 3.3}
     } {
-        dict get [package_figures::ring_back $times $values rise 2.97 0 7] level
+        dict get [package_figures::ring_back $times $values rise 2.97 0.33 0 7] level
     }
 } -result {1.99 1.99}
 
 test figures-12 {a ring-back that the next edge cuts short is marked and has no ring frequency} -body {
-    set figures [figures cut [case ring 0.2 tail 0.3]]
+    set figures [figures cut [case ring 0.2 tail 0.3 rest -0.8]]
     list [near [dict get $figures ring_back_fall] 0.3] [dict get $figures cut_fall] [dict get $figures ring_fall]
 } -result {1 1 {}}
 
+test figures-12b {a load that creeps on after its turn by less than a ring is not cut} -body {
+    set ring [package_figures::ring_back {0 1 2 3 4} {3.3 1.0 0.0 0.1 0.3} fall 0.33 0.33 0 4]
+    list [dict get $ring ring] [dict get $ring cut]
+} -result {0 0}
+
 test figures-13 {a fall that does not turn before the window closes ends at the close} -body {
-    set ring [package_figures::ring_back {0 1 2 3} {3.3 1.0 0.3 0.1} fall 0.33 0 3]
+    set ring [package_figures::ring_back {0 1 2 3} {3.3 1.0 0.3 0.1} fall 0.33 0.33 0 3]
     list [dict get $ring level] [dict get $ring cut]
 } -result {0.1 0}
 
@@ -173,6 +179,19 @@ test figures-15 {a ring-back just under 10 % of vddio above its turn is no ring,
         [near [dict get [figures ring [case ring -0.469 rest -0.8 tail -0.8]] ring_fall] 250e6 1e-3]
 } -result {{} 1}
 
+test figures-16 {a load that rings past 10 % before the input rises has a delay and no rise time} -body {
+    set figures [figures early [case tail 0.4 ring 0.2]]
+    list [near [dict get $figures rise_delay] [expr {([rise_at [case tail 0.4] 1.65] - 0.1) * 1e-9}]] \
+        [dict get $figures rise_transition] [expr {[dict get $figures fall_transition] > 0}]
+} -result {1 {} 1}
+
+test figures-17 {a load that dips below 10 % after the input rises times its rise from the last pass} -body {
+    set times {0 1 2 3 4 5 6}
+    set inputs {0 1.2 1.2 1.2 1.2 1.2 1.2}
+    set values {0 0.5 0.1 0.33 1.65 2.97 3.3}
+    package_figures::edge $times $inputs $values rise 0.6 1.65 0.33 2.97 0 6
+} -result {3.5 2.0}
+
 # ------------------------------------------------------------------------------
 # Runs that must fail
 # ------------------------------------------------------------------------------
@@ -181,12 +200,14 @@ test fails-1 {a load that never moves has no edge} -body {
     fails {figures still [case peak 0 trough 0 high 0 low 0 ring 0]} {*never rises*}
 } -result 1
 
-test fails-2 {a load that stops short of 90 % has no complete edge} -body {
-    fails {figures short [case peak 2.9 trough 2.9 high 2.9]} {*never rises through 2.97*}
-} -result 1
+test fails-2 {a load that crosses 50 % and stops short of 90 % has a delay, no rise time and its level at the next edge} -body {
+    set figures [figures short [case peak 2.9 trough 2.9 high 2.9]]
+    list [expr {[dict get $figures rise_delay] > 0}] [dict get $figures rise_transition] \
+        [near [dict get $figures ring_back_rise] 2.9] [dict get $figures short_rise] [dict get $figures short_fall]
+} -result {1 {} 1 1 0}
 
-test fails-3 {a fall that never reaches 10 % has no ring-back} -body {
-    fails {package_figures::ring_back {0 1 2} {3.3 2.0 0.4} fall 0.33 0 2} {*never falls through 0.33*}
+test fails-3 {a load that stops just short of 50 % has no edge} -body {
+    fails {figures half [case peak 1.64 trough 1.64 high 1.64]} {*never rises through 1.65*}
 } -result 1
 
 test fails-4 {a missing waveform fails} -body {

@@ -83,15 +83,25 @@ proc package_figures::largest_magnitude {values} {
     measure::greatest [lmap value $values {expr {abs($value)}}]
 }
 
+# The value farthest from zero, with its sign.
+proc package_figures::farthest {values} {
+    set far [largest_magnitude $values]
+    expr {[least $values] == -$far ? -$far : $far}
+}
+
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
 
 # Delay from the input's pass through its middle level to the load's first
-# pass through its own, and the transition from the load's first pass
-# through the level it leaves to its first pass through the one it reaches.
-# A ringing load passes these levels again, which the ring-back figures
-# report, so the edge takes the first pass of each.
+# pass through its own, and the transition from the load's last pass
+# through the level it leaves before that to its first pass through the
+# level it reaches. A ringing load passes these levels again, which the
+# ring-back figures report. Where the ringing of the previous edge has
+# already carried the load past the level it leaves when the input passes
+# its middle, the edge has no start of its own and the transition is empty,
+# because a load below that level would have to pass it on its way. A load
+# that stays short of the level it reaches has no transition either.
 proc package_figures::edge {times inputs values direction input_middle middle low high from to} {
     set started [measure::first_crossing $times $inputs $input_middle $direction $from $to]
     set halfway [measure::first_crossing $times $values $middle $direction $started $to]
@@ -100,9 +110,16 @@ proc package_figures::edge {times inputs values direction input_middle middle lo
     } else {
         lassign [list $high $low] leaves reaches
     }
-    set left [measure::first_crossing $times $values $leaves $direction $started $to]
-    set reached [measure::first_crossing $times $values $reaches $direction $left $to]
-    list [expr {$halfway - $started}] [expr {$reached - $left}]
+    set delay [expr {$halfway - $started}]
+    set passes [measure::crossings $times $values $leaves $direction $started $halfway]
+    if {[llength $passes] == 0} {
+        return [list $delay ""]
+    }
+    set arrivals [measure::crossings $times $values $reaches $direction $halfway $to]
+    if {[llength $arrivals] == 0} {
+        return [list $delay ""]
+    }
+    list $delay [expr {[lindex $arrivals 0] - [lindex $passes end]}]
 }
 
 # ------------------------------------------------------------------------------
@@ -112,10 +129,13 @@ proc package_figures::edge {times inputs values direction input_middle middle lo
 # Highest level after a fall (direction fall) or lowest after a rise, in the
 # window from $from to $to. It is taken after the first turn of the signal
 # once it has passed $level, so that the edge itself is left out. Returns a
-# dict of the level, the times of the turn and of the level, and cut, which
-# is 1 where the signal still moved towards the level when the window
-# closed, so that the next edge cut the ring-back short.
-proc package_figures::ring_back {times values direction level from to} {
+# dict of the level, the times of the turn and of the level, and three
+# flags. ring is 1 where the level lies at least $least beyond the turn.
+# cut is 1 for a ring whose signal still moved towards the level when the
+# window closed, so that the next edge cut it short. short is 1 where the
+# signal never passed $level, and the level is then the one at the close of
+# the window, where the next edge finds it.
+proc package_figures::ring_back {times values direction level least from to} {
     lassign [window $times $values $from $to] times values
     switch -- $direction {
         fall    { set sign 1.0 }
@@ -127,8 +147,7 @@ proc package_figures::ring_back {times values direction level from to} {
     set folded [lmap value $values {expr {$sign * $value}}]
     set found [measure::crossings $times $folded [expr {$sign * $level}] fall $from $to]
     if {[llength $found] == 0} {
-        fail [format "the load never %s through %.4g V between %.4g and %.4g ns" \
-            [expr {$direction eq "fall" ? "falls" : "rises"}] $level [expr {$from * 1e9}] [expr {$to * 1e9}]]
+        return [dict create level [lindex $values end] turn $to at $to ring 0 cut 0 short 1]
     }
     set passed [lindex $found 0]
 
@@ -148,19 +167,20 @@ proc package_figures::ring_back {times values direction level from to} {
         }
     }
     set last [expr {$count - 1}]
+    set ring [expr {[lindex $folded $extreme] - [lindex $folded $turn] >= $least}]
     dict create \
         level [expr {$sign * [lindex $folded $extreme]}] \
-        swing [expr {[lindex $folded $extreme] - [lindex $folded $turn]}] \
         turn [lindex $times $turn] \
         at [lindex $times $extreme] \
-        cut [expr {$extreme == $last && $last > $turn && [lindex $folded $last-1] < [lindex $folded $last]}]
+        ring $ring \
+        cut [expr {$ring && $extreme == $last && [lindex $folded $last-1] < [lindex $folded $last]}] \
+        short 0
 }
 
 # Ring frequency from the half period between the first turn after an edge
-# and the ring-back. Empty where the ring-back was cut short or rose less
-# than least_swing above the turn, because then no ring was seen.
-proc package_figures::ring_frequency {ring least_swing} {
-    if {[dict get $ring cut] || [dict get $ring swing] < $least_swing} {
+# and the ring-back; empty where no whole half period was seen.
+proc package_figures::ring_frequency {ring} {
+    if {![dict get $ring ring] || [dict get $ring cut]} {
         return ""
     }
     expr {1.0 / (2.0 * ([dict get $ring at] - [dict get $ring turn]))}
@@ -246,11 +266,12 @@ proc package_figures::period {waves setup start} {
         dict set figures ${direction}_transition $transition
     }
     foreach direction {fall rise} level [list $low $high] from [list $half $start] to [list $stop $half] {
-        set ring [ring_back $times $values $direction $level $from $to]
+        set ring [ring_back $times $values $direction $level [expr {$vddio * $least_swing / 100.0}] $from $to]
         dict set figures ring_back_$direction [dict get $ring level]
         dict set figures cut_$direction [dict get $ring cut]
+        dict set figures short_$direction [dict get $ring short]
         dict set figures past_$direction [past_level $direction [dict get $ring level]]
-        dict set figures ring_$direction [ring_frequency $ring [expr {$vddio * $least_swing / 100.0}]]
+        dict set figures ring_$direction [ring_frequency $ring]
     }
 
     # Extremes over the whole period
@@ -262,7 +283,7 @@ proc package_figures::period {waves setup start} {
         dict set figures peak_$supply [largest_magnitude $inner]
     }
     lassign [window $times [measure::vector $waves $iovss] $start $stop] -> ground
-    dict set figures bounce [largest_magnitude $ground]
+    dict set figures bounce [farthest $ground]
     lassign [window $times [measure::vector $waves $iovdd] $start $stop] -> supply
     dict set figures lowest_supply [least [lmap high $supply low $ground {expr {$high - $low}}]]
     return $figures

@@ -26,7 +26,7 @@ namespace eval package_hand {
     # DC run, which moves the damped frequency by a few percent only. A
     # factor of 2 in L or C moves the frequency by 41 %, and leaving out
     # the shared supply inductor of four pads by 58 %.
-    variable tolerance 0.2
+    variable tolerance 0.1
 }
 
 proc package_hand::fail {message} {

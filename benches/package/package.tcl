@@ -271,60 +271,88 @@ proc package_bench::setup_name {setup} {
     dict get {one "one pad" four "four pads"} $setup
 }
 
-proc package_bench::ring_text {value past level cut} {
-    format "%.2f%s%s" $value [expr {$past ? " past $level" : ""}] [expr {$cut ? " (cut)" : ""}]
+proc package_bench::ring_text {figures direction level} {
+    set notes {}
+    if {[dict get $figures past_$direction]} {
+        lappend notes "past $level"
+    }
+    if {[dict get $figures cut_$direction]} {
+        lappend notes cut
+    }
+    if {[dict get $figures short_$direction]} {
+        lappend notes short
+    }
+    format "%.2f%s" [dict get $figures ring_back_$direction] [expr {[llength $notes] ? " ([join $notes {, }])" : ""}]
 }
 
-# One row per case, in the order of the document's table.
+# A figure in the unit of its column, or n/a where the run gives none.
+proc package_bench::shown {figures key scale digits} {
+    set value [dict get $figures $key]
+    if {$value eq ""} {
+        return n/a
+    }
+    format %.${digits}f [expr {$value * $scale}]
+}
+
+# Rows of the edge table and of the ringing table, one per case, in the
+# order of the document.
 proc package_bench::rows {results drivers corners setups inductances loads} {
-    set rows {}
+    set edges {}
+    set ringing {}
     foreach setup $setups {
         foreach driver $drivers {
             foreach corner $corners {
                 foreach inductance $inductances {
                     foreach load $loads {
                         set figures [dict get $results $driver $corner $setup $inductance $load]
-                        set get [list apply {{figures key scale} {expr {[dict get $figures $key] * $scale}}} $figures]
-                        lappend rows [list \
-                            [setup_name $setup] $driver $corner $inductance $load \
-                            [format %.2f [{*}$get rise_delay 1e9]] \
-                            [format %.2f [{*}$get fall_delay 1e9]] \
-                            [format %.2f [{*}$get rise_transition 1e9]] \
-                            [format %.2f [{*}$get fall_transition 1e9]] \
-                            [format %.2f [{*}$get overshoot 1]] \
-                            [format %.2f [{*}$get undershoot 1]] \
-                            [ring_text [dict get $figures ring_back_fall] [dict get $figures past_fall] VIL [dict get $figures cut_fall]] \
-                            [ring_text [dict get $figures ring_back_rise] [dict get $figures past_rise] VIH [dict get $figures cut_rise]] \
-                            [format %.0f [{*}$get peak_iovss 1e3]] \
-                            [format %.0f [{*}$get peak_iovdd 1e3]] \
-                            [format %.2f [{*}$get bounce 1]] \
-                            [format %.2f [{*}$get lowest_supply 1]]]
+                        set key [list [setup_name $setup] $driver $corner $inductance $load]
+                        lappend edges [concat $key [list \
+                            [shown $figures rise_delay 1e9 2] \
+                            [shown $figures fall_delay 1e9 2] \
+                            [shown $figures rise_transition 1e9 2] \
+                            [shown $figures fall_transition 1e9 2] \
+                            [shown $figures ring_fall 1e-6 0]]]
+                        lappend ringing [concat $key [list \
+                            [shown $figures overshoot 1 2] \
+                            [shown $figures undershoot 1 2] \
+                            [ring_text $figures fall VIL] \
+                            [ring_text $figures rise VIH] \
+                            [shown $figures peak_iovss 1e3 0] \
+                            [shown $figures peak_iovdd 1e3 0] \
+                            [shown $figures bounce 1 2] \
+                            [shown $figures lowest_supply 1 2]]]
                     }
                 }
             }
         }
     }
-    return $rows
+    list $edges $ringing
 }
 
-proc package_bench::columns {} {
-    list "set-up" driver corner "L (nH)" "C (pF)" \
-        "delay rise (ns)" "delay fall (ns)" "rise (ns)" "fall (ns)" \
-        "overshoot (V)" "undershoot (V)" "after fall (V)" "after rise (V)" \
-        "iovss peak (mA)" "iovdd peak (mA)" "iovss bounce (V)" "lowest supply (V)"
+proc package_bench::columns {table} {
+    set key [list "set-up" driver corner "L (nH)" "C (pF)"]
+    switch -- $table {
+        edges {
+            concat $key [list "delay rise (ns)" "delay fall (ns)" "rise (ns)" "fall (ns)" "ring (MHz)"]
+        }
+        ringing {
+            concat $key [list "overshoot (V)" "undershoot (V)" "after fall (V)" "after rise (V)" \
+                "iovss peak (mA)" "iovdd peak (mA)" "iovss bounce (V)" "lowest supply (V)"]
+        }
+    }
 }
 
-proc package_bench::text_table {rows} {
-    set lines [list [join [columns] " | "]]
+proc package_bench::text_table {table rows} {
+    set lines [list [join [columns $table] " | "]]
     foreach row $rows {
         lappend lines [join $row " | "]
     }
     join $lines \n
 }
 
-proc package_bench::rst_table {rows} {
+proc package_bench::rst_table {table rows} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 [columns]] {
+    foreach row [linsert $rows 0 [columns $table]] {
         set first 1
         foreach cell $row {
             lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
@@ -486,9 +514,9 @@ proc package_bench::main {argv} {
         cores [kit_compare::cores] workers $count runs [llength $jobs] seconds [format %.1f $seconds] \
         ngspice [kit_compare::ngspice_version] view $view netlists $entries]
     write_file [file join $out package.results] "[dict create run $run figures $results currents $currents]\n"
-    set rows [rows $results $drivers $corners $setups $inductances $loads]
-    write_file [file join $out table.rst] "[rst_table $rows]\n"
-    set text [text_table $rows]
+    lassign [rows $results $drivers $corners $setups $inductances $loads] edges ringing
+    write_file [file join $out table.rst] "[rst_table edges $edges]\n\n[rst_table ringing $ringing]\n"
+    set text "[text_table edges $edges]\n\n[text_table ringing $ringing]"
     append text "\n\n[format "%d ngspice runs on %d workers (%d cores) in %.1f s, ngspice %s" \
         [llength $jobs] $count [dict get $run cores] $seconds [dict get $run ngspice]]"
     write_file [file join $out summary.txt] "$text\n"
