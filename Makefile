@@ -5,7 +5,7 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option resistance kit-compare clean
+.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option resistance kit-compare package clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -52,6 +52,10 @@ views: lef char
 
 kit-compare: extract
 	tclsh char/kit_compare.tcl
+
+package: extract
+	tclsh benches/package/package.tcl
+	tclsh benches/package/hand.tcl
 
 resistance: layout
 	tclsh char/resistance.tcl $$($(FLOW) cells)

@@ -46,7 +46,7 @@ proc case {args} {
 }
 
 set setup {
-    input v(c2p) load v(load1) iovdd v(iovdd) iovss v(iovss)
+    input v(c2p) load v(load1) pad v(pad1) iovdd v(iovdd) iovss v(iovss)
     iovdd_current i(viovdd) iovss_current i(viovss) vdd 1.2 vddio 3.3 period 20e-9
 }
 
@@ -91,8 +91,9 @@ test figures-2 {extremes, ring-back, currents and supplies of the default case} 
         [near [dict get $figures peak_iovdd] 0.12] \
         [near [dict get $figures peak_iovss] 0.15] \
         [near [dict get $figures bounce] 0.4] \
-        [near [dict get $figures lowest_supply] [expr {3.3 - 0.6 - 0.4}]]
-} -result {1 1 1 1 0 0 0 0 0 0 1 1 1 1}
+        [near [dict get $figures lowest_supply] [expr {3.3 - 0.6 - 0.4}]] \
+        [near [dict get $figures pad_low] -0.8] [near [dict get $figures pad_high] 3.9]
+} -result {1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 1}
 
 test figures-3 {ring-back after a fall just below and just past VIL} -body {
     list \
@@ -158,34 +159,34 @@ test figures-12 {a ring-back that the next edge cuts short is marked and has no 
     list [near [dict get $figures ring_back_fall] 0.3] [dict get $figures cut_fall] [dict get $figures ring_fall]
 } -result {1 1 {}}
 
-test figures-12b {a load that creeps on after its turn by less than a ring is not cut} -body {
+test figures-13 {a load that creeps on after its turn by less than a ring is not cut} -body {
     set ring [package_figures::ring_back {0 1 2 3 4} {3.3 1.0 0.0 0.1 0.3} fall 0.33 0.33 0 4]
     list [dict get $ring ring] [dict get $ring cut]
 } -result {0 0}
 
-test figures-13 {a fall that does not turn before the window closes ends at the close} -body {
+test figures-14 {a fall that does not turn before the window closes ends at the close} -body {
     set ring [package_figures::ring_back {0 1 2 3} {3.3 1.0 0.3 0.1} fall 0.33 0.33 0 3]
     list [dict get $ring level] [dict get $ring cut]
 } -result {0.1 0}
 
-test figures-14 {ring frequency from the half period between turn and ring-back} -body {
+test figures-15 {ring frequency from the half period between turn and ring-back} -body {
     set figures [figures default $package_case]
     list [near [dict get $figures ring_fall] 250e6 1e-3] [near [dict get $figures ring_rise] 250e6 1e-3]
 } -result {1 1}
 
-test figures-15 {a ring-back just under 10 % of vddio above its turn is no ring, just over is} -body {
+test figures-16 {a ring-back just under 10 % of vddio above its turn is no ring, just over is} -body {
     list \
         [dict get [figures small_ring [case ring -0.471 rest -0.8 tail -0.8]] ring_fall] \
         [near [dict get [figures ring [case ring -0.469 rest -0.8 tail -0.8]] ring_fall] 250e6 1e-3]
 } -result {{} 1}
 
-test figures-16 {a load that rings past 10 % before the input rises has a delay and no rise time} -body {
+test figures-17 {a load that rings past 10 % before the input rises has a delay and no rise time} -body {
     set figures [figures early [case tail 0.4 ring 0.2]]
     list [near [dict get $figures rise_delay] [expr {([rise_at [case tail 0.4] 1.65] - 0.1) * 1e-9}]] \
         [dict get $figures rise_transition] [expr {[dict get $figures fall_transition] > 0}]
 } -result {1 {} 1}
 
-test figures-17 {a load that dips below 10 % after the input rises times its rise from the last pass} -body {
+test figures-18 {a load that dips below 10 % after the input rises times its rise from the last pass} -body {
     set times {0 1 2 3 4 5 6}
     set inputs {0 1.2 1.2 1.2 1.2 1.2 1.2}
     set values {0 0.5 0.1 0.33 1.65 2.97 3.3}

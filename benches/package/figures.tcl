@@ -231,7 +231,7 @@ proc package_figures::past_level {direction level} {
 
 # Figures of the period that opens at $start with the input's rise and
 # closes a period later. The setup holds the vector names (input, load,
-# iovdd and iovss at the die, iovdd_current and iovss_current of the
+# pad, iovdd and iovss at the die, iovdd_current and iovss_current of the
 # inductors), vdd and vddio, and the period.
 proc package_figures::period {waves setup start} {
     variable least_swing
@@ -282,6 +282,9 @@ proc package_figures::period {waves setup start} {
         lassign [window $times [measure::vector $waves [dict get $setup ${supply}_current]] $start $stop] -> inner
         dict set figures peak_$supply [largest_magnitude $inner]
     }
+    lassign [window $times [measure::vector $waves [dict get $setup pad]] $start $stop] -> pad
+    dict set figures pad_low [least $pad]
+    dict set figures pad_high [measure::greatest $pad]
     lassign [window $times [measure::vector $waves $iovss] $start $stop] -> ground
     dict set figures bounce [farthest $ground]
     lassign [window $times [measure::vector $waves $iovdd] $start $stop] -> supply

@@ -29,11 +29,13 @@ namespace eval package_bench {
     variable period  50e-9
     variable ramp    [expr {0.2e-9 / 0.6}]
     variable lead    5e-9
+
+    # Behind 35 nH and 100 pF one edge still rings when the next begins, so
+    # the figures come from the last of several periods, which must repeat
+    # the one before
     variable count   5
 
-    # The fourth period still differs from the third by about 20 mV on the
-    # die's iovss with four pads behind 35 nH and 100 pF, the fifth from the
-    # fourth by under 2 mV.
+    # Print step and largest time step of the transient
     variable step    10e-12
     variable largest 50e-12
     variable options "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
@@ -244,7 +246,7 @@ proc package_bench::edge_figures {base corner} {
     measure::read_log $base.log
     set waves [measure::read_waves $base.txt]
     set setup [dict create \
-        input v(c2p) load v(load1) iovdd v(iovdd) iovss v(iovss) \
+        input v(c2p) load v(load1) pad v(pad1) iovdd v(iovdd) iovss v(iovss) \
         iovdd_current i(viovdd) iovss_current i(viovss) \
         vdd [dict get $corner vdd] vddio [dict get $corner vddio] period $period]
     package_figures::period $waves $setup [expr {$lead + ($count - 1) * $period}]
@@ -514,9 +516,54 @@ proc package_bench::main {argv} {
         cores [kit_compare::cores] workers $count runs [llength $jobs] seconds [format %.1f $seconds] \
         ngspice [kit_compare::ngspice_version] view $view netlists $entries]
     write_file [file join $out package.results] "[dict create run $run figures $results currents $currents]\n"
-    lassign [rows $results $drivers $corners $setups $inductances $loads] edges ringing
-    write_file [file join $out table.rst] "[rst_table edges $edges]\n\n[rst_table ringing $ringing]\n"
-    set text "[text_table edges $edges]\n\n[text_table ringing $ringing]"
+    set tables {}
+    set texts {}
+    foreach setup $setups {
+        lassign [rows $results $drivers $corners $setup $inductances $loads] edges ringing
+        lappend tables [rst_table edges $edges] [rst_table ringing $ringing]
+        lappend texts [text_table edges $edges] [text_table ringing $ringing]
+    }
+    write_file [file join $out table.rst] "[join $tables \n\n]\n"
+    set text [join $texts \n\n]
+    append text \n
+    foreach driver $drivers {
+        set lows {}
+        set highs {}
+        foreach corner $corners {
+            foreach setup $setups {
+                foreach inductance $inductances {
+                    foreach load $loads {
+                        lappend lows [dict get $results $driver $corner $setup $inductance $load pad_low]
+                        lappend highs [dict get $results $driver $corner $setup $inductance $load pad_high]
+                    }
+                }
+            }
+        }
+        append text [format "\ndie pad of %s from %.3f V to %.3f V over every case" $driver \
+            [package_figures::least $lows] [measure::greatest $highs]]
+    }
+    dict for {driver entry} $currents {
+        dict for {corner figures} $entry {
+            append text [format "\npad currents of %s at %s: %.2f mA and %.2f mA at full vddio, %.2f mA and %.2f mA at 0.4 V from the rail" \
+                $driver $corner [expr {[dict get $figures saturation_n] * 1e3}] [expr {[dict get $figures saturation_p] * 1e3}] \
+                [expr {[dict get $figures rated_n] * 1e3}] [expr {[dict get $figures rated_p] * 1e3}]]
+        }
+    }
+    set largest [dict create]
+    foreach job $jobs {
+        if {[dict get $job kind] ne "edge"} {
+            continue
+        }
+        dict for {name change} [dict get $results [dict get $job cell] [dict get [dict get $job corner] name] \
+                [dict get $job setup] [dict get $job inductance] [dict get $job load] repeat] {
+            if {![dict exists $largest $name] || $change > [dict get $largest $name]} {
+                dict set largest $name $change
+            }
+        }
+    }
+    dict for {name change} $largest {
+        append text [format "\nlargest change of %s from the fourth to the fifth period: %.2f mV" $name [expr {$change * 1e3}]]
+    }
     append text "\n\n[format "%d ngspice runs on %d workers (%d cores) in %.1f s, ngspice %s" \
         [llength $jobs] $count [dict get $run cores] $seconds [dict get $run ngspice]]"
     write_file [file join $out summary.txt] "$text\n"

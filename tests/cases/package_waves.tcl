@@ -55,15 +55,16 @@ proc package_period {case offset} {
 }
 
 # Two periods as a wrdata file with the bench's vector names, time in
-# seconds; the second period's last point closes the run at 40 ns.
+# seconds; the second period's last point closes the run at 40 ns. The die's
+# pad follows the load.
 proc package_wave_file {path case {second ""}} {
     if {$second eq ""} {
         set second $case
     }
     set first [package_period $case 0]
     set next [package_period $second 20]
-    set names {time v(c2p) v(load1) v(iovdd) v(iovss) i(viovdd) i(viovss)}
-    set keys {time c2p load iovdd iovss idd iss}
+    set names {time v(c2p) v(load1) v(pad1) v(iovdd) v(iovss) i(viovdd) i(viovss)}
+    set keys {time c2p load load iovdd iovss idd iss}
     set lines [list [join $names " "]]
     foreach part [list $first $next] drop [list 1 0] {
         set count [llength [dict get $part time]]
