@@ -1367,7 +1367,7 @@ The ring frequency after a fall is compared with a second-order estimate for ski
      - 13.72 ohm
      - 53.4 MHz
      - 52.9 MHz
-     - 0.9 %
+     - 1.0 %
 
 The tolerance is 10 % of the measured frequency. The estimate leaves out the capacitance at the die's pad and the ringing of the die's supplies, and the damping term moves the frequency by under 2 %, so a sound run lies well inside the tolerance. A factor of 2 in L or C moves the frequency by 41 %, counting the full period as half a period by 100 %, and leaving out the shared supply inductor of four pads by 58 %, so each of these is caught.
 

@@ -193,6 +193,10 @@ test figures-18 {a load that dips below 10 % after the input rises times its ris
     package_figures::edge $times $inputs $values rise 0.6 1.65 0.33 2.97 0 6
 } -result {3.5 2.0}
 
+test figures-19 {resampling interpolates inside the run and holds its ends} -body {
+    package_figures::resample {0 1 2 4} {0 10 20 0} {-1 0 0.5 2 3 5}
+} -result {0 0 5.0 20.0 10.0 0}
+
 # ------------------------------------------------------------------------------
 # Runs that must fail
 # ------------------------------------------------------------------------------

@@ -70,7 +70,7 @@ proc package_figures::resample {times values queries} {
         set time1 [lindex $times $index+1]
         set value0 [lindex $values $index]
         set value1 [lindex $values $index+1]
-        lappend found [expr {$value0 + ($value1 - $value0) * ($at - $time0) / ($time1 - $time0)}]
+        lappend found [expr {$value0 + ($value1 - $value0) * double($at - $time0) / ($time1 - $time0)}]
     }
     return $found
 }

@@ -4,7 +4,7 @@
 
 package require Tcl 8.6
 
-# kit_compare.tcl sets its own here
+# Own files first, because kit_compare.tcl sets the global here
 set bench_folder [file dirname [file normalize [info script]]]
 source [file join $bench_folder bodies.tcl]
 source [file join $bench_folder figures.tcl]
