@@ -561,4 +561,18 @@ test log-6 {an error line of ngspice fails the log, a word that only begins with
          [dict exists [measure::read_log [write_text errors.log "$good\nerrors_seen = 0\n"]] errors_seen]
 } -result {1 1 1}
 
+test log-7 {an error line alone fails the log, and a word that only starts with error does not} -body {
+    set error_log [file join $work error_line.out]
+    set handle [open $error_log w]
+    puts $handle "Circuit: case\nError: unknown subckt: xdut c2p pad cell\nleak0_vdd = 1.0e-11"
+    close $handle
+    set word_log [file join $work error_word.out]
+    set handle [open $word_log w]
+    puts $handle "Circuit: case\nerrors_counted = 0\nleak0_vdd = 1.0e-11"
+    close $handle
+    list \
+        [fails {measure::read_log $error_log} {*line 2: Error: unknown subckt*}] \
+        [measure::value [measure::read_log $word_log] leak0_vdd]
+} -result {1 1.0e-11}
+
 cleanupTests
