@@ -18,34 +18,52 @@ The description of each cell holds the keys in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 39 39
+   :widths: 19 27 27 27
 
    * - key
      - skidpad_out_16ma
      - skidpad_out_8ma
+     - skidpad_out_comp
    * - ports, in order
+     - c2p iovdd iovss pad vdd vss
      - c2p iovdd iovss pad vdd vss
      - c2p iovdd iovss pad vdd vss
    * - width (um)
      - 80
      - 80
+     - 80
    * - arc
+     - c2p to pad, positive_unate, function c2p
      - c2p to pad, positive_unate, function c2p
      - c2p to pad, positive_unate, function c2p
    * - pad pin direction
      - output
      - output
+     - output
    * - DC bench and figures
      - out_16ma_dc, vol and voh
      - out_8ma_dc, vol and voh
+     - out_comp_dc, vol and voh
    * - IOL and IOH
      - 16 mA
      - 8 mA
+     - 4 mA
    * - nets that swing when c2p rises
      - x1_inb falls on vdd, x1_a falls, x1_b rises, lvl rises, pre falls and pad rises on iovdd
      - the same
+     - those of skidpad_out_16ma, and g1n, g1p and sense, which fall on iovdd
+   * - settle_ns (ns)
+     - not set
+     - not set
+     - 20
+   * - follow
+     - not set
+     - not set
+     - g1n follows pre, g1p follows pre
 
-Both cells stand in the configuration's cell list, and every figure below is given for each of them. A description can also name nets that follow another net during an edge (key follow), which only the stage 2 runs use (section 5.1). The compensated driver skidpad_out_comp names g1n and g1p, which follow pre, and section 5.6 gives its hand check.
+All three cells stand in the configuration's cell list, and sections 2 to 4 give the figures of each. Sections 5.1 to 5.5 give the hand check of skidpad_out_16ma and skidpad_out_8ma, the standard cells, and section 5.6 that of skidpad_out_comp.
+
+The keys settle_ns and follow are optional, and only skidpad_out_comp sets them. settle_ns replaces the fixed 10 ns part of the window after each edge (section 2). skidpad_out_comp needs 20 ns, because after a rising edge at ff and 100 pF M2P is still charging g1p below threshold when the standard window closes, and that tail exceeds the uncounted share that section 2 allows. follow names nets that follow another net during an edge, as g1n and g1p follow pre through the pass gates of skidpad_out_comp, and the stage 2 runs join each of them to the net it follows by a 0 V source (section 5.1).
 
 2. Conditions
 =============
@@ -63,11 +81,11 @@ The tables span the slews and loads in the following table. Slews are measured b
    * - load (pF)
      - 5, 15, 50, 100
 
-Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.55 ns per pF of load. The pad must lie within 0.5 % of vddio of its old rail when a window opens and of its new rail when it closes, or the run fails.
+Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.55 ns per pF of load, and 20 ns plus 0.55 ns per pF for skidpad_out_comp, whose description sets settle_ns. The pad must lie within 0.5 % of vddio of its old rail when a window opens and of its new rail when it closes, or the run fails.
 
 The energy of an edge is, for each supply, the charge that it delivers over the window above its static current, times its voltage. The static current is that of the state in which the edge leaves the cell, from the static power of the leakage run over the supply's voltage. On the pad's rising edge the charge that the load took in the window, C times the change of the pad voltage between the window's ends, is taken off iovdd at vddio. The sign-off's arcs check takes the load's C · vddio² instead, and the two differ by less than the settling band of 0.5 % of the swing. An edge on which the supplies together deliver less than nothing fails the characterisation. One supply alone may deliver less than nothing, and section 5.4 explains where vdd does.
 
-A window must not close while a supply still carries much more than its static current. The excess of each supply at the window's end and one tenth of the window earlier defines an exponential tail, and the charge of that tail beyond the window is extrapolated. An excess that does not decay over that tenth is taken as an error of the static current and counted over the whole window. The energy that the supplies leave uncounted in this way must stay below 1 % of the edge's energy, or the characterisation fails. The largest share of any table point is 0.661 %, on the rising edge of skidpad_out_8ma at ss, 0.8 ns and 100 pF, and every point of skidpad_out_16ma stays below 1e-5 %. The load's own tail is counted in that share, although the energy leaves it out on both sides, so the bound is conservative.
+A window must not close while a supply still carries much more than its static current. The excess of each supply at the window's end and one tenth of the window earlier defines an exponential tail, and the charge of that tail beyond the window is extrapolated. An excess that does not decay over that tenth is taken as an error of the static current and counted over the whole window. The energy that the supplies leave uncounted in this way must stay below 1 % of the edge's energy, or the characterisation fails. The largest share of any table point is 0.661 %, on the rising edge of skidpad_out_8ma at ss, 0.8 ns and 100 pF. The largest of skidpad_out_comp is 0.0605 %, on the rising edge at tt, 0.8 ns and 50 pF, and every point of skidpad_out_16ma stays below 1e-5 %. The load's own tail is counted in that share, although the energy leaves it out on both sides, so the bound is conservative.
 
 Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15, and cell_leakage_power is the mean of the two states. The pad must sit within 10 % of vddio of the rail that c2p asks for in both states. The pin capacitance of c2p is the charge of its source over its swing, the larger of all runs and of the two edges.
 
@@ -118,13 +136,23 @@ The pad pin is an output with the function of its description, and the Verilog m
      - 8.157
      - 12.63
      - 5.641
+   * - skidpad_out_comp
+     - max_capacitance (pF)
+     - 100
+     - 100
+     - 100
+   * - skidpad_out_comp
+     - max_transition (ns)
+     - 4.321
+     - 6.424
+     - 3.079
 
-The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of skidpad_out_16ma. With 50 pF and with 100 pF on the pad port it reports no slew or capacitance violation. At 100.5 pF it reports both, and a copy of the library without the pad's max_transition reports the slew violation at 50 pF. The test places skidpad_out_16ma only, so no OpenSTA run of this kind has been made with skidpad_out_8ma.
+The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of all three cells at once. With 50 pF and with 100 pF on every pad port it reports no slew or capacitance violation. At 100.5 pF it reports both for every pad, and a copy of the library without the pads' max_transition reports the slew violation of every pad at 50 pF.
 
 4. Results
 ==========
 
-The main figures of both cells are listed in the following table. Delays and slews are given at an input slew of 0.2 ns, and energies at 0.05 ns and 5 pF.
+The main figures of the standard cells are listed in the following table. Delays and slews are given at an input slew of 0.2 ns, and energies at 0.05 ns and 5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +257,70 @@ The main figures of both cells are listed in the following table. Delays and sle
      - 4490
      - 133.5
 
-The energy from iovdd at ss and an input slew of 0.2 ns, the corner with the slowest tails, is listed in the following table. It changes by less than 5 % between 5 pF and 100 pF.
+The same figures of skidpad_out_comp are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - skidpad_out_comp, tt
+     - skidpad_out_comp, ss
+     - skidpad_out_comp, ff
+   * - cell_rise, 15 pF (ns)
+     - 1.436
+     - 2.366
+     - 0.988
+   * - cell_fall, 15 pF (ns)
+     - 1.806
+     - 2.880
+     - 1.248
+   * - cell_rise, 100 pF (ns)
+     - 3.448
+     - 5.450
+     - 2.392
+   * - cell_fall, 100 pF (ns)
+     - 3.491
+     - 5.494
+     - 2.457
+   * - rise_transition, 100 pF (ns)
+     - 4.320
+     - 6.423
+     - 3.079
+   * - fall_transition, 100 pF (ns)
+     - 3.031
+     - 4.967
+     - 2.106
+   * - rise_power of iovdd (pJ)
+     - 15.530
+     - 12.622
+     - 19.024
+   * - rise_power of vdd (pJ)
+     - -0.0048
+     - -0.0035
+     - -0.0064
+   * - fall_power of iovdd (pJ)
+     - 19.062
+     - 16.800
+     - 22.463
+   * - fall_power of vdd (pJ)
+     - 0.0530
+     - 0.0416
+     - 0.0672
+   * - c2p capacitance (fF)
+     - 46.3
+     - 44.8
+     - 48.3
+   * - leakage, c2p low (pW)
+     - 195.7
+     - 21400
+     - 993.0
+   * - leakage, c2p high (pW)
+     - 121.1
+     - 6840
+     - 211.9
+
+The energy from iovdd at ss and an input slew of 0.2 ns, the corner with the slowest tails, is listed in the following table. That of the standard cells changes by less than 5 % between 5 pF and 100 pF.
 
 .. list-table::
    :header-rows: 1
@@ -260,12 +351,26 @@ The energy from iovdd at ss and an input slew of 0.2 ns, the corner with the slo
      - 8.49
      - 8.51
      - 8.52
+   * - skidpad_out_comp, rise_power
+     - 12.62
+     - 13.56
+     - 14.72
+     - 16.01
+   * - skidpad_out_comp, fall_power
+     - 16.79
+     - 18.46
+     - 21.35
+     - 24.58
 
 skidpad_out_8ma has the level-up and stage 1 of skidpad_out_16ma, so its delays into 5 pF lie within 3.1 % of those of skidpad_out_16ma at every corner. The load part of its delay (100 pF less 50 pF) is 2.00 times that of skidpad_out_16ma, and its transitions into 100 pF are 1.99 to 2.00 times as long. Its c2p capacitance, leakage and vdd energies equal those of skidpad_out_16ma to the digits given.
 
-The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma and 1.707 ns and 2.0152 ns for skidpad_out_8ma.
+skidpad_out_comp has the level-up of skidpad_out_16ma and a stage 2 that is 1.25 times as wide. Its delays into 5 pF lie within 5.3 % of those of skidpad_out_16ma at every corner, and the load part of its delay is 0.82 to 0.83 times that of skidpad_out_16ma. Its fall_transition into 100 pF is 0.92 to 0.99 times that of skidpad_out_16ma, but its rise_transition is 1.02 to 1.09 times as long. Its c2p capacitance and vdd leakage equal those of skidpad_out_16ma to the digits given, and its iovdd leakage is 1.28 to 1.30 times as high with c2p low and 1.49 to 1.85 times as high with c2p high.
 
-The leakage does not hold the gate current that the driver of c2p delivers. At ff with c2p high the sign-off's arcs check finds 313.7 pW from all sources against the 133.5 pW of the library in each cell, so that current adds 180 pW.
+Unlike those of the standard cells, the iovdd energies of skidpad_out_comp grow with the load, at ss by 27 % on the rising edge and by 46 % on the falling edge from 5 pF to 100 pF. The skid-pad I/O pad datasheet (section 4.5) reads the growth on the falling edge as M1p conducting against the pull-down until the pass gate returns g1p to pre, and no run splits the energy by device, so that reading is not measured.
+
+The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma, 1.707 ns and 2.0152 ns for skidpad_out_8ma, and 1.436 ns and 1.8055 ns for skidpad_out_comp.
+
+The leakage does not hold the gate current that the driver of c2p delivers. At ff with c2p high the sign-off's arcs check finds 313.7 pW from all sources against the 133.5 pW of the library in each standard cell, so that current adds 180 pW. That sign-off run was made before skidpad_out_comp was built, so it gives no such figure for skidpad_out_comp.
 
 5. Hand estimates
 =================
@@ -431,7 +536,7 @@ In skidpad_out_8ma the gates of half B stay on their rails, so only half of the 
 5.4 Negative vdd energy on the rising edge
 ------------------------------------------
 
-vdd delivers -0.0037 pJ on the rising edge at tt, so it takes back more charge than it gives. The estimate of -0.0034 pJ names the parts in the following table, at tt. They are the same in both cells.
+vdd delivers -0.0037 pJ on the rising edge at tt, so it takes back more charge than it gives. The estimate of -0.0034 pJ names the parts in the following table, at tt. They are the same in both standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -457,7 +562,7 @@ c2p's coupling to vdd and the PMOS's channel charge return 0.0092 pJ to vdd as c
 5.5 c2p capacitance
 -------------------
 
-c2p drives the gates of the LV inverter of the level-up and of the HV pull-down XMPULL_A. Their gate area times Cox, with the extracted wiring on c2p, gives 46.8 fF. The tables of both cells give 46.3 fF at tt, 44.8 fF at ss and 48.3 fF at ff, a ratio of 0.96 to 1.03.
+c2p drives the gates of the LV inverter of the level-up and of the HV pull-down XMPULL_A. Their gate area times Cox, with the extracted wiring on c2p, gives 46.8 fF. The tables of both standard cells give 46.3 fF at tt, 44.8 fF at ss and 48.3 fF at ff, a ratio of 0.96 to 1.03.
 
 5.6 Compensated driver
 ----------------------
@@ -529,28 +634,29 @@ The energy of iovdd lies further from its estimate than in the standard cells, b
 6. Runs
 =======
 
-The figures of sections 2 to 5 come from one run on commit 0a7ed95, made from the project's root with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by the following commands.
+Every run of this section that names no other commit was made on commit COMMIT, from the project's root, with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by ``make extract``, which runs the following steps.
 
 .. code-block:: sh
 
-   make setup
-   tclsh flow/flow.tcl template
    tclsh flow/flow.tcl netlist
+   tclsh flow/flow.tcl template
    tclsh flow/flow.tcl layout
    tclsh flow/flow.tcl lef
    tclsh flow/flow.tcl extract
 
-They were then characterised, and the views and the hand check written, by the following commands. The characterisation made 96 ngspice runs (72 edge runs and four more for each cell and corner) in 62.5 s on 4 workers, and the whole script took 72.9 s. It prints the largest uncounted share of section 2 for each cell and corner.
+The committed Liberty files and Verilog models were written by ``tclsh flow/flow.tcl char`` on the three cells, which runs the following commands.
 
 .. code-block:: sh
 
-   tclsh char/characterise.tcl -workers 4 -cells "skidpad_out_16ma skidpad_out_8ma"
+   tclsh char/characterise.tcl -cells "skidpad_out_16ma skidpad_out_8ma skidpad_out_comp"
    tclsh char/write_liberty.tcl
    tclsh char/write_verilog.tcl
-   tclsh char/check_hand.tcl -parts 1
+   tclsh char/check_hand.tcl
 
-characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. check_hand.tcl with ``-parts 1`` also prints the parts of each energy estimate, and every one of its rows passed for both cells at every corner. The Liberty files and the Verilog models that the run wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, as ``diff`` showed.
+The run that gave the figures of sections 2 to 5 took the same commands one by one, with ``-workers 3`` added to characterise.tcl, which otherwise starts one worker per core. It made 144 ngspice runs, 16 for each cell and corner (12 edge runs, the leakage, the stage 2 currents, the pad levels at the rated currents and the DC bench), in 499.5 s on 3 workers, and characterise.tcl took 533 s in all. It prints the largest uncounted share of section 2 for each cell and corner. The Liberty files and the Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, as ``cmp`` showed. The hand check passed all 99 rows, 11 for each cell at tt, ss and ff. The parts of the energy estimates in sections 5.3 and 5.4 come from ``tclsh char/check_hand.tcl -parts 1`` on the same results, which passed the same rows.
 
-The figures of section 5.6 come from a later run of ``tclsh flow/flow.tcl char`` with all three cells, after ``make extract``, on 3 workers (``OMP_NUM_THREADS=3``, which sets the count of ``nproc`` that characterise.tcl takes by default). Its hand check passed all 99 rows at tt, ss and ff, and the rows of skidpad_out_16ma and skidpad_out_8ma printed exactly as in the same run on commit a40f6bc, before the second phase and the follow key. The Liberty files of both runs are identical.
+characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. The rows of the hand check agree with the tables of sections 5.1, 5.3 and 5.6 to the digits given. Those of the standard cells printed the same in a run on commit a40f6bc, before the second phase of section 5.3 and the follow key, whose Liberty files are identical.
 
-The views were checked on the same commit with ``signoff run signoff/skidpad.toml``. liberty, logic and arcs passed for both cells at every corner, and rebuilt passed for every committed view. The 313.7 pW of all sources in section 4 comes from the arcs check of that run. The OpenSTA test of section 3 was run on the same commit with ``tclsh tests/sta.test`` and passed its five tests.
+The OpenSTA test of section 3 was run with ``tclsh tests/sta.test`` and passed its five tests.
+
+The 313.7 pW of all sources in section 4 comes from the arcs check of ``signoff run signoff/skidpad.toml`` on commit 0a7ed95, in which liberty, logic and arcs passed for the standard cells at every corner, and rebuilt passed for every view committed then. This document cites no sign-off run with skidpad_out_comp.
