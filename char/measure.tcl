@@ -291,7 +291,7 @@ proc measure::sample {times values at} {
             if {$time1 == $time0} {
                 return $value1
             }
-            return [expr {$value0 + ($value1 - $value0) * ($at - $time0) / ($time1 - $time0)}]
+            return [expr {$value0 + ($value1 - $value0) * double($at - $time0) / ($time1 - $time0)}]
         }
         set time0 $time1
         set value0 $value1

@@ -163,11 +163,15 @@ test sample-1 {a time between two points is interpolated} -body {
 
 test sample-2 {a time on a point gives its value, and times outside the run the end values} -body {
     list [measure::sample {0 1 3} {0 2 6} 1] [measure::sample {0 1 3} {0 2 6} -1] [measure::sample {0 1 3} {0 2 6} 5]
-} -result {2 0 6}
+} -result {2.0 0 6}
 
 test sample-3 {a step at one time gives the value after it} -body {
     measure::sample {0 1 1 2} {0 0 5 5} 1
-} -result 0
+} -result 0.0
+
+test sample-5 {whole-number times and values are interpolated without integer division} -body {
+    list [measure::sample {0 4} {0 1} 1] [measure::sample {0 10} {10 0} 5]
+} -result {0.25 5.0}
 
 test sample-4 {times and values of unequal length fail, and an empty vector} -body {
     list [fails {measure::sample {0 1} {0} 0.5} {*cannot be sampled*}] \
