@@ -323,3 +323,23 @@ The following findings came up while skidpad_out_comp was drawn, characterised a
      - low
      - None here: the locked rows are the specification's. The sizing run gives the delay at the sizing point, 1.041 ns against 1.002 ns for skidpad_out_16ma.
      - ``tclsh studies/sizing/run_sizing.tcl skidpad_out_comp`` (Output pad device sizing, section 7)
+   * - R47
+     - The package runs have no decoupling on the die between iovdd and iovss beyond the cells' own 0.64 pF of wiring, so with four standard pads behind 35 nH and 50 pF the die's iovss swings to -4.43 V (tt) and -5.96 V (ff) against board ground.
+     - high
+     - None in the first run, which states its set-up and calls those excursions figures of the set-up only. The proof must state the die's decoupling before it is built.
+     - open row ``proof:four_pad``, ``make package`` (Compensated output pad behind a package, section 4.3)
+   * - R48
+     - Behind a package skidpad_out_16ma rings back past VIL after a fall in three of the eight four-pad cases (up to 1.45 V at ff, 35 nH, 50 pF) and in three of the eight one-pad cases, so a compliant receiver can see a second edge.
+     - high
+     - The compensated driver rings back to at most 0.63 V after a fall and stays above 2.90 V after a rise in every case, with delays within 0.3 ns of skidpad_out_16ma's but one. The datasheet gives no package at which a driver is clean until the proof is built.
+     - ``make package`` (Compensated output pad behind a package, sections 4.1 and 4.2), open rows ``proof:four_pad`` and ``proof:toggle_rate``
+   * - R49
+     - The body check adds up the gate width of each device model per body net, because extracted devices cannot be paired with the schematic's. Equal widths of one model swapped between two body nets cancel, and bodies on two different inner nets that are not the device's own terminals count alike.
+     - low
+     - None. LVS of each cell compares the bodies of the layout device by device, and the body check guards only what happens to the netlist after extraction.
+     - tests/package.test, the fault levelup_body_iovss
+   * - R50
+     - The edge measurement's linear interpolation divided as integers when its times and values were whole numbers, so a sample between whole-number points came out truncated. ngspice output never has whole-number times, so no figure changed.
+     - low
+     - The interpolation divides in floating point.
+     - tests/measure.test (sample-5)
