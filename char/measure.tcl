@@ -420,8 +420,9 @@ proc measure::edge {waves setup direction from to} {
 
 # Figures of every edge of a run, keyed by direction. The edges are
 # {direction start} pairs in time order, and each window closes where the
-# next one opens, or at the end of the run.
-proc measure::edges {waves setup edges stop} {
+# next one opens, or at the end of the run. A bench with figures of its own
+# names the procedure that measures one edge.
+proc measure::edges {waves setup edges stop {measure measure::edge}} {
     set times [vector $waves time]
     if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
         fail [format "the run ends at %.4g ns, short of %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
@@ -435,7 +436,7 @@ proc measure::edges {waves setup edges stop} {
         if {[dict exists $figures $direction]} {
             fail "two $direction edges in one run"
         }
-        dict set figures $direction [edge $waves $setup $direction $from $to]
+        dict set figures $direction [$measure $waves $setup $direction $from $to]
     }
     return $figures
 }

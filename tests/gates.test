@@ -140,7 +140,7 @@ test extreme-2 {the least value in a window, early or late} -body {
 test extreme-3 {values outside the window do not count, its ends do} -body {
     list [gates::extreme {0 1 2 3 4} {5 1 1 1 5} 1 3 rise] \
          [gates::extreme {0 1 2 3 4} {5 1 1 1 5} 0.5 3 rise]
-} -result {1 3.0}
+} -result {1.0 3.0}
 
 test extreme-4 {an empty window and an unknown direction fail} -body {
     list [fails {gates::extreme {0 1 2} {0 1 0} 1 1 rise} {*empty*}] \

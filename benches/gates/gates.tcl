@@ -178,20 +178,7 @@ proc gates::edge {waves setup direction from to} {
 # start} pairs in time order, and each window closes where the next one
 # opens, or at $stop.
 proc gates::edges {waves setup edges stop} {
-    set times [measure::vector $waves time]
-    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
-        fail [format "the run ends at %.4g ns, short of %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
-    }
-    set figures [dict create]
-    set count [llength $edges]
-    for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $edges $index] direction from
-        set to [expr {$index + 1 < $count ? [lindex $edges $index+1 1] : $stop}]
-        if {[dict exists $figures $direction]} {
-            fail "two $direction edges in one run"
-        }
-        dict set figures $direction [edge $waves $setup $direction $from $to]
-    }
+    set figures [measure::edges $waves $setup $edges $stop gates::edge]
     foreach direction {rise fall} {
         if {![dict exists $figures $direction]} {
             fail "no $direction edge in the run"
