@@ -634,7 +634,7 @@ The energy of iovdd lies further from its estimate than in the standard cells, b
 6. Runs
 =======
 
-Every run of this section that names no other commit was made on commit COMMIT, from the project's root, with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by ``make extract``, which runs the following steps.
+Every run of this section that names no other commit was made on commit 3c89ac2, from the project's root, with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by ``make extract``, which runs the following steps.
 
 .. code-block:: sh
 

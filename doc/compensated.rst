@@ -1376,7 +1376,7 @@ The first undershoot was not taken for the hand check. The peak iovss current of
 6. Runs
 =======
 
-Every figure of this report comes from the runs in the following table, made from the project's root with ngspice 45 and PDK=ihp-sg13g2 on a machine with 8 cores, which other jobs shared at the time.
+Every figure of this report comes from the runs in the following table, made from the project's root with ngspice 45 and PDK=ihp-sg13g2 on a machine with 8 cores, which other jobs shared at the time. Runs 1 to 3 ran on commit 477e780 and run 4 on commit e91fd0e. The faults check of ``make test`` repeats run 4 on every commit, and it passed on commit b19bdde.
 
 .. list-table::
    :header-rows: 1

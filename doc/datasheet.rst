@@ -606,7 +606,7 @@ M2 sits in an N-well of its own that is tied to g1n, its source, so it has no bo
 
 In the layout, M2, M2P, M3, M3p and the pad-sense inverter form a gate control block in the core band, beside stage 1. Its NMOS row stands on the iovss substrate and holds M2P, its PMOS row lies in the iovdd well of stage 1, and M2 has a row of its own in an N-well that is tied to g1n. The extracted netlist of run 8 gives M2 its body on g1n and M2P its body on iovss.
 
-MNinv and MPinv carry the 4 mA rating alone. At ss, MNinv sinks 4.62 mA at 0.4 V and MPinv sources 4.56 mA at 2.4 V, margins of 15.4 % and 14.1 % (run 4). The devices of the schematic netlist of run 8 are listed in the following table, with the level-up stage as in section 2.1. The width is the total over all fingers. Every device whose gate can swing the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS).
+MNinv and MPinv carry the 4 mA rating alone. At ss, MNinv sinks 4.62 mA at 0.4 V and MPinv sources 4.56 mA at 2.4 V, margins of 15.4 % and 14.1 % (run 10). The devices of the schematic netlist of run 8 are listed in the following table, with the level-up stage as in section 2.1. The width is the total over all fingers. Every device whose gate can swing the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS).
 
 .. list-table::
    :header-rows: 1
@@ -949,7 +949,7 @@ The cell does not have the following in this release.
 
 - ESD protection. The ESD clamps belong to the next release (skid-pad architecture, section 3).
 - A tri-state driver or an input path. The cell has no c2p_en and no p2c pin.
-- Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the whole stage 2 NMOS sinks 135.6 mA with the pad held at vddio and the whole PMOS sources 120.0 mA with the pad held at 0 V (run 4). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
+- Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the whole stage 2 NMOS sinks 135.6 mA with the pad held at vddio and the whole PMOS sources 120.0 mA with the pad held at 0 V (run 10). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
 - Package-level figures and a statement of the package and load at which the pad rings clear of VIL and VIH. They wait for the package runs and the proof (skid-pad architecture, section 9.3).
 - An isolated p-well for M2P (section 4.1).
 - Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 4.3), as in skidpad_out_16ma.
@@ -1009,7 +1009,7 @@ In series with the devices, the pull-down path holds 0.353 ohm of metal and vias
 5. Runs
 =======
 
-Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit.
+Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit. Runs 1 to 3 ran again on commit b19bdde with all three cells, as ``make test`` in a fresh clone (skid-pad CI run times, section 1), and runs 8 to 10 ran on the same commit. Since commit 0a7ed95 the committed views have only gained skidpad_out_comp, so the figures of the standard cells are those of either run. Run 11 ran on commit a519e15, whose layout of skidpad_out_comp is that of commit b19bdde.
 
 .. list-table::
    :header-rows: 1
@@ -1022,8 +1022,8 @@ Every figure of this datasheet comes from one of the runs in the following table
      - ``make setup``, then ``tclsh flow/flow.tcl template``, ``netlist``, ``layout``, ``lef`` and ``extract``
      - schematic and extracted netlists, device sizes, the abstract's pins and rail openings
    * - 2
-     - ``tclsh char/characterise.tcl -workers 4 -cells "skidpad_out_16ma skidpad_out_8ma"``, then ``tclsh char/write_liberty.tcl``, ``tclsh char/write_verilog.tcl`` and ``tclsh char/check_hand.tcl -parts 1``
-     - Liberty and Verilog figures of sections 2.4, 2.5, 3.4 and 3.5, and the hand check
+     - ``tclsh char/characterise.tcl -workers 4 -cells "skidpad_out_16ma skidpad_out_8ma"``, then ``tclsh char/write_liberty.tcl``, ``tclsh char/write_verilog.tcl`` and ``tclsh char/check_hand.tcl -parts 1``; on commit b19bdde ``tclsh flow/flow.tcl char``, which runs the same scripts on all three cells
+     - Liberty and Verilog figures of sections 2.4, 2.5, 3.4, 3.5, 4.5 and 4.6, and the hand check
    * - 3
      - ``signoff run signoff/skidpad.toml``
      - VOL, VOH, level-up delay, area_um2, LVS and faults
@@ -1052,8 +1052,8 @@ Every figure of this datasheet comes from one of the runs in the following table
      - ``tclsh char/resistance.tcl skidpad_out_comp``
      - strap, contact and ring resistance of section 4.8
 
-Run 2 made 96 ngspice runs on 4 workers in 62.5 s. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for both cells at every corner (Output pad characterisation, section 5).
+Run 2 made 96 ngspice runs on 4 workers in 62.5 s on commit 0a7ed95, and 144 runs for three cells on 8 workers in 119.0 s on commit b19bdde. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for all three cells at every corner (Output pad characterisation, section 5).
 
-Run 3 ended with SIGNOFF OPEN. lock, original, lef, rebuilt, liberty, pex, lvs, arcs, logic, drc and faults passed, and the spec rows of both cells were met. The open items are the locked rows of cells not built yet, which stand in signoff/pending. The library as a whole is therefore not signed off. abutment and routed do not apply, because no cell is a row cell, and goals does not apply, because no goal has a bound. The drc check ran without the antenna rules, and without the density rules, which it runs only on cells marked for density. pex extracted no wire resistance, because the configuration sets no parasitics = "rc" for these cells.
+Run 3 ended with SIGNOFF OPEN on both commits. lock, original, lef, rebuilt, liberty, pex, lvs, arcs, logic, drc and faults passed, and the spec rows of every built cell were met. On commit b19bdde the faults check caught all five planted faults: the two metal-option faults, the cut gates of M2 and M2P (comp_m2_gate_cut and comp_m2p_gate_cut, each failing lvs of skidpad_out_comp) and the moved level-up body (levelup_body_iovss, which the package bench's body check refuses). The open items are the locked rows of cells not built yet, which stand in signoff/pending. The library as a whole is therefore not signed off. abutment and routed do not apply, because no cell is a row cell, and goals does not apply, because no goal has a bound. The drc check ran without the antenna rules, and without the density rules, which it runs only on cells marked for density. pex extracted no wire resistance, because the configuration sets no parasitics = "rc" for these cells.
 
-The project's own QA decks (the frame, latch-up and strap-width decks), the ff peak-current bench, the device-voltage bench and the package proof are not built, and each stands as an open row in signoff/pending. The OpenSTA test of the tt Liberty (``tclsh tests/sta.test``, five tests passed on the same commit) places skidpad_out_16ma only.
+The project's own QA decks (the frame, latch-up and strap-width decks), the ff peak-current bench, the device-voltage bench and the package proof are not built, and each stands as an open row in signoff/pending. The first run behind a package has its own report (Compensated output pad behind a package), and it is not the proof. The OpenSTA test of the tt Liberty (``tclsh tests/sta.test``, five tests passed on commit b19bdde) places all three output pads behind one kit flip-flop.

@@ -795,7 +795,7 @@ The figures of section 5 come from the project's sign-off configuration, run by 
    signoff sim signoff/skidpad.toml out_16ma_levelup --schematic --corner ss -j 3 \
        --samples 30 --at temp=-40,125 --at vddio=3.0,3.6
 
-The figures of section 7 come from the following commands, run from the project's root with ngspice 45 on the schematic netlist of skidpad_out_comp. The sizing driver made 7 runs and the edge study 10, each on 3 workers with one thread per run.
+The figures of section 7 come from the following commands, run from the project's root with ngspice 45 on the schematic netlist of skidpad_out_comp, on the tree of commit 5074968. The stage 2 rows of section 7 came out the same on commit b19bdde. The sizing driver made 7 runs and the edge study 10, each on 3 workers with one thread per run.
 
 .. code-block:: sh
 
