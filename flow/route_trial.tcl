@@ -9,6 +9,7 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref]
 set tech_lef [file join $kit sg13g2_stdcell lef sg13g2_tech.lef]
 set io_lef [file join $kit sg13g2_io lef sg13g2_io.lef]
 set layers Metal2-Metal5
+set ours skidpad_out_16ma
 
 proc fail {message} {
     puts stderr "route_trial: $message"
@@ -20,7 +21,8 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         -lef    { set lef [file normalize [lindex $argv [incr index]]] }
         -work   { set work [file normalize [lindex $argv [incr index]]] }
         -layers { set layers [lindex $argv [incr index]] }
-        default { fail "usage: tclsh flow/route_trial.tcl ?-lef FILE? ?-work FOLDER? ?-layers FIRST-LAST?" }
+        -cell   { set ours [lindex $argv [incr index]] }
+        default { fail "usage: tclsh flow/route_trial.tcl ?-lef FILE? ?-work FOLDER? ?-layers FIRST-LAST? ?-cell NAME?" }
     }
 }
 foreach file [list $lef $tech_lef $io_lef] {
@@ -40,10 +42,9 @@ if {[auto_execok openroad] eq ""} {
 # A pin above each drives its c2p, one net joins the die's sides across both
 # pads at local y 100, and one joins pins just beside our pad's side edges
 # at local y 179.68, inside the core-edge band.
-set pads {
-    u_ours skidpad_out_16ma     60000
-    u_kit  sg13g2_IOPadOut16mA 240000
-}
+set pads [list \
+    u_ours $ours                60000 \
+    u_kit  sg13g2_IOPadOut16mA 240000]
 set pad_y 20000
 set pad_width 80000
 set pad_height 180000
