@@ -942,6 +942,8 @@ The cell is 80 um by 180 um, an area of 14400 um2, which the Liberty area and th
      - verilog/skidpad.v
      - module skidpad_out_comp, delays 1.436 ns (rise) and 1.8055 ns (fall)
 
+In the routing trial of run 12, OpenROAD placed the abstract beside the kit's sg13g2_IOPadOut16mA, reached c2p on its Metal3 tab at the top edge and routed a net across both pads with no DRC violation, and it laid no wire inside the cell below the core-edge band.
+
 4.7 Not in this release
 -----------------------
 
@@ -1009,7 +1011,7 @@ In series with the devices, the pull-down path holds 0.353 ohm of metal and vias
 5. Runs
 =======
 
-Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit. Runs 1 to 3 ran again on commit b19bdde with all three cells, as ``make test`` in a fresh clone (skid-pad CI run times, section 1), and runs 8 to 10 ran on the same commit. Since commit 0a7ed95 the committed views have only gained skidpad_out_comp, so the figures of the standard cells are those of either run. Run 11 ran on commit a519e15, whose layout of skidpad_out_comp is that of commit b19bdde.
+Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit. Runs 1 to 3 ran again on commit b19bdde with all three cells, as ``make test`` in a fresh clone (skid-pad CI run times, section 1), and runs 8 to 10 ran on the same commit. Since commit 0a7ed95 the committed views have only gained skidpad_out_comp, so the figures of the standard cells are those of either run. Run 11 ran on commit a519e15, whose layout of skidpad_out_comp is that of commit b19bdde, and run 12 on commit cdec01d.
 
 .. list-table::
    :header-rows: 1
@@ -1051,6 +1053,9 @@ Every figure of this datasheet comes from one of the runs in the following table
    * - 11
      - ``tclsh char/resistance.tcl skidpad_out_comp``
      - strap, contact and ring resistance of section 4.8
+   * - 12
+     - ``tclsh flow/route_trial.tcl -cell skidpad_out_comp -work build/route_trial_comp``
+     - the routing trial of section 4.6
 
 Run 2 made 96 ngspice runs on 4 workers in 62.5 s on commit 0a7ed95, and 144 runs for three cells on 8 workers in 119.0 s on commit b19bdde. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for all three cells at every corner (Output pad characterisation, section 5).
 
