@@ -942,7 +942,7 @@ The cell is 80 um by 180 um, an area of 14400 um2, which the Liberty area and th
      - verilog/skidpad.v
      - module skidpad_out_comp, delays 1.436 ns (rise) and 1.8055 ns (fall)
 
-In the routing trial of run 12, OpenROAD placed the abstract beside the kit's sg13g2_IOPadOut16mA, reached c2p on its Metal3 tab at the top edge and routed a net across both pads with no DRC violation, and it laid no wire inside the cell below the core-edge band.
+In the routing trial of run 12, OpenROAD placed the abstract beside the kit's sg13g2_IOPadOut16mA, reached c2p on its Metal3 tab at the top edge and routed a net across both pads with no violation in its detailed-routing check, and it laid no wire inside the cell below the core-edge band.
 
 4.7 Not in this release
 -----------------------
