@@ -343,3 +343,8 @@ The following findings came up while skidpad_out_comp was drawn, characterised a
      - low
      - The interpolation divides in floating point.
      - tests/measure.test (sample-5)
+   * - R51
+     - M2's N-well on g1n and the other devices of the gate control block sit in the core band beside stage 1, not inside the stage 2 band, so the stage 2 guard rings do not enclose them.
+     - low
+     - None. The pad net is only a gate in the control block, so plan section 5 asks no guard ring of its own there, and the double guard ring of the stage 2 NMOS block lies between the block and every output device. The stage 2 blocks have no room for a further well inside their rings. The kit's well spacing (2.0 um from the iovdd well against 1.8 um for wells on different nets) and latch-up tap rules pass in the sign-off's drc. The project's latch-up deck, which would check the double rings, is not built.
+     - ``signoff`` drc of skidpad_out_comp, open rows ``decks:LU.GR.1`` to ``decks:LU.TAP.2``
