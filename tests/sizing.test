@@ -279,4 +279,15 @@ test deck-4 {a missing bench fails} -body {
     fails {sizing::deck_text [case sizing_nothing.sp] $corner "" skidpad_out_16ma} {*missing*}
 } -result 1
 
+test workers-1 {a leading -workers N sets the count and leaves the rest, and the default holds without it} -body {
+    list [sizing::take_workers {-workers 2 skidpad_out_comp stage2} 3 usage] \
+         [sizing::take_workers {skidpad_out_comp} 3 usage]
+} -result {{2 {skidpad_out_comp stage2}} {3 skidpad_out_comp}}
+
+test workers-2 {a count of zero, a garbled count or a missing one fails} -body {
+    list [fails {sizing::take_workers {-workers 0 skidpad_out_comp} 3 usage} {*at least 1*}] \
+         [fails {sizing::take_workers {-workers two skidpad_out_comp} 3 usage} {*whole number*}] \
+         [fails {sizing::take_workers {-workers} 3 usage} {*whole number*}]
+} -result {1 1 1}
+
 cleanupTests

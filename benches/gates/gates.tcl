@@ -47,12 +47,6 @@ proc gates::fail {message} {
     return -code error -errorcode {GATES} "gates: $message"
 }
 
-proc gates::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # ------------------------------------------------------------------------------
 # Waveform figures
 # ------------------------------------------------------------------------------
@@ -664,11 +658,11 @@ proc gates::main {argv} {
             sizes [dict map {part entry} $parts {dict remove $entry devices}] \
             edges [dict get $edges $name] \
             drive [drive_figures [dict get $done [dict get $job name]] $job]]
-        write_file [file join $out $name.results] "$result\n"
+        char::write_file [file join $out $name.results] "$result\n"
         lappend results $result
     }
     set text [report $results]
-    write_file [file join $out report.txt] "$text\n"
+    char::write_file [file join $out report.txt] "$text\n"
     puts $text
 }
 

@@ -51,12 +51,6 @@ proc package_bench::fail {message} {
     return -code error -errorcode {PACKAGE} "package: $message"
 }
 
-proc package_bench::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc package_bench::number {value} {
     format %.10g $value
 }
@@ -515,7 +509,7 @@ proc package_bench::main {argv} {
         date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -timezone :UTC] \
         cores [kit_compare::cores] workers $count runs [llength $jobs] seconds [format %.1f $seconds] \
         ngspice [kit_compare::ngspice_version] view $view netlists $entries]
-    write_file [file join $out package.results] "[dict create run $run figures $results currents $currents]\n"
+    kit_compare::write_file [file join $out package.results] "[dict create run $run figures $results currents $currents]\n"
     set tables {}
     set texts {}
     foreach setup $setups {
@@ -523,7 +517,7 @@ proc package_bench::main {argv} {
         lappend tables [rst_table edges $edges] [rst_table ringing $ringing]
         lappend texts [text_table edges $edges] [text_table ringing $ringing]
     }
-    write_file [file join $out table.rst] "[join $tables \n\n]\n"
+    kit_compare::write_file [file join $out table.rst] "[join $tables \n\n]\n"
     set text [join $texts \n\n]
     append text \n
     foreach driver $drivers {
@@ -566,7 +560,7 @@ proc package_bench::main {argv} {
     }
     append text "\n\n[format "%d ngspice runs on %d workers (%d cores) in %.1f s, ngspice %s" \
         [llength $jobs] $count [dict get $run cores] $seconds [dict get $run ngspice]]"
-    write_file [file join $out summary.txt] "$text\n"
+    kit_compare::write_file [file join $out summary.txt] "$text\n"
     puts $text
 }
 

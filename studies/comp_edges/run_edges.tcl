@@ -172,13 +172,7 @@ proc edges::main {argv} {
     variable pull_ups
     variable residual
     set usage "usage: run_edges.tcl ?-workers N? ?WIDTH ...?"
-    if {[lindex $argv 0] eq "-workers"} {
-        set workers [lindex $argv 1]
-        set argv [lrange $argv 2 end]
-    }
-    if {![string is integer -strict $workers] || $workers < 1} {
-        fail "-workers takes a whole number of at least 1, not '$workers'\n$usage"
-    }
+    lassign [sizing::take_workers $argv $workers $usage] workers argv
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on PATH"
     }

@@ -417,11 +417,9 @@ proc sizing::report {cell parts netlist done jobs} {
 # Command line
 # ------------------------------------------------------------------------------
 
-proc sizing::main {argv} {
-    variable root
-    variable ratings
-    variable workers
-    set usage "usage: run_sizing.tcl ?-workers N? CELL ?stage2? ?levelup?"
+# Leading -workers N of a command line, as {workers rest}, with the given
+# count when the line has none
+proc sizing::take_workers {argv workers usage} {
     if {[lindex $argv 0] eq "-workers"} {
         set workers [lindex $argv 1]
         set argv [lrange $argv 2 end]
@@ -429,6 +427,15 @@ proc sizing::main {argv} {
     if {![string is integer -strict $workers] || $workers < 1} {
         fail "-workers takes a whole number of at least 1, not '$workers'\n$usage"
     }
+    list $workers $argv
+}
+
+proc sizing::main {argv} {
+    variable root
+    variable ratings
+    variable workers
+    set usage "usage: run_sizing.tcl ?-workers N? CELL ?stage2? ?levelup?"
+    lassign [take_workers $argv $workers $usage] workers argv
     set cell [lindex $argv 0]
     set parts [lrange $argv 1 end]
     if {$cell eq ""} {
