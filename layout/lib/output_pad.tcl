@@ -165,16 +165,7 @@ proc skidpad::make_plan {sizes pmos nmos} {
     dict set plan comb_y [rail_gap Metal3 iovss iovdd]
     dict set plan top_gap $top_gap
 
-    # The level-up gets its own substrate region, which starts above the
-    # P+ strip of the substrate band
-    set band_top 0.0
-    foreach strip [frame_value strips] {
-        lassign $strip layer y0 y1
-        if {$layer eq "pSD" && $y0 < [lindex $top_gap 1]} {
-            set band_top [expr {max($band_top, $y1)}]
-        }
-    }
-    dict set plan digital_y [expr {$band_top + 0.65}]
+    dict set plan digital_y [core_band_bottom]
     dict set plan pad_box [pad_pin_box]
     set strap0 [expr {$width / 2.0 - [pad_rule strap_width] / 2.0}]
     dict set plan strap_x [list $strap0 [expr {$strap0 + [pad_rule strap_width]}]]
@@ -231,18 +222,41 @@ proc skidpad::output_pad {cell sizes drive} {
     finish_pad
 }
 
+# Bottom of the core band, where the substrate region of the core-side
+# devices starts, just above the P+ strip of the edge substrate band
+proc skidpad::core_band_bottom {} {
+    set top_gap [rail_gap Metal3 iovdd iovss]
+    set band_top 0.0
+    foreach strip [frame_value strips] {
+        lassign $strip layer y0 y1
+        if {$layer eq "pSD" && $y0 < [lindex $top_gap 1]} {
+            set band_top [expr {max($band_top, $y1)}]
+        }
+    }
+    return [expr {$band_top + 0.65}]
+}
+
 # Opens the cell, makes its plan and draws the frame: rails, edge strips and
 # pins. Returns the strip stubs.
 proc skidpad::begin_pad {cell sizes pmos nmos} {
+    open_pad $cell
+    make_plan $sizes $pmos $nmos
+    lassign [plan_value strap_x] sx0 sx1
+    lassign [plan_value top_gap] ty0 ty1
+    return [draw_frame [list [list $sx0 $sx1 $ty1]]]
+}
+
+proc skidpad::open_pad {cell} {
     variable instance_count
     set instance_count 0
     drc off
     load $cell -silent
     select top cell
-    make_plan $sizes $pmos $nmos
-    lassign [plan_value strap_x] sx0 sx1
-    lassign [plan_value top_gap] ty0 ty1
-    set openings [list [list $sx0 $sx1 $ty1]]
+}
+
+# Rails with the given openings, edge strips and pins. Returns the strip
+# stubs.
+proc skidpad::draw_frame {openings} {
     draw_rails $openings
     stitch_rails $openings
     set stubs [draw_strips 3.0]
@@ -252,14 +266,14 @@ proc skidpad::begin_pad {cell sizes pmos nmos} {
 }
 
 # Port labels, in the order of the schematic, and the abutment box
-proc skidpad::finish_pad {} {
+proc skidpad::finish_pad {{ports {c2p iovdd iovss pad vdd vss}}} {
     set index 0
-    foreach port {c2p iovdd iovss pad vdd vss} {
+    foreach port $ports {
         incr index
         switch -- $port {
-            c2p {
+            c2p - p2c {
                 lassign [core_pin_box] x0 y0 x1 y1
-                port_label c2p 2 $index $x0 $y0 $x1 $y1
+                port_label $port 2 $index $x0 $y0 $x1 $y1
             }
             pad {
                 port_label pad 2 $index {*}[plan_value pad_box]

@@ -298,6 +298,36 @@ proc skidpad::source_comb {} {
     }
 }
 
+# Pad pin block: Metal3 to TopMetal2 over the pin, each up to the space
+# below the first rail of its layer, joined by vias to each other and to the
+# Metal2 pin. A cell whose TopMetal2 rails are whole across it keeps
+# TopMetal2 on the pin itself (top_metal2 pin), because TopMetal2 wider than
+# 5 um needs 5 um of space where it runs beside a rail for over 50 um.
+proc skidpad::pad_pin_stack {{top_metal2 rail}} {
+    variable wide_space
+    variable opening_space
+    lassign [pad_pin_box] px0 py0 px1 py1
+    set bottom_rail_y0 {}
+    foreach level {3 4 5 6 7} {
+        set layer [lindex $skidpad::kit_metals [expr {$level - 1}]]
+        set first [lindex [rails_on $layer] 0 0]
+        set space [expr {$level >= 6 ? [dict get $opening_space $layer] : $wide_space}]
+        dict set bottom_rail_y0 $level [expr {$first - $space}]
+    }
+    switch -- $top_metal2 {
+        rail {}
+        pin  { dict set bottom_rail_y0 7 $py1 }
+        default { error "pad pin TopMetal2 reaches the rail or the pin, not $top_metal2" }
+    }
+    foreach level {3 4 5 6 7} {
+        rect [metal_type $level] $px0 $py0 $px1 [dict get $bottom_rail_y0 $level]
+    }
+    via 2 $px0 $py0 $px1 $py1
+    via_stack 3 5 $px0 $py0 $px1 [dict get $bottom_rail_y0 3]
+    via 5 $px0 $py0 $px1 [dict get $bottom_rail_y0 6]
+    via 6 $px0 $py0 $px1 [expr {min([dict get $bottom_rail_y0 6], [dict get $bottom_rail_y0 7])}]
+}
+
 # Pad pin block, the pad strap on the TopMetal layers, and the bars in the
 # top gap that collect the NMOS drains
 proc skidpad::pad_connection {} {
@@ -308,23 +338,8 @@ proc skidpad::pad_connection {} {
     lassign [plan_value top_gap] ty0 ty1
     lassign [plan_value n_activ] bx0 by0 bx1 by1
     lassign [plan_value p_activ] ax0 ay0 ax1 ay1
-
-    # Free height above the pad pin on each layer
-    set bottom_rail_y0 {}
-    foreach level {3 4 5 6 7} {
-        set layer [lindex $skidpad::kit_metals [expr {$level - 1}]]
-        set first [lindex [rails_on $layer] 0 0]
-        set space [expr {$level >= 6 ? [dict get $opening_space $layer] : $wide_space}]
-        dict set bottom_rail_y0 $level [expr {$first - $space}]
-    }
-    foreach level {3 4 5 6 7} {
-        rect [metal_type $level] $px0 $py0 $px1 [dict get $bottom_rail_y0 $level]
-    }
-    via 2 $px0 $py0 $px1 $py1
+    pad_pin_stack
     via 2 [expr {$ax0 - 0.6}] $py0 [expr {$ax1 + 0.6}] [expr {$ay0 + [pad_rule plate_reach]}]
-    via_stack 3 5 $px0 $py0 $px1 [dict get $bottom_rail_y0 3]
-    via 5 $px0 $py0 $px1 [dict get $bottom_rail_y0 6]
-    via 6 $px0 $py0 $px1 [dict get $bottom_rail_y0 6]
 
     # Bars in the top gap
     set bar_x0 [expr {$bx0 + 2.3}]
@@ -390,7 +405,11 @@ proc skidpad::ring_ties {} {
     down_to_rails iovdd [expr {$nx1 - $well - $ring}] [expr {$ny0 + $well}] \
         [expr {$nx1 - $well}] [expr {$ny1 - $well}]
 
-    # Rails of one net across the narrow gaps between them
+    bridge_rails
+}
+
+# Rails of one net across the narrow gaps between them
+proc skidpad::bridge_rails {} {
     foreach net {iovss iovdd} {
         set rails [rails_of $net Metal3]
         for {set index 0} {$index < [llength $rails] - 1} {incr index} {
