@@ -4,7 +4,7 @@
 
 namespace eval generate {
     variable library [file dirname [file normalize [info script]]]
-    variable parts   {paint frame devices rings levelup stage1 stage2 output_pad compensated}
+    variable parts   {paint frame devices rings levelup stage1 stage2 output_pad compensated input_pad}
 }
 
 # Runs the script that draws the cell and writes its GDS into build/gds.
