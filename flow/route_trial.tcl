@@ -34,17 +34,50 @@ if {[auto_execok openroad] eq ""} {
     fail "openroad is not on PATH"
 }
 
+# Core pin of our pad from its abstract, and the kit pad with the same one
+set kit_pads {
+    c2p sg13g2_IOPadOut16mA
+    p2c sg13g2_IOPadIn
+}
+set handle [open $lef]
+set text [read $handle]
+close $handle
+set inside 0
+set found 0
+set core_pins {}
+foreach line [split $text \n] {
+    set words [regexp -all -inline {\S+} $line]
+    if {$words eq [list MACRO $ours]} {
+        set inside 1
+    } elseif {$inside && $words eq [list END $ours]} {
+        set found 1
+        break
+    } elseif {$inside && [lindex $words 0] eq "PIN" && [lindex $words 1] in {c2p c2p_en p2c}} {
+        lappend core_pins [lindex $words 1]
+    }
+}
+if {!$found} {
+    fail "no MACRO $ours in $lef"
+}
+if {[llength $core_pins] != 1 || ![dict exists $kit_pads $core_pins]} {
+    fail "$ours has the core pins {$core_pins}; the trial routes one, c2p or p2c"
+}
+set core_pin $core_pins
+set kit_pad [dict get $kit_pads $core_pin]
+set direction [expr {$core_pin eq "p2c" ? "OUTPUT" : "INPUT"}]
+
 # ------------------------------------------------------------------------------
 # Trial design
 # ------------------------------------------------------------------------------
 
 # Our pad and the kit's stand side by side with their core edges at y 200.
-# A pin above each drives its c2p, one net joins the die's sides across both
-# pads at local y 100, and one joins pins just beside our pad's side edges
-# at local y 179.68, inside the core-edge band.
+# A pin above each joins its core pin (c2p of an output pad, p2c of an
+# input pad), one net joins the die's sides across both pads at local y 100,
+# and one joins pins just beside our pad's side edges at local y 179.68,
+# inside the core-edge band.
 set pads [list \
-    u_ours $ours                60000 \
-    u_kit  sg13g2_IOPadOut16mA 240000]
+    u_ours $ours    60000 \
+    u_kit  $kit_pad 240000]
 set pad_y 20000
 set pad_width 80000
 set pad_height 180000
@@ -69,12 +102,13 @@ foreach {name cell x} $pads {
 }
 lappend def "END COMPONENTS" "PINS [expr {[llength $pins] / 5}] ;"
 foreach {name net layer x y} $pins {
-    lappend def "  - $name + NET $net + DIRECTION INPUT + USE SIGNAL\
+    set pin_direction [expr {$net in {to_ours to_kit} ? $direction : "INPUT"}]
+    lappend def "  - $name + NET $net + DIRECTION $pin_direction + USE SIGNAL\
         + LAYER $layer ( -100 -100 ) ( 100 100 ) + FIXED ( $x $y ) N ;"
 }
 lappend def "END PINS" "NETS 4 ;" \
-    "  - to_ours ( PIN in_ours ) ( u_ours c2p ) ;" \
-    "  - to_kit ( PIN in_kit ) ( u_kit c2p ) ;" \
+    "  - to_ours ( PIN in_ours ) ( u_ours $core_pin ) ;" \
+    "  - to_kit ( PIN in_kit ) ( u_kit $core_pin ) ;" \
     "  - past ( PIN past_west ) ( PIN past_east ) ;" \
     "  - band ( PIN band_west ) ( PIN band_east ) ;" \
     "END NETS" "END DESIGN"
