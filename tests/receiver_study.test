@@ -10,6 +10,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
 source [file join $root studies receiver run_thresholds.tcl]
+source [file join $root studies receiver run_stage2.tcl]
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -152,5 +153,59 @@ test report-2 {a variant without figures fails} -body {
     set rows [list [thresholds::row skidpad_in [point tt 25 3.3] {rise 1.7 fall 1.1}]]
     fails {thresholds::report $rows {rise {0.8 2.0} fall {0.8 2.0}}} {*no figures of skidpad_in_plain*}
 } -result 1
+
+# ------------------------------------------------------------------------------
+# Stage 2
+# ------------------------------------------------------------------------------
+
+test stage2-jobs-1 {18 delay runs at the swept widths and one threshold run per corner and temperature} -body {
+    set jobs [stage2::jobs [case_text receiver_netlist.spice]]
+    set delays [lsearch -all -inline -index 1 $jobs delay]
+    set job [lsearch -inline -index 3 $jobs p8_n2_ss_m40_3p6]
+    list [llength $jobs] [llength $delays] \
+        [lmap run [lsearch -all -inline -index 1 $jobs threshold] {dict get $run name}] \
+        [regexp -all -line {^XMHV_P stage2 stage1 vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 m=1$} [dict get $job text]] \
+        [regexp -all -line {^XMHV_N stage2 stage1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 m=1$} [dict get $job text]] \
+        [regexp -all -line {^\.param vdd=1.08 vddio=3.6 ramp=333p$} [dict get $job text]]
+} -result {20 18 {threshold_tt_25_3p3 threshold_ss_m40_3p0} 1 1 1}
+
+test stage2-deck-1 {the threshold deck holds the drawn pull-up alone, on} -body {
+    set text [stage2::threshold_deck [case_text receiver_netlist.spice] [point ss -40 3.0]]
+    list [regexp -all -line {^XMHV_P 0 0 vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2 m=1$} $text] \
+        [regexp -all -line {^let threshold = @n.xmhv_p.nsg13_hv_pmos\[vth\]$} $text] \
+        [regexp -all {XMHV_N} $text]
+} -result {1 1 0}
+
+test stage2-delays-1 {both delays are read in ns} -body {
+    set delays [stage2::delays [case receiver_stage2.out]]
+    list [near [dict get $delays rise] 0.7275491] [near [dict get $delays fall] 0.4975584]
+} -result {1 1}
+
+test stage2-delays-2 {a delay below zero fails} -body {
+    fails {stage2::delays [case receiver_stage2_negative.out]} {*delay_rise is -2.000000e-11, not a delay*}
+} -result 1
+
+test stage2-delays-3 {a missing log fails} -body {
+    fails {stage2::delays [case receiver_nothing.out]} {*missing*}
+} -result 1
+
+test stage2-threshold-1 {the threshold is read} -body {
+    stage2::threshold [case receiver_threshold.out]
+} -result 7.470162e-01
+
+test stage2-threshold-2 {a garbled threshold fails} -body {
+    fails {stage2::threshold [case receiver_threshold_garbled.out]} {*no figure threshold*}
+} -result 1
+
+test stage2-slowest-1 {the slowest edge whichever run and edge it is} -body {
+    list \
+        [stage2::slowest {{rise 0.728 fall 0.498} {rise 0.718 fall 0.441}}] \
+        [stage2::slowest {{rise 0.718 fall 0.441} {rise 0.728 fall 0.498}}] \
+        [stage2::slowest {{rise 0.40 fall 0.52} {rise 0.45 fall 0.44}}]
+} -result {{0.728 rise 0} {0.728 rise 1} {0.52 fall 0}}
+
+test stage2-slowest-2 {no delays, or a delay without its fall, fail} -body {
+    list [fails {stage2::slowest {}} {*no delays*}] [fails {stage2::slowest {{rise 0.7}}} {*no fall*}]
+} -result {1 1}
 
 cleanupTests
