@@ -807,3 +807,601 @@ The figures of section 7 come from the following commands, run from the project'
    tclsh studies/comp_edges/run_edges.tcl 4 8 12 16
 
 For skidpad_out_comp the sizing driver reads the currents of MNINV and MPINV through a zero-volt source that it places in the source lead of each in a copy of the netlist, and it reports the whole pad current beside them. The edge study sets M2 and M2P to each width of its arguments in a copy of the netlist, in fingers of 4 um, and without arguments it runs the drawn cell. It also runs the residual-drive deck, which holds g1n and g1p with voltage sources, once per corner. Its decks and logs lie under build/comp_edges/, and its tables in build/comp_edges/report.txt.
+
+9. Input receiver
+=================
+
+9.1 Circuit
+-----------
+
+skidpad_in passes the pad to p2c through four inversions, so p2c follows the pad. Stage 1 is a Schmitt trigger of HV devices on iovdd, which returns to vss in vss-tied substrate, away from the bounce of iovss. Stage 2 is an HV inverter on vdd, thick-oxide because its gate sees iovdd levels. Stages 3 and 4 are LV inverters on vdd, and stage 4 drives p2c. The iovss port connects to no device. Every device of the cell is listed in the following table in the form of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 9 5 9 7 28
+
+   * - block
+     - instance
+     - device
+     - w (um)
+     - ng
+     - w/ng (um)
+     - l (um)
+     - d, g, s, b
+   * - stage 1
+     - MP_A
+     - sg13_hv_pmos
+     - 4.00
+     - 1
+     - 4.00
+     - 0.50
+     - foot_p, pad, iovdd, iovdd
+   * - stage 1
+     - MP_B
+     - sg13_hv_pmos
+     - 4.00
+     - 1
+     - 4.00
+     - 0.50
+     - stage1, pad, foot_p, iovdd
+   * - stage 1
+     - MP_FEED
+     - sg13_hv_pmos
+     - 2.00
+     - 1
+     - 2.00
+     - 0.50
+     - vss, stage1, foot_p, iovdd
+   * - stage 1
+     - MN_B
+     - sg13_hv_nmos
+     - 5.00
+     - 1
+     - 5.00
+     - 0.60
+     - stage1, pad, foot_n, vss
+   * - stage 1
+     - MN_A
+     - sg13_hv_nmos
+     - 5.00
+     - 1
+     - 5.00
+     - 0.60
+     - foot_n, pad, vss, vss
+   * - stage 1
+     - MN_FEED
+     - sg13_hv_nmos
+     - 2.00
+     - 1
+     - 2.00
+     - 0.60
+     - iovdd, stage1, foot_n, vss
+   * - stage 2
+     - MHV_P
+     - sg13_hv_pmos
+     - 6.00
+     - 2
+     - 3.00
+     - 0.50
+     - stage2, stage1, vdd, vdd
+   * - stage 2
+     - MHV_N
+     - sg13_hv_nmos
+     - 1.00
+     - 1
+     - 1.00
+     - 0.60
+     - stage2, stage1, vss, vss
+   * - stage 3
+     - MLV1_P
+     - sg13_lv_pmos
+     - 2.00
+     - 1
+     - 2.00
+     - 0.13
+     - stage3, stage2, vdd, vdd
+   * - stage 3
+     - MLV1_N
+     - sg13_lv_nmos
+     - 1.00
+     - 1
+     - 1.00
+     - 0.13
+     - stage3, stage2, vss, vss
+   * - stage 4
+     - MLV2_P
+     - sg13_lv_pmos
+     - 6.00
+     - 2
+     - 3.00
+     - 0.13
+     - p2c, stage3, vdd, vdd
+   * - stage 4
+     - MLV2_N
+     - sg13_lv_nmos
+     - 3.00
+     - 1
+     - 3.00
+     - 0.13
+     - p2c, stage3, vss, vss
+
+In stage 1, MN_B and MN_A pull stage1 down in series through foot_n, and MP_B and MP_A pull it up in series through foot_p. While stage1 is high, MN_FEED feeds foot_n from iovdd and raises the source of MN_B, so the pad must rise further before MN_B conducts and the stage flips. While stage1 is low, MP_FEED draws foot_p towards vss in the same way. The rising switching point VT+ therefore lies above the falling point VT-, and their difference is the hysteresis of the receiver.
+
+9.2 Switching points
+--------------------
+
+A receiver without hysteresis flips at each crossing of its one switching point, so a pad edge that rings back across that point gives a second edge on p2c. Behind 35 nH at ff the load of the standard pad rings back to 1.38 V, which is within a few tenths of a volt of a plain inverter's switching point (skid-pad design review, row L8). The ring-back figures that decide whether the receiver needs its hysteresis come from the ring-back bench of the Input receiver bench report, which belongs to another part of the work and was not run for this document. This section gives the switching points that those figures must be set against.
+
+The threshold study runs the DC bench of the locked rows in_vth_rise and in_vth_fall on the schematic netlist of skidpad_in and of skidpad_in_plain. skidpad_in_plain is the same cell with a plain HV inverter on iovdd in place of the Schmitt trigger (PMOS 6 um, NMOS 5 um, returning to vss). Each point takes the process and vdd of its corner, which are 1.2 V at tt, 1.08 V at ss and 1.32 V at ff. The bench sweeps the pad from 0 V to 3.0 V and back in 1 mV steps, and takes each switching point where p2c passes half of vdd. The switching points are listed in the following table. The rising and falling points of skidpad_in_plain agree at every point, so they are given in one column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 16 16 16 16
+
+   * - corner
+     - temp (C)
+     - vddio (V)
+     - VT+ (V)
+     - VT- (V)
+     - hysteresis (V)
+     - plain (V)
+   * - tt
+     - -40
+     - 3.0
+     - 1.6005
+     - 1.0615
+     - 0.5390
+     - 1.2955
+   * - tt
+     - -40
+     - 3.3
+     - 1.7075
+     - 1.1455
+     - 0.5620
+     - 1.4095
+   * - tt
+     - -40
+     - 3.6
+     - 1.8115
+     - 1.2265
+     - 0.5850
+     - 1.5265
+   * - tt
+     - 25
+     - 3.0
+     - 1.5905
+     - 1.0695
+     - 0.5210
+     - 1.3145
+   * - tt
+     - 25
+     - 3.3
+     - 1.7035
+     - 1.1575
+     - 0.5460
+     - 1.4345
+   * - tt
+     - 25
+     - 3.6
+     - 1.8145
+     - 1.2415
+     - 0.5730
+     - 1.5575
+   * - tt
+     - 125
+     - 3.0
+     - 1.5735
+     - 1.0845
+     - 0.4890
+     - 1.3445
+   * - tt
+     - 125
+     - 3.3
+     - 1.6945
+     - 1.1755
+     - 0.5190
+     - 1.4725
+   * - tt
+     - 125
+     - 3.6
+     - 1.8135
+     - 1.2655
+     - 0.5480
+     - 1.6045
+   * - ss
+     - -40
+     - 3.0
+     - 1.6235
+     - 1.0695
+     - 0.5540
+     - 1.3075
+   * - ss
+     - -40
+     - 3.3
+     - 1.7285
+     - 1.1535
+     - 0.5750
+     - 1.4215
+   * - ss
+     - -40
+     - 3.6
+     - 1.8305
+     - 1.2325
+     - 0.5980
+     - 1.5365
+   * - ss
+     - 25
+     - 3.0
+     - 1.6125
+     - 1.0765
+     - 0.5360
+     - 1.3255
+   * - ss
+     - 25
+     - 3.3
+     - 1.7235
+     - 1.1625
+     - 0.5610
+     - 1.4445
+   * - ss
+     - 25
+     - 3.6
+     - 1.8325
+     - 1.2455
+     - 0.5870
+     - 1.5665
+   * - ss
+     - 125
+     - 3.0
+     - 1.5925
+     - 1.0895
+     - 0.5030
+     - 1.3545
+   * - ss
+     - 125
+     - 3.3
+     - 1.7125
+     - 1.1785
+     - 0.5340
+     - 1.4825
+   * - ss
+     - 125
+     - 3.6
+     - 1.8295
+     - 1.2665
+     - 0.5630
+     - 1.6135
+   * - ff
+     - -40
+     - 3.0
+     - 1.5765
+     - 1.0525
+     - 0.5240
+     - 1.2825
+   * - ff
+     - -40
+     - 3.3
+     - 1.6845
+     - 1.1365
+     - 0.5480
+     - 1.3975
+   * - ff
+     - -40
+     - 3.6
+     - 1.7905
+     - 1.2185
+     - 0.5720
+     - 1.5165
+   * - ff
+     - 25
+     - 3.0
+     - 1.5675
+     - 1.0625
+     - 0.5050
+     - 1.3035
+   * - ff
+     - 25
+     - 3.3
+     - 1.6825
+     - 1.1505
+     - 0.5320
+     - 1.4235
+   * - ff
+     - 25
+     - 3.6
+     - 1.7955
+     - 1.2355
+     - 0.5600
+     - 1.5485
+   * - ff
+     - 125
+     - 3.0
+     - 1.5525
+     - 1.0795
+     - 0.4730
+     - 1.3345
+   * - ff
+     - 125
+     - 3.3
+     - 1.6755
+     - 1.1715
+     - 0.5040
+     - 1.4625
+   * - ff
+     - 125
+     - 3.6
+     - 1.7955
+     - 1.2625
+     - 0.5330
+     - 1.5935
+
+The ranges over all 27 points and their margins to the limits of 0.8 V and 2.0 V are listed in the following table. A margin is the distance from the nearer end of the range to the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 17 10 17 11 11
+
+   * - cell
+     - point
+     - lowest (V)
+     - at
+     - highest (V)
+     - at
+     - to 0.8 V
+     - to 2.0 V
+   * - skidpad_in
+     - VT+
+     - 1.5525
+     - ff, 125 C, 3.0 V
+     - 1.8325
+     - ss, 25 C, 3.6 V
+     - 0.7525
+     - 0.1675
+   * - skidpad_in
+     - VT-
+     - 1.0525
+     - ff, -40 C, 3.0 V
+     - 1.2665
+     - ss, 125 C, 3.6 V
+     - 0.2525
+     - 0.7335
+   * - skidpad_in_plain
+     - both
+     - 1.2825
+     - ff, -40 C, 3.0 V
+     - 1.6135
+     - ss, 125 C, 3.6 V
+     - 0.4825
+     - 0.3865
+
+Every point of both cells lies within 0.8 V to 2.0 V. The Schmitt trigger holds 0.473 V to 0.598 V of hysteresis, least at ff, 125 C and vddio 3.0 V and greatest at ss, -40 C and vddio 3.6 V. It pays for the hysteresis with margin, because its VT+ comes within 0.1675 V of 2.0 V and its VT- within 0.2525 V of 0.8 V, where the plain inverter keeps 0.3865 V and 0.4825 V. vddio sets most of the spread. From 3.0 V to 3.6 V it raises VT+ by 0.21 V to 0.24 V and VT- by 0.16 V to 0.18 V, while temperature and the process corner each move a point by less than 0.05 V. The highest VT+ lies at 25 C, 2.0 mV above its value at ss, -40 C and vddio 3.6 V.
+
+After a falling edge the pad must climb back to VT+, at least 1.5525 V, before p2c gives a second edge, and after a rising edge it must fall back to VT-, at most 1.2665 V. The switching point of skidpad_in_plain spans 1.2825 V to 1.6135 V, so a ring-back to 1.38 V crosses it at some points of the study and not at others.
+
+9.3 Stage 2
+-----------
+
+Stage 2 turns the 0 V and vddio levels of stage1 into vdd levels. MHV_N sees the full vddio on its gate and is strong at every corner, while MHV_P has only vdd less its threshold as overdrive. That overdrive is least at ss and -40 C with vdd at 1.08 V, the sizing point of stage 2, which is run at vddio 3.0 V and 3.6 V. MHV_P and MHV_N are drawn at 6 um and 1 um, for nearly equal edges at tt and a rising edge within 0.8 ns at the sizing point. The threshold of the drawn MHV_P, as the kit's model gives it with the gate and drain at vss and the source and well at vdd, and the overdrive that it leaves, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - temp (C)
+     - vdd (V)
+     - threshold (V)
+     - overdrive (V)
+   * - tt
+     - 25
+     - 1.20
+     - 0.640
+     - 0.560
+   * - ss
+     - -40
+     - 1.08
+     - 0.747
+     - 0.333
+
+The stage 2 sweep runs a transient bench on the schematic netlist with MHV_P and MHV_N at the widths shown and their finger counts as drawn (2 and 1). The pad ramps from rail to rail in 333 ps, which is 0.2 ns between 20 % and 80 %, and p2c drives 10 fF. Each delay runs from 50 % of vddio on the pad to 50 % of vdd on p2c, and a rising delay is that of a rising p2c. The delays are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10
+
+   * - MHV_P (um)
+     - MHV_N (um)
+     - tt rise (ns)
+     - tt fall (ns)
+     - ss, -40 C, 3.0 V, rise (ns)
+     - ss, -40 C, 3.0 V, fall (ns)
+     - ss, -40 C, 3.6 V, rise (ns)
+     - ss, -40 C, 3.6 V, fall (ns)
+   * - 4
+     - 1
+     - 0.507
+     - 0.412
+     - 0.825
+     - 0.469
+     - 0.819
+     - 0.418
+   * - 4
+     - 2
+     - 0.541
+     - 0.392
+     - 0.897
+     - 0.450
+     - 0.886
+     - 0.400
+   * - 6
+     - 1
+     - 0.473
+     - 0.438
+     - 0.728
+     - 0.498
+     - 0.718
+     - 0.441
+   * - 6
+     - 2
+     - 0.497
+     - 0.413
+     - 0.776
+     - 0.472
+     - 0.764
+     - 0.417
+   * - 8
+     - 1
+     - 0.461
+     - 0.464
+     - 0.684
+     - 0.525
+     - 0.672
+     - 0.463
+   * - 8
+     - 2
+     - 0.480
+     - 0.434
+     - 0.720
+     - 0.494
+     - 0.707
+     - 0.435
+
+At ss and -40 C the rising edge, on which MHV_P charges stage2, is the slower one at every size, and vddio changes it by at most 0.013 ns. A 2 um MHV_N slows that edge by 0.035 ns to 0.072 ns and speeds the falling edge by at most 0.031 ns, so MHV_N stays at 1 um. With MHV_P at 6 um the rising edge takes 0.728 ns at the sizing point, within 0.8 ns, and the two edges at tt (0.473 ns and 0.438 ns) lie within 8 % of each other. At 4 um the rising edge takes 0.825 ns at the sizing point. At 8 um it gains 0.044 ns there and the tt edges come within 1 % of each other, but the falling edge slows by 0.026 ns at tt and 0.027 ns at the sizing point, and stage 1 carries 2 um more gate. 6 um is therefore the narrowest width of the sweep that keeps the rising edge within 0.8 ns at the sizing point, and the sweep alone does not rule out 8 um.
+
+9.4 Hand calculation
+--------------------
+
+The switching points at tt, 25 C and vddio 3.3 V are estimated from the saturation currents of the two devices that set each of them, under the following approximation.
+
+- At VT+ stage1 is still at iovdd, so MN_FEED has its gate and drain at iovdd and works as a saturated source follower into foot_n, with the body effect of its body at vss.
+- MN_B is about to conduct, so foot_n lies one threshold of MN_B below the pad, with that threshold taken at the source voltage of MN_B and its drain at iovdd.
+- MN_A, with its gate on the pad, is in saturation. VT+ is the pad voltage at which the current of MN_A equals that of MN_FEED.
+- VT- is the dual. MP_FEED is saturated from foot_p to vss with stage1 at vss, foot_p lies one threshold of MP_B above the pad, and VT- is the pad voltage at which the current of MP_A equals that of MP_FEED.
+- The stage flips as soon as MN_B or MP_B conducts, because the feedback then takes over. The current of the opposite stack is neglected.
+
+Each device is simulated alone at its drawn size in a DC deck with the kit's tt sections, swept from 0 V to 3.3 V in 5 mV steps. MN_A and MP_A have gate and drain tied, so they stay in saturation, and are swept by the gate. MN_FEED and MP_FEED have gate and drain at iovdd (MN_FEED) or vss (MP_FEED) and are swept by the source. MN_B and MP_B give the threshold of the kit's PSP model (its vth output) against their source voltage. The points are solved by linear interpolation between the swept points and bisection. They are compared with the DC bench of section 9.2, run on the schematic netlist at tt, 25 C and vddio 3.3 V with the kit's model lines added, in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 18 18 20
+
+   * - point
+     - hand (V)
+     - foot (V)
+     - current (uA)
+     - bench (V)
+     - error (%)
+   * - VT+
+     - 1.615
+     - 0.834 (foot_n)
+     - 475.8
+     - 1.7035
+     - -5.2
+   * - VT-
+     - 1.594
+     - 2.502 (foot_p)
+     - 150.8
+     - 1.1575
+     - +37.7
+
+Each hand point must lie within 15 % of the bench's, and VT+ must lie above VT- in both. A point off by a factor of 2 misses by 50 % or more, and a pair swapped between the edges misses by 32 % and 47 % and fails the order. VT+ lies within 5.2 % of the bench, but VT- lies 37.7 % above it, so the comparison fails. The hand points are only 0.020 V apart, where the bench gives 0.546 V of hysteresis.
+
+The nodes and currents of the schematic on the bench's sweeps, at each hand point and 5 mV before each point of the bench, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 8 8 8 8 8 8 9 8 8 10
+
+   * - sweep
+     - point
+     - pad (V)
+     - stage1 (V)
+     - foot_n (V)
+     - foot_p (V)
+     - MN_A (uA)
+     - MN_B (uA)
+     - MN_FEED (uA)
+     - MP_A (uA)
+     - MP_B (uA)
+     - MP_FEED (uA)
+   * - up
+     - hand
+     - 1.615
+     - 3.299
+     - 0.895
+     - 3.300
+     - 445.97
+     - 0.10
+     - 445.87
+     - 0.10
+     - 0.10
+     - 0.00
+   * - up
+     - bench
+     - 1.699
+     - 3.183
+     - 0.742
+     - 3.244
+     - 492.75
+     - 18.81
+     - 473.96
+     - 18.81
+     - 18.80
+     - 0.00
+   * - down
+     - hand
+     - 1.594
+     - 0.000
+     - 0.000
+     - 2.453
+     - 0.07
+     - 0.07
+     - 0.00
+     - 139.44
+     - 0.07
+     - 139.37
+   * - down
+     - bench
+     - 1.162
+     - 0.233
+     - 0.089
+     - 2.671
+     - 54.33
+     - 54.33
+     - 0.00
+     - 206.21
+     - 54.33
+     - 151.88
+
+On the rising sweep the approximation holds. Just before the bench's VT+, the PMOS stack still feeds 18.8 uA into stage1, 4 % of the current of MN_FEED, so it hardly delays the flip. On the falling sweep MP_B conducts at the hand point, but MN_A and MN_B, with their gates on the pad at 1.59 V, hold stage1 at vss. The pad must fall to 1.16 V before MP_B, at 54 uA, overcomes the NMOS stack, which then carries 26 % of the current of MP_A. VT- is therefore set by MP_B against MN_A and MN_B, not by MP_A against MP_FEED, and a hand estimate of VT- must take the current of the NMOS stack into account.
+
+9.5 Runs
+--------
+
+Apart from the ring-back level that section 9.2 cites from the design review, the figures of section 9 come from runs of 2026-12-20 on commit 7b81636, made from the project's root with ngspice 45 on the schematic netlist of skidpad_in, by the following commands. The studies run outside CI. Each study makes at most two ngspice runs at a time, each with one thread in its own folder, with the kit's cornerMOSlv and cornerMOShv sections at the process of each point.
+
+.. code-block:: sh
+
+   tclsh flow/flow.tcl netlist skidpad_in
+   tclsh studies/receiver/run_thresholds.tcl -workers 2
+   tclsh studies/receiver/run_stage2.tcl -workers 2
+   tclsh studies/receiver/hand.tcl -workers 2
+
+The threshold study gives section 9.2 and adds the subcircuit of studies/receiver/plain_first_stage.spice to the netlist for skidpad_in_plain. The stage 2 sweep gives section 9.3, with its bench in studies/receiver/stage2_delay.sp and the widths set in a copy of the netlist. The hand calculation gives section 9.4 and exits with an error while a point lies outside its bound, as it does on this commit. Each writes its decks and logs under build/receiver/ (thresholds, stage2 and hand) and its tables to report.txt there. The runs and their wall-clock times on two workers are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - command
+     - ngspice runs
+     - time (s)
+   * - run_thresholds.tcl
+     - 54
+     - 56
+   * - run_stage2.tcl
+     - 20
+     - 68
+   * - hand.tcl
+     - 8
+     - 7
