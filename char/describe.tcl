@@ -8,9 +8,13 @@ namespace eval cells {
     variable described [dict create]
 
     variable needed {
-        ports width input pad direction function sense bench figures iol ioh nets
+        ports width input pad direction function sense nets
     }
-    variable optional {settle_ns follow}
+    variable own {
+        output {bench figures iol ioh}
+        input  {output}
+    }
+    variable optional {settle_ns follow partial}
     variable supplies {iovdd iovss vdd vss}
 }
 
@@ -28,23 +32,40 @@ proc cells::positive {value what} {
 proc cells::describe {cell body} {
     variable described
     variable needed
+    variable own
     variable optional
     variable supplies
     if {[catch {dict size $body}]} {
         fail "the description of $cell is no list of keys and values"
     }
-    foreach key [dict keys $body] {
-        if {$key ni $needed && $key ni $optional} {
-            fail "$cell: unknown key '$key'"
-        }
+    if {![dict exists $body direction]} {
+        fail "$cell has no direction"
     }
-    foreach key $needed {
+    set direction [dict get $body direction]
+    if {![dict exists $own $direction]} {
+        fail "$cell: the pad direction is output or input, not '$direction'"
+    }
+    set wanted [list {*}$needed {*}[dict get $own $direction]]
+    foreach key [dict keys $body] {
+        if {$key in $wanted || $key in $optional} {
+            continue
+        }
+        if {$key in [concat {*}[dict values $own]]} {
+            fail "$cell: $key is no key of an $direction cell"
+        }
+        fail "$cell: unknown key '$key'"
+    }
+    foreach key $wanted {
         if {![dict exists $body $key]} {
             fail "$cell has no $key"
         }
     }
     set ports [dict get $body ports]
-    foreach port [list {*}$supplies [dict get $body input] [dict get $body pad]] {
+    set pins [list [dict get $body input] [dict get $body pad]]
+    if {$direction eq "input"} {
+        lappend pins [dict get $body output]
+    }
+    foreach port [list {*}$supplies {*}$pins] {
         if {$port ni $ports} {
             fail "$cell: $port is not among the ports '$ports'"
         }
@@ -53,10 +74,17 @@ proc cells::describe {cell body} {
     if {[dict exists $body settle_ns]} {
         positive [dict get $body settle_ns] "$cell settle_ns"
     }
-    positive [dict get $body iol] "$cell iol"
-    positive [dict get $body ioh] "$cell ioh"
-    if {[dict get $body direction] ne "output"} {
-        fail "$cell: the pad direction is output, not '[dict get $body direction]'"
+    if {$direction eq "output"} {
+        positive [dict get $body iol] "$cell iol"
+        positive [dict get $body ioh] "$cell ioh"
+    } else {
+        if {[dict get $body input] ne [dict get $body pad]} {
+            fail "$cell: the input of an input cell is its pad [dict get $body pad], not '[dict get $body input]'"
+        }
+        set output [dict get $body output]
+        if {$output in $supplies || $output eq [dict get $body pad]} {
+            fail "$cell: the output $output is a supply or the pad"
+        }
     }
     if {[dict get $body sense] ni {positive_unate negative_unate}} {
         fail "$cell: the sense is positive_unate or negative_unate, not '[dict get $body sense]'"
@@ -67,7 +95,7 @@ proc cells::describe {cell body} {
     if {$function ne $wanted} {
         fail "$cell: the function '$function' does not fit the sense [dict get $body sense] of $input"
     }
-    if {[llength [dict get $body figures]] == 0} {
+    if {$direction eq "output" && [llength [dict get $body figures]] == 0} {
         fail "$cell: the bench prints no figure"
     }
     if {[llength [dict get $body nets]] % 3 != 0 || [llength [dict get $body nets]] == 0} {
@@ -98,6 +126,18 @@ proc cells::describe {cell body} {
             }
             if {$net eq $leader || $net in $ports} {
                 fail "$cell: $net cannot follow $leader, because only an internal net follows another"
+            }
+        }
+    }
+    if {[dict exists $body partial]} {
+        set partial [dict get $body partial]
+        set listed [lmap {net direction supply} [dict get $body nets] {set net}]
+        if {[llength $partial] == 0} {
+            fail "$cell: partial names no net"
+        }
+        foreach net $partial {
+            if {$net ni $listed} {
+                fail "$cell: $net of partial is not a described net"
             }
         }
     }
@@ -134,4 +174,26 @@ proc cells::get {cell} {
         fail "no description of $cell (described: [lsort [dict keys $described]])"
     }
     dict get $described $cell
+}
+
+# ------------------------------------------------------------------------------
+# Pins and their rails
+# ------------------------------------------------------------------------------
+
+# The pin that a cell drives out of: the pad of an output cell, the core
+# pin of an input cell.
+proc cells::output {description} {
+    if {[dict get $description direction] eq "input"} {
+        return [dict get $description output]
+    }
+    dict get $description pad
+}
+
+# Supply of the input's swing, and that of the output's: a core pin swings
+# to vdd and a pad to vddio.
+proc cells::rails {description} {
+    if {[dict get $description direction] eq "input"} {
+        return {iovdd vdd}
+    }
+    return {vdd iovdd}
 }
