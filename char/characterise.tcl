@@ -17,9 +17,13 @@ namespace eval char {
     variable netlists     [file join $root build extracted]
     variable out          [file join $root build char]
 
-    # Table axes: input slew (ns, between the slew thresholds) and load (pF)
-    variable slews   {0.05 0.2 0.8}
-    variable loads   {5 15 50 100}
+    # Table axes by pad direction: input slew (ns, between the slew
+    # thresholds) and load (pF). The pad of an input cell sees slow board
+    # edges, and its core pin drives a few gates.
+    variable axes {
+        output {slews {0.05 0.2 0.8}     loads {5 15 50 100}}
+        input  {slews {0.1 0.4 1.5 4.0}  loads {0.002 0.005 0.015 0.05}}
+    }
 
     # Thresholds in percent of the swing
     variable lower   20
@@ -70,13 +74,33 @@ proc char::netlist {cell} {
     file join $netlists $cell.spice
 }
 
-# Input level that drives the pad low, and the one that drives it high.
-proc char::input_levels {job} {
-    set vdd [dict get $job corner vdd]
-    if {[dict get $job description sense] eq "positive_unate"} {
-        return [list 0 $vdd]
+# Slews or loads of a cell's tables.
+proc char::axis {description name} {
+    variable axes
+    set direction [dict get $description direction]
+    if {![dict exists $axes $direction $name]} {
+        fail "no $name for a cell of direction '$direction'"
     }
-    list $vdd 0
+    dict get $axes $direction $name
+}
+
+# Voltage of a supply at a corner.
+proc char::volts {corner supply} {
+    dict get $corner [expr {$supply eq "iovdd" ? "vddio" : "vdd"}]
+}
+
+# Top of the input's swing and of the output's.
+proc char::swings {description corner} {
+    lmap supply [cells::rails $description] {volts $corner $supply}
+}
+
+# Input level that drives the output low, and the one that drives it high.
+proc char::input_levels {job} {
+    set high [lindex [swings [dict get $job description] [dict get $job corner]] 0]
+    if {[dict get $job description sense] eq "positive_unate"} {
+        return [list 0 $high]
+    }
+    list $high 0
 }
 
 # ------------------------------------------------------------------------------
@@ -144,24 +168,24 @@ proc char::edge_deck {job} {
     variable points
     set description [dict get $job description]
     set input [dict get $description input]
-    set pad [dict get $description pad]
-    set vdd [dict get $job corner vdd]
+    set output [cells::output $description]
+    set high [lindex [swings $description [dict get $job corner]] 0]
     set times [timeline $description [dict get $job slew] [dict get $job load]]
     dict with times {}
     set half [expr {$ramp / 2.0}]
     set source [format "vin %s 0 pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)" $input \
-        [expr {$rise - $half}] [expr {$rise + $half}] $vdd \
-        [expr {$fall - $half}] $vdd [expr {$fall + $half}]]
+        [expr {$rise - $half}] [expr {$rise + $half}] $high \
+        [expr {$fall - $half}] $high [expr {$fall + $half}]]
     set step [expr {$window / $points}]
     return [header $job "slew [dict get $job slew] ns load [dict get $job load] pF"][join [list \
         $source \
         [instance $job] \
-        "cload $pad 0 [dict get $job load]p" \
+        "cload $output 0 [dict get $job load]p" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         [format "tran %.4e %.6e 0 %.4e" [expr {$step / 10.0}] $stop $step] \
-        "wrdata [dict get $job name].txt v($input) v($pad) i(vin) i(vvdd) i(viovdd) i(vvss) i(viovss)" \
+        "wrdata [dict get $job name].txt v($input) v($output) i(vin) i(vvdd) i(viovdd) i(vvss) i(viovss)" \
         "quit" \
         ".endc" \
         ".end" \
@@ -174,16 +198,17 @@ proc char::leakage_deck {job} {
     set description [dict get $job description]
     set input [dict get $description input]
     set lines [list "vin $input 0 0" [instance $job] ".control" "option gmin=$leak_gmin"]
-    foreach state {0 1} level [list 0 [dict get $job corner vdd]] {
+    set high [lindex [swings $description [dict get $job corner]] 0]
+    foreach state {0 1} level [list 0 $high] {
         lappend lines \
             "alter vin dc = $level" \
             "op" \
             "let leak${state}_vdd = -v(vdd) * i(vvdd)" \
             "let leak${state}_iovdd = -v(iovdd) * i(viovdd)" \
-            "let leak${state}_pad = v([dict get $description pad])" \
+            "let leak${state}_output = v([cells::output $description])" \
             "print leak${state}_vdd" \
             "print leak${state}_iovdd" \
-            "print leak${state}_pad"
+            "print leak${state}_output"
 
         # Rest level of each described net
         foreach {net direction supply} [dict get $description nets] {
@@ -221,31 +246,32 @@ proc char::followed {job} {
     list $name "[join $copy \n]\n"
 }
 
-# Output stage currents with the pad held at the rail and at half of vddio.
-# A net that follows another during an edge is joined to it, because in DC
-# the cell's own devices would pull it where they do only after the edge.
+# Output stage currents with the output held at the rail and at half of
+# its swing. A net that follows another during an edge is joined to it,
+# because in DC the cell's own devices would pull it where they do only
+# after the edge.
 proc char::drive_deck {job} {
     set description [dict get $job description]
-    set vddio [dict get $job corner vddio]
-    set half [expr {$vddio / 2.0}]
+    set swing [lindex [swings $description [dict get $job corner]] 1]
+    set half [expr {$swing / 2.0}]
     lassign [input_levels $job] low high
     set copy ""
     set subcircuit ""
     if {[dict exists $description follow]} {
         lassign [followed $job] subcircuit copy
     }
-    set lines [list "vin [dict get $description input] 0 0" "vpad [dict get $description pad] 0 $vddio" \
+    set lines [list "vin [dict get $description input] 0 0" "vout [cells::output $description] 0 $swing" \
         [instance $job $subcircuit] ".control"]
-    foreach {name input pad sign} [list \
-            sink_full   $low  $vddio -1 \
+    foreach {name input output sign} [list \
+            sink_full   $low  $swing -1 \
             sink_half   $low  $half  -1 \
             source_full $high 0      1 \
             source_half $high $half  1] {
         lappend lines \
             "alter vin dc = $input" \
-            "alter vpad dc = $pad" \
+            "alter vout dc = $output" \
             "op" \
-            "let i_$name = $sign * i(vpad)" \
+            "let i_$name = $sign * i(vout)" \
             "print i_$name"
     }
     lappend lines "quit" ".endc" ".end" ""
@@ -364,8 +390,7 @@ proc char::edge_figures {done job static} {
     variable settle
     set description [dict get $job description]
     set corner [dict get $job corner]
-    set vdd [dict get $corner vdd]
-    set vddio [dict get $corner vddio]
+    lassign [swings $description $corner] input_swing output_swing
     set times [timeline $description [dict get $job slew] [dict get $job load]]
     dict with times {}
     set guard 50e-12
@@ -374,11 +399,11 @@ proc char::edge_figures {done job static} {
         [list $first [expr {$rise - $ramp / 2.0 - $guard}]] \
         [list [measure::other $first] [expr {$fall - $ramp / 2.0 - $guard}]]]
     set setup [dict create \
-        input v([dict get $description input]) output v([dict get $description pad]) \
-        input_swing $vdd output_swing $vddio sense [dict get $description sense] \
+        input v([dict get $description input]) output v([cells::output $description]) \
+        input_swing $input_swing output_swing $output_swing sense [dict get $description sense] \
         lower $lower middle $middle upper $upper settle $settle \
-        supplies [dict create vdd [list i(vvdd) $vdd] iovdd [list i(viovdd) $vddio]] \
-        load [expr {[dict get $job load] * 1e-12}] load_supply iovdd input_source i(vin) \
+        supplies [dict create vdd [list i(vvdd) [volts $corner vdd]] iovdd [list i(viovdd) [volts $corner iovdd]]] \
+        load [expr {[dict get $job load] * 1e-12}] load_supply [lindex [cells::rails $description] 1] input_source i(vin) \
         static $static tail_share $measure::tail_share tail_span $measure::tail_span]
     if {[catch {
         measure::read_log [output $done $job log]
@@ -417,9 +442,7 @@ proc char::log_figures {done job names} {
 }
 
 # A table as a list of rows, one row per slew, one entry per load.
-proc char::table {edges key} {
-    variable slews
-    variable loads
+proc char::table {edges key slews loads} {
     set rows {}
     foreach slew $slews {
         set row {}
@@ -432,19 +455,20 @@ proc char::table {edges key} {
 }
 
 proc char::collect {cell description corner done jobs} {
-    variable slews
-    variable loads
     variable lower
     variable middle
     variable upper
     variable options
     variable leak_gmin
+    variable points
     set name [dict get $corner name]
+    set slews [axis $description slews]
+    set loads [axis $description loads]
     set results [dict create \
         cell $cell corner $name process [dict get $corner process] \
         vdd [dict get $corner vdd] vddio [dict get $corner vddio] temp [dict get $corner temp] \
         slews $slews loads $loads lower $lower middle $middle upper $upper \
-        options $options leak_gmin $leak_gmin netlist [file tail [netlist $cell]]]
+        options $options points $points leak_gmin $leak_gmin netlist [file tail [netlist $cell]]]
     set mine [lmap job $jobs {
         expr {[dict get $job cell] eq $cell && [dict get $job corner name] eq $name ? $job : [continue]}
     }]
@@ -455,15 +479,15 @@ proc char::collect {cell description corner done jobs} {
         fail "no leakage run of $cell at $name, so no edge has its static currents"
     }
     set leakage [lindex $leakage 0]
-    set names {leak0_vdd leak0_iovdd leak0_pad leak1_vdd leak1_iovdd leak1_pad}
+    set names {leak0_vdd leak0_iovdd leak0_output leak1_vdd leak1_iovdd leak1_output}
     foreach state {0 1} {
         foreach {net direction supply} [dict get $description nets] {
             lappend names [string tolower rest${state}_$net]
         }
     }
     set figures [log_figures $done $leakage $names]
-    if {[catch {measure::follows [dict get $description sense] [dict get $figures leak0_pad] \
-            [dict get $figures leak1_pad] [dict get $corner vddio]} message]} {
+    if {[catch {measure::follows [dict get $description sense] [dict get $figures leak0_output] \
+            [dict get $figures leak1_output] [lindex [swings $description $corner] 1]} message]} {
         fail "[dict get $leakage name]: $message"
     }
     dict set results leakage [dict create \
@@ -502,15 +526,18 @@ proc char::collect {cell description corner done jobs} {
         }
     }
     foreach key {width input pad direction function sense iol ioh} {
-        dict set results $key [dict get $description $key]
+        if {[dict exists $description $key]} {
+            dict set results $key [dict get $description $key]
+        }
     }
+    dict set results output [cells::output $description]
 
     # Largest tail after a window: share of its edge's energy, slew, load and edge
     dict set results largest_tail $largest
 
     foreach key {cell_rise cell_fall rise_transition fall_transition
                  rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd} {
-        dict set results $key [table $edges $key]
+        dict set results $key [table $edges $key $slews $loads]
     }
 
     # The larger charge of all runs, so the driver sees the worst load
@@ -526,13 +553,47 @@ proc char::collect {cell description corner done jobs} {
 # Command line
 # ------------------------------------------------------------------------------
 
+# Every run of the described cells at the corners, the longest edge runs
+# first so that the workers end together. An input cell has no rated pad
+# current and no DC bench of its own.
+proc char::jobs {described corners} {
+    set edges {}
+    dict for {cell description} $described {
+        set slews [axis $description slews]
+        foreach load [axis $description loads] {
+            foreach corner $corners {
+                foreach slew $slews {
+                    set index [lsearch $slews $slew]
+                    set stop [dict get [timeline $description $slew $load] stop]
+                    lappend edges [list $stop [dict create kind edge cell $cell description $description \
+                        corner $corner slew $slew load $load \
+                        name ${cell}_[dict get $corner name]_edge_s${index}_[string map {. p} $load]pf]]
+                }
+            }
+        }
+    }
+    set jobs [lmap entry [lsort -real -decreasing -index 0 $edges] {lindex $entry 1}]
+    dict for {cell description} $described {
+        set kinds {leakage drive}
+        if {[dict get $description direction] eq "output"} {
+            lappend kinds rating bench
+        }
+        foreach corner $corners {
+            foreach kind $kinds {
+                lappend jobs [dict create kind $kind cell $cell description $description \
+                    corner $corner name ${cell}_[dict get $corner name]_$kind]
+            }
+        }
+    }
+    return $jobs
+}
+
 proc char::main {argv} {
     variable limits
     variable descriptions
     variable netlists
     variable out
-    variable slews
-    variable loads
+    variable points
     set workers [cores]
     set only {}
     set cells {}
@@ -545,8 +606,12 @@ proc char::main {argv} {
             -netlists     { set netlists [file normalize $value] }
             -out          { set out [file normalize $value] }
             -corners      { set only $value }
-            default       { fail "unknown option '$option' (-cells -workers -limits -descriptions -netlists -out -corners)" }
+            -points       { set points $value }
+            default       { fail "unknown option '$option' (-cells -workers -limits -descriptions -netlists -out -corners -points)" }
         }
+    }
+    if {![string is integer -strict $points] || $points < 100} {
+        fail "-points takes a whole number of at least 100, not '$points'"
     }
     if {![info exists ::env(PDK_ROOT)]} {
         fail "PDK_ROOT is not set"
@@ -583,28 +648,7 @@ proc char::main {argv} {
         }
     }
 
-    # Jobs, slowest first so that the workers end together
-    set jobs {}
-    foreach load [lreverse $loads] {
-        dict for {cell description} $described {
-            foreach corner $corners {
-                foreach slew $slews {
-                    set index [lsearch $slews $slew]
-                    lappend jobs [dict create kind edge cell $cell description $description \
-                        corner $corner slew $slew load $load \
-                        name ${cell}_[dict get $corner name]_edge_s${index}_[string map {. p} $load]pf]
-                }
-            }
-        }
-    }
-    dict for {cell description} $described {
-        foreach corner $corners {
-            foreach kind {leakage drive rating bench} {
-                lappend jobs [dict create kind $kind cell $cell description $description \
-                    corner $corner name ${cell}_[dict get $corner name]_$kind]
-            }
-        }
-    }
+    set jobs [jobs $described $corners]
 
     file mkdir $out
     set start [clock milliseconds]
