@@ -11,10 +11,10 @@ namespace eval liberty {
     variable height 180.0
 
     # Keys that every cell of one corner must share
-    variable shared {corner process vdd vddio temp slews loads lower middle upper}
+    variable shared {corner process vdd vddio temp lower middle upper}
 
     variable needed {
-        cell width input pad direction function sense
+        cell width input pad direction function sense slews loads
         cell_rise cell_fall rise_transition fall_transition
         rise_energy_vdd rise_energy_iovdd fall_energy_vdd fall_energy_iovdd
         rise_capacitance fall_capacitance leakage
@@ -45,6 +45,32 @@ proc liberty::read_results {path} {
     foreach key [list {*}$shared {*}$needed] {
         if {![dict exists $results $key]} {
             fail "$path has no $key"
+        }
+    }
+    switch -- [dict get $results direction] {
+        output {
+            dict set results output [dict get $results pad]
+        }
+        input {
+            if {![dict exists $results output]} {
+                fail "$path has no output"
+            }
+            if {[dict get $results input] ne [dict get $results pad]} {
+                fail "$path: the input [dict get $results input] of an input cell is not its pad [dict get $results pad]"
+            }
+        }
+        default {
+            fail "$path has the direction '[dict get $results direction]'"
+        }
+    }
+    foreach key {slews loads} {
+        if {[llength [dict get $results $key]] == 0} {
+            fail "$path has no $key"
+        }
+        foreach value [dict get $results $key] {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "$path: $key holds '$value'"
+            }
         }
     }
     set rows [llength [dict get $results slews]]
@@ -123,6 +149,17 @@ proc liberty::max_transition {results} {
     round_up [tcl::mathfunc::max {*}$entries] 4
 }
 
+# The library's default applies to the core inputs, which carry no limit of
+# their own: twice the top slew of the output cells' tables, or of every
+# cell's where no output cell is given.
+proc liberty::default_max_transition {cells} {
+    set outputs [lmap results $cells {expr {[dict get $results direction] eq "output" ? $results : [continue]}}]
+    if {[llength $outputs] == 0} {
+        set outputs $cells
+    }
+    expr {2.0 * [tcl::mathfunc::max {*}[lmap results $outputs {lindex [dict get $results slews] end}]]}
+}
+
 proc liberty::round_up {value digits} {
     if {$value <= 0} {
         fail "cannot round up $value"
@@ -135,10 +172,19 @@ proc liberty::round_up {value digits} {
 # Library
 # ------------------------------------------------------------------------------
 
+# Level, supplies and voltage group of a pin, by whether it is the pad.
+proc liberty::side {results pin} {
+    if {$pin eq [dict get $results pad]} {
+        return {pad iovdd iovss}
+    }
+    return {core vdd vss}
+}
+
 proc liberty::cell {results delay_template energy_template} {
     variable height
     set cell [dict get $results cell]
     set input [dict get $results input]
+    set output [dict get $results output]
     set pad [dict get $results pad]
 
     # Leakage in pW per state and supply
@@ -178,23 +224,42 @@ proc liberty::cell {results delay_template energy_template} {
             "      value : [number $watts] ;" \
             "    \}"
     }
+
+    # Input pin; a pad input takes slews up to the top of its tables
+    lassign [side $results $input] level power ground
     lappend lines \
         "" \
         "    pin ($input) \{" \
-        "      direction : input ;" \
-        "      related_power_pin : vdd ;" \
-        "      related_ground_pin : vss ;" \
+        "      direction : input ;"
+    if {$input eq $pad} {
+        lappend lines "      is_pad : true ;"
+    }
+    lappend lines \
+        "      input_voltage : $level ;" \
+        "      related_power_pin : $power ;" \
+        "      related_ground_pin : $ground ;" \
         "      capacitance : [number [expr {[capacitance $results] * 1e12}]] ;" \
         "      rise_capacitance : [number [expr {[dict get $results rise_capacitance] * 1e12}]] ;" \
-        "      fall_capacitance : [number [expr {[dict get $results fall_capacitance] * 1e12}]] ;" \
-        "    \}" \
+        "      fall_capacitance : [number [expr {[dict get $results fall_capacitance] * 1e12}]] ;"
+    if {$input eq $pad} {
+        lappend lines "      max_transition : [number [lindex [dict get $results slews] end]] ;"
+    }
+    lappend lines "    \}"
+
+    # Output pin with its arc and energies
+    lassign [side $results $output] level power ground
+    lappend lines \
         "" \
-        "    pin ($pad) \{" \
-        "      direction : [dict get $results direction] ;" \
-        "      is_pad : true ;" \
+        "    pin ($output) \{" \
+        "      direction : output ;"
+    if {$output eq $pad} {
+        lappend lines "      is_pad : true ;"
+    }
+    lappend lines \
+        "      output_voltage : $level ;" \
         "      function : \"[dict get $results function]\" ;" \
-        "      related_power_pin : iovdd ;" \
-        "      related_ground_pin : iovss ;" \
+        "      related_power_pin : $power ;" \
+        "      related_ground_pin : $ground ;" \
         "      max_capacitance : [number [lindex [dict get $results loads] end]] ;" \
         "      max_transition : [number [expr {[max_transition $results] * 1e9}]] ;" \
         "      timing () \{" \
@@ -221,6 +286,30 @@ proc liberty::cell {results delay_template energy_template} {
     return [join $lines \n]
 }
 
+# Table templates of the cells, one pair for each set of axes, as
+# {axes {delay energy} ...}. Axes of one shape but other values take a
+# number, in the order of the cell names.
+proc liberty::templates {cells} {
+    set found [dict create]
+    set names {}
+    foreach results [lsort -command {apply {{a b} {string compare [dict get $a cell] [dict get $b cell]}}} $cells] {
+        set axes [list [dict get $results slews] [dict get $results loads]]
+        if {[dict exists $found $axes]} {
+            continue
+        }
+        set shape [llength [lindex $axes 0]]x[llength [lindex $axes 1]]
+        set suffix ""
+        set count 1
+        while {"delay_$shape$suffix" in $names} {
+            incr count
+            set suffix _$count
+        }
+        lappend names delay_$shape$suffix
+        dict set found $axes [list delay_$shape$suffix energy_$shape$suffix]
+    }
+    return $found
+}
+
 # One library of every cell of a corner; the cells must share the corner
 # and the table axes.
 proc liberty::library {cells} {
@@ -240,6 +329,7 @@ proc liberty::library {cells} {
     if {[llength [lsort -unique $names]] != [llength $names]} {
         fail "a cell is given twice among $names"
     }
+    set templates [templates $cells]
     set corner [dict get $results corner]
     set vdd [dict get $results vdd]
     set vddio [dict get $results vddio]
@@ -247,12 +337,6 @@ proc liberty::library {cells} {
     set condition [format "%s_%sV_%sV_%sC" $corner \
         [string map {. p} [format %.2f $vdd]] [string map {. p} [format %.2f $vddio]] \
         [string map {- m} [number $temp]]]
-    set rows [llength [dict get $results slews]]
-    set columns [llength [dict get $results loads]]
-    set delay_template delay_${rows}x${columns}
-    set energy_template energy_${rows}x${columns}
-    set slews [index [dict get $results slews] 1]
-    set loads [index [dict get $results loads] 1]
     set lower [dict get $results lower]
     set middle [dict get $results middle]
     set upper [dict get $results upper]
@@ -266,11 +350,12 @@ proc liberty::library {cells} {
         "   on the netlists of signoff extract in build/extracted/. Do not edit." \
         "" \
         "   Corner $corner: process [dict get $results process], vdd [number $vdd] V, vddio [number $vddio] V, [number $temp] C." \
-        "   Input edges are straight ramps. Delays run from $middle % of the input swing" \
-        "   to $middle % of the output swing. Slews run between $lower % and $upper %." \
-        "   Energies are from all supplies, less the static power of the new state," \
-        "   and rise_power is less the charge that iovdd gives the load in the edge's" \
-        "   window, at vddio." \
+        "   Input edges are straight ramps. A pad swings 0 V to vddio and a core pin" \
+        "   0 V to vdd, and every threshold is a share of its own pin's swing. Delays" \
+        "   run from $middle % of the input swing to $middle % of the output swing. Slews" \
+        "   run between $lower % and $upper %. Energies are from all supplies, less the" \
+        "   static power of the new state, and rise_power is less the charge that the" \
+        "   output's supply gives the load in the edge's window, at its voltage." \
         "*/" \
         "" \
         "library (skidpad_$corner) \{" \
@@ -301,7 +386,7 @@ proc liberty::library {cells} {
         "  default_input_pin_cap : 0 ;" \
         "  default_output_pin_cap : 0 ;" \
         "  default_leakage_power_density : 0 ;" \
-        "  default_max_transition : [number [expr {2.0 * [lindex [dict get $results slews] end]}]] ;" \
+        "  default_max_transition : [number [default_max_transition $cells]] ;" \
         "" \
         "  nom_process : 1 ;" \
         "  nom_voltage : [number $vdd] ;" \
@@ -317,21 +402,41 @@ proc liberty::library {cells} {
         "  voltage_map (vss, 0) ;" \
         "  voltage_map (iovdd, [number $vddio]) ;" \
         "  voltage_map (iovss, 0) ;" \
-        "" \
-        "  lu_table_template ($delay_template) \{" \
-        "    variable_1 : input_net_transition ;" \
-        "    variable_2 : total_output_net_capacitance ;" \
-        "    index_1 (\"$slews\") ;" \
-        "    index_2 (\"$loads\") ;" \
-        "  \}" \
-        "  power_lut_template ($energy_template) \{" \
-        "    variable_1 : input_transition_time ;" \
-        "    variable_2 : total_output_net_capacitance ;" \
-        "    index_1 (\"$slews\") ;" \
-        "    index_2 (\"$loads\") ;" \
-        "  \}"
+        ""
+    foreach {kind level top} [list input core $vdd input pad $vddio output core $vdd output pad $vddio] {
+        set letter [string index $kind 0]
+        lappend lines \
+            "  ${kind}_voltage ($level) \{" \
+            "    v${letter}l : 0 ;" \
+            "    v${letter}h : [number $top] ;" \
+            "    v${letter}min : 0 ;" \
+            "    v${letter}max : [number $top] ;" \
+            "  \}"
+    }
+    dict for {axes pair} $templates {
+        lassign $axes slews loads
+        lassign $pair delay_template energy_template
+        set slews [index $slews 1]
+        set loads [index $loads 1]
+        lappend lines \
+            "" \
+            "  lu_table_template ($delay_template) \{" \
+            "    variable_1 : input_net_transition ;" \
+            "    variable_2 : total_output_net_capacitance ;" \
+            "    index_1 (\"$slews\") ;" \
+            "    index_2 (\"$loads\") ;" \
+            "  \}" \
+            "  power_lut_template ($energy_template) \{" \
+            "    variable_1 : input_transition_time ;" \
+            "    variable_2 : total_output_net_capacitance ;" \
+            "    index_1 (\"$slews\") ;" \
+            "    index_2 (\"$loads\") ;" \
+            "  \}"
+    }
     foreach name [lsort $names] {
-        lappend lines "" [cell [lindex $cells [lsearch -exact $names $name]] $delay_template $energy_template]
+        set results [lindex $cells [lsearch -exact $names $name]]
+        lassign [dict get $templates [list [dict get $results slews] [dict get $results loads]]] delay_template energy_template
+        lappend lines "" [cell $results $delay_template $energy_template]
     }
     lappend lines "\}" ""
     return [join $lines \n]

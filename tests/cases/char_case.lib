@@ -5,11 +5,12 @@
    tests/cases/char_case.results and tests/cases/char_half.results.
 
    Corner case: process tt, vdd 1.2 V, vddio 3.3 V, 25 C.
-   Input edges are straight ramps. Delays run from 50 % of the input swing
-   to 50 % of the output swing. Slews run between 20 % and 80 %.
-   Energies are from all supplies, less the static power of the new state,
-   and rise_power is less the charge that iovdd gives the load in the edge's
-   window, at vddio.
+   Input edges are straight ramps. A pad swings 0 V to vddio and a core pin
+   0 V to vdd, and every threshold is a share of its own pin's swing. Delays
+   run from 50 % of the input swing to 50 % of the output swing. Slews
+   run between 20 % and 80 %. Energies are from all supplies, less the
+   static power of the new state, and rise_power is less the charge that the
+   output's supply gives the load in the edge's window, at its voltage.
 */
 
 library (skidpad_case) {
@@ -56,6 +57,31 @@ library (skidpad_case) {
   voltage_map (vss, 0) ;
   voltage_map (iovdd, 3.3) ;
   voltage_map (iovss, 0) ;
+
+  input_voltage (core) {
+    vil : 0 ;
+    vih : 1.2 ;
+    vimin : 0 ;
+    vimax : 1.2 ;
+  }
+  input_voltage (pad) {
+    vil : 0 ;
+    vih : 3.3 ;
+    vimin : 0 ;
+    vimax : 3.3 ;
+  }
+  output_voltage (core) {
+    vol : 0 ;
+    voh : 1.2 ;
+    vomin : 0 ;
+    vomax : 1.2 ;
+  }
+  output_voltage (pad) {
+    vol : 0 ;
+    voh : 3.3 ;
+    vomin : 0 ;
+    vomax : 3.3 ;
+  }
 
   lu_table_template (delay_3x4) {
     variable_1 : input_net_transition ;
@@ -117,6 +143,7 @@ library (skidpad_case) {
 
     pin (c2p) {
       direction : input ;
+      input_voltage : core ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
       capacitance : 0.023 ;
@@ -127,6 +154,7 @@ library (skidpad_case) {
     pin (pad) {
       direction : output ;
       is_pad : true ;
+      output_voltage : pad ;
       function : "c2p" ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
@@ -251,6 +279,7 @@ library (skidpad_case) {
 
     pin (c2p) {
       direction : input ;
+      input_voltage : core ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
       capacitance : 0.023 ;
@@ -261,6 +290,7 @@ library (skidpad_case) {
     pin (pad) {
       direction : output ;
       is_pad : true ;
+      output_voltage : pad ;
       function : "c2p" ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
