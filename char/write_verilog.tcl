@@ -13,8 +13,9 @@ namespace eval verilog {
     variable supplies {iovdd iovss vdd vss}
 
     # Each specify delay is the table entry at the middle slew of the table
-    # and 15 pF, a board trace with one input on it.
-    variable load_pf  15
+    # and a load (pF) by the output pin: 15 pF on a pad, a board trace with
+    # one input on it, and 15 fF on a core pin, a few gates and their wire.
+    variable loads {pad 15 core 0.015}
 }
 
 proc verilog::fail {message} {
@@ -28,7 +29,7 @@ proc verilog::number {value} {
 # The module of one cell, with its delays and where they were read.
 proc verilog::module {library cell} {
     variable supplies
-    variable load_pf
+    variable loads
     set name [lindex [dict get $cell names] 0]
     set ports {}
     set declarations {}
@@ -55,6 +56,8 @@ proc verilog::module {library cell} {
             fail "$name pin $pin_name has the function '$function', which only a buffer model may copy"
         }
         lappend assigns "    assign $pin_name = $function;"
+        set is_pad [expr {[dict exists $pin attributes is_pad] && [lib::attribute $pin is_pad] eq "true"}]
+        set load_pf [dict get $loads [expr {$is_pad ? "pad" : "core"}]]
         foreach timing [lib::children $pin timing] {
             set related [lib::attribute $timing related_pin]
             if {[lib::attribute $timing timing_sense] ne "positive_unate"} {
