@@ -64,8 +64,10 @@ namespace eval hand {
     variable thermal    0.02585
     variable intrinsic  1e16
 
-    # Bounds, each tight enough to fail a figure off by a factor of 2
-    variable slope_tolerance    0.10
+    # Bounds, each tight enough to fail a figure off by a factor of 2. The
+    # core output of an input cell drives its load while its own gate still
+    # moves, so its load part lies above the full-drive estimate.
+    variable slope_bounds       {output {0.9 1.1} input {1.0 1.5}}
     variable switching_bounds   {1.0 2.0}
     variable rating_tolerance   0.02
     variable energy_factor      1.4
@@ -75,8 +77,6 @@ namespace eval hand {
     # it was driven to, the settling band of the characterisation
     variable held_share 0.005
 
-    variable light_pf 50
-    variable heavy_pf 100
     variable supplies {vdd vdd iovdd vddio}
     variable grounds  {vss iovss}
 }
@@ -224,7 +224,9 @@ proc hand::wiring_capacitance {capacitors nets} {
 # that rises is charged from its supply and one that falls is discharged
 # into a ground. A net that rests within the held share of its driven rail
 # stays held by its driver, so the charge that relaxing nets couple onto
-# it goes to that rail whatever the sign of its leakage offset.
+# it goes to that rail whatever the sign of its leakage offset. A net of
+# the description's partial key is driven straight to its next rest level
+# and held there, because its driver stops a threshold short of the rail.
 proc hand::motion {description levels rest edge} {
     variable supplies
     variable grounds
@@ -244,10 +246,10 @@ proc hand::motion {description levels rest edge} {
         dict set relax $net [list 0.0 0.0 "" 0.0]
     }
     set input [dict get $description input]
-    set vdd [dict get $levels vdd]
-    set driven [expr {$rising ? $vdd : 0.0}]
-    dict set drive $input [list [expr {$vdd - $driven}] $driven "" $vdd]
-    dict set relax $input [list $driven $driven "" $vdd]
+    set high [dict get $levels [lindex [cells::rails $description] 0]]
+    set driven [expr {$rising ? $high : 0.0}]
+    dict set drive $input [list [expr {$high - $driven}] $driven "" $high]
+    dict set relax $input [list $driven $driven "" $high]
     foreach {net direction supply} [dict get $description nets] {
         set rail [dict get $levels $supply]
         set up [expr {($direction eq "rise") == $rising}]
@@ -255,6 +257,9 @@ proc hand::motion {description levels rest edge} {
         set holder [expr {$up ? $supply : ""}]
         set start [rest_level $rest $before $net]
         set end [rest_level $rest $after $net]
+        if {[dict exists $description partial] && $net in [dict get $description partial]} {
+            set driven $end
+        }
         if {abs($end - $driven) <= $held_share * $rail} {
             set source $holder
         } else {
@@ -279,16 +284,35 @@ proc hand::rest_level {rest state net} {
     return $level
 }
 
-# Channel and depletion charge per unit of gate capacitance (V) of a device
-# whose gate sits at a level between 0 and the rail of its net. The source
-# is taken on the rail at which the device is off.
-proc hand::inversion {model level rail} {
+# Overdrive (V) at flat band, below which the gate draws accumulation
+# charge from the body with its whole Cox: the threshold less the surface
+# potential and the depletion charge at strong inversion.
+proc hand::flat_band {model} {
+    variable doping
+    variable epsilon_si
+    variable charge
+    variable thermal
+    variable intrinsic
+    variable threshold
+    set density [model_value $doping $model doping]
+    set potential [expr {2.0 * $thermal * log($density / $intrinsic)}]
+    set depletion [expr {sqrt(2.0 * $epsilon_si * $charge * $density * $potential)}]
+    expr {[model_value $threshold $model threshold] - $potential - $depletion / [cox $model]}
+}
+
+# Channel and body charge per unit of gate capacitance (V) of a device
+# whose gate sits at a level between 0 and the rail of its net. An NMOS
+# source is taken at 0 V, and a PMOS source at top: the rail, at which the
+# device is off, or the supply of its well where that lies lower, as for
+# an HV PMOS on vdd whose gate swings to vddio. The body charge is the
+# depletion share below threshold, and goes negative in accumulation.
+proc hand::inversion {model level top} {
     variable polarity
     variable threshold
-    set overdrive [expr {[model_value $polarity $model polarity] > 0 ? $level : $rail - $level}]
+    set overdrive [expr {[model_value $polarity $model polarity] > 0 ? $level : $top - $level}]
     set limit [model_value $threshold $model threshold]
     list [expr {max($overdrive - $limit, 0.0)}] \
-         [expr {min(max($overdrive, 0.0), $limit) * [depletion_share $model]}]
+         [expr {min(max($overdrive, 0.0), $limit) * [depletion_share $model] + min($overdrive - [flat_band $model], 0.0)}]
 }
 
 # Energy (J) that each supply delivers on one output edge, without the load,
@@ -297,8 +321,8 @@ proc hand::inversion {model level rail} {
 # change of its voltage across, and the net's source delivers it at its
 # voltage. The gate charge above threshold is channel charge and passes
 # half through the source and half through the drain; below threshold the
-# gate keeps its depletion share of Cox, against the body. Overlap
-# capacitance and crowbar current are left out.
+# gate keeps its depletion share of Cox against the body, and past flat
+# band the whole Cox. Overlap capacitance and crowbar current are left out.
 proc hand::edge_energy {devices capacitors description levels rest edge} {
     variable polarity
     variable junction
@@ -354,8 +378,12 @@ proc hand::edge_energy {devices capacitors description levels rest edge} {
             set model [dict get $device model]
             set oxide [expr {[dict get $device w] * [dict get $device l] * [cox $model]}]
             set sign [model_value $polarity $model polarity]
-            lassign [inversion $model $from $rail] channel_from depletion_from
-            lassign [inversion $model $to $rail] channel_to depletion_to
+            set top $rail
+            if {$sign < 0 && [dict exists $levels [dict get $device body]]} {
+                set top [expr {min($rail, [dict get $levels [dict get $device body]])}]
+            }
+            lassign [inversion $model $from $top] channel_from depletion_from
+            lassign [inversion $model $to $top] channel_to depletion_to
             set channel [expr {$oxide * ($channel_to - $channel_from)}]
             set depletion [expr {$oxide * ($depletion_to - $depletion_from)}]
             deliver $phase $levels $gate [expr {$sign * ($channel + $depletion)}] "gates on $gate$label"
@@ -404,13 +432,22 @@ proc hand::read_results {path} {
     set handle [open $path]
     set results [string trim [read $handle]]
     close $handle
-    foreach key {cell corner vdd vddio drive bench rating rest} {
+    foreach key {cell corner vdd vddio direction drive rest} {
         if {[catch {dict exists $results $key} found] || !$found} {
             fail "$path has no $key"
         }
     }
-    foreach key {vol voh} {
-        foreach group {bench rating} {
+    if {[dict get $results direction] ni {output input}} {
+        fail "$path has the direction '[dict get $results direction]'"
+    }
+    if {[dict get $results direction] eq "input"} {
+        return $results
+    }
+    foreach group {bench rating} {
+        if {![dict exists $results $group]} {
+            fail "$path has no $group"
+        }
+        foreach key {vol voh} {
             if {![dict exists $results $group $key]} {
                 fail "$path has no $key in $group"
             }
@@ -428,14 +465,32 @@ proc hand::delay_entry {library cell pad kind slew load} {
     lib::entry [lib::table $library [lib::child $timing $kind]] $slew $load
 }
 
-# Energy (pJ) of one supply on one edge, from its internal_power group.
-proc hand::energy_entry {library cell pad supply kind slew load} {
+# Energy table (pJ) of one supply on one edge, from its internal_power group.
+proc hand::energy_table {library cell pad supply kind} {
     foreach group [lib::children [pin $library $cell $pad] internal_power] {
         if {[lib::attribute $group related_pg_pin] eq $supply} {
-            return [lib::entry [lib::table $library [lib::child $group $kind]] $slew $load]
+            return [lib::table $library [lib::child $group $kind]]
         }
     }
     fail "$cell pin $pad has no internal_power of $supply"
+}
+
+proc hand::energy_entry {library cell pad supply kind slew load} {
+    lib::entry [energy_table $library $cell $pad $supply $kind] $slew $load
+}
+
+# Energy (pJ) at zero input slew and one load, extrapolated through the
+# two smallest slews of the table. This takes off the crowbar current of
+# a first stage that the input itself switches, which grows with the slew.
+proc hand::zero_slew {table load} {
+    set slews [lindex $table 0]
+    if {[llength $slews] < 2} {
+        fail "a table of one slew cannot be taken to zero slew"
+    }
+    lassign $slews first second
+    set near [lib::entry $table $first $load]
+    set far [lib::entry $table $second $load]
+    expr {$near - $first * ($far - $near) / ($second - $first)}
 }
 
 # ------------------------------------------------------------------------------
@@ -449,58 +504,75 @@ proc hand::row {name figure estimate low high} {
 
 # Rows {name figure estimate ratio ok low high} of one cell at one corner.
 proc hand::cell {library cell description results devices capacitors} {
-    variable light_pf
-    variable heavy_pf
-    variable slope_tolerance
+    variable slope_bounds
     variable switching_bounds
     variable rating_tolerance
     variable energy_factor
     variable capacitance_factor
-    set pad [dict get $description pad]
+    set direction [dict get $description direction]
+    set output [cells::output $description]
     set input [dict get $description input]
     set vddio [dict get $results vddio]
     set levels [dict create vdd [dict get $results vdd] iovdd $vddio]
-    set table [lib::table $library [lib::child [lib::child [pin $library $cell $pad] timing] cell_fall]]
-    set slew [lindex $table 0 0]
-    set load [lindex $table 1 0]
+    set swing [dict get $levels [lindex [cells::rails $description] 1]]
+    set table [lib::table $library [lib::child [lib::child [pin $library $cell $output] timing] cell_fall]]
+    lassign $table slews loads
+    set slew [lindex $slews 0]
+    set load [lindex $loads 0]
+    if {[llength $loads] < 2} {
+        fail "$cell has one load, so no load part of its delay"
+    }
+    lassign [lrange $loads end-1 end] light heavy
     set drive [dict get $results drive]
     set rows {}
 
-    # Load part of each delay, 50 to 100 pF
-    set step [expr {($heavy_pf - $light_pf) * 1e-12}]
-    set low [expr {1.0 - $slope_tolerance}]
-    set high [expr {1.0 + $slope_tolerance}]
+    # Load part of each delay, between the two heaviest loads
+    set step [expr {($heavy - $light) * 1e-12}]
+    lassign [dict get $slope_bounds $direction] low high
     foreach edge {fall rise} currents {{i_sink_full i_sink_half} {i_source_full i_source_half}} {
-        set figure [expr {[delay_entry $library $cell $pad cell_$edge $slew $heavy_pf] - [delay_entry $library $cell $pad cell_$edge $slew $light_pf]}]
-        set estimate [expr {[slope $vddio [dict get $drive [lindex $currents 0]] [dict get $drive [lindex $currents 1]]] * $step * 1e9}]
-        lappend rows [row "cell_$edge 100 pF less 50 pF (ns)" $figure $estimate $low $high]
+        set figure [expr {[delay_entry $library $cell $output cell_$edge $slew $heavy] - [delay_entry $library $cell $output cell_$edge $slew $light]}]
+        set estimate [expr {[slope $swing [dict get $drive [lindex $currents 0]] [dict get $drive [lindex $currents 1]]] * $step * 1e9}]
+        lappend rows [row "cell_$edge [format %g $heavy] pF less [format %g $light] pF (ns)" $figure $estimate $low $high]
     }
 
-    # Whole delay into the heavy load over ln 2 R_eq C, with the switching
-    # resistance R_eq = 3/4 vddio / I of the stage 2 device at full voltage
-    lassign $switching_bounds low high
-    foreach edge {fall rise} current {i_sink_full i_source_full} {
-        set resistance [expr {0.75 * $vddio / [dict get $drive $current]}]
-        set figure [delay_entry $library $cell $pad cell_$edge $slew $heavy_pf]
-        set estimate [expr {log(2.0) * $resistance * $heavy_pf * 1e-3}]
-        lappend rows [row "cell_$edge 100 pF over ln2 R_eq C (ns)" $figure $estimate $low $high]
+    if {$direction eq "output"} {
+        # Whole delay into the heavy load over ln 2 R_eq C, with the switching
+        # resistance R_eq = 3/4 vddio / I of the stage 2 device at full voltage
+        lassign $switching_bounds low high
+        foreach edge {fall rise} current {i_sink_full i_source_full} {
+            set resistance [expr {0.75 * $vddio / [dict get $drive $current]}]
+            set figure [delay_entry $library $cell $output cell_$edge $slew $heavy]
+            set estimate [expr {log(2.0) * $resistance * $heavy * 1e-3}]
+            lappend rows [row "cell_$edge [format %g $heavy] pF over ln2 R_eq C (ns)" $figure $estimate $low $high]
+        }
+
+        # Pad levels of the DC bench against those at the rated currents
+        set low [expr {1.0 - $rating_tolerance}]
+        set high [expr {1.0 + $rating_tolerance}]
+        lappend rows [row "VOL at IOL [format %g [expr {[dict get $description iol] * 1e3}]] mA (V)" \
+            [dict get $results bench vol] [dict get $results rating vol] $low $high]
+        lappend rows [row "vddio less VOH at IOH [format %g [expr {[dict get $description ioh] * 1e3}]] mA (V)" \
+            [expr {$vddio - [dict get $results bench voh]}] [expr {$vddio - [dict get $results rating voh]}] $low $high]
     }
 
-    # Pad levels of the DC bench against those at the rated currents
-    set low [expr {1.0 - $rating_tolerance}]
-    set high [expr {1.0 + $rating_tolerance}]
-    lappend rows [row "VOL at IOL [format %g [expr {[dict get $description iol] * 1e3}]] mA (V)" \
-        [dict get $results bench vol] [dict get $results rating vol] $low $high]
-    lappend rows [row "vddio less VOH at IOH [format %g [expr {[dict get $description ioh] * 1e3}]] mA (V)" \
-        [expr {$vddio - [dict get $results bench voh]}] [expr {$vddio - [dict get $results rating voh]}] $low $high]
-
-    # Energy of each supply on each edge
+    # Energy of each supply on each edge, at zero slew for an input cell
     set low [expr {1.0 / $energy_factor}]
+    set skipped [dict keys [unestimated $description]]
     foreach edge {rise fall} {
         set estimate [lindex [edge_energy $devices $capacitors $description $levels [dict get $results rest] $edge] 0]
         foreach supply {iovdd vdd} {
-            set figure [energy_entry $library $cell $pad $supply ${edge}_power $slew $load]
-            lappend rows [row "$edge energy of $supply (pJ)" $figure [expr {[dict get $estimate $supply] * 1e12}] $low $energy_factor]
+            set name "$edge energy of $supply"
+            if {$name in $skipped} {
+                continue
+            }
+            set energies [energy_table $library $cell $output $supply ${edge}_power]
+            if {$direction eq "input"} {
+                set figure [zero_slew $energies $load]
+                append name " at zero slew"
+            } else {
+                set figure [lib::entry $energies $slew $load]
+            }
+            lappend rows [row "$name (pJ)" $figure [expr {[dict get $estimate $supply] * 1e12}] $low $energy_factor]
         }
     }
 
@@ -510,6 +582,19 @@ proc hand::cell {library cell description results devices capacitors} {
     set low [expr {1.0 / $capacitance_factor}]
     lappend rows [row "$input capacitance (pF)" $figure $estimate $low $capacitance_factor]
     return $rows
+}
+
+# Figures of a cell that no row estimates, with the reason for each. On
+# the rising pad of an input cell, iovdd takes back the channel charge of
+# the first stage PMOS and charges the junctions of its internal nodes,
+# parts of like size, and the crowbar current of the first stage exceeds
+# their difference at every slew of the tables.
+proc hand::unestimated {description} {
+    if {[dict get $description direction] ne "input"} {
+        return {}
+    }
+    dict create "rise energy of iovdd" \
+        "its parts nearly cancel, and the crowbar current of the first stage exceeds their sum"
 }
 
 # ------------------------------------------------------------------------------
@@ -588,6 +673,9 @@ proc hand::main {argv} {
                 if {!$ok} {
                     incr missed
                 }
+            }
+            dict for {name reason} [unestimated $description] {
+                puts [format "NOTE %-3s %-17s %s is not estimated, because %s" $corner $cell $name $reason]
             }
             if {$show_parts} {
                 print_parts $cell $corner $devices $capacitors $description \
