@@ -69,3 +69,29 @@ describe skidpad_out_comp [like skidpad_out_16ma \
         sense  fall iovdd
         pad    rise iovdd
     }]
+
+# ------------------------------------------------------------------------------
+# Input receiver
+# ------------------------------------------------------------------------------
+
+# MP_FEED takes foot_p down only to a threshold above vss, and MN_FEED
+# takes foot_n up only to a threshold below iovdd, so both are partial.
+describe skidpad_in {
+    ports     {iovdd iovss p2c pad vdd vss}
+    width     80.0
+    input     pad
+    output    p2c
+    pad       pad
+    direction input
+    function  pad
+    sense     positive_unate
+    nets {
+        stage1 fall iovdd
+        foot_p fall iovdd
+        foot_n fall iovdd
+        stage2 rise vdd
+        stage3 fall vdd
+        p2c    rise vdd
+    }
+    partial {foot_p foot_n}
+}
