@@ -25,3 +25,23 @@ describe char_case {
 describe char_half [like char_case \
     iol 8e-3 \
     ioh 8e-3]
+
+describe char_in {
+    ports     {iovdd iovss p2c pad vdd vss}
+    width     80.0
+    input     pad
+    output    p2c
+    pad       pad
+    direction input
+    function  pad
+    sense     positive_unate
+    nets {
+        stage1 fall iovdd
+        foot_p fall iovdd
+        foot_n fall iovdd
+        stage2 rise vdd
+        stage3 fall vdd
+        p2c    rise vdd
+    }
+    partial {foot_p foot_n}
+}
