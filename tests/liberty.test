@@ -230,4 +230,109 @@ test read-8 {a table off its grid fails} -body {
     fails {lib::entry [lib::table $library [lib::child $timing cell_fall]] 0.1 50} {*no grid point*}
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Input cells
+# ------------------------------------------------------------------------------
+
+test input-1 {the receiver's pad is an input with its capacitance and slew limit, its core pin the output} -body {
+    lassign [write_case input in [case_results char_in]] code message
+    set library [case_library input]
+    set pad [pin_of $library char_in pad]
+    set core [pin_of $library char_in p2c]
+    set timing [lib::child $core timing]
+    list $code \
+        [lmap name {direction is_pad input_voltage related_power_pin related_ground_pin capacitance fall_capacitance max_transition} {
+            lib::attribute $pad $name}] \
+        [lmap name {direction output_voltage function related_power_pin related_ground_pin max_capacitance max_transition} {
+            lib::attribute $core $name}] \
+        [dict exists $core attributes is_pad] \
+        [lib::attribute $timing related_pin] [lib::attribute $timing timing_sense] \
+        [lib::entry [lib::table $library [lib::child $timing cell_fall]] 1.5 0.015] \
+        [lib::attribute [lib::child $library cell char_in] cell_leakage_power]
+} -result {0 {input true pad iovdd iovss 0.05136 0.05103 4} {output core pad vdd vss 0.05 0.05364} 0 pad positive_unate 0.9436 405.619}
+
+test input-2 {the input cell's energies are on its core pin, from the pad, for each supply} -body {
+    write_case energies in [case_results char_in]
+    set core [pin_of [case_library energies] char_in p2c]
+    set library [case_library energies]
+    lmap group [lib::children $core internal_power] {
+        list [lib::attribute $group related_pin] [lib::attribute $group related_pg_pin] \
+            [lib::entry [lib::table $library [lib::child $group rise_power]] 0.1 0.002]
+    }
+} -result {{pad iovdd 0.05373} {pad vdd 0.07034}}
+
+test input-3 {an output and an input cell share a library with a template pair each} -body {
+    write_case mixed_directions full [case_results char_case] in [case_results char_in]
+    set library [case_library mixed_directions]
+    set templates [lmap group [lib::children $library lu_table_template] {lindex [dict get $group names] 0}]
+    list $templates \
+        [lindex [dict get [lib::child [lib::child [pin_of $library char_in p2c] timing] cell_rise] names] 0] \
+        [lindex [dict get [lib::child [lib::child [pin_of $library char_case pad] timing] cell_rise] names] 0] \
+        [lib::attribute $library default_max_transition] \
+        [lmap group [lib::children $library input_voltage] {lindex [dict get $group names] 0}] \
+        [lib::attribute [pin_of $library char_case c2p] input_voltage] \
+        [lib::attribute [pin_of $library char_case pad] output_voltage]
+} -result {{delay_3x4 delay_4x4} delay_4x4 delay_3x4 1.6 {core pad} core pad}
+
+# char_in and a copy named char_aa whose loads differ: the name that sorts
+# first takes the plain template name, in whichever order they are given
+test input-4 {axes of one shape but other values are numbered by cell name, in either order} -body {
+    set other [case_results char_in]
+    dict set other cell char_aa
+    dict set other loads {0.002 0.005 0.02 0.05}
+    set results {}
+    foreach {folder first second} [list order_one [case_results char_in] $other order_two $other [case_results char_in]] {
+        write_case $folder one $first two $second
+        set library [case_library $folder]
+        foreach cell {char_aa char_in} {
+            lappend results [lindex [dict get [lib::child [lib::child [pin_of $library $cell p2c] timing] cell_fall] names] 0]
+        }
+        lappend results [lib::numbers [lindex [lib::attribute [lib::child $library lu_table_template delay_4x4_2] index_2] 0]]
+    }
+    set results
+} -result {delay_4x4 delay_4x4_2 {0.002 0.005 0.015 0.05} delay_4x4 delay_4x4_2 {0.002 0.005 0.015 0.05}}
+
+test input-5 {default_max_transition is twice the output cells' top slew, or the input cells' without them} -body {
+    set alone [liberty::default_max_transition [list [case_results char_in]]]
+    set both [liberty::default_max_transition [list [case_results char_in] [case_results char_case]]]
+    set reversed [liberty::default_max_transition [list [case_results char_case] [case_results char_in]]]
+    list $alone $both $reversed
+} -result {8.0 1.6 1.6}
+
+# The slowest p2c entry is 53.64 ps in rise_transition; 60 ps placed in
+# one table, then in the other
+test input-6 {the core output's max_transition is its slowest entry, from the rise or the fall table} -body {
+    set results {}
+    foreach key {rise_transition fall_transition} {
+        set changed [case_results char_in]
+        set table [dict get $changed $key]
+        lset table 2 1 60e-12
+        dict set changed $key $table
+        write_case slow_$key in $changed
+        lappend results [lib::attribute [pin_of [case_library slow_$key] char_in p2c] max_transition]
+    }
+    set results
+} -result {0.06 0.06}
+
+test input-7 {input results without output, with the input off the pad, or with a garbled direction or axis fail} -body {
+    set results {}
+    foreach {name change pattern} {
+        nooutput  {remove output}          {*has no output*}
+        offpad    {input p2c}              {*input p2c of an input cell is not its pad pad*}
+        direction {direction inout}        {*has the direction 'inout'*}
+        slews     {slews {0.1 fast 1.5 4}} {*slews holds 'fast'*}
+        loads     {loads {}}               {*has no loads*}
+    } {
+        set changed [case_results char_in]
+        if {[lindex $change 0] eq "remove"} {
+            set changed [dict remove $changed [lindex $change 1]]
+        } else {
+            dict set changed {*}$change
+        }
+        lassign [write_case broken_$name in $changed] code message
+        lappend results $name $code [string match $pattern $message]
+    }
+    set results
+} -result {nooutput 1 1 offpad 1 1 direction 1 1 slews 1 1 loads 1 1}
+
 cleanupTests
