@@ -66,4 +66,49 @@ test verilog-5 {a missing Liberty fails} -body {
     list $code [string match {*missing*} $message]
 } -result {1 1}
 
+# ------------------------------------------------------------------------------
+# Input cells
+# ------------------------------------------------------------------------------
+
+# Library of the input case, from its results with some keys changed
+proc input_library {name {changes {}}} {
+    global root cases work
+    set handle [open [file join $cases char_in.results]]
+    set results [string trim [read $handle]]
+    close $handle
+    foreach {key value} $changes {
+        dict set results $key $value
+    }
+    set path [file join $work $name.results]
+    set handle [open $path w]
+    puts -nonewline $handle $results
+    close $handle
+    exec tclsh [file join $root char write_liberty.tcl] -results $path -out [file join $work $name]
+    file join $work $name skidpad_case.lib
+}
+
+# cell_rise and cell_fall of the case at 1.5 ns and 15 fF
+test verilog-6 {the receiver's model copies the pad to p2c, with the delays at the middle slew and 15 fF} -body {
+    lassign [write input [input_library input]] code message text
+    list $code [regexp {module char_in \(pad, p2c, iovdd, iovss, vdd, vss\);} $text] \
+        [regexp {input pad;} $text] [regexp {output p2c;} $text] [regexp {assign p2c = pad;} $text] \
+        [regexp -inline {\(pad => p2c\) = \([^)]+\);} $text] \
+        [regexp {//   cell_rise  pad to p2c, slew 1.5 ns, load 0.015 pF: 0.7493 ns} $text]
+} -result {0 1 1 1 1 {{(pad => p2c) = (0.7493, 0.9436);}} 1}
+
+test verilog-7 {the receiver's model compiles in Icarus Verilog beside the output cells} -body {
+    lassign [write input_compiled [input_library input_compiled]] code message text
+    set cases_v [lindex [write outputs_compiled [file join $cases char_case.lib]] 2]
+    set handle [open [file join $work both.v] w]
+    puts -nonewline $handle "$text\n$cases_v"
+    close $handle
+    set code [catch {exec iverilog -g2012 -o [file join $work both.vvp] [file join $work both.v] 2>@1} output]
+    list $code $output
+} -result {0 {}}
+
+test verilog-8 {a core output without a 15 fF point in its tables fails} -body {
+    lassign [write off_grid [input_library off_grid {loads {0.002 0.005 0.02 0.05}}]] code message text
+    list $code [string match {*no grid point at 1.5, 0.015*} $message]
+} -result {1 1}
+
 cleanupTests
