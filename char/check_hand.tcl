@@ -387,7 +387,7 @@ proc hand::edge_energy {devices capacitors description levels rest edge} {
             set channel [expr {$oxide * ($channel_to - $channel_from)}]
             set depletion [expr {$oxide * ($depletion_to - $depletion_from)}]
             deliver $phase $levels $gate [expr {$sign * ($channel + $depletion)}] "gates on $gate$label"
-            deliver $phase $levels [dict get $device body] [expr {-$sign * $depletion}] "depletion of $model on $gate$label"
+            deliver $phase $levels [dict get $device body] [expr {-$sign * $depletion}] "body charge of $model on $gate$label"
             foreach terminal {source drain} {
                 deliver $phase $levels [dict get $device $terminal] [expr {-$sign * $channel / 2.0}] "channel of $model on $gate$label"
             }
