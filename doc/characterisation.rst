@@ -1,34 +1,37 @@
 ..
    ==============================================================================
-   characterisation.rst  Liberty characterisation of the output pads
+   characterisation.rst  Liberty characterisation of the pads
    ==============================================================================
 
-==============================
-Output pad characterisation
-==============================
+=======================
+Pad characterisation
+=======================
 
 1. Design
 =========
 
-Every cell of the sign-off configuration's library is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. That netlist holds the wiring capacitance and no wire resistance, because the configuration does not set parasitics = "rc" for these cells. The driver reads those corners at run time. The input swings 0 V to vdd and the pad swings 0 V to vddio, and both are driven and loaded directly, with no package.
+Every cell of the sign-off configuration's library is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's cornerMOSlv and cornerMOShv sections, at the three corners of the locked limits file. That netlist holds the wiring capacitance and no wire resistance, because the configuration does not set parasitics = "rc" for these cells. The driver reads those corners at run time. A core pin (c2p, p2c) swings 0 V to vdd and the pad swings 0 V to vddio. The input of each cell is driven by an ideal source and its output is loaded by a capacitor, with no package. An output cell is driven on c2p and loaded on its pad, and an input cell is driven on its pad and loaded on its core output.
 
-All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state, the stage 2 currents, the pad levels at the rated currents and the cell's DC bench. The leakage run also gives the static supply currents that the edge measurement subtracts, and the level of every net of the description in each state.
+All that the characterisation knows of a cell comes from its description in char/cells.tcl, so a new cell needs a description and no new code. ``make char`` characterises every cell of the configuration and fails on a cell that has no description. Every edge run starts from the operating point with the input low, ramps it up and later down with straight ramps, and writes the waveforms and supply currents with ``wrdata``. One edge measurement in char/measure.tcl takes the delays, slews, energies and the input charge from those files by linear interpolation, and the kit comparison uses the same measurement. Further runs per cell and corner give the leakage in each state and the currents of the output stage. An output cell also has a run of the pad levels at the rated currents and one of its DC bench, which an input cell lacks, because it has no rated pad current. The leakage run also gives the static supply currents that the edge measurement subtracts, and the level of every net of the description in each state.
 
 The description of each cell holds the keys in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 19 27 27 27
+   :widths: 16 21 21 21 21
 
    * - key
      - skidpad_out_16ma
      - skidpad_out_8ma
      - skidpad_out_comp
+     - skidpad_in
    * - ports, in order
      - c2p iovdd iovss pad vdd vss
      - c2p iovdd iovss pad vdd vss
      - c2p iovdd iovss pad vdd vss
+     - iovdd iovss p2c pad vdd vss
    * - width (um)
+     - 80
      - 80
      - 80
      - 80
@@ -36,58 +39,84 @@ The description of each cell holds the keys in the following table.
      - c2p to pad, positive_unate, function c2p
      - c2p to pad, positive_unate, function c2p
      - c2p to pad, positive_unate, function c2p
+     - pad to p2c, positive_unate, function pad
    * - pad pin direction
      - output
      - output
      - output
+     - input
+   * - output (input cells)
+     - not set
+     - not set
+     - not set
+     - p2c
    * - DC bench and figures
      - out_16ma_dc, vol and voh
      - out_8ma_dc, vol and voh
      - out_comp_dc, vol and voh
+     - not set
    * - IOL and IOH
      - 16 mA
      - 8 mA
      - 4 mA
-   * - nets that swing when c2p rises
+     - not set
+   * - nets that swing when the input rises
      - x1_inb falls on vdd, x1_a falls, x1_b rises, lvl rises, pre falls and pad rises on iovdd
      - the same
      - those of skidpad_out_16ma, and g1n, g1p and sense, which fall on iovdd
+     - stage1, foot_p and foot_n fall on iovdd, stage2 rises, stage3 falls and p2c rises on vdd
    * - settle_ns (ns)
      - not set
      - not set
      - 20
+     - not set
    * - follow
      - not set
      - not set
      - g1n follows pre, g1p follows pre
+     - not set
+   * - partial
+     - not set
+     - not set
+     - not set
+     - foot_p and foot_n
 
-All three cells stand in the configuration's cell list, and sections 2 to 4 give the figures of each. Sections 5.1 to 5.5 give the hand check of skidpad_out_16ma and skidpad_out_8ma, the standard cells, and section 5.6 that of skidpad_out_comp.
+The three output cells stand in the configuration's cell list, and sections 2 to 4 give the figures of each. Sections 5.1 to 5.5 give the hand check of skidpad_out_16ma and skidpad_out_8ma, the standard cells, and section 5.6 that of skidpad_out_comp. skidpad_in, the input receiver, is not yet in the cell list, so ``make char`` leaves it out. It has no layout yet and so no extracted netlist, and its figures in this document come from its schematic netlist (section 6). Section 5.7 gives its hand check.
 
-The keys settle_ns and follow are optional, and only skidpad_out_comp sets them. settle_ns replaces the fixed 10 ns part of the window after each edge (section 2). skidpad_out_comp needs 20 ns, because after a rising edge at ff and 100 pF M2P is still charging g1p below threshold when the standard window closes, and that tail exceeds the uncounted share that section 2 allows. follow names nets that follow another net during an edge, as g1n and g1p follow pre through the pass gates of skidpad_out_comp, and the stage 2 runs join each of them to the net it follows by a 0 V source (section 5.1).
+The keys that a description needs depend on its direction. An output cell names its DC bench with the figures that the bench prints, and its IOL and IOH. An input cell names its core output (output), and its input must be its pad, which the reader checks. Each cell gets the table axes of its direction (section 2).
+
+The keys settle_ns and follow are optional, and only skidpad_out_comp sets them. settle_ns replaces the fixed 10 ns part of the window after each edge (section 2). skidpad_out_comp needs 20 ns, because after a rising edge at ff and 100 pF M2P is still charging g1p below threshold when the standard window closes, and that tail exceeds the uncounted share that section 2 allows. follow names nets that follow another net during an edge, as g1n and g1p follow pre through the pass gates of skidpad_out_comp, and the stage 2 runs join each of them to the net it follows by a 0 V source (section 5.1). partial names nets whose driver stops a threshold short of the rail, which the hand check of the energy then moves straight between their two rest levels (section 5.7). In skidpad_in MP_FEED takes foot_p down only to about 0.93 V and MN_FEED takes foot_n up only to about 2.68 V at tt, as the leakage runs give.
 
 2. Conditions
 =============
 
-The tables span the slews and loads in the following table. Slews are measured between 20 % and 80 % of the swing, and delays from 50 % of vdd on the input to 50 % of vddio on the pad. An input ramp with a slew of s therefore lasts s / 0.6 from rail to rail, which is the straight ramp that the sign-off uses by default.
+Every threshold is a share of the swing of its own pin, 0 V to vdd on a core pin and 0 V to vddio on the pad. Slews are measured between 20 % and 80 % of the swing, and delays from 50 % of the input's swing to 50 % of the output's. An output cell's delay therefore runs from 0.5 · vdd on c2p to 0.5 · vddio on the pad, and an input cell's from 0.5 · vddio on the pad to 0.5 · vdd on p2c. An input ramp with a slew of s lasts s / 0.6 from rail to rail, which is the straight ramp that the sign-off uses by default.
+
+The tables span the slews and loads in the following table. The pad of an input cell sees board edges, so its slews reach into nanoseconds, and p2c drives a few core gates and their wire.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 40 30 30
 
    * - axis
-     - values
+     - output cells
+     - input cells
    * - input slew (ns)
      - 0.05, 0.2, 0.8
+     - 0.1, 0.4, 1.5, 4
    * - load (pF)
      - 5, 15, 50, 100
+     - 0.002, 0.005, 0.015, 0.05
 
-Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.55 ns per pF of load, and 20 ns plus 0.55 ns per pF for skidpad_out_comp, whose description sets settle_ns. The pad must lie within 0.5 % of vddio of its old rail when a window opens and of its new rail when it closes, or the run fails.
+The first stage of skidpad_in is a Schmitt trigger. Its switching point lies above 50 % of vddio on a rising pad and below it on a falling pad, so each delay holds the time that the pad ramp takes from 50 % to the switching point, which grows with the slew. Liberty has no form for the hysteresis itself, and the tables carry it only through this growth. At tt cell_fall into 2 fF grows from 0.399 ns at 0.1 ns to 1.711 ns at 4 ns, and cell_rise from 0.427 ns to 1.005 ns.
 
-The energy of an edge is, for each supply, the charge that it delivers over the window above its static current, times its voltage. The static current is that of the state in which the edge leaves the cell, from the static power of the leakage run over the supply's voltage. On the pad's rising edge the charge that the load took in the window, C times the change of the pad voltage between the window's ends, is taken off iovdd at vddio. The sign-off's arcs check takes the load's C · vddio² instead, and the two differ by less than the settling band of 0.5 % of the swing. An edge on which the supplies together deliver less than nothing fails the characterisation. One supply alone may deliver less than nothing, and section 5.4 explains where vdd does.
+Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window (``-points``) and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.55 ns per pF of load, and 20 ns plus 0.55 ns per pF for skidpad_out_comp, whose description sets settle_ns. The output must lie within 0.5 % of its swing of its old rail when a window opens and of its new rail when it closes, or the run fails. On skidpad_in the step limit is 5 ps against p2c edges of 13 ps to 84 ps, and a run with ten times as many points moved its delays by at most 0.2 ps and its transitions by at most 0.5 ps (1.6 %) at tt (section 6).
 
-A window must not close while a supply still carries much more than its static current. The excess of each supply at the window's end and one tenth of the window earlier defines an exponential tail, and the charge of that tail beyond the window is extrapolated. An excess that does not decay over that tenth is taken as an error of the static current and counted over the whole window. The energy that the supplies leave uncounted in this way must stay below 1 % of the edge's energy, or the characterisation fails. The largest share of any table point is 0.661 %, on the rising edge of skidpad_out_8ma at ss, 0.8 ns and 100 pF. The largest of skidpad_out_comp is 0.0605 %, on the rising edge at tt, 0.8 ns and 50 pF, and every point of skidpad_out_16ma stays below 1e-5 %. The load's own tail is counted in that share, although the energy leaves it out on both sides, so the bound is conservative.
+The energy of an edge is, for each supply, the charge that it delivers over the window above its static current, times its voltage. The static current is that of the state in which the edge leaves the cell, from the static power of the leakage run over the supply's voltage. On the output's rising edge the charge that the load took in the window, C times the change of the output voltage between the window's ends, is taken off the output's supply at its voltage, iovdd for a pad and vdd for p2c. The sign-off's arcs check takes the load's C · vddio² instead, and the two differ by less than the settling band of 0.5 % of the swing. An edge on which the supplies together deliver less than nothing fails the characterisation. One supply alone may deliver less than nothing, and section 5.4 explains where vdd does.
 
-Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15, and cell_leakage_power is the mean of the two states. The pad must sit within 10 % of vddio of the rail that c2p asks for in both states. The pin capacitance of c2p is the charge of its source over its swing, the larger of all runs and of the two edges.
+A window must not close while a supply still carries much more than its static current. The excess of each supply at the window's end and one tenth of the window earlier defines an exponential tail, and the charge of that tail beyond the window is extrapolated. An excess that does not decay over that tenth is taken as an error of the static current and counted over the whole window. The energy that the supplies leave uncounted in this way must stay below 1 % of the edge's energy, or the characterisation fails. The largest share of any table point is 0.661 %, on the rising edge of skidpad_out_8ma at ss, 0.8 ns and 100 pF. The largest of skidpad_out_comp is 0.0605 %, on the rising edge at tt, 0.8 ns and 50 pF, and every point of skidpad_out_16ma stays below 1e-5 %. That of skidpad_in is 0.327 %, on the rising edge at ss, 0.1 ns and 2 fF. The load's own tail is counted in that share, although the energy leaves it out on both sides, so the bound is conservative.
+
+Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15, and cell_leakage_power is the mean of the two states. The output must sit within 10 % of its swing of the rail that the input asks for in both states. The pin capacitance of the input, c2p or the pad of an input cell, is the charge of its source over its swing in the edge runs, the larger of all runs and of the two edges. For skidpad_in the pad swings to vddio, so this charge holds the gates of MP_A, MP_B, MN_A and MN_B with the Miller charge of stage1, as an integrator's driver would see it.
 
 3. Views
 ========
@@ -105,7 +134,9 @@ The views are written as listed in the following table. Each Liberty file holds 
    * - build/verilog/skidpad.v, one module per cell
      - char/write_verilog.tcl from build/lib/skidpad_tt.lib
 
-The pad pin is an output with the function of its description, and the Verilog model declares it ``output``. Its max_capacitance is the largest load of the tables, 100 pF. Its max_transition is the slowest entry of its rise and fall transition tables, rounded up in the fourth digit, so that a timer reports no slew violation inside the characterised range. The slowest entry differs per cell, so max_transition does too. The library's default_max_transition of 1.6 ns applies to c2p only. The limits of the pad pin of each cell are given in the following table.
+Each pin names its voltage group: input_voltage (core) or (pad) and output_voltage (core) or (pad), which hold 0 V and the supply of the pin, as the kit's sg13g2_io library does. Each set of table axes has its own pair of templates, delay_3x4 and energy_3x4 for the output cells and delay_4x4 and energy_4x4 for skidpad_in. Axes of one shape but other values would take a number (delay_4x4_2), given in the order of the cell names.
+
+The output pin carries the arc, with the function of its description, and the Verilog model declares it ``output``. Its max_capacitance is the largest load of its tables, 100 pF on a pad and 0.05 pF on p2c. Its max_transition is the slowest entry of its rise and fall transition tables, rounded up in the fourth digit, so that a timer reports no slew violation inside the characterised range. The slowest entry differs per cell, so max_transition does too. The library's default_max_transition is twice the top slew of the output cells' tables, 1.6 ns, and applies to c2p only. The pad of an input cell is an input with is_pad, related to iovdd and iovss, with the capacitance of section 2, and with a max_transition of 4 ns, the top of its slew axis. p2c is related to vdd and vss. The limits of the output pin of each cell are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +177,20 @@ The pad pin is an output with the function of its description, and the Verilog m
      - 4.321
      - 6.424
      - 3.079
+   * - skidpad_in, p2c
+     - max_capacitance (pF)
+     - 0.05
+     - 0.05
+     - 0.05
+   * - skidpad_in, p2c
+     - max_transition (ns)
+     - 0.05364
+     - 0.08348
+     - 0.0361
 
-The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of all three cells at once. With 50 pF and with 100 pF on every pad port it reports no slew or capacitance violation. At 100.5 pF it reports both for every pad, and a copy of the library without the pads' max_transition reports the slew violation of every pad at 50 pF.
+The Verilog model takes each delay from the tt tables at the middle slew and a load by the output pin, 0.2 ns and 15 pF on a pad, a board trace with one input on it, and 1.5 ns and 15 fF on p2c, a few gates and their wire.
+
+The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of all three output cells at once, and a second one taking p2c of skidpad_in, whose pad is the input port pad_in with a 1.5 ns edge. With 50 pF and with 100 pF on every output port it reports no slew or capacitance violation. At 100.5 pF it reports both for every pad, and a copy of the library without the max_transition limits reports the slew violation of every pad at 50 pF. The path from pad_in to the second flip-flop passes receiver/p2c with a delay inside its tables at 1.5 ns, and a copy of the library without the receiver's timing group leaves no such path. A pad edge of 4 ns raises no violation and one of 4.05 ns raises the slew violation of the receiver's pad.
 
 4. Results
 ==========
@@ -368,14 +411,87 @@ skidpad_out_comp has the level-up of skidpad_out_16ma and a stage 2 that is 1.25
 
 Unlike those of the standard cells, the iovdd energies of skidpad_out_comp grow with the load, at ss by 27 % on the rising edge and by 46 % on the falling edge from 5 pF to 100 pF. The skid-pad I/O pad datasheet (section 4.5) reads the growth on the falling edge as M1p conducting against the pull-down until the pass gate returns g1p to pre, and no run splits the energy by device, so that reading is not measured.
 
-The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma, 1.707 ns and 2.0152 ns for skidpad_out_8ma, and 1.436 ns and 1.8055 ns for skidpad_out_comp.
+The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma, 1.707 ns and 2.0152 ns for skidpad_out_8ma, and 1.436 ns and 1.8055 ns for skidpad_out_comp. The model of skidpad_in, written on commit 29e8966 from its schematic netlist, holds 0.7493 ns and 0.9436 ns, at 1.5 ns and 15 fF.
 
 The leakage does not hold the gate current that the driver of c2p delivers. At ff with c2p high the sign-off's arcs check finds 313.7 pW from all sources against the 133.5 pW of the library in each standard cell, so that current adds 180 pW. That sign-off run was made before skidpad_out_comp was built, so it gives no such figure for skidpad_out_comp.
+
+The figures of skidpad_in are listed in the following table. They come from its schematic netlist, which holds neither wiring nor the bond pad, so its pad capacitance in particular will grow on the extracted netlist. Energies are given at 0.1 ns and 2 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - skidpad_in, tt
+     - skidpad_in, ss
+     - skidpad_in, ff
+   * - cell_rise, 0.1 ns, 2 fF (ns)
+     - 0.427
+     - 0.652
+     - 0.288
+   * - cell_fall, 0.1 ns, 2 fF (ns)
+     - 0.399
+     - 0.625
+     - 0.279
+   * - cell_rise, 1.5 ns, 15 fF (ns)
+     - 0.749
+     - 1.100
+     - 0.511
+   * - cell_fall, 1.5 ns, 15 fF (ns)
+     - 0.944
+     - 1.182
+     - 0.810
+   * - cell_rise, 4 ns, 50 fF (ns)
+     - 1.041
+     - 1.529
+     - 0.678
+   * - cell_fall, 4 ns, 50 fF (ns)
+     - 1.745
+     - 2.010
+     - 1.617
+   * - rise_transition, 4 ns, 50 fF (ps)
+     - 53.6
+     - 83.3
+     - 35.9
+   * - fall_transition, 4 ns, 50 fF (ps)
+     - 48.0
+     - 76.4
+     - 33.2
+   * - rise_power of iovdd (pJ)
+     - 0.0537
+     - 0.0276
+     - 0.1040
+   * - rise_power of vdd (pJ)
+     - 0.0703
+     - 0.0553
+     - 0.0895
+   * - fall_power of iovdd (pJ)
+     - 0.609
+     - 0.502
+     - 0.749
+   * - fall_power of vdd (pJ)
+     - -0.0097
+     - -0.0075
+     - -0.0127
+   * - pad capacitance (fF)
+     - 51.4
+     - 48.9
+     - 54.1
+   * - leakage, pad low, vdd and iovdd (pW)
+     - 442.0 and 1.65
+     - 2683 and 139.5
+     - 896.6 and 12.7
+   * - leakage, pad high, vdd and iovdd (pW)
+     - 364.6 and 2.98
+     - 1706 and 373.3
+     - 649.6 and 28.8
+
+The energy of iovdd grows with the pad's slew, at tt from 0.054 pJ at 0.1 ns to 2.08 pJ at 4 ns on the rising edge and from 0.61 pJ to 1.64 pJ on the falling edge, because both halves of the first stage conduct while the pad ramps through them. That of vdd changes by less than 2 % on the rising edge and by up to 22 % on the falling edge over the same slews, at every corner. vdd delivers less than nothing on the falling edge, because stage1 rises by vddio and pushes MHV_P, whose well is vdd, into accumulation, so that vdd takes back more charge through the well and the channel than stage3 draws (section 5.7). Between 2 fF and 50 fF on p2c a delay grows by at most 36 ps at tt and 56 ps at ss.
 
 5. Hand estimates
 =================
 
-The sign-off simulates the delay and slew tables again within 5 %, and the capacitance, leakage and the sum of rise and fall energy only within a factor of 1.35. char/check_hand.tcl sets the other figures of each cell at each corner against estimates made apart from the characterisation. Every row is bounded on both sides, tightly enough to fail a figure off by a factor of 2, and a row outside its bounds makes the script exit non-zero. The rows are listed in the following table.
+The sign-off simulates the delay and slew tables again within 5 %, and the capacitance, leakage and the sum of rise and fall energy only within a factor of 1.35. char/check_hand.tcl sets the other figures of each cell at each corner against estimates made apart from the characterisation. Every row is bounded on both sides, tightly enough to fail a figure off by a factor of 2, and a row outside its bounds makes the script exit non-zero. The script reads the junction areas and perimeters of every device from the extracted netlist and fails on a netlist that lacks them, as a schematic netlist does. The rows of the output cells are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +516,7 @@ The sign-off simulates the delay and slew tables again within 5 %, and the capac
      - gate area times Cox and wiring on c2p
      - 1 / 1.4 to 1.4
 
-Delays are compared at the smallest slew, and energies at the smallest slew and load.
+Delays are compared at the smallest slew, and energies at the smallest slew and load. The rows of an input cell are those of the load part of the delay, the energies and the input capacitance, with the changes of section 5.7.
 
 5.1 Delay into a heavy load
 ---------------------------
@@ -475,7 +591,7 @@ The estimate follows the charge of every capacitor of the extracted netlist on e
 
 The charge that a rail delivers through wiring to a switched net therefore depends only on the change between the net's two levels, and that is how g1n and g1p of section 5.6 reach vdd. The charge that a net draws from its own supply depends also on the path, because a net that falls into ground in the first phase and rises again in the second is charged from its supply. Every net of skidpad_out_16ma and skidpad_out_8ma rests on its rails, so their second phase is empty to the digits printed, and every row of their hand check is the same as with one phase.
 
-The gate charge follows the gate's level. An NMOS gate at V holds Cox · W · L · (V - Vt) of channel charge, and a PMOS gate at V holds Cox · W · L · (S - V - Vt), where S is the supply of the gate's net. The charge that moves in a phase is the difference between its two ends, and channel charge leaves or enters half through the source and half through the drain. For a gate that swings between its rails this is the charge of the whole swing, and a gate that relaxes within strong inversion moves channel charge only. Below threshold the gate keeps the share Cd / (Cox + Cd) of Cox against the body, where Cd is the depletion capacitance at strong inversion from the substrate doping of the model cards. Cox follows from toxo of the model cards, and Vt is the target of the SG13G2 Process Specification (sections 2.1, 2.2, 2.4 and 2.5), 0.50 V, 0.47 V, 0.70 V and 0.65 V for the LV NMOS, LV PMOS, HV NMOS and HV PMOS. Overlap capacitance and crowbar current are not in the estimate. The comparison for skidpad_out_16ma is listed in the following table.
+The gate charge follows the gate's level. An NMOS gate at V holds Cox · W · L · (V - Vt) of channel charge, and a PMOS gate at V holds Cox · W · L · (S - V - Vt), where S is the supply of the gate's net, or the supply of the PMOS's well where that lies lower. The charge that moves in a phase is the difference between its two ends, and channel charge leaves or enters half through the source and half through the drain. For a gate that swings between its rails this is the charge of the whole swing, and a gate that relaxes within strong inversion moves channel charge only. Below threshold the gate keeps the share Cd / (Cox + Cd) of Cox against the body, where Cd is the depletion capacitance at strong inversion from the substrate doping of the model cards. Past flat band it holds the whole Cox against the body, of the opposite sign, which only a PMOS on a lower well meets (section 5.7). Flat band lies below zero overdrive by the surface potential 2 · kT/q · ln(N / ni) and the depletion charge at strong inversion over Cox, less Vt, 0.98 V for the HV PMOS. Cox follows from toxo of the model cards, and Vt is the target of the SG13G2 Process Specification (sections 2.1, 2.2, 2.4 and 2.5), 0.50 V, 0.47 V, 0.70 V and 0.65 V for the LV NMOS, LV PMOS, HV NMOS and HV PMOS. Overlap capacitance and crowbar current are not in the estimate. The comparison for skidpad_out_16ma is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -631,6 +747,52 @@ On the rising edge g1p falls from vddio to ground and relaxes to its rest level,
 
 The energy of iovdd lies further from its estimate than in the standard cells, below it on the rising edge and above it on the falling edge. The estimate takes g1p to ground and g1n to vddio within the edge. Into 5 pF the pad can finish its edge before that, and the transmission gate then cuts off with M1p or M1 only partly on. The estimate also leaves out the current that flows from pre through M3 and M2 on the falling edge, and from M2P through M3P into pre on the rising edge, while both devices of a pair conduct. The energies of iovdd grow with the load, at tt and 0.05 ns from 15.53 pJ at 5 pF to 19.97 pJ at 100 pF on the rising edge and from 19.06 pJ to 27.23 pJ on the falling edge, where those of skidpad_out_16ma stay within 7 %. The other rows of this cell print as they did before the follow key and the second phase.
 
+5.7 Input receiver
+------------------
+
+The rows of skidpad_in differ from those of the output cells in four ways. The load part of the delay is taken between the two heaviest loads, 15 fF and 50 fF, from the p2c driver currents at vdd and vdd / 2, and its bounds are 1 to 1.5. The gate of the p2c driver is still moving while p2c swings into these loads, so the driver delivers less than its full current and the figure lies above the estimate, by 1.20 to 1.29 times. The ln 2 · R_eq · C rows and the pad levels have no counterpart, because the receiver's delay is set by its first stages and it has no rated pad current. The energies are taken at zero slew, extrapolated through the two smallest slews at the smallest load, because the crowbar current of the first stage grows with the pad's slew (section 4). The input capacitance is that of the pad.
+
+Three parts of the estimate were added for this cell and leave the rows of the output cells as section 5.3 gives them. MHV_P sits in a vdd well while its gate swings to vddio, so its channel forms only below vdd less Vt, and stage1 at vddio drives it 1.12 V past flat band, where its whole Cox of 14.9 fF couples stage1 to vdd. That accumulation charge is the largest part of the vdd energy on either edge (0.0234 pJ at tt), and makes the falling edge's vdd energy negative. foot_p and foot_n are partial (section 1), so they move between their rest levels only.
+
+The rising edge's iovdd energy has no row. At zero slew it is the difference of parts of like size, at tt 0.0435 pJ of channel charge that MP_A returns to iovdd against 0.029 pJ into the junctions of foot_p, 0.024 pJ of channel charge of MN_FEED and 0.016 pJ into the junctions of stage1, and at 0.1 ns the crowbar current already exceeds that difference. The estimate is 0.016 pJ, the zero-slew figure -0.011 pJ. The script prints a NOTE line for it at every corner. The falling edge's iovdd energy is dominated by the gates on stage1 and the channels of the first stage and has its row.
+
+The pad capacitance is set against W · L · Cox of MP_A, MP_B, MN_A and MN_B, 2 um² each of HV PMOS and 3 um² each of HV NMOS, 47.8 fF, with the extracted wiring on the pad. The rows of skidpad_in are listed in the following table, as figure, estimate and ratio. Delays are in ns, energies in pJ and capacitance in pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - row
+     - tt
+     - ss
+     - ff
+   * - cell_fall, 50 less 15 fF
+     - 0.02187, 0.01692, 1.29
+     - 0.03483, 0.02783, 1.25
+     - 0.01486, 0.01152, 1.29
+   * - cell_rise, 50 less 15 fF
+     - 0.02268, 0.01861, 1.22
+     - 0.03545, 0.02953, 1.20
+     - 0.01510, 0.01181, 1.28
+   * - rise energy of vdd, zero slew
+     - 0.0705, 0.0599, 1.18
+     - 0.0554, 0.0456, 1.21
+     - 0.0896, 0.0761, 1.18
+   * - fall energy of iovdd, zero slew
+     - 0.592, 0.562, 1.05
+     - 0.501, 0.451, 1.11
+     - 0.703, 0.685, 1.03
+   * - fall energy of vdd, zero slew
+     - -0.00945, -0.00794, 1.19
+     - -0.00741, -0.00603, 1.23
+     - -0.01226, -0.01009, 1.21
+   * - pad capacitance
+     - 0.0514, 0.0478, 1.07
+     - 0.0489, 0.0478, 1.02
+     - 0.0541, 0.0478, 1.13
+
+These rows come from the schematic netlist with junction areas added (section 6), which has no wiring. On the extracted netlist the bond pad and its routing add their capacitance to both the figure and the estimate of the pad row.
+
 6. Runs
 =======
 
@@ -655,8 +817,23 @@ The committed Liberty files and Verilog models were written by ``tclsh flow/flow
 
 The run that gave the figures of sections 2 to 5 took the same commands one by one, with ``-workers 3`` added to characterise.tcl, which otherwise starts one worker per core. It made 144 ngspice runs, 16 for each cell and corner (12 edge runs, the leakage, the stage 2 currents, the pad levels at the rated currents and the DC bench), in 499.5 s on 3 workers, and characterise.tcl took 533 s in all. It prints the largest uncounted share of section 2 for each cell and corner. The Liberty files and the Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, as ``cmp`` showed. The hand check passed all 99 rows, 11 for each cell at tt, ss and ff. The parts of the energy estimates in sections 5.3 and 5.4 come from ``tclsh char/check_hand.tcl -parts 1`` on the same results, which passed the same rows.
 
-characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores) and ``-corners "tt ss"`` to run fewer corners. The rows of the hand check agree with the tables of sections 5.1, 5.3 and 5.6 to the digits given. Those of the standard cells printed the same in a run on commit a40f6bc, before the second phase of section 5.3 and the follow key, whose Liberty files are identical.
+characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores), ``-corners "tt ss"`` to run fewer corners and ``-points N`` (default 2000) for the time steps of each window. The rows of the hand check agree with the tables of sections 5.1, 5.3 and 5.6 to the digits given. Those of the standard cells printed the same in a run on commit a40f6bc, before the second phase of section 5.3 and the follow key, whose Liberty files are identical.
 
-The OpenSTA test of section 3 was run with ``tclsh tests/sta.test`` and passed its five tests.
+The figures of skidpad_in in sections 2 to 5 come from a run on commit 29e8966, with the same setup. The schematic netlist of skidpad_in was written by ``tclsh flow/flow.tcl netlist skidpad_in`` and copied to build/extracted/skidpad_in.spice, because the cell has no layout and so no extracted netlist yet. The run took the following commands.
+
+.. code-block:: sh
+
+   tclsh char/characterise.tcl -cells "skidpad_out_16ma skidpad_out_8ma skidpad_out_comp skidpad_in" -workers 3
+   tclsh char/write_liberty.tcl
+   tclsh char/write_verilog.tcl
+   tclsh char/check_hand.tcl
+
+It made 198 ngspice runs, the 144 of the output cells and 18 for skidpad_in at each corner (16 edge runs, the leakage and the p2c driver currents), in 425.2 s on 3 workers, and characterise.tcl took 8 min 2 s in all. Apart from the cell group of skidpad_in, its templates, the voltage groups and the pins' voltage attributes, the Liberty files equal the committed ones, and the Verilog models equal verilog/skidpad.v apart from the module of skidpad_in. check_hand.tcl failed, as it must, with "XMP_A has no ad", because the schematic netlist has no junction areas.
+
+The rows of sections 5.1 to 5.7 come from ``tclsh char/check_hand.tcl -netlists DIR`` on commit eab88b9 and the same results, where DIR held the extracted netlists of the output cells and a copy of the schematic netlist of skidpad_in to which the drain and source areas and perimeters of the kit's pre-layout formulas (z1 = 0.34 um, z2 = 0.38 um) were added. It passed all 117 rows, 99 of the output cells and 18 of skidpad_in, and printed the NOTE line of the rising iovdd energy of skidpad_in at each corner. The rows of the output cells are those of the run on 3c89ac2 to the digits given. The parts of section 5.7 come from the same command with ``-parts 1``.
+
+The run with ten times as many points of section 2 was ``tclsh char/characterise.tcl -cells skidpad_in -corners tt -points 20000 -workers 3 -out build/char_fine`` on commit ccc1ea9. Its 18 runs took 78.5 s, and its tables were compared entry by entry with those at tt of the run on 29e8966. The energies moved by at most 0.42 % and the pad capacitance by 0.02 %.
+
+The OpenSTA test of section 3, ``tclsh tests/sta.test``, passed its eight tests on commit ccc1ea9 with the tt Liberty of the run on 29e8966 in place of lib/skidpad_tt.lib, which was then restored. With the committed library, which has no skidpad_in, every test of that file fails, because the design cannot be linked. It passes again once the views are renewed with skidpad_in.
 
 The 313.7 pW of all sources in section 4 comes from the arcs check of ``signoff run signoff/skidpad.toml`` on commit 0a7ed95, in which liberty, logic and arcs passed for the standard cells at every corner, and rebuilt passed for every view committed then. This document cites no sign-off run with skidpad_out_comp.
