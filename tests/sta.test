@@ -79,10 +79,11 @@ proc run_sta {name liberty load edge commands} {
     return $output
 }
 
-# The list of violated checks, {kind pin}, with a load on the pad ports
-proc violations {liberty load {edge 1.5}} {
-    set output [run_sta run_[file rootname [file tail $liberty]]_${load}_$edge $liberty $load $edge \
-        [list "report_check_types -max_slew -max_capacitance -violators -digits 6"]]
+# The list of violated checks, {kind pin}, with a load on the pad ports and
+# on the receiver's p2c net (pF), besides the flip-flop's D
+proc violations {liberty load {edge 1.5} {core 0}} {
+    set output [run_sta run_[file rootname [file tail $liberty]]_${load}_${edge}_$core $liberty $load $edge \
+        [list "set_load $core \[get_nets p2c\]" "report_check_types -max_slew -max_capacitance -violators -digits 6"]]
     set found {}
     set kind ""
     foreach line [split $output \n] {
@@ -181,5 +182,10 @@ test sta-7 {without the receiver's arc no path from pad_in reaches the flip-flop
 test sta-8 {a pad edge at the top of the receiver's tables passes, one just past it violates the pad's limit} -body {
     list [violations $ours 50 4.0] [violations $ours 50 4.05]
 } -result {{} {{slew receiver/pad}}}
+
+# The D pin of the capturing flip-flop adds 1.4 fF to 2.7 fF to the net
+test sta-9 {p2c with 45 fF of wire passes, with 49 fF it violates both its limits} -body {
+    list [violations $ours 50 1.5 0.045] [lsort [violations $ours 50 1.5 0.049]]
+} -result {{} {{capacitance receiver/p2c} {slew receiver/p2c}}}
 
 cleanupTests
