@@ -190,7 +190,7 @@ The output pin carries the arc, with the function of its description, and the Ve
 
 The Verilog model takes each delay from the tt tables at the middle slew and a load by the output pin, 0.2 ns and 15 pF on a pad, a board trace with one input on it, and 1.5 ns and 15 fF on p2c, a few gates and their wire.
 
-The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of all three output cells at once, and a second one taking p2c of skidpad_in, whose pad is the input port pad_in with a 1.5 ns edge. With 50 pF and with 100 pF on every output port it reports no slew or capacitance violation. At 100.5 pF it reports both for every pad, and a copy of the library without the max_transition limits reports the slew violation of every pad at 50 pF. The path from pad_in to the second flip-flop passes receiver/p2c with a delay inside its tables at 1.5 ns, and a copy of the library without the receiver's timing group leaves no such path. A pad edge of 4 ns raises no violation and one of 4.05 ns raises the slew violation of the receiver's pad.
+The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of all three output cells at once, and a second one taking p2c of skidpad_in, whose pad is the input port pad_in with a 1.5 ns edge. With 50 pF and with 100 pF on every output port it reports no slew or capacitance violation. At 100.5 pF it reports both for every pad, and a copy of the library without the max_transition limits reports the slew violation of every pad at 50 pF. The path from pad_in to the second flip-flop passes receiver/p2c with a delay inside its tables at 1.5 ns, and a copy of the library without the receiver's timing group leaves no such path. A pad edge of 4 ns raises no violation and one of 4.05 ns raises the slew violation of the receiver's pad. With 45 fF of wire on p2c besides the flip-flop's D pin it raises none, and with 49 fF it raises both the capacitance and the slew violation of p2c.
 
 4. Results
 ==========
@@ -834,6 +834,6 @@ The rows of sections 5.1 to 5.7 come from ``tclsh char/check_hand.tcl -netlists 
 
 The run with ten times as many points of section 2 was ``tclsh char/characterise.tcl -cells skidpad_in -corners tt -points 20000 -workers 3 -out build/char_fine`` on commit ccc1ea9. Its 18 runs took 78.5 s, and its tables were compared entry by entry with those at tt of the run on 29e8966. The energies moved by at most 0.42 % and the pad capacitance by 0.02 %.
 
-The OpenSTA test of section 3, ``tclsh tests/sta.test``, passed its eight tests on commit ccc1ea9 with the tt Liberty of the run on 29e8966 in place of lib/skidpad_tt.lib, which was then restored. With the committed library, which has no skidpad_in, every test of that file fails, because the design cannot be linked. It passes again once the views are renewed with skidpad_in.
+The OpenSTA test of section 3, ``tclsh tests/sta.test``, passed its nine tests on commit b0703b2 with the tt Liberty of the run on 29e8966 in place of lib/skidpad_tt.lib, which was then restored. With the committed library, which has no skidpad_in, every test of that file fails, because the design cannot be linked. It passes again once the views are renewed with skidpad_in.
 
 The 313.7 pW of all sources in section 4 comes from the arcs check of ``signoff run signoff/skidpad.toml`` on commit 0a7ed95, in which liberty, logic and arcs passed for the standard cells at every corner, and rebuilt passed for every view committed then. This document cites no sign-off run with skidpad_out_comp.
