@@ -25,38 +25,56 @@ namespace eval receiver_hand {
     variable pad_step 0.001
     variable before   0.005
 
-    # Curve decks: device, its drain, gate, source and bulk, the sources, the
-    # swept source and the vector that the deck writes
+    # Curve decks: devices with their drain, gate, source and bulk, the
+    # sources, the swept source and the vector that the deck writes. In
+    # mp_b_drive MP_B takes its source from a copy of foot_p (ecopy), so its
+    # own current does not pull foot_p down.
     variable curves {
         mn_a {
-            device XMN_A nodes {drain gate 0 0} sweep vgate
+            devices {XMN_A {drain gate 0 0}} sweep vgate
             sources {{vgate gate 0 0} {vdrain drain gate 0}}
             vector current expression {-i(vdrain)}
         }
         mn_feed {
-            device XMN_FEED nodes {iovdd iovdd source 0} sweep vfoot
+            devices {XMN_FEED {iovdd iovdd source 0}} sweep vfoot
             sources {{viovdd iovdd 0 VDDIO} {vfoot foot 0 0} {vsense source foot 0}}
             vector current expression {i(vsense)}
         }
         mn_b {
-            device XMN_B nodes {iovdd foot foot 0} sweep vfoot
+            devices {XMN_B {iovdd foot foot 0}} sweep vfoot
             sources {{viovdd iovdd 0 VDDIO} {vfoot foot 0 0}}
             vector threshold expression {@INSTANCE[vth]}
         }
         mp_a {
-            device XMP_A nodes {drain gate iovdd iovdd} sweep vgate
+            devices {XMP_A {drain gate iovdd iovdd}} sweep vgate
             sources {{viovdd iovdd 0 VDDIO} {vgate gate 0 0} {vdrain gate drain 0}}
             vector current expression {-i(vdrain)}
         }
         mp_feed {
-            device XMP_FEED nodes {0 0 source iovdd} sweep vfoot
+            devices {XMP_FEED {0 0 source iovdd}} sweep vfoot
             sources {{viovdd iovdd 0 VDDIO} {vfoot foot 0 0} {vsense foot source 0}}
             vector current expression {i(vsense)}
         }
         mp_b {
-            device XMP_B nodes {0 foot foot iovdd} sweep vfoot
+            devices {XMP_B {0 foot foot iovdd}} sweep vfoot
             sources {{viovdd iovdd 0 VDDIO} {vfoot foot 0 0}}
             vector threshold expression {@INSTANCE[vth]}
+        }
+        mn_stack {
+            devices {XMN_B {drain gate foot 0} XMN_A {foot gate 0 0}} sweep vgate
+            sources {{vgate gate 0 0} {vdrain drain gate 0}}
+            vector current expression {-i(vdrain)}
+        }
+        mp_stack {
+            devices {XMP_A {foot gate iovdd iovdd} XMP_FEED {0 0 foot iovdd}} sweep vgate
+            sources {{viovdd iovdd 0 VDDIO} {vgate gate 0 0}}
+            vector foot expression {v(foot)}
+        }
+        mp_b_drive {
+            devices {XMP_A {foot gate iovdd iovdd} XMP_FEED {0 0 foot iovdd} XMP_B {drain gate copy iovdd}}
+            sweep vgate
+            sources {{viovdd iovdd 0 VDDIO} {vgate gate 0 0} {ecopy copy 0 foot 0 1} {vsense drain 0 0}}
+            vector current expression {i(vsense)}
         }
     }
 
@@ -92,11 +110,16 @@ proc receiver_hand::curve_deck {name netlist corner} {
     }
     set curve [dict get $curves $name]
     set vddio [dict get $corner vddio]
-    set line [devices::line $netlist [dict get $curve device] [dict get $curve nodes]]
-    set vector [dict get $curve vector]
-    set expression [string map [list INSTANCE [devices::instance $line]] [dict get $curve expression]]
     set body [lmap source [dict get $curve sources] {string map [list VDDIO $vddio] $source}]
-    lappend body $line
+    set lines {}
+    dict for {device nodes} [dict get $curve devices] {
+        lappend lines [devices::line $netlist $device $nodes]
+    }
+    lappend body {*}$lines
+
+    # A threshold is that of the first device of the deck
+    set vector [dict get $curve vector]
+    set expression [string map [list INSTANCE [devices::instance [lindex $lines 0]]] [dict get $curve expression]]
     set control [list \
         "set wr_singlescale" \
         "set wr_vecnames"]
@@ -107,7 +130,8 @@ proc receiver_hand::curve_deck {name netlist corner} {
         "dc [dict get $curve sweep] 0 $vddio $step" \
         "let $vector = $expression" \
         "wrdata $name.txt $vector"
-    devices::deck "$name  [dict get $curve device] of $cell alone" $corner $body $control
+    set what [expr {[llength $lines] == 1 ? "alone" : "together"}]
+    devices::deck "$name  [join [dict keys [dict get $curve devices]] {, }] of $cell $what" $corner $body $control
 }
 
 # The schematic with the pad swept up and down as the bench sweeps it, with
@@ -155,7 +179,8 @@ proc receiver_hand::states_deck {netlist corner pads} {
 # ------------------------------------------------------------------------------
 
 # Every curve of a folder, each checked for its sign: a current that never
-# flows or a threshold that is not positive means a wrong deck or model.
+# flows, or a threshold or foot voltage that is not positive, means a wrong
+# deck or model.
 proc receiver_hand::read_curves {folders} {
     variable curves
     set found [dict create]
@@ -166,9 +191,9 @@ proc receiver_hand::read_curves {folders} {
         set vector [dict get $curves $name vector]
         set curve [devices::read_curve [file join [dict get $folders $name] $name.txt] $vector]
         set values [lindex $curve 1]
-        if {$vector eq "threshold"} {
+        if {$vector in {threshold foot}} {
             if {[tcl::mathfunc::min {*}$values] <= 0.0} {
-                fail "$name: a threshold of [tcl::mathfunc::min {*}$values] V is not positive"
+                fail "$name: a $vector of [tcl::mathfunc::min {*}$values] V is not positive"
             }
         } elseif {[tcl::mathfunc::max {*}$values] <= 0.0} {
             fail "$name: the current never flows into the drain, so the deck or its sign is wrong"
@@ -240,15 +265,58 @@ proc receiver_hand::rise_balance {curves pad} {
     expr {[devices::at [dict get $curves mn_a] $pad] - [devices::at [dict get $curves mn_feed] [foot_n $curves $pad]]}
 }
 
-proc receiver_hand::fall_balance {curves pad} {
+# Pad voltage at which MP_B begins to conduct on the falling sweep: MP_A
+# carries what MP_FEED draws from foot_p, with foot_p one threshold of MP_B
+# above the pad. VT- lies well below it, because the NMOS stack still holds
+# stage1 at vss when MP_B begins to conduct.
+proc receiver_hand::onset_balance {curves pad} {
     expr {[devices::at [dict get $curves mp_a] $pad] - [devices::at [dict get $curves mp_feed] [foot_p $curves $pad]]}
 }
 
-# Both switching points by hand, with the foot voltage and the current at each.
-# VT+ is where MN_A carries what MN_FEED feeds into foot_n, VT- where MP_A
-# carries what MP_FEED draws from foot_p.
+# VT- is taken where the current MP_B delivers into stage1 equals the most
+# the NMOS stack can sink. MP_B has its gate on the pad, its drain at vss
+# and its source at foot_p as MP_A and MP_FEED set it with stage1 at vss,
+# without the load of MP_B itself. The stack of MN_A and MN_B, gates on the
+# pad, is taken at its saturation current with its drain tied to the gates,
+# because with stage1 at vss it sinks nothing. The feedback of MP_FEED and
+# MN_FEED on a rising stage1 is neglected until the stack is overcome.
+# The stack's current is scaled to show how far a wrong current moves VT-.
+proc receiver_hand::fall_balance {curves scale pad} {
+    expr {[devices::at [dict get $curves mp_b_drive] $pad] - $scale * [devices::at [dict get $curves mn_stack] $pad]}
+}
+
+proc receiver_hand::fall_point {curves {scale 1.0}} {
+    foreach name {mn_stack mp_stack mp_b_drive} {
+        if {![dict exists $curves $name]} {
+            fail "no curve $name"
+        }
+    }
+    lassign [dict get $curves mp_b_drive] sweep_drive
+    lassign [dict get $curves mp_stack] sweep_foot
+    set low [expr {max([lindex $sweep_drive 0], [lindex $sweep_foot 0])}]
+    set high [expr {min([lindex $sweep_drive end], [lindex $sweep_foot end])}]
+    set grid {}
+    foreach pad [lindex [dict get $curves mn_stack] 0] {
+        if {$pad >= $low && $pad <= $high} {
+            lappend grid $pad
+        }
+    }
+    only_root [list receiver_hand::fall_balance $curves $scale] $grid "VT-"
+}
+
+# The two currents of the VT- model at one pad voltage, and foot_p.
+proc receiver_hand::fall_model {curves pad} {
+    dict create \
+        drive [devices::at [dict get $curves mp_b_drive] $pad] \
+        stack [devices::at [dict get $curves mn_stack] $pad] \
+        foot_p [devices::at [dict get $curves mp_stack] $pad]
+}
+
+# Both switching points by hand, with the foot voltage and the current at
+# each, and the onset of MP_B. VT+ is where MN_A carries what MN_FEED feeds
+# into foot_n.
 proc receiver_hand::points {curves} {
-    foreach name {mn_a mn_feed mn_b mp_a mp_feed mp_b} {
+    foreach name {mn_a mn_feed mn_b mp_a mp_feed mp_b mn_stack mp_stack mp_b_drive} {
         if {![dict exists $curves $name]} {
             fail "no curve $name"
         }
@@ -258,7 +326,7 @@ proc receiver_hand::points {curves} {
     set lowest [expr {[lindex $sweep_n 0] + [lindex $values_n 0]}]
     set highest [expr {[lindex $sweep_p end] - [lindex $values_p end]}]
     set grid_rise {}
-    set grid_fall {}
+    set grid_onset {}
     foreach pad [lindex [dict get $curves mn_a] 0] {
         if {$pad > $lowest && $pad <= [lindex $sweep_n end]} {
             lappend grid_rise $pad
@@ -266,18 +334,22 @@ proc receiver_hand::points {curves} {
     }
     foreach pad [lindex [dict get $curves mp_a] 0] {
         if {$pad < $highest && $pad >= [lindex $sweep_p 0]} {
-            lappend grid_fall $pad
+            lappend grid_onset $pad
         }
     }
     set rise [only_root [list receiver_hand::rise_balance $curves] $grid_rise "VT+"]
-    set fall [only_root [list receiver_hand::fall_balance $curves] $grid_fall "VT-"]
+    set onset [only_root [list receiver_hand::onset_balance $curves] $grid_onset "onset of MP_B"]
+    set fall [fall_point $curves]
     dict create \
         rise $rise \
         foot_n [foot_n $curves $rise] \
         current_rise [devices::at [dict get $curves mn_a] $rise] \
         fall $fall \
-        foot_p [foot_p $curves $fall] \
-        current_fall [devices::at [dict get $curves mp_a] $fall]
+        foot_p [devices::at [dict get $curves mp_stack] $fall] \
+        current_fall [devices::at [dict get $curves mn_stack] $fall] \
+        onset $onset \
+        foot_onset [foot_p $curves $onset] \
+        current_onset [devices::at [dict get $curves mp_a] $onset]
 }
 
 # ------------------------------------------------------------------------------
@@ -326,7 +398,7 @@ proc receiver_hand::simulated {log} {
 # Report
 # ------------------------------------------------------------------------------
 
-proc receiver_hand::report {corner hand simulated result states pads} {
+proc receiver_hand::report {corner hand simulated result checks states pads} {
     variable cell
     variable bound
     variable nodes
@@ -348,6 +420,14 @@ proc receiver_hand::report {corner hand simulated result states pads} {
         [format "Worse edge: %s at %+.1f %% against a bound of %g %%. VT+ above VT- in both: %s." \
             [dict get $result worst] [expr {[dict get $result worst_error] * 100.0}] [expr {$bound * 100.0}] \
             [expr {[dict get $result ordered] ? "yes" : "no"}]] \
+        [format "MP_B begins to conduct at a pad of %.3f V (foot_p %.3f V, MP_A %.1f uA), %+.1f %% from the simulated VT-." \
+            [dict get $hand onset] [dict get $hand foot_onset] [expr {[dict get $hand current_onset] * 1e6}] \
+            [expr {([dict get $hand onset] / [dict get $simulated fall] - 1.0) * 100.0}]] \
+        [format "At the simulated VT- the model gives MP_B %.1f uA, the NMOS stack %.1f uA and foot_p %.3f V." \
+            [expr {[dict get $checks drive] * 1e6}] [expr {[dict get $checks stack] * 1e6}] [dict get $checks foot_p]] \
+        [format "With the NMOS stack's current doubled VT- moves to %.3f V (%+.1f %%), and halved to %.3f V (%+.1f %%)." \
+            [dict get $checks doubled] [expr {([dict get $checks doubled] / [dict get $simulated fall] - 1.0) * 100.0}] \
+            [dict get $checks halved] [expr {([dict get $checks halved] / [dict get $simulated fall] - 1.0) * 100.0}]] \
         "" \
         "Nodes (V) and device currents (uA) of the schematic on each sweep" \
         ""
@@ -410,18 +490,23 @@ proc receiver_hand::main {argv} {
     lappend jobs [dict create name in_dc text [sizing::deck_text $bench $corner $netlist $cell]]
     set done [pool::run [file join $out curves] $jobs [expr {min($workers, [llength $jobs])}] devices::written]
 
-    set hand [points [read_curves $done]]
+    set found [read_curves $done]
+    set hand [points $found]
     set simulated [simulated [file join [dict get $done in_dc] in_dc.log]]
     set result [compare $hand $simulated $bound]
+    set checks [fall_model $found [dict get $simulated fall]]
+    dict set checks doubled [fall_point $found 2.0]
+    dict set checks halved [fall_point $found 0.5]
 
     set pads [dict create \
         up   [dict create hand [dict get $hand rise] simulated [expr {[dict get $simulated rise] - $before}]] \
-        down [dict create hand [dict get $hand fall] simulated [expr {[dict get $simulated fall] + $before}]]]
+        down [dict create onset [dict get $hand onset] hand [dict get $hand fall] \
+                 simulated [expr {[dict get $simulated fall] + $before}]]]
     set job [dict create name states text [states_deck $netlist $corner $pads]]
     set folder [dict get [pool::run [file join $out states] [list $job] 1 devices::written] states]
     set names {}
     foreach sweep {up down} {
-        foreach label {hand simulated} {
+        foreach label [dict keys [dict get $pads $sweep]] {
             foreach node $nodes {
                 lappend names ${sweep}_${label}_$node
             }
@@ -432,7 +517,7 @@ proc receiver_hand::main {argv} {
     }
     set states [sizing::log_figures [file join $folder states.log] $names]
 
-    set text [report $corner $hand $simulated $result $states $pads]
+    set text [report $corner $hand $simulated $result $checks $states $pads]
     set channel [open [file join $out report.txt] w]
     puts $channel $text
     close $channel
