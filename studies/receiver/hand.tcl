@@ -423,8 +423,9 @@ proc receiver_hand::report {corner hand simulated result checks states pads} {
         [format "MP_B begins to conduct at a pad of %.3f V (foot_p %.3f V, MP_A %.1f uA), %+.1f %% from the simulated VT-." \
             [dict get $hand onset] [dict get $hand foot_onset] [expr {[dict get $hand current_onset] * 1e6}] \
             [expr {([dict get $hand onset] / [dict get $simulated fall] - 1.0) * 100.0}]] \
-        [format "At the simulated VT- the model gives MP_B %.1f uA, the NMOS stack %.1f uA and foot_p %.3f V." \
-            [expr {[dict get $checks drive] * 1e6}] [expr {[dict get $checks stack] * 1e6}] [dict get $checks foot_p]] \
+        [format "At a pad of %.4f V the VT- model gives MP_B %.1f uA, the NMOS stack %.1f uA and foot_p %.3f V." \
+            [dict get $checks pad] [expr {[dict get $checks drive] * 1e6}] [expr {[dict get $checks stack] * 1e6}] \
+            [dict get $checks foot_p]] \
         [format "With the NMOS stack's current doubled VT- moves to %.3f V (%+.1f %%), and halved to %.3f V (%+.1f %%)." \
             [dict get $checks doubled] [expr {([dict get $checks doubled] / [dict get $simulated fall] - 1.0) * 100.0}] \
             [dict get $checks halved] [expr {([dict get $checks halved] / [dict get $simulated fall] - 1.0) * 100.0}]] \
@@ -494,14 +495,16 @@ proc receiver_hand::main {argv} {
     set hand [points $found]
     set simulated [simulated [file join [dict get $done in_dc] in_dc.log]]
     set result [compare $hand $simulated $bound]
-    set checks [fall_model $found [dict get $simulated fall]]
-    dict set checks doubled [fall_point $found 2.0]
-    dict set checks halved [fall_point $found 0.5]
 
     set pads [dict create \
         up   [dict create hand [dict get $hand rise] simulated [expr {[dict get $simulated rise] - $before}]] \
         down [dict create onset [dict get $hand onset] hand [dict get $hand fall] \
                  simulated [expr {[dict get $simulated fall] + $before}]]]
+    set checks [fall_model $found [dict get $pads down simulated]]
+    dict set checks pad [dict get $pads down simulated]
+    dict set checks doubled [fall_point $found 2.0]
+    dict set checks halved [fall_point $found 0.5]
+
     set job [dict create name states text [states_deck $netlist $corner $pads]]
     set folder [dict get [pool::run [file join $out states] [list $job] 1 devices::written] states]
     set names {}
