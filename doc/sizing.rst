@@ -1271,19 +1271,83 @@ At ss and -40 C the rising edge, on which MHV_P charges stage2, is the slower on
 9.4 Hand calculation
 --------------------
 
-The switching points at tt, 25 C and vddio 3.3 V are estimated from the saturation currents of the two devices that set each of them, under the following approximation.
+The switching points at tt, 25 C and vddio 3.3 V are estimated from the currents of the first-stage devices, simulated alone or in stacks of two, and compared with the DC bench of section 9.2. VT+ is estimated under the following approximation.
 
 - At VT+ stage1 is still at iovdd, so MN_FEED has its gate and drain at iovdd and works as a saturated source follower into foot_n, with the body effect of its body at vss.
 - MN_B is about to conduct, so foot_n lies one threshold of MN_B below the pad, with that threshold taken at the source voltage of MN_B and its drain at iovdd.
 - MN_A, with its gate on the pad, is in saturation. VT+ is the pad voltage at which the current of MN_A equals that of MN_FEED.
-- VT- is the dual. MP_FEED is saturated from foot_p to vss with stage1 at vss, foot_p lies one threshold of MP_B above the pad, and VT- is the pad voltage at which the current of MP_A equals that of MP_FEED.
-- The stage flips as soon as MN_B or MP_B conducts, because the feedback then takes over. The current of the opposite stack is neglected.
+- The stage flips as soon as MN_B conducts, because the feedback then takes over. The current of the PMOS stack is neglected.
 
-Each device is simulated alone at its drawn size in a DC deck with the kit's tt sections, swept from 0 V to 3.3 V in 5 mV steps. MN_A and MP_A have gate and drain tied, so they stay in saturation, and are swept by the gate. MN_FEED and MP_FEED have gate and drain at iovdd (MN_FEED) or vss (MP_FEED) and are swept by the source. MN_B and MP_B give the threshold of the kit's PSP model (its vth output) against their source voltage. The points are solved by linear interpolation between the swept points and bisection. They are compared with the DC bench of section 9.2, run on the schematic netlist at tt, 25 C and vddio 3.3 V with the kit's model lines added, in the following table.
+The dual of this model, in which MP_FEED is saturated from foot_p to vss, foot_p lies one threshold of MP_B above the pad and MP_A carries the current of MP_FEED, gives the pad voltage at which MP_B begins to conduct. It is called the onset of MP_B here. Taken as VT-, the onset lies 37.7 % above the bench, because the NMOS stack still holds stage1 at vss there (the states table below). VT- is therefore estimated under the following approximation.
+
+- Until the stage flips, stage1 stays near vss. MP_FEED then has its gate at vss, and MN_FEED is off.
+- foot_p is set by MP_A and MP_FEED alone. MP_B takes its source from a copy of foot_p, so its own current does not pull foot_p down.
+- MP_B has its gate on the pad and its drain at vss, where it is saturated.
+- The stack of MN_A and MN_B, with both gates on the pad, sinks at most its saturation current, taken with its drain tied to the gates. With stage1 exactly at vss it would sink nothing.
+- VT- is the pad voltage at which the current of MP_B equals that of the stack. The feedback of MP_FEED and MN_FEED on a rising stage1 is neglected until then.
+
+Each deck holds the devices at their drawn sizes with the kit's tt sections and is swept from 0 V to 3.3 V in 5 mV steps. The decks are listed in the following table. MN_B and MP_B give the threshold of the kit's PSP model (its vth output) against their source voltage.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 16 18 18 20
+   :widths: 14 24 26 24 12
+
+   * - deck
+     - devices
+     - swept
+     - held
+     - gives
+   * - mn_a
+     - MN_A
+     - gate and drain together
+     - source at vss
+     - current
+   * - mn_feed
+     - MN_FEED
+     - source
+     - gate and drain at iovdd
+     - current
+   * - mn_b
+     - MN_B
+     - gate and source together
+     - drain at iovdd
+     - threshold
+   * - mp_a
+     - MP_A
+     - gate and drain together
+     - source at iovdd
+     - current
+   * - mp_feed
+     - MP_FEED
+     - source
+     - gate and drain at vss
+     - current
+   * - mp_b
+     - MP_B
+     - gate and source together
+     - drain at vss
+     - threshold
+   * - mn_stack
+     - MN_B over MN_A
+     - both gates and the drain of MN_B together
+     - source of MN_A at vss
+     - current
+   * - mp_stack
+     - MP_A over MP_FEED
+     - gate of MP_A
+     - gate and drain of MP_FEED at vss
+     - foot_p
+   * - mp_b_drive
+     - MP_A over MP_FEED, and MP_B
+     - gates of MP_A and MP_B together
+     - source of MP_B at a copy of foot_p, drain at vss
+     - current
+
+Every NMOS body is at vss and every PMOS well at iovdd. The points are solved by linear interpolation between the swept points and bisection, and each balance must change sign exactly once over the sweep. The bench is run on the schematic netlist at tt, 25 C and vddio 3.3 V with the kit's model lines added. The hand points, with the foot voltage and the balanced current at each, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 16 16 20
 
    * - point
      - hand (V)
@@ -1298,15 +1362,21 @@ Each device is simulated alone at its drawn size in a DC deck with the kit's tt 
      - 1.7035
      - -5.2
    * - VT-
+     - 1.146
+     - 2.707 (foot_p)
+     - 66.2
+     - 1.1575
+     - -1.0
+   * - onset of MP_B
      - 1.594
      - 2.502 (foot_p)
      - 150.8
      - 1.1575
      - +37.7
 
-Each hand point must lie within 15 % of the bench's, and VT+ must lie above VT- in both. A point off by a factor of 2 misses by 50 % or more, and a pair swapped between the edges misses by 32 % and 47 % and fails the order. VT+ lies within 5.2 % of the bench, but VT- lies 37.7 % above it, so the comparison fails. The hand points are only 0.020 V apart, where the bench gives 0.546 V of hysteresis.
+Each of VT+ and VT- must lie within 15 % of the bench's, and VT+ must lie above VT- in both. A point off by a factor of 2 misses by 50 % or more, and a pair swapped between the edges misses by 32 % and 47 % and fails the order. The onset of MP_B is reported but not bounded. VT+ lies 5.2 % and VT- 1.0 % below the bench, so the comparison passes. The hand points are 0.469 V apart, where the bench gives 0.546 V of hysteresis.
 
-The nodes and currents of the schematic on the bench's sweeps, at each hand point and 5 mV before each point of the bench, are listed in the following table.
+The nodes and currents of the schematic on the bench's sweeps, at each hand point, at the onset of MP_B and 5 mV before each point of the bench, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1349,7 +1419,7 @@ The nodes and currents of the schematic on the bench's sweeps, at each hand poin
      - 18.80
      - 0.00
    * - down
-     - hand
+     - onset
      - 1.594
      - 0.000
      - 0.000
@@ -1360,6 +1430,18 @@ The nodes and currents of the schematic on the bench's sweeps, at each hand poin
      - 139.44
      - 0.07
      - 139.37
+   * - down
+     - hand
+     - 1.146
+     - 3.300
+     - 1.598
+     - 3.300
+     - 138.97
+     - 0.00
+     - 138.97
+     - 0.00
+     - 0.00
+     - 0.00
    * - down
      - bench
      - 1.162
@@ -1373,12 +1455,14 @@ The nodes and currents of the schematic on the bench's sweeps, at each hand poin
      - 54.33
      - 151.88
 
-On the rising sweep the approximation holds. Just before the bench's VT+, the PMOS stack still feeds 18.8 uA into stage1, 4 % of the current of MN_FEED, so it hardly delays the flip. On the falling sweep MP_B conducts at the hand point, but MN_A and MN_B, with their gates on the pad at 1.59 V, hold stage1 at vss. The pad must fall to 1.16 V before MP_B, at 54 uA, overcomes the NMOS stack, which then carries 26 % of the current of MP_A. VT- is therefore set by MP_B against MN_A and MN_B, not by MP_A against MP_FEED, and a hand estimate of VT- must take the current of the NMOS stack into account.
+On the rising sweep the approximation holds. Just before the bench's VT+, the PMOS stack still feeds 18.8 uA into stage1, 4 % of the current of MN_FEED, so it hardly delays the flip. On the falling sweep MP_B conducts at the onset, but MN_A and MN_B, with their gates on the pad at 1.59 V, hold stage1 at vss. The pad must fall to 1.16 V before MP_B, at 54 uA, overcomes the NMOS stack, which then carries 26 % of the current of MP_A. VT- is therefore set by MP_B against MN_A and MN_B, not by MP_A against MP_FEED, which is why the VT- model balances those two currents. At the hand VT- the schematic has already flipped, as it must at a pad voltage below the bench's VT-.
+
+At the pad voltage of the bench row (1.1625 V) the VT- model gives 61.7 uA for MP_B and 70.8 uA for the stack, with foot_p at 2.701 V, where the schematic carries 54.33 uA in both with foot_p at 2.671 V. The model thus overstates MP_B by 14 % and the stack by 30 %, and the two errors offset in part. In the schematic the stack is still in its linear region (stage1 at 0.233 V) when the feedback turns the stage, and foot_p lies 30 mV below the model's, because MP_A supplies MP_B as well as MP_FEED. Both currents change steeply with the pad voltage, so the balance moves little with either of them. With the stack's current doubled the hand VT- moves to 1.060 V (-8.4 %), and with it halved to 1.229 V (+6.1 %). The bound therefore catches a point off by a factor of 2, a swapped edge or the wrong pair of devices, but not a single current off by a factor of 2.
 
 9.5 Runs
 --------
 
-Apart from the ring-back level that section 9.2 cites from the design review, the figures of section 9 come from runs of 2026-12-20 on commit 7b81636, made from the project's root with ngspice 45 on the schematic netlist of skidpad_in, by the following commands. The studies run outside CI. Each study makes at most two ngspice runs at a time, each with one thread in its own folder, with the kit's cornerMOSlv and cornerMOShv sections at the process of each point.
+Apart from the ring-back level that section 9.2 cites from the design review, the figures of sections 9.2 and 9.3 come from runs of 2026-12-20 on commit 7b81636 and those of section 9.4 from a run of the same day on commit f6e26fe, made from the project's root with ngspice 45 on the schematic netlist of skidpad_in, by the following commands. The studies run outside CI. Each study makes at most two ngspice runs at a time, each with one thread in its own folder, with the kit's cornerMOSlv and cornerMOShv sections at the process of each point.
 
 .. code-block:: sh
 
@@ -1387,7 +1471,7 @@ Apart from the ring-back level that section 9.2 cites from the design review, th
    tclsh studies/receiver/run_stage2.tcl -workers 2
    tclsh studies/receiver/hand.tcl -workers 2
 
-The threshold study gives section 9.2 and adds the subcircuit of studies/receiver/plain_first_stage.spice to the netlist for skidpad_in_plain. The stage 2 sweep gives section 9.3, with its bench in studies/receiver/stage2_delay.sp and the widths set in a copy of the netlist. The hand calculation gives section 9.4 and exits with an error while a point lies outside its bound, as it does on this commit. Each writes its decks and logs under build/receiver/ (thresholds, stage2 and hand) and its tables to report.txt there. The runs and their wall-clock times on two workers are listed in the following table.
+The threshold study gives section 9.2 and adds the subcircuit of studies/receiver/plain_first_stage.spice to the netlist for skidpad_in_plain. The stage 2 sweep gives section 9.3, with its bench in studies/receiver/stage2_delay.sp and the widths set in a copy of the netlist. The hand calculation gives section 9.4 and exits with an error when VT+ or VT- lies outside its bound or VT+ does not lie above VT-. It passed on commit f6e26fe. Each writes its decks and logs under build/receiver/ (thresholds, stage2 and hand) and its tables to report.txt there. The runs and their wall-clock times on two workers are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1403,5 +1487,5 @@ The threshold study gives section 9.2 and adds the subcircuit of studies/receive
      - 20
      - 68
    * - hand.tcl
-     - 8
-     - 7
+     - 11
+     - 5.5
