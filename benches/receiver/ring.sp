@@ -1,0 +1,46 @@
+receiver_ring  @CELL@ at @CORNER@, @DIRECTION@ ringing back to @LEVEL@ V
+* ==============================================================================
+* ring.sp  Pad edge from a damped LC step through the source network
+* ==============================================================================
+
+.lib @MODELS@/cornerMOSlv.lib mos_@PROCESS@
+.lib @MODELS@/cornerMOShv.lib mos_@PROCESS@
+.lib @MODELS@/cornerRES.lib @RESISTORS@
+.include @DIODES@
+.global sub!
+.include @NETLIST@
+.temp @TEMP@
+.option @OPTIONS@
+
+* supplies
+vvdd   vdd   0 @VDD@
+vvss   vss   0 0
+viovdd iovdd 0 @VDDIO@
+viovss iovss 0 0
+
+* The kit's rppd resistor has its body on sub!, which is the substrate, so
+* it is tied to ground instead of left floating.
+vsub   sub!  0 0
+
+* step through a series RLC, buffered so that the pad cannot load it
+vstep  step    0       pwl(0 @FROM@ @START@ @FROM@ @END@ @TO@)
+rring  step    ring_r  @RRING@
+lring  ring_r  ring_c  @LRING@
+cring  ring_c  0       @CRING@
+ering  src     0       ring_c 0 1
+
+* source network, receiver and core load
+rsrc   src   line @RSOURCE@
+lsrc   line  pad  @LSOURCE@
+xrx    @PORTS@ @CELL@
+cp2c   p2c   0    @LOAD@
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran @STEP@ @STOP@ 0 @LARGEST@
+wrdata @NAME@.txt v(src) v(pad) v(p2c)
+quit
+.endc
+
+.end
