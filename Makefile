@@ -5,7 +5,7 @@
 FLOW    := tclsh flow/flow.tcl
 CONFIG  := signoff/skidpad.toml
 
-.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option resistance kit-compare gates package clean
+.PHONY: qa test setup unit template netlist layout lef extract char views signoff wide-space metal-option resistance kit-compare gates package receiver clean
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -56,6 +56,9 @@ kit-compare: extract
 package: extract
 	tclsh benches/package/package.tcl
 	tclsh benches/package/hand.tcl
+
+receiver: netlist
+	tclsh benches/receiver/receiver.tcl
 
 resistance: layout
 	tclsh char/resistance.tcl $$($(FLOW) cells)
