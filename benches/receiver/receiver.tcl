@@ -379,13 +379,13 @@ proc receiver_bench::run_jobs {folder jobs workers} {
 # Figures
 # ------------------------------------------------------------------------------
 
-proc receiver_bench::switching_figures {base vddio} {
-    set values [measure::read_log $base.log]
+proc receiver_bench::switching_figures {log vddio} {
+    set values [measure::read_log $log]
     set figures [dict create]
     foreach direction {rise fall} {
         set level [measure::value $values vth_$direction]
         if {$level <= 0.0 || $level >= $vddio} {
-            fail [format "%s.log: the %s switching level %.4g V lies outside 0 to %s V" $base $direction $level $vddio]
+            fail [format "%s: the %s switching level %.4g V lies outside 0 to %s V" $log $direction $level $vddio]
         }
         dict set figures $direction $level
     }
@@ -433,7 +433,7 @@ proc receiver_bench::collect {results jobs done} {
         if {[catch {
             switch -- [dict get $job kind] {
                 switching {
-                    dict set results switching $cell $corner_name [switching_figures $base [dict get $corner vddio]]
+                    dict set results switching $cell $corner_name [switching_figures $base.log [dict get $corner vddio]]
                 }
                 speed {
                     dict set results speed $cell $corner_name [dict get $job share] [dict get $job rate] \
