@@ -436,14 +436,14 @@ test ports-2 {a cell with other ports, a missing cell and a cell defined twice f
 } -result {1 1 1 1}
 
 test switching-1 {switching levels are read from the log} -body {
-    set figures [receiver_bench::switching_figures [file rootname [file join $cases receiver_switching.log]] 3.3]
+    set figures [receiver_bench::switching_figures [file join $cases receiver_switching.out] 3.3]
     list [near [dict get $figures rise] 1.704] [near [dict get $figures fall] 1.158]
 } -result {1 1}
 
 test switching-2 {a failed measure and a level outside the supply fail} -body {
     list \
-        [fails {receiver_bench::switching_figures [file rootname [file join $cases receiver_switching_failed.log]] 3.3} {*line *Error: measure*vth_fall*}] \
-        [fails {receiver_bench::switching_figures [file rootname [file join $cases receiver_switching.log]] 1.5} {*rise switching level 1.704 V lies outside*}]
+        [fails {receiver_bench::switching_figures [file join $cases receiver_switching_failed.out] 3.3} {*line *Error: measure*vth_fall*}] \
+        [fails {receiver_bench::switching_figures [file join $cases receiver_switching.out] 1.5} {*rise switching level 1.704 V lies outside*}]
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
