@@ -1,0 +1,410 @@
+..
+   ==============================================================================
+   receiver.rst  Speed and ring-back of the input receivers
+   ==============================================================================
+
+=============================
+Input receiver bench report
+=============================
+
+1. Design
+=========
+
+skidpad_in receives the pad on four inverting stages, so p2c follows the pad. The first stage is a Schmitt trigger on iovdd that returns to vss, the second an HV inverter on vdd and the last two LV inverters on vdd, the second of which drives p2c. skidpad_in_plain is the same receiver with a plain HV inverter (PMOS 6 um, NMOS 5 um) as its first stage, and it is the variant without hysteresis against which the first stage is decided (skid-pad architecture, section 4.7, and skid-pad design review, row L8). The kit's sg13g2_IOPadIn, as its SPICE netlist gives it, has two inverting stages. The pad reaches the gate of an HV inverter on vdd (NMOS 2.65 um, PMOS 4.65 um, both at L 0.45 um) through a secondary protection of a 2 um by 1 um rppd resistor with a dantenna to iovss and a dpantenna to iovdd behind it, and an LV inverter drives p2c. Two larger diodes, one to iovss and one to iovdd, sit at its pad.
+
+This report sets the three receivers side by side in a speed bench and a ring-back bench. It is a report and not a gate, so no figure in it is held to a limit of the sign-off.
+
+2. Benches
+==========
+
+2.1 Corners and netlists
+------------------------
+
+Every run uses one of the corners in the following table. tt, ss and ff are the library corners of the sign-off limits. SLOW_ROOM is the point at which the kit's input performance report (SimInputPerformance) runs sg13g2_IOPadIn, with ss devices at room temperature. The resistor corner applies to the kit cell's rppd resistor only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - corner
+     - devices
+     - vdd (V)
+     - vddio (V)
+     - temp (C)
+     - resistors
+   * - tt
+     - tt
+     - 1.20
+     - 3.30
+     - 25
+     - res_typ
+   * - ss
+     - ss
+     - 1.08
+     - 3.00
+     - 125
+     - res_wcs
+   * - ff
+     - ff
+     - 1.32
+     - 3.60
+     - -40
+     - res_bcs
+   * - SLOW_ROOM
+     - ss
+     - 1.08
+     - 2.97
+     - 25
+     - res_wcs
+
+The supplies are ideal sources at the cell, vss and iovss are at 0 V, and p2c drives 10 fF to ground, the load of the kit's report. skidpad_in is simulated on the netlist written from its schematic, because its layout is not merged yet. The driver takes the extracted netlist instead as soon as build/extracted/skidpad_in.spice exists, checks the bodies of its devices against the schematic's first, and prints which netlist it used. skidpad_in_plain comes from its own SPICE netlist.
+
+sg13g2_IOPadIn is simulated on the kit's SPICE netlist of the sg13g2_io library, without wiring. Every deck includes the copy of the kit's diode models in which the transit time of the darea and dperim cards is set to 0, the workaround of skidpad_out_16ma against sg13g2_IOPadOut16mA, section 4. Trial runs of sg13g2_IOPadIn with the unchanged models, made while the bench was written, either stopped with "Timestep too small" at the dantenna of the secondary protection once the pad undershot, or made no progress and were stopped, so no figure here uses them. The kit's rppd resistor has its body on the net sub!, which the netlist leaves local to the cell, so every deck declares sub! global and ties it to ground. Note that the kit's diode models are made for the reverse direction (their own remark), so they hardly clamp the undershoots and overshoots of section 2.4. In the ring-back runs the kit cell's pad stays within 44 mV of the source at its lowest and highest points.
+
+2.2 Source network
+------------------
+
+An ideal source drives the pad through 50 ohm and 7 nH in series, in both benches. Edges at the pad are judged against the LVCMOS 3.3 V input levels: a rise counts when the pad reaches VIH (2.0 V) after it last lay at or below VIL (0.8 V), and a fall when it reaches VIL after it last lay at or above VIH. Edges at p2c are its passes through vdd/2.
+
+2.3 Speed bench
+---------------
+
+The source is a square wave from 0 V to vddio with straight edges of 10 % of the period from rail to rail, and at SLOW_ROOM also of 20 %, as in the kit's report. The high and low times are equal between the middles of the edges. The first rise starts a quarter period into the run, and each run holds six periods, printed at one thousandth of the period. Each source edge opens a window that closes where the next source edge starts, or at the end of the run. A rate passes when the pad gives exactly one edge of the source's sense in every window, p2c passes vdd/2 exactly once in every window in the sense of its edge and never before the first, and the duty cycle of p2c lies within 40 % to 60 % in every period. The duty cycle is the time from a rise of p2c to its next fall over the period. The rates of 50, 100, 200 and 400 MHz are stepped up from the lowest, and the highest passing rate is the one before the first failure. A receiver that passes at 400 MHz is reported as above 400 MHz. A pad that misses VIL or VIH in a window, or a p2c that never passes vdd/2, is a failed measurement and stops the bench.
+
+2.4 Ring-back bench
+-------------------
+
+The source steps in 10 ps through a series RLC and a unity-gain buffer of the capacitor voltage, so that the pad sees a damped LC step that the receiver cannot load. After a step from one level to another the capacitor turns first at to - (from - to) sqrt(q) and a second time at to + (from - to) q, where q = exp(-2 pi alpha / omega), alpha = R / 2L and omega is the ring frequency. The second turn is the ring-back, and R and L are set for each commanded level with C at 1 pF. The ring frequency is 50 MHz, a little below the 53 MHz (four pads, tt) and 85 MHz (one pad, ff) at which skidpad_out_16ma rings behind 35 nH and 50 pF (Compensated output pad behind a package, section 4), so that the pad dwells longer near its ring-back level. Each run starts from the operating point at one rail, steps 5 ns into the run and lasts six ring periods.
+
+After a fall from vddio to 0 V the ring-back is swept from 0.8 V to 1.8 V, and after a rise from 0 V to vddio from 2.6 V to 1.6 V, in steps of 0.1 V. Between the last clean level and the first level with a second edge, a second pass runs every 0.01 V. The ring-back at the pad is the highest pad level after the pad's first turn beyond 10 % of vddio, over the rest of the run (after a rise, the lowest level after its first turn beyond 90 %), and the source's must lie within 5 mV of the commanded level. p2c must first pass vdd/2 in the sense of the edge and not before it, and each further pass is a second edge.
+
+A damped LC step ties the first turn to the ring-back. In these runs the pad of skidpad_in undershoots from -1.55 V (ss, ring-back of 0.8 V) to -2.55 V (ff, 1.8 V) after a fall, and overshoots from 4.10 V (ss, 2.6 V) to 6.28 V (ff, 1.6 V) after a rise. skidpad_out_16ma behind 35 nH undershoots less for the same ring-back (1.64 V with a ring-back of 1.16 V, four pads, tt, in Compensated output pad behind a package, section 4.1).
+
+2.5 Switching levels
+--------------------
+
+The pad is ramped from 0 V to vddio in 1 ms and back in 1 ms, and the switching levels are the pad levels at which p2c passes vdd/2 on the way up and down. A DC sweep was tried first and did not converge at ff where the Schmitt trigger snaps over.
+
+3. Switching levels
+===================
+
+The switching levels of the three receivers are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 18 18 20
+
+   * - receiver
+     - corner
+     - p2c rises at (V)
+     - p2c falls at (V)
+     - hysteresis (V)
+   * - skidpad_in
+     - tt
+     - 1.704
+     - 1.160
+     - 0.544
+   * - skidpad_in
+     - ss
+     - 1.591
+     - 1.092
+     - 0.499
+   * - skidpad_in
+     - ff
+     - 1.790
+     - 1.220
+     - 0.570
+   * - skidpad_in
+     - SLOW_ROOM
+     - 1.601
+     - 1.068
+     - 0.532
+   * - skidpad_in_plain
+     - tt
+     - 1.435
+     - 1.434
+     - 0.001
+   * - skidpad_in_plain
+     - ss
+     - 1.355
+     - 1.354
+     - 0.001
+   * - skidpad_in_plain
+     - ff
+     - 1.516
+     - 1.516
+     - 0.000
+   * - skidpad_in_plain
+     - SLOW_ROOM
+     - 1.315
+     - 1.312
+     - 0.003
+   * - sg13g2_IOPadIn
+     - tt
+     - 0.589
+     - 0.588
+     - 0.001
+   * - sg13g2_IOPadIn
+     - ss
+     - 0.561
+     - 0.560
+     - 0.001
+   * - sg13g2_IOPadIn
+     - ff
+     - 0.614
+     - 0.614
+     - 0.000
+   * - sg13g2_IOPadIn
+     - SLOW_ROOM
+     - 0.547
+     - 0.540
+     - 0.007
+
+skidpad_in_plain and sg13g2_IOPadIn have no feedback, so the up to 7 mV between their two levels is their delay on the ramp. sg13g2_IOPadIn switches between 0.54 V and 0.61 V, below VIL, at every corner.
+
+4. Speed
+========
+
+The highest passing rate of each receiver and the p2c duty cycle at that rate are given in the following table. Where the duty cycle differs between the periods of a run, its lowest and highest values are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 16 24
+
+   * - receiver
+     - corner and source edges
+     - highest passing rate
+     - p2c duty at that rate (%)
+     - first failure
+   * - skidpad_in
+     - tt, edges 10 %
+     - above 400 MHz
+     - 48.6
+     - none
+   * - skidpad_in
+     - ss, edges 10 %
+     - above 400 MHz
+     - 48.2
+     - none
+   * - skidpad_in
+     - SLOW_ROOM, edges 10 %
+     - above 400 MHz
+     - 44.0
+     - none
+   * - skidpad_in
+     - SLOW_ROOM, edges 20 %
+     - above 400 MHz
+     - 44.1
+     - none
+   * - skidpad_in_plain
+     - tt, edges 10 %
+     - above 400 MHz
+     - 45.1
+     - none
+   * - skidpad_in_plain
+     - ss, edges 10 %
+     - above 400 MHz
+     - 41.7
+     - none
+   * - skidpad_in_plain
+     - SLOW_ROOM, edges 10 %
+     - 200 MHz
+     - 44.7
+     - 400 MHz: duty 38.6 %
+   * - skidpad_in_plain
+     - SLOW_ROOM, edges 20 %
+     - 200 MHz
+     - 45.6
+     - 400 MHz: duty 39.4 %
+   * - sg13g2_IOPadIn
+     - tt, edges 10 %
+     - 100 MHz
+     - 58.0
+     - 200 MHz: duty 60.1 %
+   * - sg13g2_IOPadIn
+     - ss, edges 10 %
+     - 100 MHz
+     - 58.8
+     - 200 MHz: duty 62.5 %
+   * - sg13g2_IOPadIn
+     - SLOW_ROOM, edges 10 %
+     - 50 MHz
+     - 58.0
+     - 100 MHz: duty 60.1 %
+   * - sg13g2_IOPadIn
+     - SLOW_ROOM, edges 20 %
+     - fails at 50 MHz
+     - n/a
+     - 50 MHz: duty 64.2 %
+
+The p2c duty cycle at every rate is given in the following table, with the reason of each failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 15 15 15
+
+   * - receiver
+     - corner and source edges
+     - 50 MHz, duty (%)
+     - 100 MHz, duty (%)
+     - 200 MHz, duty (%)
+     - 400 MHz, duty (%)
+   * - skidpad_in
+     - tt, edges 10 %
+     - 50.7
+     - 50.1
+     - 49.4
+     - 48.6
+   * - skidpad_in
+     - ss, edges 10 %
+     - 50.2
+     - 49.5
+     - 48.8
+     - 48.2
+   * - skidpad_in
+     - SLOW_ROOM, edges 10 %
+     - 49.8
+     - 48.7
+     - 47.0
+     - 44.0
+   * - skidpad_in
+     - SLOW_ROOM, edges 20 %
+     - 50.9
+     - 49.7
+     - 47.4
+     - 44.1
+   * - skidpad_in_plain
+     - tt, edges 10 %
+     - 50.3
+     - 49.5
+     - 48.0
+     - 45.1
+   * - skidpad_in_plain
+     - ss, edges 10 %
+     - 49.6
+     - 48.4
+     - 46.1
+     - 41.7
+   * - skidpad_in_plain
+     - SLOW_ROOM, edges 10 %
+     - 49.4
+     - 47.8
+     - 44.7
+     - fail, duty 38.6 %
+   * - skidpad_in_plain
+     - SLOW_ROOM, edges 20 %
+     - 50.2
+     - 48.7
+     - 45.6
+     - fail, duty 39.4 %
+   * - sg13g2_IOPadIn
+     - tt, edges 10 %
+     - 57.2
+     - 58.0
+     - fail, duty 60.1 %
+     - fail, duty 65.1 %
+   * - sg13g2_IOPadIn
+     - ss, edges 10 %
+     - 57.3
+     - 58.8
+     - fail, duty 62.5 %
+     - fail, duty 71.0 %
+   * - sg13g2_IOPadIn
+     - SLOW_ROOM, edges 10 %
+     - 58.0
+     - fail, duty 60.1 %
+     - fail, duty 65.0 %
+     - fail, duty 75.8 %
+   * - sg13g2_IOPadIn
+     - SLOW_ROOM, edges 20 %
+     - fail, duty 64.2 %
+     - fail, duty 66.0 %
+     - fail, duty 70.3 %
+     - fail, duty 80.0 to 80.4 %
+
+No run missed an edge or gave an extra one, and every failure is one of duty cycle. skidpad_in passes at 400 MHz at every corner, with duty cycles of 44.0 % to 50.9 %. skidpad_in_plain holds 41.7 % at 400 MHz at ss and drops to 38.6 % at SLOW_ROOM. sg13g2_IOPadIn switches low in the pad's swing, so p2c rises early on each pad rise and falls late on each fall, by a share of the edge time that grows with the rate and the edge. At SLOW_ROOM and 200 MHz its p2c follows every edge with a duty cycle of 65.0 % (edges of 10 %) and 70.3 % (edges of 20 %). The kit's report shows the same operation at 200 MHz and states that the duty cycle depends on the edge times, but it gives no duty figure and drives the pad without the 50 ohm and 7 nH.
+
+5. Ring-back
+============
+
+The first ring-back level at which p2c shows a second edge is given in the following table, for each receiver, corner and edge, with the last level before it at which p2c stayed clean. Each entry gives the commanded level and, in parentheses, the level measured at the pad. "none" means that no level of the sweep gave a second edge, and n/a that the first level of the sweep already did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 22 14 22 14
+
+   * - receiver
+     - corner
+     - fall: first second edge (V)
+     - fall: last clean (V)
+     - rise: first second edge (V)
+     - rise: last clean (V)
+   * - skidpad_in
+     - tt
+     - 1.74 (1.740)
+     - 1.73 (1.730)
+     - none
+     - 1.60 (1.600)
+   * - skidpad_in
+     - ss
+     - 1.65 (1.650)
+     - 1.64 (1.640)
+     - none
+     - 1.60 (1.600)
+   * - skidpad_in
+     - ff
+     - none
+     - 1.80 (1.800)
+     - none
+     - 1.60 (1.600)
+   * - skidpad_in_plain
+     - tt
+     - 1.48 (1.480)
+     - 1.47 (1.470)
+     - none
+     - 1.60 (1.600)
+   * - skidpad_in_plain
+     - ss
+     - 1.42 (1.420)
+     - 1.41 (1.410)
+     - none
+     - 1.60 (1.600)
+   * - skidpad_in_plain
+     - ff
+     - 1.55 (1.550)
+     - 1.54 (1.540)
+     - none
+     - 1.60 (1.600)
+   * - sg13g2_IOPadIn
+     - tt
+     - 0.80 (0.800), at the start of the sweep
+     - n/a
+     - none
+     - 1.60 (1.600)
+   * - sg13g2_IOPadIn
+     - ss
+     - 0.80 (0.800), at the start of the sweep
+     - n/a
+     - none
+     - 1.60 (1.600)
+   * - sg13g2_IOPadIn
+     - ff
+     - 0.80 (0.800), at the start of the sweep
+     - n/a
+     - none
+     - 1.60 (1.600)
+
+The pad follows the commanded level within 0.3 mV at every entry of the table. In runs with a second edge it can differ more, for example 1.813 V against 1.800 V commanded for skidpad_in at tt.
+
+The boards give a ring-back of about 1.15 V after a fall with four pads behind 35 nH at tt, and about 1.38 V with one pad behind 35 nH at ff, as skidpad_out_16ma does in Compensated output pad behind a package, section 4. Neither skidpad_in nor skidpad_in_plain shows a second edge at these levels. skidpad_in_plain shows its first second edge at 1.48 V at tt and 1.55 V at ff, 0.33 V and 0.17 V above the boards' levels, and at 1.42 V at ss. skidpad_in shows its first at 1.74 V at tt and 1.65 V at ss, and none up to 1.80 V at ff, 0.59 V and more than 0.42 V above the boards' levels. For both, each first second edge lies 0.03 V to 0.07 V above the receiver's rising switching level of section 3. sg13g2_IOPadIn shows a second edge at every level of the sweep at every corner, because it switches below VIL. After a rise no receiver shows a second edge down to 1.6 V.
+
+6. Run
+======
+
+Every figure of this report comes from one run of the following command on commit 691a7b0, which ended on 2026-12-20 at 07:58 UTC. It was made from the project's root with ngspice 45 and PDK_ROOT=/opt/pdk on a machine with 8 cores, which other jobs shared at the time. The schematic netlist of skidpad_in was written just before on the same commit by ``tclsh flow/flow.tcl netlist skidpad_in``.
+
+.. code-block:: sh
+
+   tclsh benches/receiver/receiver.tcl
+
+The run made 303 ngspice runs on 2 workers in 280.2 s: 12 for the switching levels, 48 for the speed bench, 198 for the ring-back sweeps in steps of 0.1 V and 45 for the steps of 0.01 V. ``make receiver`` writes the netlists and runs the same command. The decks, logs and waveforms lie under build/receiver/, one folder per worker and pass, the figures in build/receiver/receiver.results and the tables in build/receiver/summary.txt and build/receiver/tables.rst. The undershoots and overshoots of section 2.4, the kit pad's distance from the source in section 2.1 and the pad level of 1.813 V in section 5 are read from build/receiver/receiver.results.
