@@ -239,32 +239,37 @@ test ring-2 {p2c that rises and falls again at the ring-back shows a second edge
     list [dict get $found edges] [dict get $found second] [near [dict get $found second_at] 19e-9 1e-15]
 } -result {3 1 1}
 
-test ring-3 {a rise with a dip and a second edge, and one without} -body {
+test ring-3 {one further pass of p2c is already a second edge} -body {
+    set found [ring second_one fall -1.5 1.9 {{7 fall} {19 rise}}]
+    list [dict get $found edges] [dict get $found second]
+} -result {2 1}
+
+test ring-4 {a rise with a dip and a second edge, and one without} -body {
     set clean [ring rise_clean rise 4.8 2.4 {{7 rise}}]
     set second [ring rise_second rise 4.8 1.0 {{7 rise} {19 fall} {21 rise}}]
     list [dict get $clean second] [near [dict get $clean pad] 2.4] [near [dict get $clean pad_extreme] 4.8] \
         [dict get $second second]
 } -result {0 1 1 1}
 
-test ring-4 {a p2c that never moves is a failed measurement} -body {
+test ring-5 {a p2c that never moves is a failed measurement} -body {
     fails {ring still fall -1.5 1.2 {}} {*never passes*measured nothing*}
 } -result 1
 
-test ring-5 {a first output edge of the wrong sense fails} -body {
+test ring-6 {a first output edge of the wrong sense fails} -body {
     fails {ring wrong fall -1.5 1.2 {{7 rise}} "" "" 0.0} {*first pass is a rise after a pad fall*}
 } -result 1
 
-test ring-6 {an output edge before the pad edge fails} -body {
+test ring-7 {an output edge before the pad edge fails} -body {
     fails {ring before fall -1.5 1.2 {{4 fall}}} {*before the edge*}
 } -result 1
 
-test ring-7 {a source 6 mV off the commanded level fails, 4 mV off passes} -body {
+test ring-8 {a source 6 mV off the commanded level fails, 4 mV off passes} -body {
     list \
         [fails {ring off fall -1.5 1.206 {{7 fall}} 1.206 1.2} {*source rings back to 1.2060 V, not to the commanded 1.2000 V*}] \
         [dict get [ring near fall -1.5 1.204 {{7 fall}} 1.204 1.2] second]
 } -result {1 0}
 
-test ring-8 {a pad that never passes 10 % of vddio fails} -body {
+test ring-9 {a pad that never passes 10 % of vddio fails} -body {
     set shallow {0 3.3 5 3.3 10 0.34 20 1.2 30 0.34 40 0.34}
     set path [receiver_wave_file [file join $work shallow.txt] [dict create \
         src [receiver_ring_points fall 3.3 -1.5 1.2] pad $shallow p2c {0 1.2 6.95 1.2 7.05 0 40 0}] 40]
