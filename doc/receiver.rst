@@ -327,7 +327,7 @@ No run missed an edge or gave an extra one, and every failure is one of duty cyc
 5. Ring-back
 ============
 
-The first ring-back level at which p2c shows a second edge is given in the following table, for each receiver, corner and edge, with the last level before it at which p2c stayed clean. Each entry gives the commanded level and, in parentheses, the level measured at the pad. "none" means that no level of the sweep gave a second edge, and n/a that the first level of the sweep already did.
+The first ring-back level at which p2c shows a second edge is given in the following table, for each receiver, corner and edge, with the last level before it at which p2c stayed clean. Each entry gives the commanded level and, in parentheses, the level measured at the pad. "none" means that no level of the sweep gave a second edge, and n/a in a last clean column that the first level of the sweep already gave one.
 
 .. list-table::
    :header-rows: 1
@@ -401,10 +401,10 @@ The boards give a ring-back of about 1.15 V after a fall with four pads behind 3
 6. Run
 ======
 
-Every figure of this report comes from one run of the following command on commit 691a7b0, which ended on 2026-12-20 at 07:58 UTC. It was made from the project's root with ngspice 45 and PDK_ROOT=/opt/pdk on a machine with 8 cores, which other jobs shared at the time. The schematic netlist of skidpad_in was written just before on the same commit by ``tclsh flow/flow.tcl netlist skidpad_in``.
+Every measured figure of this report comes from one run of the following command on commit 691a7b0, which ended on 2026-12-20 at 07:58 UTC. It was made from the project's root with ngspice 45 and PDK_ROOT=/opt/pdk on a machine with 8 cores, which other jobs shared at the time. The schematic netlist of skidpad_in was written just before on the same commit by ``tclsh flow/flow.tcl netlist skidpad_in``.
 
 .. code-block:: sh
 
    tclsh benches/receiver/receiver.tcl
 
-The run made 303 ngspice runs on 2 workers in 280.2 s: 12 for the switching levels, 48 for the speed bench, 198 for the ring-back sweeps in steps of 0.1 V and 45 for the steps of 0.01 V. ``make receiver`` writes the netlists and runs the same command. The decks, logs and waveforms lie under build/receiver/, one folder per worker and pass, the figures in build/receiver/receiver.results and the tables in build/receiver/summary.txt and build/receiver/tables.rst. The undershoots and overshoots of section 2.4, the kit pad's distance from the source in section 2.1 and the pad level of 1.813 V in section 5 are read from build/receiver/receiver.results.
+The run made 303 ngspice runs on 2 workers in 280.2 s: 12 for the switching levels, 48 for the speed bench, 198 for the ring-back sweeps in steps of 0.1 V and 45 for the steps of 0.01 V. ``make receiver`` writes the netlists and runs the same command. The decks, logs and waveforms lie under build/receiver/, one folder per worker and pass, the figures in build/receiver/receiver.results and the tables in build/receiver/summary.txt and build/receiver/tables.rst. The undershoots and overshoots of section 2.4, the kit pad's distance from the source in section 2.1 and the pad level of 1.813 V in section 5 are read from build/receiver/receiver.results. The figures of skidpad_out_16ma are those of the report and section cited beside them, and the devices of sg13g2_IOPadIn are read from the kit's SPICE netlist.
