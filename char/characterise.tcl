@@ -19,10 +19,10 @@ namespace eval char {
 
     # Table axes by pad direction: input slew (ns, between the slew
     # thresholds) and load (pF). The pad of an input cell sees slow board
-    # edges, and its core pin drives a few gates.
+    # edges, and its core pin drives gates and the wire that reaches them.
     variable axes {
         output {slews {0.05 0.2 0.8}     loads {5 15 50 100}}
-        input  {slews {0.1 0.4 1.5 4.0}  loads {0.002 0.005 0.015 0.05}}
+        input  {slews {0.1 0.4 1.5 4.0}  loads {0.002 0.015 0.05 0.2}}
     }
 
     # Thresholds in percent of the swing
@@ -72,6 +72,30 @@ proc char::read_file {path} {
 proc char::netlist {cell} {
     variable netlists
     file join $netlists $cell.spice
+}
+
+# Wiring capacitance (F) between a net and each supply, from the lines
+# "Cname a b value" of an extracted netlist.
+proc char::coupling {path net} {
+    if {![file isfile $path]} {
+        fail "netlist is missing: $path"
+    }
+    set found [dict create vdd 0.0 iovdd 0.0]
+    foreach line [split [read_file $path] \n] {
+        if {![regexp -nocase {^c} $line]} {
+            continue
+        }
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+            fail "cannot read the capacitor line '$line' of $path"
+        }
+        lassign $line name a b value
+        foreach {one other} [list $a $b $b $a] {
+            if {$one eq $net && [dict exists $found $other]} {
+                dict set found $other [expr {[dict get $found $other] + $value}]
+            }
+        }
+    }
+    return $found
 }
 
 # Slews or loads of a cell's tables.
@@ -405,6 +429,15 @@ proc char::edge_figures {done job static} {
         supplies [dict create vdd [list i(vvdd) [volts $corner vdd]] iovdd [list i(viovdd) [volts $corner iovdd]]] \
         load [expr {[dict get $job load] * 1e-12}] load_supply [lindex [cells::rails $description] 1] input_source i(vin) \
         static $static tail_share $measure::tail_share tail_span $measure::tail_span]
+
+    # A pad's driver charges the pad's wiring to the supplies, and on a fast
+    # pad edge the supply that takes that charge shows more than the cell's
+    # own energy as negative. An input cell's supplies are therefore counted
+    # without it. The core input of an output cell couples a few fF, which
+    # stays in.
+    if {[dict get $description direction] eq "input"} {
+        dict set setup coupling [coupling [netlist [dict get $job cell]] [dict get $description input]]
+    }
     if {[catch {
         measure::read_log [output $done $job log]
         set waves [measure::read_waves [output $done $job txt]]

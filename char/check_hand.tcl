@@ -342,10 +342,17 @@ proc hand::edge_energy {devices capacitors description levels rest edge} {
         }
     }
 
-    # Wiring and junctions
+    # Wiring and junctions. The characterisation counts an input cell's
+    # supplies without the input's wiring to them, which the input's driver
+    # charges, so that wiring is left out here too.
+    set input [dict get $description input]
+    set uncounted [expr {[dict get $description direction] eq "input" ? {vdd iovdd} : {}}]
     set plates {}
     foreach capacitor $capacitors {
         lassign $capacitor one other farads
+        if {($one eq $input && $other in $uncounted) || ($other eq $input && $one in $uncounted)} {
+            continue
+        }
         set part "wiring between [join [lsort [list $one $other]] { and }]"
         lappend plates [list $one $farads $other $part] [list $other $farads $one $part]
     }

@@ -355,7 +355,9 @@ proc measure::static {setup direction supply} {
 # each supply is its charge over the window above its static current in the
 # new state, times its voltage. On a rising output the charge that the load
 # took in the window, at the voltage of the supply that charges it, comes
-# off that supply. An edge whose supplies deliver less than nothing fails,
+# off that supply. A setup with coupling gives, per supply, the capacitance
+# (F) from the input to it, whose charge as the input moves is the input
+# driver's and is taken out. An edge whose supplies deliver less than nothing fails,
 # and so does one whose supplies leave more than tail_share of its energy
 # uncounted, by their tail over the last tail_span share of the window.
 proc measure::edge {waves setup direction from to} {
@@ -384,6 +386,8 @@ proc measure::edge {waves setup direction from to} {
 
     # Energy of each supply, less the load's charge
     set moved [expr {[sample $times $values $to] - [sample $times $values $from]}]
+    set inputs [vector $waves [dict get $setup input]]
+    set input_moved [expr {[sample $times $inputs $to] - [sample $times $inputs $from]}]
     set span [expr {[dict get $setup tail_span] * ($to - $from)}]
     set total 0.0
     set missed 0.0
@@ -393,6 +397,9 @@ proc measure::edge {waves setup direction from to} {
         set energy [expr {$volts * [charge $waves $current $from $to $standing]}]
         if {$direction eq "rise" && $supply eq [dict get $setup load_supply]} {
             set energy [expr {$energy - [dict get $setup load] * $volts * $moved}]
+        }
+        if {[dict exists $setup coupling $supply]} {
+            set energy [expr {$energy + [dict get $setup coupling $supply] * $volts * $input_moved}]
         }
         dict set figures energy $supply $energy
         set total [expr {$total + $energy}]

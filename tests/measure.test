@@ -366,6 +366,26 @@ test edges-8 {the load taken off the falling edge instead makes that edge negati
     fails {figures_of $columns {{fall 0.95e-9} {rise 10.95e-9}} load 2e-12} "*below zero*"
 } -result 1
 
+test edges-13 {input coupling comes back on the input's rise and off on its fall, in both orders} -body {
+    set results {}
+    foreach {columns edges} [list $low_first {{rise 0.95e-9} {fall 10.95e-9}} $high_first {{fall 0.95e-9} {rise 10.95e-9}}] {
+        set plain [figures_of $columns $edges]
+        set coupled [figures_of $columns $edges coupling {iovdd 1e-15}]
+        foreach direction {rise fall} sign {1 -1} {
+            set change [expr {[dict get $coupled $direction energy iovdd] - [dict get $plain $direction energy iovdd]}]
+            lappend results [near $change [expr {$sign * 1e-15 * 3.3 * 1.2}] 1e-21]
+        }
+    }
+    set results
+} -result {1 1 1 1}
+
+test edges-14 {coupling to one supply leaves the other supply's energy as it was} -body {
+    set plain [figures_of $low_first {{rise 0.95e-9} {fall 10.95e-9}}]
+    set coupled [figures_of $low_first {{rise 0.95e-9} {fall 10.95e-9}} coupling {vdd 2e-15}]
+    list [near [dict get $coupled rise energy iovdd] [dict get $plain rise energy iovdd] 1e-21] \
+         [near [expr {[dict get $coupled rise energy vdd] - [dict get $plain rise energy vdd]}] [expr {2e-15 * 1.2 * 1.2}] 1e-21]
+} -result {1 1}
+
 test edges-9 {a run that ends short of its stop time fails} -body {
     set columns $low_first
     dict set columns time [lreplace $grid end end 19]
