@@ -184,8 +184,8 @@ test sta-8 {a pad edge at the top of the receiver's tables passes, one just past
 } -result {{} {{slew receiver/pad}}}
 
 # The D pin of the capturing flip-flop adds 1.4 fF to 2.7 fF to the net
-test sta-9 {p2c with 45 fF of wire passes, with 49 fF it violates both its limits} -body {
-    list [violations $ours 50 1.5 0.045] [lsort [violations $ours 50 1.5 0.049]]
+test sta-9 {p2c with 195 fF of wire passes, with 199 fF it violates both its limits} -body {
+    list [violations $ours 50 1.5 0.195] [lsort [violations $ours 50 1.5 0.199]]
 } -result {{} {{capacitance receiver/p2c} {slew receiver/p2c}}}
 
 cleanupTests
