@@ -57,7 +57,7 @@ package: extract
 	tclsh benches/package/package.tcl
 	tclsh benches/package/hand.tcl
 
-receiver: netlist
+receiver: extract
 	tclsh benches/receiver/receiver.tcl
 
 resistance: layout
