@@ -57,9 +57,28 @@ Every run uses one of the corners in the following table. tt, ss and ff are the 
      - 25
      - res_wcs
 
-The supplies are ideal sources at the cell, vss and iovss are at 0 V, and p2c drives 10 fF to ground, the load of the kit's report. skidpad_in is simulated on the netlist written from its schematic, because its layout is not merged yet. The driver takes the extracted netlist instead as soon as build/extracted/skidpad_in.spice exists, checks the bodies of its devices against the schematic's first, and prints which netlist it used. skidpad_in_plain comes from its own SPICE netlist.
+The supplies are ideal sources at the cell, vss and iovss are at 0 V, and p2c drives 10 fF to ground, the load of the kit's report. The netlist of each receiver is given in the following table.
 
-sg13g2_IOPadIn is simulated on the kit's SPICE netlist of the sg13g2_io library, without wiring. Every deck includes the copy of the kit's diode models in which the transit time of the darea and dperim cards is set to 0, the workaround of skidpad_out_16ma against sg13g2_IOPadOut16mA, section 4. Trial runs of sg13g2_IOPadIn with the unchanged models, made while the bench was written, either stopped with "Timestep too small" at the dantenna of the secondary protection once the pad undershot, or made no progress and were stopped, so no figure here uses them. The kit's rppd resistor has its body on the net sub!, which the netlist leaves local to the cell, so every deck declares sub! global and ties it to ground. Note that the kit's diode models are made for the reverse direction (their own remark), so they hardly clamp the undershoots and overshoots of section 2.4. In the ring-back runs the kit cell's pad stays within 44 mV of the source at its lowest and highest points.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - receiver
+     - netlist
+     - source
+   * - skidpad_in
+     - extracted
+     - build/extracted/skidpad_in.spice, extracted by Magic from the layout, with the wiring capacitance of every net and no wiring resistance
+   * - skidpad_in_plain
+     - schematic
+     - studies/receiver/plain_first_stage.spice, a study variant that has no layout
+   * - sg13g2_IOPadIn
+     - kit SPICE
+     - the sg13g2_io library's SPICE netlist, without wiring
+
+Before any run the driver checks the device bodies of the extracted netlist against the netlist written from the schematic (build/spice/skidpad_in.spice), stops on any difference, and prints which netlist it used. Every skidpad_in figure of sections 3 to 6 comes from the extracted netlist. Every skidpad_in_plain figure is schematic-level, so its stages 2 to 4, which it shares with skidpad_in, carry none of the wiring capacitance that section 7 finds in skidpad_in.
+
+Every deck includes the copy of the kit's diode models in which the transit time of the darea and dperim cards is set to 0, the workaround of skidpad_out_16ma against sg13g2_IOPadOut16mA, section 4. Trial runs of sg13g2_IOPadIn with the unchanged models, made while the bench was written, either stopped with "Timestep too small" at the dantenna of the secondary protection once the pad undershot, or made no progress and were stopped, so no figure here uses them. The kit's rppd resistor has its body on the net sub!, which the netlist leaves local to the cell, so every deck declares sub! global and ties it to ground. Note that the kit's diode models are made for the reverse direction (their own remark), so they hardly clamp the undershoots and overshoots of section 2.4. In the ring-back runs the kit cell's pad stays within 44 mV of the source at its lowest and highest points.
 
 2.2 Source network
 ------------------
@@ -102,23 +121,23 @@ The switching levels of the three receivers are given in the following table.
    * - skidpad_in
      - tt
      - 1.704
-     - 1.160
-     - 0.544
+     - 1.159
+     - 0.545
    * - skidpad_in
      - ss
      - 1.591
-     - 1.092
-     - 0.499
+     - 1.089
+     - 0.502
    * - skidpad_in
      - ff
-     - 1.790
-     - 1.220
-     - 0.570
+     - 1.789
+     - 1.218
+     - 0.571
    * - skidpad_in
      - SLOW_ROOM
-     - 1.601
-     - 1.068
-     - 0.532
+     - 1.599
+     - 1.069
+     - 0.530
    * - skidpad_in_plain
      - tt
      - 1.435
@@ -179,22 +198,22 @@ The highest passing rate of each receiver and the p2c duty cycle at that rate ar
    * - skidpad_in
      - tt, edges 10 %
      - above 400 MHz
-     - 48.6
+     - 47.4 to 47.5
      - none
    * - skidpad_in
      - ss, edges 10 %
      - above 400 MHz
-     - 48.2
+     - 46.2
      - none
    * - skidpad_in
      - SLOW_ROOM, edges 10 %
      - above 400 MHz
-     - 44.0
+     - 41.3 to 41.4
      - none
    * - skidpad_in
      - SLOW_ROOM, edges 20 %
      - above 400 MHz
-     - 44.1
+     - 41.0 to 41.1
      - none
    * - skidpad_in_plain
      - tt, edges 10 %
@@ -251,28 +270,28 @@ The p2c duty cycle at every rate is given in the following table, with the reaso
      - 400 MHz, duty (%)
    * - skidpad_in
      - tt, edges 10 %
-     - 50.7
-     - 50.1
-     - 49.4
-     - 48.6
+     - 50.5
+     - 49.8
+     - 48.7 to 48.8
+     - 47.4 to 47.5
    * - skidpad_in
      - ss, edges 10 %
-     - 50.2
-     - 49.5
-     - 48.8
-     - 48.2
+     - 49.9
+     - 49.0
+     - 47.9
+     - 46.2
    * - skidpad_in
      - SLOW_ROOM, edges 10 %
-     - 49.8
-     - 48.7
-     - 47.0
-     - 44.0
+     - 49.4 to 49.5
+     - 48.0
+     - 45.5 to 45.6
+     - 41.3 to 41.4
    * - skidpad_in
      - SLOW_ROOM, edges 20 %
-     - 50.9
-     - 49.7
-     - 47.4
-     - 44.1
+     - 50.5
+     - 48.9
+     - 45.9 to 46.0
+     - 41.0 to 41.1
    * - skidpad_in_plain
      - tt, edges 10 %
      - 50.3
@@ -322,7 +341,7 @@ The p2c duty cycle at every rate is given in the following table, with the reaso
      - fail, duty 70.3 %
      - fail, duty 80.0 to 80.4 %
 
-No run missed an edge or gave an extra one, and every failure is one of duty cycle. skidpad_in passes at 400 MHz at every corner, with duty cycles of 44.0 % to 50.9 %. skidpad_in_plain holds 41.7 % at 400 MHz at ss and drops to 38.6 % at SLOW_ROOM. sg13g2_IOPadIn switches low in the pad's swing, so p2c rises early on each pad rise and falls late on each fall, by a share of the edge time that grows with the rate and the edge. At SLOW_ROOM and 200 MHz its p2c follows every edge with a duty cycle of 65.0 % (edges of 10 %) and 70.3 % (edges of 20 %). The kit's report shows the same operation at 200 MHz and states that the duty cycle depends on the edge times, but it gives no duty figure and drives the pad without the 50 ohm and 7 nH.
+No run missed an edge or gave an extra one, and every failure is one of duty cycle. skidpad_in passes at 400 MHz at every corner, with duty cycles of 41.0 % to 50.5 %. At SLOW_ROOM and 400 MHz its duty cycle lies 1.0 % above the lower bound of 40 %, because p2c rises later after a pad rise than it falls after a pad fall (962 ps against 746 ps from the start of the source edge, edges of 10 %). skidpad_in_plain holds 41.7 % at 400 MHz at ss and drops to 38.6 % at SLOW_ROOM, on a netlist without wiring. sg13g2_IOPadIn switches low in the pad's swing, so p2c rises early on each pad rise and falls late on each fall, by a share of the edge time that grows with the rate and the edge. At SLOW_ROOM and 200 MHz its p2c follows every edge with a duty cycle of 65.0 % (edges of 10 %) and 70.3 % (edges of 20 %). The kit's report shows the same operation at 200 MHz and states that the duty cycle depends on the edge times, but it gives no duty figure and drives the pad without the 50 ohm and 7 nH.
 
 5. Ring-back
 ============
@@ -394,17 +413,111 @@ The first ring-back level at which p2c shows a second edge is given in the follo
      - none
      - 1.60 (1.600)
 
-The pad follows the commanded level within 0.3 mV at every entry of the table. In runs with a second edge it can differ more, for example 1.813 V against 1.800 V commanded for skidpad_in at tt.
+The pad follows the commanded level within 0.3 mV at every entry of the table. In runs with a second edge it can differ more, for example 1.807 V against 1.800 V commanded for skidpad_in at tt.
 
-The boards give a ring-back of about 1.15 V after a fall with four pads behind 35 nH at tt, and about 1.38 V with one pad behind 35 nH at ff, as skidpad_out_16ma does in Compensated output pad behind a package, section 4. Neither skidpad_in nor skidpad_in_plain shows a second edge at these levels. skidpad_in_plain shows its first second edge at 1.48 V at tt and 1.55 V at ff, 0.33 V and 0.17 V above the boards' levels, and at 1.42 V at ss. skidpad_in shows its first at 1.74 V at tt and 1.65 V at ss, and none up to 1.80 V at ff, 0.59 V and more than 0.42 V above the boards' levels. For both, each first second edge lies 0.03 V to 0.07 V above the receiver's rising switching level of section 3. sg13g2_IOPadIn shows a second edge at every level of the sweep at every corner, because it switches below VIL. After a rise no receiver shows a second edge down to 1.6 V.
+Each first second edge of skidpad_in and skidpad_in_plain lies 0.03 V to 0.07 V above the receiver's rising switching level of section 3. sg13g2_IOPadIn shows a second edge at every level of the sweep at every corner, because it switches below VIL. After a rise no receiver shows a second edge down to 1.6 V.
 
-6. Run
+6. Hysteresis
+=============
+
+Whether the first stage of skidpad_in needs its hysteresis is decided from a ringing pad edge, because a ring-back of the project's own output pad can cross a plain inverter's switching level (skid-pad architecture, section 4.7, and skid-pad design review, row L8). skidpad_out_16ma rings back furthest behind 35 nH and 50 pF, up to 1.45 V after a fall at ff with four pads (Compensated output pad behind a package, section 4.1, and skid-pad design review, row R48). The bench checks each receiver at the boards' levels of 1.15 V at tt (four pads, 1.16 V in section 4.1 of that report) and 1.38 V at ff (one pad, section 4.2). These levels and the first second edge of each receiver after a fall are set side by side per corner in the following table. The package run has tt and ff cases only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 14 25 25
+
+   * - corner
+     - ring-back of skidpad_out_16ma, 35 nH, 50 pF (V)
+     - boards' level (V)
+     - skidpad_in, first second edge (V)
+     - skidpad_in_plain, first second edge (V)
+   * - tt
+     - 1.16 (four pads), 0.87 (one pad)
+     - 1.15
+     - 1.74
+     - 1.48
+   * - ss
+     - not run
+     - not given
+     - 1.65
+     - 1.42
+   * - ff
+     - 1.45 (four pads), 1.38 (one pad)
+     - 1.38
+     - none up to 1.80
+     - 1.55
+
+Both receivers stay clean at every level of the package run at that level's own corner. skidpad_in shows its first second edge 0.58 V above the highest ring-back at tt and stays clean at least 0.35 V above it at ff, and at ss it stays clean up to 1.64 V, above the highest ring-back of either corner. skidpad_in_plain keeps 0.32 V at tt and 0.10 V at ff against the four-pad levels, and 0.17 V against the boards' level at ff. At ss it gives a second edge from 1.42 V, which lies below the 1.45 V seen at ff, so it depends on the driver ringing back less at ss, which no run here measured.
+
+Read with these figures, the case for the hysteresis stands. Without it the least margin is 0.10 V, taken on a netlist without wiring and a bench that stands in for the package with a buffered damped LC step (section 2.4). With it the least margin is 0.35 V, and it costs no rate here, because skidpad_in passes 400 MHz at every corner on its extracted netlist where skidpad_in_plain fails at SLOW_ROOM on its schematic. The figure of skidpad_in nearest to a bound is its duty cycle of 41.0 % at SLOW_ROOM and 400 MHz (section 4).
+
+7. Schematic and extracted netlist
+==================================
+
+The figures of skidpad_in from its extracted netlist are compared in the following table with those of the earlier run on the netlist written from its schematic, made with the same command on commit 691a7b0. skidpad_in_plain and sg13g2_IOPadIn gave the same figures in both runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - figure of skidpad_in
+     - schematic, 691a7b0
+     - extracted, 4f6ce24
+   * - largest move of a switching level (mV)
+     - reference
+     - 3 (falling level at ss)
+   * - p2c duty at 400 MHz, tt, edges 10 % (%)
+     - 48.6
+     - 47.4 to 47.5
+   * - p2c duty at 400 MHz, ss, edges 10 % (%)
+     - 48.2
+     - 46.2
+   * - p2c duty at 400 MHz, SLOW_ROOM, edges 10 % (%)
+     - 44.0
+     - 41.3 to 41.4
+   * - p2c duty at 400 MHz, SLOW_ROOM, edges 20 % (%)
+     - 44.1
+     - 41.0 to 41.1
+   * - first second edge after a fall, tt, ss and ff (V)
+     - 1.74, 1.65, none up to 1.80
+     - 1.74, 1.65, none up to 1.80
+
+The switching levels and the ring-back figures hardly move, because they are set by the first stage's DC levels. The duty cycle at 400 MHz drops by 1.1 % to 3.1 %, because the extracted netlist delays the rise of p2c more than its fall. To find where, the SLOW_ROOM deck at 400 MHz with edges of 10 % was copied from build/receiver/ and run again with ``ngspice -b`` on commit 4f6ce24, with its netlist exchanged and the extracted coupling capacitors of one net left out at a time. The delays from the start of a source edge to the pass of p2c through vdd/2 in the last period are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - netlist of skidpad_in
+     - p2c rise (ps)
+     - p2c fall (ps)
+     - duty (%)
+   * - schematic
+     - 822
+     - 671
+     - 44.0
+   * - extracted, devices only
+     - 641
+     - 547
+     - 46.2
+   * - extracted, without the capacitors of stage2
+     - 712
+     - 673
+     - 48.4
+   * - extracted
+     - 962
+     - 746
+     - 41.3
+
+Most of the loss comes from the 6.2 fF of wiring on stage2, 4.1 fF of it to vss. stage2 rises through the HV PMOS of the second stage on vdd, which has little overdrive at ss and the low vdd of SLOW_ROOM (skid-pad architecture, section 4.7), so each femtofarad there delays the rise of p2c. Leaving out the capacitors of any other net moved the duty cycle by at most 1.0 %. The extracted devices are faster than the schematic's because they carry pre_layout=0, with which the kit's MOS models leave out their estimate of the overlap and fringe capacitance and count on the extraction instead. The extracted netlist has no wiring resistance.
+
+8. Run
 ======
 
-Every measured figure of this report comes from one run of the following command on commit 691a7b0, which ended on 2026-12-20 at 07:58 UTC. It was made from the project's root with ngspice 45 and PDK_ROOT=/opt/pdk on a machine with 8 cores, which other jobs shared at the time. The schematic netlist of skidpad_in was written just before on the same commit by ``tclsh flow/flow.tcl netlist skidpad_in``.
+Every figure of sections 2 to 6 comes from one run of the following command on commit 4f6ce24, which ended on 2026-12-20 at 08:27 UTC. It was made from the project's root with ngspice 45, PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2 on a machine with 8 cores, which other jobs shared at the time. The netlists in build/ had been written and extracted on the same commit, and the driver printed that it took skidpad_in from build/extracted/skidpad_in.spice and that its device bodies agree with the schematic's.
 
 .. code-block:: sh
 
-   tclsh benches/receiver/receiver.tcl
+   tclsh benches/receiver/receiver.tcl -workers 2
 
-The run made 303 ngspice runs on 2 workers in 280.2 s: 12 for the switching levels, 48 for the speed bench, 198 for the ring-back sweeps in steps of 0.1 V and 45 for the steps of 0.01 V. ``make receiver`` writes the netlists and runs the same command. The decks, logs and waveforms lie under build/receiver/, one folder per worker and pass, the figures in build/receiver/receiver.results and the tables in build/receiver/summary.txt and build/receiver/tables.rst. The undershoots and overshoots of section 2.4, the kit pad's distance from the source in section 2.1 and the pad level of 1.813 V in section 5 are read from build/receiver/receiver.results. The figures of skidpad_out_16ma are those of the report and section cited beside them, and the devices of sg13g2_IOPadIn are read from the kit's SPICE netlist.
+The run made 303 ngspice runs on 2 workers in 288.3 s: 12 for the switching levels, 48 for the speed bench, 198 for the ring-back sweeps in steps of 0.1 V and 45 for the steps of 0.01 V. ``make receiver`` extracts the layouts and runs the same command with its default of 2 workers. The decks, logs and waveforms lie under build/receiver/, one folder per worker and pass, the figures in build/receiver/receiver.results and the tables in build/receiver/summary.txt and build/receiver/tables.rst. The undershoots and overshoots of section 2.4, the kit pad's distance from the source in section 2.1 and the pad level of 1.807 V in section 5 are read from build/receiver/receiver.results. The schematic figures of section 7 come from the run of the same command on commit 691a7b0, and its delays from the hand runs described there. The figures of skidpad_out_16ma are those of the report and section cited beside them, and the devices of sg13g2_IOPadIn are read from the kit's SPICE netlist.
