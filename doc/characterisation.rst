@@ -81,7 +81,7 @@ The description of each cell holds the keys in the following table.
      - not set
      - foot_p and foot_n
 
-The three output cells stand in the configuration's cell list, and sections 2 to 4 give the figures of each. Sections 5.1 to 5.5 give the hand check of skidpad_out_16ma and skidpad_out_8ma, the standard cells, and section 5.6 that of skidpad_out_comp. skidpad_in, the input receiver, is not yet in the cell list, so ``make char`` leaves it out. It has no layout yet and so no extracted netlist, and its figures in this document come from its schematic netlist (section 6). Section 5.7 gives its hand check.
+All four cells stand in the configuration's cell list. ``make char`` characterises each of them on its extracted netlist, and sections 2 to 4 give their figures. Sections 5.1 to 5.5 give the hand check of skidpad_out_16ma and skidpad_out_8ma, the standard cells, section 5.6 that of skidpad_out_comp and section 5.7 that of skidpad_in, the input receiver.
 
 The keys that a description needs depend on its direction. An output cell names its DC bench with the figures that the bench prints, and its IOL and IOH. An input cell names its core output (output), and its input must be its pad, which the reader checks. Each cell gets the table axes of its direction (section 2).
 
@@ -92,7 +92,7 @@ The keys settle_ns and follow are optional, and only skidpad_out_comp sets them.
 
 Every threshold is a share of the swing of its own pin, 0 V to vdd on a core pin and 0 V to vddio on the pad. Slews are measured between 20 % and 80 % of the swing, and delays from 50 % of the input's swing to 50 % of the output's. An output cell's delay therefore runs from 0.5 · vdd on c2p to 0.5 · vddio on the pad, and an input cell's from 0.5 · vddio on the pad to 0.5 · vdd on p2c. An input ramp with a slew of s lasts s / 0.6 from rail to rail, which is the straight ramp that the sign-off uses by default.
 
-The tables span the slews and loads in the following table. The pad of an input cell sees board edges, so its slews reach into nanoseconds, and p2c drives a few core gates and their wire.
+The tables span the slews and loads in the following table. The pad of an input cell sees board edges, so its slews reach into nanoseconds, and p2c drives core gates and the wire that reaches them.
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +106,46 @@ The tables span the slews and loads in the following table. The pad of an input 
      - 0.1, 0.4, 1.5, 4
    * - load (pF)
      - 5, 15, 50, 100
-     - 0.002, 0.005, 0.015, 0.05
+     - 0.002, 0.015, 0.05, 0.2
 
-The first stage of skidpad_in is a Schmitt trigger. Its switching point lies above 50 % of vddio on a rising pad and below it on a falling pad, so each delay holds the time that the pad ramp takes from 50 % to the switching point, which grows with the slew. Liberty has no form for the hysteresis itself, and the tables carry it only through this growth. At tt cell_fall into 2 fF grows from 0.399 ns at 0.1 ns to 1.711 ns at 4 ns, and cell_rise from 0.427 ns to 1.005 ns.
+The first stage of skidpad_in is a Schmitt trigger. Its switching point lies above 50 % of vddio on a rising pad and below it on a falling pad, so each delay holds the time that the pad ramp takes from 50 % to the switching point, which grows with the slew. Liberty has no form for the hysteresis itself, and the tables carry it only through this growth. At tt cell_fall into 2 fF grows from 0.446 ns at 0.1 ns to 1.792 ns at 4 ns, and cell_rise from 0.504 ns to 1.107 ns.
 
-Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window (``-points``) and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.55 ns per pF of load, and 20 ns plus 0.55 ns per pF for skidpad_out_comp, whose description sets settle_ns. The output must lie within 0.5 % of its swing of its old rail when a window opens and of its new rail when it closes, or the run fails. On skidpad_in the step limit is 5 ps against p2c edges of 13 ps to 84 ps, and a run with ten times as many points moved its delays by at most 0.2 ps and its transitions by at most 0.5 ps (1.6 %) at tt (section 6).
+Every run uses ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17``, a time step of at most 1/2000 of the edge window (``-points``) and one thread, so the figures repeat exactly. The window after each edge is 10 ns plus 0.55 ns per pF of load, and 20 ns plus 0.55 ns per pF for skidpad_out_comp, whose description sets settle_ns. The output must lie within 0.5 % of its swing of its old rail when a window opens and of its new rail when it closes, or the run fails. On skidpad_in the step limit is 5.1 ps against p2c edges of 18 ps to 268 ps, and a run with ten times as many points moved its delays by at most 0.22 ps and its transitions by at most 0.57 ps (1.5 %) at tt (section 6).
 
 The energy of an edge is, for each supply, the charge that it delivers over the window above its static current, times its voltage. The static current is that of the state in which the edge leaves the cell, from the static power of the leakage run over the supply's voltage. On the output's rising edge the charge that the load took in the window, C times the change of the output voltage between the window's ends, is taken off the output's supply at its voltage, iovdd for a pad and vdd for p2c. The sign-off's arcs check takes the load's C · vddio² instead, and the two differ by less than the settling band of 0.5 % of the swing. An edge on which the supplies together deliver less than nothing fails the characterisation. One supply alone may deliver less than nothing, and section 5.4 explains where vdd does.
 
-A window must not close while a supply still carries much more than its static current. The excess of each supply at the window's end and one tenth of the window earlier defines an exponential tail, and the charge of that tail beyond the window is extrapolated. An excess that does not decay over that tenth is taken as an error of the static current and counted over the whole window. The energy that the supplies leave uncounted in this way must stay below 1 % of the edge's energy, or the characterisation fails. The largest share of any table point is 0.661 %, on the rising edge of skidpad_out_8ma at ss, 0.8 ns and 100 pF. The largest of skidpad_out_comp is 0.0605 %, on the rising edge at tt, 0.8 ns and 50 pF, and every point of skidpad_out_16ma stays below 1e-5 %. That of skidpad_in is 0.327 %, on the rising edge at ss, 0.1 ns and 2 fF. The load's own tail is counted in that share, although the energy leaves it out on both sides, so the bound is conservative.
+An input cell's supplies are counted without the pad's wiring to vdd and iovdd, because the charge of that wiring is moved by the pad's driver. The capacitance C from the pad to each supply is read from the cell's extracted netlist, and C · V_supply times the change of the pad voltage over the window is added back to that supply. skidpad_in has 14.79 fF from its pad to iovdd and 0.19 fF to vdd. On a fast rising pad edge the driver pushes the charge of the 14.79 fF into iovdd, which would otherwise show more than the cell's own energy as negative. The energies of the rising edge at 0.1 ns and 2 fF with and without the rule are listed in the following table (fJ).
 
-Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15, and cell_leakage_power is the mean of the two states. The output must sit within 10 % of its swing of the rail that the input asks for in both states. The pin capacitance of the input, c2p or the pad of an input cell, is the charge of its source over its swing in the edge runs, the larger of all runs and of the two edges. For skidpad_in the pad swings to vddio, so this charge holds the gates of MP_A, MP_B, MN_A and MN_B with the Miller charge of stage1, as an integrator's driver would see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - skidpad_in, rising edge, 0.1 ns, 2 fF
+     - tt
+     - ss
+     - ff
+   * - iovdd, with the rule
+     - 86.36
+     - 55.23
+     - 144.43
+   * - iovdd, without the rule
+     - -74.68
+     - -77.86
+     - -47.21
+   * - both supplies, with the rule
+     - 162.18
+     - 115.60
+     - 239.05
+   * - both supplies, without the rule
+     - 0.38
+     - -18.10
+     - 46.49
+
+Without the rule the edge fails at ss, because its total is below zero. At tt it fails the bound on the uncounted energy below, because the slow tail of the first stage (foot_p settling below threshold, with an iovdd current that decays as about 1/t) leaves 0.30 fJ uncounted, 78 % of a total of 0.38 fJ. With the rule that share is 0.185 %. The core input of an output cell couples a few fF to vdd, and that wiring stays in its energy (section 5.4).
+
+A window must not close while a supply still carries much more than its static current. The excess of each supply at the window's end and one tenth of the window earlier defines an exponential tail, and the charge of that tail beyond the window is extrapolated. An excess that does not decay over that tenth is taken as an error of the static current and counted over the whole window. The energy that the supplies leave uncounted in this way must stay below 1 % of the edge's energy, or the characterisation fails. The largest share of any table point is 0.661 %, on the rising edge of skidpad_out_8ma at ss, 0.8 ns and 100 pF. The largest of skidpad_out_comp is 0.0605 %, on the rising edge at tt, 0.8 ns and 50 pF, and every point of skidpad_out_16ma stays below 1e-5 %. That of skidpad_in is 0.342 %, on the rising edge at ss, 0.1 ns and 2 fF. The load's own tail is counted in that share, although the energy leaves it out on both sides, so the bound is conservative.
+
+Leakage is the static power of the supplies alone in each state, taken at gmin = 1e-15, and cell_leakage_power is the mean of the two states. The output must sit within 10 % of its swing of the rail that the input asks for in both states. The pin capacitance of the input, c2p or the pad of an input cell, is the charge of its source over its swing in the edge runs, the larger of all runs and of the two edges. For skidpad_in the pad swings to vddio, so this charge holds the gates of MP_A, MP_B, MN_A and MN_B with the Miller charge of stage1, as an integrator's driver would see it, and the 100.7 fF of the pad's extracted wiring. That wiring includes the capacitance to vdd and iovdd that the energies leave out.
 
 3. Views
 ========
@@ -136,7 +165,7 @@ The views are written as listed in the following table. Each Liberty file holds 
 
 Each pin names its voltage group: input_voltage (core) or (pad) and output_voltage (core) or (pad), which hold 0 V and the supply of the pin, as the kit's sg13g2_io library does. Each set of table axes has its own pair of templates, delay_3x4 and energy_3x4 for the output cells and delay_4x4 and energy_4x4 for skidpad_in. Axes of one shape but other values would take a number (delay_4x4_2), given in the order of the cell names.
 
-The output pin carries the arc, with the function of its description, and the Verilog model declares it ``output``. Its max_capacitance is the largest load of its tables, 100 pF on a pad and 0.05 pF on p2c. Its max_transition is the slowest entry of its rise and fall transition tables, rounded up in the fourth digit, so that a timer reports no slew violation inside the characterised range. The slowest entry differs per cell, so max_transition does too. The library's default_max_transition is twice the top slew of the output cells' tables, 1.6 ns, and applies to c2p only. The pad of an input cell is an input with is_pad, related to iovdd and iovss, with the capacitance of section 2, and with a max_transition of 4 ns, the top of its slew axis. p2c is related to vdd and vss. The limits of the output pin of each cell are given in the following table.
+The output pin carries the arc, with the function of its description, and the Verilog model declares it ``output``. Its max_capacitance is the largest load of its tables, 100 pF on a pad and 0.2 pF on p2c. Its max_transition is the slowest entry of its rise and fall transition tables, rounded up in the fourth digit, so that a timer reports no slew violation inside the characterised range. The slowest entry differs per cell, so max_transition does too. The library's default_max_transition is twice the top slew of the output cells' tables, 1.6 ns, and applies to c2p only. The pad of an input cell is an input with is_pad, related to iovdd and iovss, with the capacitance of section 2, and with a max_transition of 4 ns, the top of its slew axis. p2c is related to vdd and vss. The limits of the output pin of each cell are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -179,18 +208,18 @@ The output pin carries the arc, with the function of its description, and the Ve
      - 3.079
    * - skidpad_in, p2c
      - max_capacitance (pF)
-     - 0.05
-     - 0.05
-     - 0.05
+     - 0.2
+     - 0.2
+     - 0.2
    * - skidpad_in, p2c
      - max_transition (ns)
-     - 0.05364
-     - 0.08348
-     - 0.0361
+     - 0.1716
+     - 0.2681
+     - 0.1107
 
 The Verilog model takes each delay from the tt tables at the middle slew and a load by the output pin, 0.2 ns and 15 pF on a pad, a board trace with one input on it, and 1.5 ns and 15 fF on p2c, a few gates and their wire.
 
-The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of all three output cells at once, and a second one taking p2c of skidpad_in, whose pad is the input port pad_in with a 1.5 ns edge. With 50 pF and with 100 pF on every output port it reports no slew or capacitance violation. At 100.5 pF it reports both for every pad, and a copy of the library without the max_transition limits reports the slew violation of every pad at 50 pF. The path from pad_in to the second flip-flop passes receiver/p2c with a delay inside its tables at 1.5 ns, and a copy of the library without the receiver's timing group leaves no such path. A pad edge of 4 ns raises no violation and one of 4.05 ns raises the slew violation of the receiver's pad. With 45 fF of wire on p2c besides the flip-flop's D pin it raises none, and with 49 fF it raises both the capacitance and the slew violation of p2c.
+The unit tests run OpenSTA on the committed tt library with a kit flip-flop (sg13g2_dfrbp_1 of sg13g2_stdcell_typ_1p20V_25C) driving c2p of all three output cells at once, and a second one taking p2c of skidpad_in, whose pad is the input port pad_in with a 1.5 ns edge. With 50 pF and with 100 pF on every output port it reports no slew or capacitance violation. At 100.5 pF it reports both for every pad, and a copy of the library without the max_transition limits reports the slew violation of every pad at 50 pF. The path from pad_in to the second flip-flop passes receiver/p2c with a delay inside its tables at 1.5 ns, and a copy of the library without the receiver's timing group leaves no such path. A pad edge of 4 ns raises no violation and one of 4.05 ns raises the slew violation of the receiver's pad. With 195 fF of wire on p2c besides the flip-flop's D pin (1.55 fF) it raises none, and with 199 fF it raises both the capacitance and the slew violation of p2c, because the load then lies past 0.2 pF, the top of the tables.
 
 4. Results
 ==========
@@ -411,11 +440,11 @@ skidpad_out_comp has the level-up of skidpad_out_16ma and a stage 2 that is 1.25
 
 Unlike those of the standard cells, the iovdd energies of skidpad_out_comp grow with the load, at ss by 27 % on the rising edge and by 46 % on the falling edge from 5 pF to 100 pF. The skid-pad I/O pad datasheet (section 4.5) reads the growth on the falling edge as M1p conducting against the pull-down until the pass gate returns g1p to pre, and no run splits the energy by device, so that reading is not measured.
 
-The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma, 1.707 ns and 2.0152 ns for skidpad_out_8ma, and 1.436 ns and 1.8055 ns for skidpad_out_comp. The model of skidpad_in, written on commit 29e8966 from its schematic netlist, holds 0.7493 ns and 0.9436 ns, at 1.5 ns and 15 fF.
+The Verilog models hold cell_rise and cell_fall of the current tt library at 0.2 ns and 15 pF. They are 1.3965 ns and 1.8034 ns for skidpad_out_16ma, 1.707 ns and 2.0152 ns for skidpad_out_8ma, and 1.436 ns and 1.8055 ns for skidpad_out_comp. The model of skidpad_in holds 0.836 ns and 1.0054 ns, at 1.5 ns and 15 fF.
 
 The leakage does not hold the gate current that the driver of c2p delivers. At ff with c2p high the sign-off's arcs check finds 313.7 pW from all sources against the 133.5 pW of the library in each standard cell, so that current adds 180 pW. That sign-off run was made before skidpad_out_comp was built, so it gives no such figure for skidpad_out_comp.
 
-The figures of skidpad_in are listed in the following table. They come from its schematic netlist, which holds neither wiring nor the bond pad, so its pad capacitance in particular will grow on the extracted netlist. Energies are given at 0.1 ns and 2 fF.
+The figures of skidpad_in are listed in the following table. Energies are given at 0.1 ns and 2 fF, and the leakage of each supply in each state.
 
 .. list-table::
    :header-rows: 1
@@ -426,67 +455,67 @@ The figures of skidpad_in are listed in the following table. They come from its 
      - skidpad_in, ss
      - skidpad_in, ff
    * - cell_rise, 0.1 ns, 2 fF (ns)
-     - 0.427
-     - 0.652
-     - 0.288
+     - 0.504
+     - 0.785
+     - 0.332
    * - cell_fall, 0.1 ns, 2 fF (ns)
-     - 0.399
-     - 0.625
-     - 0.279
+     - 0.446
+     - 0.709
+     - 0.307
    * - cell_rise, 1.5 ns, 15 fF (ns)
-     - 0.749
-     - 1.100
-     - 0.511
+     - 0.836
+     - 1.243
+     - 0.563
    * - cell_fall, 1.5 ns, 15 fF (ns)
-     - 0.944
-     - 1.182
-     - 0.810
-   * - cell_rise, 4 ns, 50 fF (ns)
-     - 1.041
-     - 1.529
-     - 0.678
-   * - cell_fall, 4 ns, 50 fF (ns)
-     - 1.745
-     - 2.010
-     - 1.617
-   * - rise_transition, 4 ns, 50 fF (ps)
-     - 53.6
-     - 83.3
-     - 35.9
-   * - fall_transition, 4 ns, 50 fF (ps)
-     - 48.0
-     - 76.4
-     - 33.2
+     - 1.005
+     - 1.278
+     - 0.849
+   * - cell_rise, 4 ns, 200 fF (ns)
+     - 1.219
+     - 1.817
+     - 0.790
+   * - cell_fall, 4 ns, 200 fF (ns)
+     - 1.898
+     - 2.256
+     - 1.718
+   * - rise_transition, 4 ns, 200 fF (ps)
+     - 171.5
+     - 267.9
+     - 110.7
+   * - fall_transition, 4 ns, 200 fF (ps)
+     - 147.5
+     - 239.6
+     - 102.5
    * - rise_power of iovdd (pJ)
-     - 0.0537
-     - 0.0276
-     - 0.1040
+     - 0.0864
+     - 0.0552
+     - 0.1444
    * - rise_power of vdd (pJ)
-     - 0.0703
-     - 0.0553
-     - 0.0895
+     - 0.0758
+     - 0.0604
+     - 0.0946
    * - fall_power of iovdd (pJ)
-     - 0.609
-     - 0.502
-     - 0.749
+     - 0.617
+     - 0.513
+     - 0.752
    * - fall_power of vdd (pJ)
-     - -0.0097
-     - -0.0075
-     - -0.0127
+     - 0.0101
+     - 0.0086
+     - 0.0111
    * - pad capacitance (fF)
-     - 51.4
-     - 48.9
-     - 54.1
+     - 142.3
+     - 140.2
+     - 144.7
    * - leakage, pad low, vdd and iovdd (pW)
-     - 442.0 and 1.65
-     - 2683 and 139.5
-     - 896.6 and 12.7
+     - 431.4 and 0.89
+     - 2680 and 138.9
+     - 861.7 and 3.95
    * - leakage, pad high, vdd and iovdd (pW)
-     - 364.6 and 2.98
-     - 1706 and 373.3
-     - 649.6 and 28.8
+     - 346.7 and 1.36
+     - 1700 and 372.1
+     - 594.5 and 8.98
 
-The energy of iovdd grows with the pad's slew, at tt from 0.054 pJ at 0.1 ns to 2.08 pJ at 4 ns on the rising edge and from 0.61 pJ to 1.64 pJ on the falling edge, because both halves of the first stage conduct while the pad ramps through them. That of vdd changes by less than 2 % on the rising edge and by up to 22 % on the falling edge over the same slews, at every corner. vdd delivers less than nothing on the falling edge, because stage1 rises by vddio and pushes MHV_P, whose well is vdd, into accumulation, so that vdd takes back more charge through the well and the channel than stage3 draws (section 5.7). Between 2 fF and 50 fF on p2c a delay grows by at most 36 ps at tt and 56 ps at ss.
+The pad capacitance holds the bond pad and its extracted wiring, 100.7 fF in all, of which 14.79 fF go to iovdd. The energy of iovdd grows with the pad's slew, at tt from 0.086 pJ at 0.1 ns to 2.14 pJ at 4 ns on the rising edge and from 0.62 pJ to 1.65 pJ on the falling edge, because both halves of the first stage conduct while the pad ramps through them. That of vdd changes by at most 2.0 % on the rising edge and by up to 22 % on the falling edge over the same slews, at every corner and load. On the falling edge vdd delivers only 0.0101 pJ at tt, because stage1 rises by vddio and pushes MHV_P, whose well is vdd, into accumulation, so that vdd takes back through the well and the channel much of the charge that stage3, p2c and their wiring draw (section 5.7). Between 2 fF and 200 fF on p2c a delay grows by at most 113 ps at tt, 178 ps at ss and 73 ps at ff.
 
 5. Hand estimates
 =================
@@ -750,13 +779,13 @@ The energy of iovdd lies further from its estimate than in the standard cells, b
 5.7 Input receiver
 ------------------
 
-The rows of skidpad_in differ from those of the output cells in four ways. The load part of the delay is taken between the two heaviest loads, 15 fF and 50 fF, from the p2c driver currents at vdd and vdd / 2, and its bounds are 1 to 1.5. The gate of the p2c driver is still moving while p2c swings into these loads, so the driver delivers less than its full current and the figure lies above the estimate, by 1.20 to 1.29 times. The ln 2 · R_eq · C rows and the pad levels have no counterpart, because the receiver's delay is set by its first stages and it has no rated pad current. The energies are taken at zero slew, extrapolated through the two smallest slews at the smallest load, because the crowbar current of the first stage grows with the pad's slew (section 4). The input capacitance is that of the pad.
+The rows of skidpad_in differ from those of the output cells in five ways. The load part of the delay is taken between the two heaviest loads, 50 fF and 200 fF, from the p2c driver currents at vdd and vdd / 2, and its bounds are 1 to 1.5. The gate of the p2c driver can still be moving while p2c swings, so the driver delivers at most its full current and the figure cannot lie below the estimate. Between 50 fF and 200 fF it lies above the estimate by 1.006 to 1.032 times. The ln 2 · R_eq · C rows and the pad levels have no counterpart, because the receiver's delay is set by its first stages and it has no rated pad current. The energies are taken at zero slew, extrapolated through the two smallest slews at the smallest load, because the crowbar current of the first stage grows with the pad's slew (section 4). The input capacitance is that of the pad. The energy estimate leaves out the pad's wiring to vdd and iovdd, as the characterisation does (section 2), and keeps the pad's wiring to the nets of the cell, such as foot_n, foot_p and stage1.
 
-Three parts of the estimate were added for this cell and leave the rows of the output cells as section 5.3 gives them. MHV_P sits in a vdd well while its gate swings to vddio, so its channel forms only below vdd less Vt, and stage1 at vddio drives it 1.12 V past flat band, where its whole Cox of 14.9 fF couples stage1 to vdd. That accumulation charge is the largest part of the vdd energy on either edge (0.0234 pJ at tt), and makes the falling edge's vdd energy negative. foot_p and foot_n are partial (section 1), so they move between their rest levels only.
+Three parts of the estimate were added for this cell and leave the rows of the output cells as section 5.3 gives them. MHV_P sits in a vdd well while its gate swings to vddio, so its channel forms only below vdd less Vt, and stage1 at vddio drives it 1.12 V past flat band, where its whole Cox of 14.9 fF couples stage1 to vdd. That accumulation charge is the largest part of the vdd energy on either edge (0.0234 pJ at tt). On the falling edge it returns to vdd and offsets most of the charge of the gates on stage3 (0.0181 pJ) and of the wiring between p2c and vdd (0.0085 pJ), and the estimate comes to 0.0076 pJ at tt. foot_p and foot_n are partial (section 1), so they move between their rest levels only.
 
-The rising edge's iovdd energy has no row. At zero slew it is the difference of parts of like size, at tt 0.0435 pJ of channel charge that MP_A returns to iovdd against 0.029 pJ into the junctions of foot_p, 0.024 pJ of channel charge of MN_FEED and 0.016 pJ into the junctions of stage1, and at 0.1 ns the crowbar current already exceeds that difference. The estimate is 0.016 pJ, the zero-slew figure -0.011 pJ. The script prints a NOTE line for it at every corner. The falling edge's iovdd energy is dominated by the gates on stage1 and the channels of the first stage and has its row.
+The rising edge's iovdd energy has no row. At zero slew it is the difference of parts of like size. At tt the PMOS devices on the pad return 0.0435 pJ of channel charge and 0.0121 pJ of body charge to iovdd, against 0.029 pJ into the junctions of foot_p, 0.024 pJ of channel charge of MN_FEED, 0.016 pJ into the junctions of stage1 and 0.025 pJ into the wiring of stage1, foot_p and foot_n to iovdd. The estimate is 0.042 pJ and the zero-slew figure 0.024 pJ. The table grows from 0.086 pJ at 0.1 ns to 0.274 pJ at 0.4 ns, so at 0.1 ns the crowbar current, about 0.062 pJ by the same extrapolation, already exceeds that difference. The script prints a NOTE line for it at every corner. The falling edge's iovdd energy is dominated by the gates on stage1 and the channels of the first stage and has its row.
 
-The pad capacitance is set against W · L · Cox of MP_A, MP_B, MN_A and MN_B, 2 um² each of HV PMOS and 3 um² each of HV NMOS, 47.8 fF, with the extracted wiring on the pad. The rows of skidpad_in are listed in the following table, as figure, estimate and ratio. Delays are in ns, energies in pJ and capacitance in pF.
+The pad capacitance is set against W · L · Cox of MP_A, MP_B, MN_A and MN_B, 2 um² each of HV PMOS and 3 um² each of HV NMOS, 47.8 fF, with the 100.7 fF of extracted wiring on the pad, 148.5 fF in all. The rows of skidpad_in are listed in the following table, as figure, estimate and ratio. Delays are in ns, energies in pJ and capacitance in pF.
 
 .. list-table::
    :header-rows: 1
@@ -766,37 +795,37 @@ The pad capacitance is set against W · L · Cox of MP_A, MP_B, MN_A and MN_B, 2
      - tt
      - ss
      - ff
-   * - cell_fall, 50 less 15 fF
-     - 0.02187, 0.01692, 1.29
-     - 0.03483, 0.02783, 1.25
-     - 0.01486, 0.01152, 1.29
-   * - cell_rise, 50 less 15 fF
-     - 0.02268, 0.01861, 1.22
-     - 0.03545, 0.02953, 1.20
-     - 0.01510, 0.01181, 1.28
+   * - cell_fall, 200 less 50 fF
+     - 0.07484, 0.07251, 1.032
+     - 0.1223, 0.1193, 1.025
+     - 0.05073, 0.04936, 1.028
+   * - cell_rise, 200 less 50 fF
+     - 0.08026, 0.07976, 1.006
+     - 0.1273, 0.1265, 1.006
+     - 0.05142, 0.05063, 1.016
    * - rise energy of vdd, zero slew
-     - 0.0705, 0.0599, 1.18
-     - 0.0554, 0.0456, 1.21
-     - 0.0896, 0.0761, 1.18
+     - 0.07605, 0.08532, 0.891
+     - 0.06051, 0.06625, 0.913
+     - 0.09486, 0.1067, 0.889
    * - fall energy of iovdd, zero slew
-     - 0.592, 0.562, 1.05
-     - 0.501, 0.451, 1.11
-     - 0.703, 0.685, 1.03
+     - 0.6011, 0.7209, 0.834
+     - 0.5136, 0.5803, 0.885
+     - 0.7071, 0.874, 0.809
    * - fall energy of vdd, zero slew
-     - -0.00945, -0.00794, 1.19
-     - -0.00741, -0.00603, 1.23
-     - -0.01226, -0.01009, 1.21
+     - 0.01033, 0.007599, 1.359
+     - 0.008663, 0.006534, 1.326
+     - 0.01152, 0.008739, 1.319
    * - pad capacitance
-     - 0.0514, 0.0478, 1.07
-     - 0.0489, 0.0478, 1.02
-     - 0.0541, 0.0478, 1.13
+     - 0.1423, 0.1485, 0.958
+     - 0.1402, 0.1485, 0.944
+     - 0.1447, 0.1485, 0.974
 
-These rows come from the schematic netlist with junction areas added (section 6), which has no wiring. On the extracted netlist the bond pad and its routing add their capacitance to both the figure and the estimate of the pad row.
+The row of the falling edge's vdd energy lies nearest its bound, at 1.319 to 1.359 against 1.4. Its figure is the small difference of the parts named above, and the crowbar current of the core stages, which the estimate leaves out, falls on vdd. The cell_rise rows lie within 0.6 % of the lower bound at tt and ss.
 
 6. Runs
 =======
 
-Every run of this section that names no other commit was made on commit 3c89ac2, from the project's root, with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. The cells were built and extracted by ``make extract``, which runs the following steps.
+Every run of this section that names no other commit was made on commit 4f6ce24, from the project's root, with ngspice 45 on a machine with 8 cores, which other jobs shared at the time. It used the extracted netlists of the main branch's build of that commit, which ``make extract`` writes by the following steps.
 
 .. code-block:: sh
 
@@ -806,20 +835,7 @@ Every run of this section that names no other commit was made on commit 3c89ac2,
    tclsh flow/flow.tcl lef
    tclsh flow/flow.tcl extract
 
-The committed Liberty files and Verilog models were written by ``tclsh flow/flow.tcl char`` on the three cells, which runs the following commands.
-
-.. code-block:: sh
-
-   tclsh char/characterise.tcl -cells "skidpad_out_16ma skidpad_out_8ma skidpad_out_comp"
-   tclsh char/write_liberty.tcl
-   tclsh char/write_verilog.tcl
-   tclsh char/check_hand.tcl
-
-The run that gave the figures of sections 2 to 5 took the same commands one by one, with ``-workers 3`` added to characterise.tcl, which otherwise starts one worker per core. It made 144 ngspice runs, 16 for each cell and corner (12 edge runs, the leakage, the stage 2 currents, the pad levels at the rated currents and the DC bench), in 499.5 s on 3 workers, and characterise.tcl took 533 s in all. It prints the largest uncounted share of section 2 for each cell and corner. The Liberty files and the Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, as ``cmp`` showed. The hand check passed all 99 rows, 11 for each cell at tt, ss and ff. The parts of the energy estimates in sections 5.3 and 5.4 come from ``tclsh char/check_hand.tcl -parts 1`` on the same results, which passed the same rows.
-
-characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores), ``-corners "tt ss"`` to run fewer corners and ``-points N`` (default 2000) for the time steps of each window. The rows of the hand check agree with the tables of sections 5.1, 5.3 and 5.6 to the digits given. Those of the standard cells printed the same in a run on commit a40f6bc, before the second phase of section 5.3 and the follow key, whose Liberty files are identical.
-
-The figures of skidpad_in in sections 2 to 5 come from a run on commit 29e8966, with the same setup. The schematic netlist of skidpad_in was written by ``tclsh flow/flow.tcl netlist skidpad_in`` and copied to build/extracted/skidpad_in.spice, because the cell has no layout and so no extracted netlist yet. The run took the following commands.
+``tclsh flow/flow.tcl char``, which ``make char`` calls, runs characterise.tcl on the configuration's four cells and then the three other scripts. The run that gave the figures of sections 2 to 5 took the same commands one by one, as follows.
 
 .. code-block:: sh
 
@@ -827,13 +843,16 @@ The figures of skidpad_in in sections 2 to 5 come from a run on commit 29e8966, 
    tclsh char/write_liberty.tcl
    tclsh char/write_verilog.tcl
    tclsh char/check_hand.tcl
+   tclsh char/check_hand.tcl -parts 1
 
-It made 198 ngspice runs, the 144 of the output cells and 18 for skidpad_in at each corner (16 edge runs, the leakage and the p2c driver currents), in 425.2 s on 3 workers, and characterise.tcl took 8 min 2 s in all. Apart from the cell group of skidpad_in, its templates, the voltage groups and the pins' voltage attributes, the Liberty files equal the committed ones, and the Verilog models equal verilog/skidpad.v apart from the module of skidpad_in. check_hand.tcl failed, as it must, with "XMP_A has no ad", because the schematic netlist has no junction areas.
+``-workers 3`` keeps the run to three ngspice jobs, where characterise.tcl otherwise starts one worker per core. The run made 198 ngspice runs. Each output cell has 16 at each corner (12 edge runs, the leakage, the stage 2 currents, the pad levels at the rated currents and the DC bench), and skidpad_in has 18 (16 edge runs, the leakage and the p2c driver currents). They took 396.2 s on 3 workers, and characterise.tcl took 7 min 19 s in all. It prints the largest uncounted share of section 2 for each cell and corner. The Liberty files and the Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, as ``diff`` showed, so the committed views, renewed on b33d931, print the same. The hand check passed all 117 rows, 11 for each output cell and 6 for skidpad_in at tt, ss and ff, and printed the NOTE line of the rising iovdd energy of skidpad_in at each corner. The parts of the energy estimates in sections 5.3, 5.4 and 5.7 come from the run with ``-parts 1``, which passed the same rows.
 
-The rows of sections 5.1 to 5.7 come from ``tclsh char/check_hand.tcl -netlists DIR`` on commit eab88b9 and the same results, where DIR held the extracted netlists of the output cells and a copy of the schematic netlist of skidpad_in to which the drain and source areas and perimeters of the kit's pre-layout formulas (z1 = 0.34 um, z2 = 0.38 um) were added. It passed all 117 rows, 99 of the output cells and 18 of skidpad_in, and printed the NOTE line of the rising iovdd energy of skidpad_in at each corner. The rows of the output cells are those of the run on 3c89ac2 to the digits given. The parts of section 5.7 come from the same command with ``-parts 1``.
+characterise.tcl takes ``-cells`` (``make char`` gives it the configuration's cells), ``-workers N`` (default: the number of cores), ``-corners "tt ss"`` to run fewer corners, ``-out DIR`` for another results folder and ``-points N`` (default 2000) for the time steps of each window. The rows of the hand check agree with the tables of sections 5.1, 5.3, 5.6 and 5.7 to the digits given. The figures of the output cells in sections 2 to 5 are those of a run on commit 3c89ac2 with the same setup and their own Liberty groups, and the run on 4f6ce24 printed them again to the digits given. Those of the standard cells printed the same in a run on commit a40f6bc, before the second phase of section 5.3 and the follow key.
 
-The run with ten times as many points of section 2 was ``tclsh char/characterise.tcl -cells skidpad_in -corners tt -points 20000 -workers 3 -out build/char_fine`` on commit ccc1ea9. Its 18 runs took 78.5 s, and its tables were compared entry by entry with those at tt of the run on 29e8966. The energies moved by at most 0.42 % and the pad capacitance by 0.02 %.
+The energies of skidpad_in without the pad-coupling rule in section 2 were taken from the waveforms of the same run. char::edge_figures of char/characterise.tcl was called in tclsh on the edge runs at 0.1 ns and 2 fF, once as it stands and once with char::coupling returning no capacitance to either supply, with measure::tail_share set to 1 so that the uncounted share was printed rather than failed. The ss edge still failed, on its negative total. The figures with the rule equal the tables to the digits given.
 
-The OpenSTA test of section 3, ``tclsh tests/sta.test``, passed its nine tests on commit b0703b2 with the tt Liberty of the run on 29e8966 in place of lib/skidpad_tt.lib, which was then restored. With the committed library, which has no skidpad_in, every test of that file fails, because the design cannot be linked. It passes again once the views are renewed with skidpad_in.
+The run with ten times as many points of section 2 was ``tclsh char/characterise.tcl -cells skidpad_in -corners tt -points 20000 -workers 3 -out build/char_fine``. Its 18 runs took 110.3 s, and its tables were compared entry by entry with those at tt of the main run. The delays moved by at most 0.22 ps (0.05 %), the transitions by at most 0.57 ps (1.5 %), the energies by at most 1.05 % (the falling edge's vdd energy, 0.09 fJ) and the pad capacitance by 0.005 %.
+
+The OpenSTA test of section 3, ``tclsh tests/sta.test``, passed its nine tests on commit 4f6ce24 with the committed tt library, within ``tclsh tests/all.tcl``.
 
 The 313.7 pW of all sources in section 4 comes from the arcs check of ``signoff run signoff/skidpad.toml`` on commit 0a7ed95, in which liberty, logic and arcs passed for the standard cells at every corner, and rebuilt passed for every view committed then. This document cites no sign-off run with skidpad_out_comp.
