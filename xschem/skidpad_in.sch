@@ -122,7 +122,7 @@ C {lab_pin.sym} 420 200 1 0 {name=p31 lab=foot_n}
 C {lab_pin.sym} 460 150 0 1 {name=p32 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -70 0 0 {name=MHV_P
 l=0.5u
-w=6u
+w=10u
 ng=2
 m=1
 model=sg13_hv_pmos

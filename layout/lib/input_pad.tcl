@@ -13,7 +13,7 @@ namespace eval skidpad {
         MN_B      {type sg13_hv_nmos  w   5.00  ng  1  l 0.60}
         MN_A      {type sg13_hv_nmos  w   5.00  ng  1  l 0.60}
         MN_FEED   {type sg13_hv_nmos  w   2.00  ng  1  l 0.60}
-        MHV_P     {type sg13_hv_pmos  w   6.00  ng  2  l 0.50}
+        MHV_P     {type sg13_hv_pmos  w  10.00  ng  2  l 0.50}
         MHV_N     {type sg13_hv_nmos  w   1.00  ng  1  l 0.60}
         MLV1_P    {type sg13_lv_pmos  w   2.00  ng  1  l 0.13}
         MLV1_N    {type sg13_lv_nmos  w   1.00  ng  1  l 0.13}
