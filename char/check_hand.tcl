@@ -73,6 +73,13 @@ namespace eval hand {
     variable energy_factor      1.4
     variable capacitance_factor 1.4
 
+    # An input cell's energy estimate below this share of the sum of its
+    # parts' sizes is a difference of like parts, whose ratio to the figure
+    # says little. Its row takes the distance of the figure from the
+    # estimate over that sum, within energy_factor less one either way. The
+    # output cells keep their ratio rows.
+    variable cancel_share       0.5
+
     # Share of its swing within which a net at rest is held on the rail that
     # it was driven to, the settling band of the characterisation
     variable held_share 0.005
@@ -509,6 +516,35 @@ proc hand::row {name figure estimate low high} {
     list $name $figure $estimate $ratio $ok $low $high
 }
 
+# Row of an energy, from the estimate and the sum of its parts' sizes: a
+# ratio row, or for a difference of like parts of an input cell a distance
+# row.
+proc hand::energy_row {name figure estimate gross direction} {
+    variable energy_factor
+    variable cancel_share
+    if {$gross <= 0} {
+        fail "$name has no parts"
+    }
+    if {$direction ne "input" || abs($estimate) >= $cancel_share * $gross} {
+        return [row $name $figure $estimate [expr {1.0 / $energy_factor}] $energy_factor]
+    }
+    set bound [expr {$energy_factor - 1.0}]
+    set distance [expr {($figure - $estimate) / $gross}]
+    list "$name, distance over parts [format %.4g $gross]" $figure $estimate $distance \
+        [expr {abs($distance) <= $bound}] [expr {-$bound}] $bound
+}
+
+# Sum of the sizes of one supply's parts of an edge (J).
+proc hand::gross {parts supply} {
+    set sum 0.0
+    dict for {key value} $parts {
+        if {[lindex $key 0] eq $supply} {
+            set sum [expr {$sum + abs($value)}]
+        }
+    }
+    return $sum
+}
+
 # Rows {name figure estimate ratio ok low high} of one cell at one corner.
 proc hand::cell {library cell description results devices capacitors} {
     variable slope_bounds
@@ -563,10 +599,9 @@ proc hand::cell {library cell description results devices capacitors} {
     }
 
     # Energy of each supply on each edge, at zero slew for an input cell
-    set low [expr {1.0 / $energy_factor}]
     set skipped [dict keys [unestimated $description]]
     foreach edge {rise fall} {
-        set estimate [lindex [edge_energy $devices $capacitors $description $levels [dict get $results rest] $edge] 0]
+        lassign [edge_energy $devices $capacitors $description $levels [dict get $results rest] $edge] estimate parts
         foreach supply {iovdd vdd} {
             set name "$edge energy of $supply"
             if {$name in $skipped} {
@@ -579,7 +614,8 @@ proc hand::cell {library cell description results devices capacitors} {
             } else {
                 set figure [lib::entry $energies $slew $load]
             }
-            lappend rows [row "$name (pJ)" $figure [expr {[dict get $estimate $supply] * 1e12}] $low $energy_factor]
+            lappend rows [energy_row "$name (pJ)" $figure [expr {[dict get $estimate $supply] * 1e12}] \
+                              [expr {[gross $parts $supply] * 1e12}] $direction]
         }
     }
 
