@@ -10,7 +10,7 @@ skid-pad I/O pad datasheet
 1. Design
 =========
 
-The skid-pad library holds I/O pad cells for the ihp-sg13g2 kit. This release contains three output pads, skidpad_out_16ma, skidpad_out_8ma and skidpad_out_comp, which drive the pad from the core signal c2p with the kit's 3.3 V thick-oxide devices. skidpad_out_16ma is the standard two-stage driver at full drive. skidpad_out_8ma is the same layout with its metal option set to half drive. skidpad_out_comp is the compensated driver, whose output devices turn most of their drive off once the pad has switched.
+The skid-pad library holds I/O pad cells for the ihp-sg13g2 kit. This release contains three output pads, skidpad_out_16ma, skidpad_out_8ma and skidpad_out_comp, which drive the pad from the core signal c2p with the kit's 3.3 V thick-oxide devices, and the input receiver skidpad_in, which passes the pad to the core signal p2c. skidpad_out_16ma is the standard two-stage driver at full drive. skidpad_out_8ma is the same layout with its metal option set to half drive. skidpad_out_comp is the compensated driver, whose output devices turn most of their drive off once the pad has switched. skidpad_in has a Schmitt trigger as its first stage, so that a pad edge that rings back after it does not give a second edge on p2c.
 
 Every cell uses the pad frame of the kit's signal pads, 80 um wide and 180 um high, and is placed on 80 sites of the kit's sg13g2_ioSite (1 um by 180 um). The frame is read from the kit's sg13g2_IOPadOut16mA. Its rails, pin positions and the well and tie strips at its side edges are therefore those of the kit's pads. The pad pin lies at the bottom edge, and the core pins at the top edge, which faces the core.
 
@@ -25,18 +25,18 @@ The cells use the four supplies in the following table.
      - use
    * - vdd
      - 1.2 V
-     - core supply, for the LV inverter of the level-up
+     - core supply, for the LV inverter of the level-up, and for stages 2 to 4 of the receiver
    * - vss
      - 0 V
-     - core ground, for the LV inverter and the pull-downs and buffer NMOS of the level-up
+     - core ground, for the LV inverter and the pull-downs and buffer NMOS of the level-up, and for every stage of the receiver
    * - iovdd
      - 3.3 V
-     - I/O supply, for the level-up latch and buffer, stage 1 and stage 2
+     - I/O supply, for the level-up latch and buffer, stage 1 and stage 2, and for the receiver's first stage
    * - iovss
      - 0 V
-     - I/O ground, for stage 1 and stage 2
+     - I/O ground, for stage 1 and stage 2 of the output pads; no device of the receiver returns to it
 
-vss and iovss are kept apart inside each cell. The level-up and the core-side strips are drawn under the kit's DigiBnd layer, which forms a substrate region of its own tapped only by vss, and the rest of the cell is tapped only by iovss (skid-pad design review, finding R20). The sign-off's LVS extracts the two grounds as separate nets, and it passed on every cell in run 3.
+vss and iovss are kept apart inside each cell. The level-up, the receiver and the core-side strips are drawn under the kit's DigiBnd layer, which forms a substrate region of its own tapped only by vss, and the rest of the cell is tapped only by iovss (skid-pad design review, finding R20). The sign-off's LVS extracts the two grounds as separate nets, and it passed on every cell in run 3.
 
 The corners of this datasheet are those of the locked limits file (signoff/skidpad.limits.toml), which match the kit's I/O Liberty corners. They are listed in the following table.
 
@@ -65,7 +65,7 @@ The corners of this datasheet are those of the locked limits file (signoff/skidp
      - 3.60 V
      - -40 C
 
-Every dynamic figure is measured on the netlist that ``signoff extract`` writes for the cell, which holds the wiring capacitance and no wire resistance. The pad drives a capacitor to ground directly, with no package. Delays run from 50 % of vdd on c2p to 50 % of vddio on the pad, and transitions between 20 % and 80 % of vddio. The method is given in Output pad characterisation, sections 2 and 3. The runs behind every figure are listed in section 5.
+Every dynamic figure is measured on the netlist that ``signoff extract`` writes for the cell, which holds the wiring capacitance and no wire resistance. An output pad drives a capacitor to ground directly, with no package. Delays run from 50 % of the input's swing to 50 % of the output's (vdd on c2p and p2c, vddio on the pad), and transitions between 20 % and 80 % of the output's swing. The method is given in Output pad characterisation, sections 2 and 3. The runs behind every figure are listed in section 6.
 
 2. skidpad_out_16ma
 ===================
@@ -1008,7 +1008,289 @@ In series with the devices, the pull-down path holds 0.353 ohm of metal and vias
      - 14.800 mohm
      - 14.996 mohm
 
-5. Runs
+5. skidpad_in
+=============
+
+5.1 Circuit
+-----------
+
+skidpad_in is the input receiver (skid-pad architecture, section 4.7). It is non-inverting (p2c = pad), with four stages. The first is a Schmitt trigger of HV devices on iovdd, which returns to vss, not iovss, and whose NMOS devices sit in the substrate region under DigiBnd that only vss taps (skid-pad design review, finding R17). Ground bounce on iovss therefore does not reach it. The second is an HV inverter on vdd, whose gate sees the first stage's iovdd swing, and the last two are LV inverters on vdd, the second of which drives p2c. iovss is a pin of the cell and ties the substrate under the I/O rails, but no device returns to it.
+
+The Schmitt trigger holds two NMOS (MN_A, MN_B) and two PMOS (MP_A, MP_B) in series with their gates on the pad. Its feedback devices MN_FEED and MP_FEED, both gated by the stage's output stage1, pull the middle nodes foot_n towards iovdd while stage1 is high and foot_p towards vss while it is low. A rising pad must therefore pass a higher point to turn stage1 low than a falling pad must pass to turn it high, which gives the two switching points of section 5.2. Why the first stage has hysteresis is given in section 5.5. The devices of the schematic netlist are listed in the following table. Every device whose gate can swing the full iovdd has L = 0.6 um (NMOS) or L = 0.5 um (PMOS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 20 30
+
+   * - device
+     - type, L
+     - width
+     - drain, gate, source, body
+   * - MP_A, MP_B
+     - sg13_hv_pmos, 0.5 um
+     - 4 um each
+     - foot_p, pad, iovdd, iovdd and stage1, pad, foot_p, iovdd
+   * - MN_B, MN_A
+     - sg13_hv_nmos, 0.6 um
+     - 5 um each
+     - stage1, pad, foot_n, vss and foot_n, pad, vss, vss
+   * - MP_FEED
+     - sg13_hv_pmos, 0.5 um
+     - 2 um
+     - vss, stage1, foot_p, iovdd
+   * - MN_FEED
+     - sg13_hv_nmos, 0.6 um
+     - 2 um
+     - iovdd, stage1, foot_n, vss
+   * - MHV_P, MHV_N
+     - sg13_hv_pmos, 0.5 um, and sg13_hv_nmos, 0.6 um
+     - 10 um in 2 fingers and 1 um
+     - stage2, stage1, vdd, vdd and stage2, stage1, vss, vss
+   * - MLV1_P, MLV1_N
+     - sg13_lv_pmos and sg13_lv_nmos, 0.13 um
+     - 2 um and 1 um
+     - stage3, stage2, vdd, vdd and stage3, stage2, vss, vss
+   * - MLV2_P, MLV2_N
+     - sg13_lv_pmos and sg13_lv_nmos, 0.13 um
+     - 6 um in 2 fingers and 3 um
+     - p2c, stage3, vdd, vdd and p2c, stage3, vss, vss
+
+MHV_P has the least overdrive of the receiver, 0.333 V at ss and -40 C with vdd at 1.08 V, and was sized there to 6 um on the schematic. On the extracted netlist the wiring of stage2 slowed its rise so far that the p2c duty cycle at 400 MHz came within 1.0 point of its 40 % bound, and MHV_P was widened to 10 um (skid-pad design review, finding R61). Its sweep and the switching points over every corner are given in Output pad device sizing, section 9.
+
+In the layout, the receiver sits in the core band above the edge substrate band, under a DigiBnd region across the whole cell. The NMOS row stands on two P+ tie bars to vss, the first-stage PMOS lie in an N-well tied to iovdd, and MHV_P and the LV PMOS in an N-well tied to vdd, 2.82 um from the first. The pad reaches the gates of the first stage on a 2 um Metal2 strap at x 7 to 9 um, p2c runs on Metal2 from the drains of MLV2_P and MLV2_N straight up to its core pin, and iovdd reaches the core band on Metal2 under the iovss rail. A P+ tie to iovss at y 129.65 to 130.35 um ties the substrate under the I/O rails, which would float otherwise. Every rail runs whole across the cell on every layer.
+
+5.2 Switching points
+--------------------
+
+The switching points are the locked rows in_vth_rise and in_vth_fall, the pad voltages at which p2c rises and falls through half of vdd. The DC bench benches/in_dc.sp ramps the pad from 0 V to 3.0 V and back over 1 ms each way. The rows must hold at every corner, each at -40 C and 125 C and at vddio 3.0 V and 3.6 V. The figures of run 14 on the extracted netlist are listed in the following table, with the lowest and highest value over the four points of each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - rising point (V)
+     - 0.8 to 2.0
+     - 1.573 to 1.814
+     - 1.593 to 1.830
+     - 1.553 to 1.796
+   * - falling point (V)
+     - 0.8 to 2.0
+     - 1.062 to 1.266
+     - 1.070 to 1.266
+     - 1.053 to 1.262
+
+The rising point is at most 1.830 V (ss, -40 C, vddio 3.6 V), 0.170 V inside VIH, and the falling point at least 1.053 V (ff, -40 C, vddio 3.0 V), 0.253 V above VIL. The hysteresis is 0.474 V to 0.598 V. vddio moves both points most, by 0.21 V to 0.24 V between 3.0 V and 3.6 V, and process and temperature by less than 0.05 V. The schematic netlist gives the same points within 1 mV. The rows run ss at -40 C and 125 C only. At ss and 25 C the schematic's rising point is 1.8325 V, 2 mV above the highest row (Output pad device sizing, section 9.2).
+
+A hand calculation from the devices' saturation currents gives 1.615 V for the rising point at tt, 25 C and vddio 3.3 V, 5.2 % below the bench, and 1.146 V for the falling point, 1.0 % below it (Output pad device sizing, section 9.4).
+
+5.3 Pins
+--------
+
+The pins of the abstract lef/skidpad.lef are listed in the following table. The supply rails are those of section 2.2, with every rail whole across the cell on every layer, so they are not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 11 11 45 24
+
+   * - pin
+     - direction
+     - domain
+     - layer and location
+     - description
+   * - pad
+     - input
+     - iovdd, iovss
+     - Metal2 to TopMetal2, x 5.0 to 75.0, y 0.0 to 3.0
+     - pad connection
+   * - p2c
+     - output
+     - vdd, vss
+     - Metal2 x 37.985 to 41.695, y 167.0 to 180.0, with a Metal3 tab y 179.71 to 180.0
+     - core signal, which follows the pad
+   * - vdd, vss, iovdd, iovss
+     - inout, power and ground
+     - their own
+     - as in section 2.2, with no opening
+     - supplies
+
+p2c sits at the centre of the core edge, where the kit's sg13g2_IOPadIn has its p2c (x 39.83 to 40.12 um). The abstract gives the pad DIRECTION INPUT, because the cell only reads it, where the kit's sg13g2_IOPadIn says INOUT.
+
+5.4 Typical figures
+-------------------
+
+The timing of the tt Liberty of run 13 at three points is listed in the following table. The delay runs from 50 % of vddio on the pad to 50 % of vdd on p2c. A falling pad must pass 50 % of vddio and then fall on to the falling switching point, so cell_fall grows with the pad's slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure at tt
+     - 0.4 ns, 15 fF
+     - 1.5 ns, 15 fF
+     - 4 ns, 200 fF
+   * - cell_rise (ns)
+     - 0.581
+     - 0.811
+     - 1.218
+   * - cell_fall (ns)
+     - 0.614
+     - 1.058
+     - 1.968
+   * - rise_transition (ns)
+     - 0.038
+     - 0.038
+     - 0.171
+   * - fall_transition (ns)
+     - 0.035
+     - 0.036
+     - 0.148
+
+At 0.4 ns and 15 fF, cell_rise and cell_fall are 0.843 ns and 0.876 ns at ss, and 0.409 ns and 0.471 ns at ff. The further figures of the same library are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure at tt
+     - value
+   * - pad capacitance
+     - 0.142 pF
+   * - leakage with the pad low (iovdd 0.9 pW, vdd 431.5 pW)
+     - 432.4 pW
+   * - leakage with the pad high (iovdd 1.4 pW, vdd 346.7 pW)
+     - 348.1 pW
+   * - cell_leakage_power, the mean of both states
+     - 390.2 pW
+   * - pad max_transition
+     - 4 ns
+   * - p2c max_capacitance
+     - 0.2 pF
+   * - p2c max_transition
+     - 0.1712 ns
+
+The pad capacitance holds about 0.1 pF of pad wiring, most of it to iovss, and the gates of the first stage. The kit's sg13g2_IOPadIn states 0.221 pF for its pad and 0.814 pF for the max_capacitance of p2c in its typical Liberty. The energies of the receiver's edges and the way they are measured are given in Output pad characterisation, sections 2 and 5.7.
+
+5.5 Speed and ring-back, beside the kit's input pad
+---------------------------------------------------
+
+The receiver bench (run 16, Input receiver bench report) drives the pad from an ideal source through 50 ohm and 7 nH, with 10 fF on p2c, and runs the same decks on skidpad_in, on skidpad_in_plain and on the kit's sg13g2_IOPadIn. skidpad_in_plain is a study variant of skidpad_in with a plain HV inverter on iovdd (PMOS 6 um, NMOS 5 um) as its first stage, drawn only as a netlist. The kit cell runs from its SPICE netlist with the diode-model workaround of "skidpad_out_16ma against sg13g2_IOPadOut16mA", section 4. skidpad_in runs from its extracted netlist, skidpad_in_plain from its netlist alone.
+
+The switching points of the three receivers, with the pad ramped slowly at each corner's own temperature and vddio, are listed in the following table. The kit cell's first stage is an HV inverter on vdd, so it switches near half of vdd, below VIL (0.8 V) at every corner. A pad level of 0.7 V, which a compliant receiver must read as low, reads as high on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - receiver, p2c rises / falls at (V)
+     - tt
+     - ss
+     - ff
+   * - skidpad_in
+     - 1.702 / 1.157
+     - 1.591 / 1.089
+     - 1.790 / 1.221
+   * - skidpad_in_plain
+     - 1.435 / 1.434
+     - 1.355 / 1.354
+     - 1.516 / 1.516
+   * - sg13g2_IOPadIn
+     - 0.589 / 0.588
+     - 0.561 / 0.560
+     - 0.614 / 0.614
+
+The speed bench steps the toggle rate through 50, 100, 200 and 400 MHz with source edges of 10 % of the period. A rate passes when every pad edge gives exactly one p2c edge of the right sense and the p2c duty cycle lies within 40 % to 60 % in every period. The kit's own input performance report runs sg13g2_IOPadIn at its SLOW_ROOM point (ss devices, vdd 1.08 V, iovdd 2.97 V, 25 C) with edges of 10 % and 20 % of the period, and states that it works at 200 MHz with a duty ratio that depends on the pad's edge times. That point is run as well. The highest passing rate and the duty cycle there are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - receiver
+     - tt, 10 %
+     - ss, 10 %
+     - SLOW_ROOM, 10 %
+     - SLOW_ROOM, 20 %
+   * - skidpad_in
+     - above 400 MHz, 51.0 %
+     - above 400 MHz, 51.9 %
+     - above 400 MHz, 47.9 %
+     - above 400 MHz, 47.5 %
+   * - skidpad_in_plain
+     - above 400 MHz, 45.1 %
+     - above 400 MHz, 41.7 %
+     - 200 MHz, 44.7 %
+     - 200 MHz, 45.6 %
+   * - sg13g2_IOPadIn
+     - 100 MHz, 58.0 %
+     - 100 MHz, 58.8 %
+     - 50 MHz, 58.0 %
+     - fails at 50 MHz (64.2 %)
+
+No receiver missed an edge or gave an extra one at any rate, so every failure is one of duty cycle. At SLOW_ROOM and 200 MHz the kit cell follows every edge with a duty cycle of 65.0 % (10 % edges) and 70.3 % (20 % edges), which agrees with its report, but lies outside 40 % to 60 %. Its low switching point turns p2c high early on a rising pad and low late on a falling one. skidpad_in keeps its duty cycle between 47.5 % and 52.0 % at every rate and corner run, with MHV_P at 10 um. With MHV_P at 6 um it fell to 41.0 % at SLOW_ROOM and 400 MHz (finding R61).
+
+The ring-back bench gives the pad a damped LC step that rings back after the edge, and sweeps the level of the ring-back after a fall from 0.8 V up to 1.8 V and after a rise from 2.6 V down to 1.6 V, in 0.1 V steps refined to 0.01 V. The level at which p2c first shows a second edge after a fall is listed in the following table. No receiver gives a second edge after a rise down to 1.6 V at any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - receiver, first second edge after a fall
+     - tt
+     - ss
+     - ff
+   * - skidpad_in
+     - 1.75 V
+     - 1.66 V
+     - none up to 1.80 V
+   * - skidpad_in_plain
+     - 1.48 V
+     - 1.42 V
+     - 1.55 V
+   * - sg13g2_IOPadIn
+     - 0.80 V, the first level swept
+     - 0.80 V, the first level swept
+     - 0.80 V, the first level swept
+
+Behind a package and 50 pF, skidpad_out_16ma rings back after a fall to 1.16 V with four pads at 35 nH and tt, to 1.38 V with one pad at 35 nH and ff, and to 1.45 V at most, with four pads at 35 nH and ff (Compensated output pad behind a package, sections 4.1 and 4.2). skidpad_in stays clean at all of these levels, with its first second edge 0.59 V above the first at tt and more than 0.35 V above the highest at ff. skidpad_in_plain stays clean too, but only 0.10 V above the highest at ff, and its ss point (1.42 V) lies below that level, although the package run has no ss case. The first stage therefore has hysteresis. It costs no speed, since skidpad_in passes every rate where skidpad_in_plain fails at SLOW_ROOM and 400 MHz. The kit's sg13g2_IOPadIn gives a second edge at every ring-back level swept.
+
+5.6 Area and views
+------------------
+
+The cell is 80 um by 180 um, an area of 14400 um2, which the Liberty area and the LEF size state alike (liberty check of run 14). The sign-off reports the layout's extent as area_um2 = 14623.2 in run 14, with the frame's N-well band 0.62 um beyond each side edge. The views of the cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - view
+     - file
+     - name
+   * - Liberty
+     - lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib
+     - cell skidpad_in in libraries skidpad_tt, skidpad_ss and skidpad_ff
+   * - LEF
+     - lef/skidpad.lef
+     - macro skidpad_in, CLASS PAD INPUT, SITE sg13g2_ioSite
+   * - Verilog
+     - verilog/skidpad.v
+     - module skidpad_in, delays 0.8107 ns (rise) and 1.0581 ns (fall), at 1.5 ns and 15 fF
+
+In the routing trial of run 15, OpenROAD placed the abstract beside the kit's sg13g2_IOPadIn, reached p2c on its Metal3 tab at the top edge and routed a net across both pads with no violation in its detailed-routing check, and it laid no wire inside the cell below the core-edge band. The OpenSTA test (``tclsh tests/sta.test``) times a path from a pad input port through skidpad_in to a kit flip-flop.
+
+5.7 Not in this release
+-----------------------
+
+The cell does not have the following in this release.
+
+- ESD protection and pad clamp diodes. The pad reaches only gates, and nothing limits it to the rails. A pad that rings past the rails puts its excursion across the first stage's gate oxide. Behind 35 nH and 50 pF with four pads, skidpad_out_16ma undershoots to -1.64 V at tt and -1.92 V at ff (Compensated output pad behind a package, section 4.3), which puts 4.9 V and 5.5 V between the gate and the source of MP_A, while the SG13G2 Process Specification (section 2.5) rates VGS at 3.3 V. The device-voltage bench is not built (skid-pad design review, finding R58).
+- A driver. The cell has no c2p and no c2p_en pin.
+- A quiet-receiver run in the four-pad bench, which comes with the proof (open row ``cases:receiver_ground_bounce``).
+
+6. Runs
 =======
 
 Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit. Runs 1 to 3 ran again on commit b19bdde with all three cells, as ``make test`` in a fresh clone (skid-pad CI run times, section 1), and runs 8 to 10 ran on the same commit. Since commit 0a7ed95 the committed views have only gained skidpad_out_comp, so the figures of the standard cells are those of either run. Run 11 ran on commit a519e15, whose layout of skidpad_out_comp is that of commit b19bdde, and run 12 on commit cdec01d.

@@ -21,8 +21,8 @@ The findings of the first review are listed in the following table.
    * - R1
      - A receiver of three inversions gives p2c as the complement of the pad.
      - high
-     - Four inversions, the last an LV inverter driving p2c.
-     - open row ``library:cell:skidpad_in``
+     - Four inversions, the last an LV inverter driving p2c. skidpad_in is built so.
+     - ``signoff`` logic and arcs of skidpad_in (p2c = pad)
    * - R2
      - A bidirectional decode of NAND2, NOR2 and inverter before non-inverting level-ups turns on both output devices with c2p_en low.
      - high
@@ -117,7 +117,7 @@ The second reading found the cases in the following table. Each was run on a sta
      - With the receiver's first inverter returning to iovss, a triangle bounce of 1.4 V on iovss pulls p2c fully low for 1.2 ns (tt) to 1.5 ns (ss, -40 C) while the pad is held high, and 0.9 V is enough at tt.
      - high
      - The level-up of skidpad_out_16ma returns its pull-downs and buffer to vss, with their substrate under DigiBnd tied to vss. The receiver's first inverter will return to vss, which kept p2c still at every corner of the stand-in, and its NMOS must sit in vss-tied substrate, because in iovss-tied substrate its source junction is forward biased during the bounce. The four-pad proof will carry a quiet receiver held high and then low.
-     - schematic of skidpad_levelup (``signoff`` lvs of skidpad_out_16ma), open row ``cases:receiver_ground_bounce``
+     - schematic of skidpad_levelup (``signoff`` lvs of skidpad_out_16ma), ``signoff`` lvs of skidpad_in, whose first stage returns to vss in substrate under DigiBnd, the fault in_first_stage_iovss, open row ``cases:receiver_ground_bounce``
    * - R18
      - Two wide Metal2 buses 0.22 um apart across an abutment break M2.e and M2.f, and the kit's KLayout deck, and so ``signoff`` drc, reports nothing, because it checks each metal against its own wide part with shielding on. Placing the library's own cells side by side in the QA.ABUT.3 strip therefore does not catch the case by itself.
      - high
@@ -348,3 +348,78 @@ The following findings came up while skidpad_out_comp was drawn, characterised a
      - low
      - None. The pad net is only a gate in the control block, so plan section 5 asks no guard ring of its own there, and the double guard ring of the stage 2 NMOS block lies between the block and every output device. The stage 2 blocks have no room for a further well inside their rings. The kit's well spacing (2.0 um from the iovdd well against 1.8 um for wells on different nets) and latch-up tap rules pass in the sign-off's drc. The project's latch-up deck, which would check the double rings, is not built.
      - ``signoff`` drc of skidpad_out_comp, open rows ``decks:LU.GR.1`` to ``decks:LU.TAP.2``
+
+7. Findings while building the input receiver
+=============================================
+
+The following findings came up while skidpad_in was designed, drawn, characterised and set beside the kit's sg13g2_IOPadIn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R52
+     - A receiver whose first stage is a plain HV inverter (skidpad_in_plain, switching at 1.355 V to 1.516 V over the corners) gives a second p2c edge after a fall that rings back to 1.42 V at ss, 1.48 V at tt and 1.55 V at ff. Behind 35 nH skidpad_out_16ma rings back to 1.45 V at ff, only 0.10 V below the plain stage's point there, and the plain stage's ss point lies below that level.
+     - medium
+     - The first stage is a Schmitt trigger with 0.47 V to 0.60 V of hysteresis. skidpad_in gives its first second edge at 1.75 V at tt and 1.66 V at ss, and none up to 1.80 V at ff, and it passes every toggle rate that the plain stage passes.
+     - ``make receiver`` (Input receiver bench report), the locked rows in_vth_rise and in_vth_fall
+   * - R53
+     - The kit's sg13g2_IOPadIn switches at 0.54 V to 0.61 V, below VIL (0.8 V), because its first stage is an HV inverter on vdd. A pad at 0.7 V reads as high, every ring-back after a fall that was swept gives a second edge, and its p2c duty cycle leaves 40 % to 60 % from 200 MHz at tt.
+     - high
+     - None in the kit's cell, which the project does not change. skidpad_in switches inside the LVCMOS levels, and the datasheet sets the two side by side.
+     - ``make receiver`` (Input receiver bench report), datasheet section 5.5
+   * - R54
+     - On a fast pad edge the pad's driver pushes charge through the pad's 14.8 fF of wiring to iovdd into that supply, so the rising edge of skidpad_in showed -74.7 fJ on iovdd at tt, the edge's total came out below zero at ss (-18.1 fJ), and the slow tail of foot_p failed the 1 % tail bound against a total of 0.38 fJ.
+     - medium
+     - An input cell's supply energies are counted without the pad's wiring to vdd and iovdd, which the input's driver charges, and the hand check leaves that wiring out too. The output cells keep their core input's few fF.
+     - tests/measure.test (edges-13, edges-14), tests/char.test (coupling-1 to coupling-3, energy-11, energy-12), ``tclsh char/check_hand.tcl``
+   * - R55
+     - The first DC bench swept the pad up and then down. The second sweep starts from a fresh operating point with the pad at 3.0 V, which the snapping first stage made ngspice reach only by its transient fallback, and the sign-off noted that a node might float.
+     - low
+     - The bench ramps the pad over 1 ms each way in one transient run. Its switching points agree with the sweeps within 0.5 mV.
+     - ``signoff`` spec rows in_vth_rise and in_vth_fall
+   * - R56
+     - The first tables of skidpad_in ended at 50 fF on p2c, so its max_capacitance was 50 fF, where the kit's sg13g2_IOPadIn allows 0.814 pF and a p2c route into the core can carry 0.1 pF of wire.
+     - medium
+     - The p2c load axis runs to 0.2 pF, which is the max_capacitance of p2c.
+     - tests/sta.test (sta-9)
+   * - R57
+     - With no device on iovss, the substrate under the I/O rails of skidpad_in had no tie, and ``signoff extract`` wrote an untied substrate node.
+     - medium
+     - A P+ tie to iovss runs under the iovss rail at y 129.65 to 130.35 um, as the output pads tie that substrate through their stage 2 rings.
+     - ``signoff`` lvs of skidpad_in
+   * - R58
+     - skidpad_in has no pad clamp diodes, so a pad that rings past the rails puts its excursion across the gate oxide of the first stage. Behind 35 nH and 50 pF with four pads, skidpad_out_16ma undershoots to -1.64 V at tt and -1.92 V at ff, which puts 4.9 V and 5.5 V between the gate and source of MP_A, against the 3.3 V that the SG13G2 Process Specification (section 2.5) rates.
+     - high
+     - None in this release, which has no ESD protection or clamps (skid-pad architecture, section 3). The datasheet states it, and the device-voltage bench is not built.
+     - open row ``proof:device_voltage``, datasheet section 5.7
+   * - R59
+     - Liberty holds one delay threshold per pin, so the hysteresis shows only as a delay that grows with the pad's slew. At tt and 2 fF cell_fall grows from 0.49 ns at a pad slew of 0.1 ns to 1.86 ns at 4 ns, because a falling pad must pass 50 % of vddio and then fall 0.49 V further.
+     - low
+     - The pad's max_transition is 4 ns, the top of the slew axis, so a timer flags a slower pad edge.
+     - tests/sta.test (sta-8)
+   * - R60
+     - The hand calculation from the two devices of each edge put the falling point at 1.594 V, 37.7 % above the bench, because the NMOS stack still holds stage1 low when MP_B begins to conduct.
+     - low
+     - The falling point is taken where MP_B's current meets the NMOS stack's, 1.146 V, 1.0 % below the bench. The 15 % bound fails a point off by a factor of 2 or taken from the other edge, but not one device current off by a factor of 2 (Output pad device sizing, section 9.4).
+     - ``tclsh studies/receiver/hand.tcl``, tests/receiver_hand.test
+   * - R61
+     - On the extracted netlist, 6.2 fF of wiring on stage2 (4.1 fF of it to vss) slowed its rise through MHV_P on vdd, and with MHV_P at 6 um the p2c duty cycle at the kit report's SLOW_ROOM point and 400 MHz fell to 41.0 %, 1.0 point above the 40 % bound.
+     - medium
+     - MHV_P is 10 um in two fingers, which gives 47.5 % at that point and 47.5 % to 52.0 % at every rate and corner of the bench, with the first stage unchanged.
+     - ``make receiver`` on commits 4f6ce24 and 85c044c (Input receiver bench report)
+   * - R62
+     - The locked rows run ss at -40 C and 125 C only, while the highest rising point of the schematic lies at ss and 25 C (1.8325 V), 2 mV above the highest row.
+     - low
+     - None: the rows are the specification's, and the point is 0.17 V inside VIH.
+     - ``tclsh studies/receiver/run_thresholds.tcl`` (Output pad device sizing, section 9.2)
+   * - R63
+     - The abstract gives the pad of skidpad_in DIRECTION INPUT, where the kit's sg13g2_IOPadIn gives INOUT.
+     - low
+     - None. The cell only reads its pad, the OpenROAD routing trial placed it beside the kit's input pad, and OpenSTA times the pad as an input port.
+     - ``tclsh flow/route_trial.tcl -cell skidpad_in``, tests/sta.test

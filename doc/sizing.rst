@@ -814,7 +814,7 @@ For skidpad_out_comp the sizing driver reads the currents of MNINV and MPINV thr
 9.1 Circuit
 -----------
 
-skidpad_in passes the pad to p2c through four inversions, so p2c follows the pad. Stage 1 is a Schmitt trigger of HV devices on iovdd, which returns to vss in vss-tied substrate, away from the bounce of iovss. Stage 2 is an HV inverter on vdd, thick-oxide because its gate sees iovdd levels. Stages 3 and 4 are LV inverters on vdd, and stage 4 drives p2c. The iovss port connects to no device. Every device of the cell is listed in the following table in the form of section 2.
+skidpad_in passes the pad to p2c through four inversions, so p2c follows the pad. Stage 1 is a Schmitt trigger of HV devices on iovdd, which returns to vss in vss-tied substrate, away from the bounce of iovss. Stage 2 is an HV inverter on vdd, thick-oxide because its gate sees iovdd levels. Stages 3 and 4 are LV inverters on vdd, and stage 4 drives p2c. The iovss port connects to no device. Every device of the cell is listed in the following table in the form of section 2. MHV_P is 10 um since commit 5a07b78 (section 9.3). The studies of sections 9.2 and 9.4 ran before, with MHV_P at 6 um, which does not take part in the switching of stage 1.
 
 .. list-table::
    :header-rows: 1
@@ -879,9 +879,9 @@ skidpad_in passes the pad to p2c through four inversions, so p2c follows the pad
    * - stage 2
      - MHV_P
      - sg13_hv_pmos
-     - 6.00
+     - 10.00
      - 2
-     - 3.00
+     - 5.00
      - 0.50
      - stage2, stage1, vdd, vdd
    * - stage 2
@@ -1181,7 +1181,7 @@ After a falling edge the pad must climb back to VT+, at least 1.5525 V, before p
 9.3 Stage 2
 -----------
 
-Stage 2 turns the 0 V and vddio levels of stage1 into vdd levels. MHV_N sees the full vddio on its gate and is strong at every corner, while MHV_P has only vdd less its threshold as overdrive. That overdrive is least at ss and -40 C with vdd at 1.08 V, the sizing point of stage 2, which is run at vddio 3.0 V and 3.6 V. MHV_P and MHV_N are drawn at 6 um and 1 um, for nearly equal edges at tt and a rising edge within 0.8 ns at the sizing point. The threshold of the drawn MHV_P, as the kit's model gives it with the gate and drain at vss and the source and well at vdd, and the overdrive that it leaves, are listed in the following table.
+Stage 2 turns the 0 V and vddio levels of stage1 into vdd levels. MHV_N sees the full vddio on its gate and is strong at every corner, while MHV_P has only vdd less its threshold as overdrive. That overdrive is least at ss and -40 C with vdd at 1.08 V, the sizing point of stage 2, which is run at vddio 3.0 V and 3.6 V. MHV_P and MHV_N were first drawn at 6 um and 1 um, for nearly equal edges at tt and a rising edge within 0.8 ns at the sizing point, and MHV_P was later widened to 10 um, as the end of this section gives. The threshold of the drawn MHV_P, as the kit's model gives it with the gate and drain at vss and the source and well at vdd, and the overdrive that it leaves, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1267,6 +1267,8 @@ The stage 2 sweep runs a transient bench on the schematic netlist with MHV_P and
      - 0.435
 
 At ss and -40 C the rising edge, on which MHV_P charges stage2, is the slower one at every size, and vddio changes it by at most 0.013 ns. A 2 um MHV_N slows that edge by 0.035 ns to 0.072 ns and speeds the falling edge by at most 0.031 ns, so MHV_N stays at 1 um. With MHV_P at 6 um the rising edge takes 0.728 ns at the sizing point, within 0.8 ns, and the two edges at tt (0.473 ns and 0.438 ns) lie within 8 % of each other. At 4 um the rising edge takes 0.825 ns at the sizing point. At 8 um it gains 0.044 ns there and the tt edges come within 1 % of each other, but the falling edge slows by 0.026 ns at tt and 0.027 ns at the sizing point, and stage 1 carries 2 um more gate. 6 um is therefore the narrowest width of the sweep that keeps the rising edge within 0.8 ns at the sizing point, and the sweep alone does not rule out 8 um.
+
+The sweep runs on the schematic netlist, which holds no wiring. The extracted netlist of the drawn cell on commit 4f6ce24 carries 6.2 fF of wiring on stage2, 4.1 fF of it to vss, which slows the rising edge of stage2 through MHV_P. With MHV_P at 6 um the receiver bench on commit 4f6ce24 gave a p2c duty cycle of 41.0 % at the kit report's SLOW_ROOM point and 400 MHz, 1.0 point above its 40 % bound (Input receiver bench report). MHV_P was therefore widened to 10 um in two fingers on commit 5a07b78, with MHV_N and the first stage unchanged. The receiver bench's figures with the wider device are given in that report and in the skid-pad I/O pad datasheet, section 5.5.
 
 9.4 Hand calculation
 --------------------

@@ -1,6 +1,6 @@
 # skid-pad
 
-skid-pad is a set of extra QA decks for I/O cell libraries on IHP SG13G2, proved on output pads that the project draws itself. The pads implement the drivers of the gate-array I/O buffer paper (the tapered two-stage driver, its metal-option half drive and the compensated driver) on the kit's 3.3 V thick-oxide devices. Their users are mixed-signal chips in cheap packages, which need fast outputs that do not ring.
+skid-pad is a set of extra QA decks for I/O cell libraries on IHP SG13G2, proved on output pads that the project draws itself. The pads implement the drivers of the gate-array I/O buffer paper (the tapered two-stage driver, its metal-option half drive and the compensated driver) on the kit's 3.3 V thick-oxide devices, beside an input receiver with a Schmitt trigger first stage. Their users are mixed-signal chips in cheap packages, which need fast outputs that do not ring and inputs that ignore the ringing they do see.
 
 ## 1. Commands
 
@@ -19,6 +19,9 @@ Some runs stay outside CI because they take minutes. Their commands are listed i
 | `make resistance` | computes the strap and ring resistance of every cell from its drawn metal, which the datasheet states because the extracted netlists hold no wire resistance |
 | `make gates` | measures g1n and g1p of skidpad_out_comp during and after each edge, and the residual drive they leave |
 | `make package` | runs skidpad_out_comp, skidpad_out_16ma and the kit's 16 mA pad behind package inductance, one pad and four pads per supply pair |
+| `make receiver` | runs skidpad_in, a variant without hysteresis and the kit's input pad from a 50 ohm source through 7 nH: switching levels, toggle rate and duty cycle, and ring-back after an edge |
+| `tclsh studies/receiver/run_thresholds.tcl`, `run_stage2.tcl`, `hand.tcl` | the receiver's switching points over corners, temperatures and vddio, its stage 2 width sweep, and its switching points by hand |
+| `tclsh flow/route_trial.tcl -cell CELL` | places one cell's abstract beside the kit's matching pad in OpenROAD and routes to its core pin |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -46,13 +49,13 @@ The flow needs the tools below on PATH. Apart from Tcl and make, they are part o
 | template/ | the kit frame reader and the committed frame |
 | xschem/ | schematics and symbols of every cell and block |
 | layout/ | Magic Tcl generators, with shared procedures in layout/lib/ |
-| benches/ | ngspice decks of the specification, the gate bench and the package bench |
+| benches/ | ngspice decks of the specification, the gate bench, the package bench and the receiver bench |
 | char/ | characterisation driver, measurement code, Liberty and Verilog writers |
 | decks/ | KLayout checks of the project (wide-metal space, metal option) |
 | lef/, lib/, verilog/ | the committed abstract, Liberty and Verilog views, generated |
-| studies/ | stand-in runs of the review cases, the sizing driver and the kit pad's extraction trial |
+| studies/ | stand-in runs of the review cases, the sizing drivers of the output pads and the receiver, and the kit pad's extraction trial |
 | signoff/ | configuration, locked limits and the open list |
 | tests/ | unit tests, own cases and fixtures |
-| doc/ | datasheet, design review table, sizing, characterisation, kit comparison, package run of the compensated pad and run times |
+| doc/ | datasheet, design review table, sizing, characterisation, kit comparison, package run of the compensated pad, receiver bench report and run times |
 
 Views that are committed are copies of the ones built under build/, renewed by `make views`, and the sign-off compares each with the one it has just rebuilt.
