@@ -1062,7 +1062,7 @@ In the layout, the receiver sits in the core band above the edge substrate band,
 5.2 Switching points
 --------------------
 
-The switching points are the locked rows in_vth_rise and in_vth_fall, the pad voltages at which p2c rises and falls through half of vdd. The DC bench benches/in_dc.sp ramps the pad from 0 V to 3.0 V and back over 1 ms each way. The rows must hold at every corner, each at -40 C and 125 C and at vddio 3.0 V and 3.6 V. The figures of run 14 on the extracted netlist are listed in the following table, with the lowest and highest value over the four points of each corner.
+The switching points are the locked rows in_vth_rise and in_vth_fall, the pad voltages at which p2c rises and falls through half of vdd. The DC bench benches/in_dc.sp ramps the pad from 0 V to 3.0 V and back over 1 ms each way. The rows must hold at every corner, each at -40 C and 125 C and at vddio 3.0 V and 3.6 V. The figures of run 3 on the extracted netlist are listed in the following table, with the lowest and highest value over the four points of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -1123,7 +1123,7 @@ p2c sits at the centre of the core edge, where the kit's sg13g2_IOPadIn has its 
 5.4 Typical figures
 -------------------
 
-The timing of the tt Liberty of run 13 at three points is listed in the following table. The delay runs from 50 % of vddio on the pad to 50 % of vdd on p2c. A falling pad must pass 50 % of vddio and then fall on to the falling switching point, so cell_fall grows with the pad's slew.
+The timing of the tt Liberty of run 2 at three points is listed in the following table. The delay runs from 50 % of vddio on the pad to 50 % of vdd on p2c. A falling pad must pass 50 % of vddio and then fall on to the falling switching point, so cell_fall grows with the pad's slew.
 
 .. list-table::
    :header-rows: 1
@@ -1178,7 +1178,7 @@ The pad capacitance holds about 0.1 pF of pad wiring, most of it to iovss, and t
 5.5 Speed and ring-back, beside the kit's input pad
 ---------------------------------------------------
 
-The receiver bench (run 16, Input receiver bench report) drives the pad from an ideal source through 50 ohm and 7 nH, with 10 fF on p2c, and runs the same decks on skidpad_in, on skidpad_in_plain and on the kit's sg13g2_IOPadIn. skidpad_in_plain is a study variant of skidpad_in with a plain HV inverter on iovdd (PMOS 6 um, NMOS 5 um) as its first stage, drawn only as a netlist. The kit cell runs from its SPICE netlist with the diode-model workaround of "skidpad_out_16ma against sg13g2_IOPadOut16mA", section 4. skidpad_in runs from its extracted netlist, skidpad_in_plain from its netlist alone.
+The receiver bench (run 14, Input receiver bench report) drives the pad from an ideal source through 50 ohm and 7 nH, with 10 fF on p2c, and runs the same decks on skidpad_in, on skidpad_in_plain and on the kit's sg13g2_IOPadIn. skidpad_in_plain is a study variant of skidpad_in with a plain HV inverter on iovdd (PMOS 6 um, NMOS 5 um) as its first stage, drawn only as a netlist. The kit cell runs from its SPICE netlist with the diode-model workaround of "skidpad_out_16ma against sg13g2_IOPadOut16mA", section 4. skidpad_in runs from its extracted netlist, skidpad_in_plain from its netlist alone.
 
 The switching points of the three receivers, with the pad ramped slowly at each corner's own temperature and vddio, are listed in the following table. The kit cell's first stage is an HV inverter on vdd, so it switches near half of vdd, below VIL (0.8 V) at every corner. A pad level of 0.7 V, which a compliant receiver must read as low, reads as high on it.
 
@@ -1255,12 +1255,12 @@ The ring-back bench gives the pad a damped LC step that rings back after the edg
      - 0.80 V, the first level swept
      - 0.80 V, the first level swept
 
-Behind a package and 50 pF, skidpad_out_16ma rings back after a fall to 1.16 V with four pads at 35 nH and tt, to 1.38 V with one pad at 35 nH and ff, and to 1.45 V at most, with four pads at 35 nH and ff (Compensated output pad behind a package, sections 4.1 and 4.2). skidpad_in stays clean at all of these levels, with its first second edge 0.59 V above the first at tt and more than 0.35 V above the highest at ff. skidpad_in_plain stays clean too, but only 0.10 V above the highest at ff, and its ss point (1.42 V) lies below that level, although the package run has no ss case. The first stage therefore has hysteresis. It costs no speed, since skidpad_in passes every rate where skidpad_in_plain fails at SLOW_ROOM and 400 MHz. The kit's sg13g2_IOPadIn gives a second edge at every ring-back level swept.
+Behind a package and 50 pF, skidpad_out_16ma rings back after a fall to 1.16 V with four pads at 35 nH and tt, to 1.38 V with one pad at 35 nH and ff, and to 1.45 V at most, with four pads at 35 nH and ff (Compensated output pad behind a package, sections 4.1 and 4.2). skidpad_in stays clean at all of these levels, with its first second edge 0.59 V above the first at tt and more than 0.35 V above the highest at ff. skidpad_in_plain stays clean too, but its first second edge lies only 0.10 V above the highest level at ff, and at ss (1.42 V) below it, although the package run has no ss case. The first stage therefore has hysteresis. It costs no speed, since skidpad_in passes 400 MHz at SLOW_ROOM, where skidpad_in_plain fails. The kit's sg13g2_IOPadIn gives a second edge at every ring-back level swept.
 
 5.6 Area and views
 ------------------
 
-The cell is 80 um by 180 um, an area of 14400 um2, which the Liberty area and the LEF size state alike (liberty check of run 14). The sign-off reports the layout's extent as area_um2 = 14623.2 in run 14, with the frame's N-well band 0.62 um beyond each side edge. The views of the cell are listed in the following table.
+The cell is 80 um by 180 um, an area of 14400 um2, which the Liberty area and the LEF size state alike (liberty check of run 3). The sign-off reports the layout's extent as area_um2 = 14623.2 in run 3, with the frame's N-well band 0.62 um beyond each side edge. The views of the cell are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1279,7 +1279,7 @@ The cell is 80 um by 180 um, an area of 14400 um2, which the Liberty area and th
      - verilog/skidpad.v
      - module skidpad_in, delays 0.8107 ns (rise) and 1.0581 ns (fall), at 1.5 ns and 15 fF
 
-In the routing trial of run 15, OpenROAD placed the abstract beside the kit's sg13g2_IOPadIn, reached p2c on its Metal3 tab at the top edge and routed a net across both pads with no violation in its detailed-routing check, and it laid no wire inside the cell below the core-edge band. The OpenSTA test (``tclsh tests/sta.test``) times a path from a pad input port through skidpad_in to a kit flip-flop.
+In the routing trial of run 13, OpenROAD placed the abstract beside the kit's sg13g2_IOPadIn, reached p2c on its Metal3 tab at the top edge and routed a net across both pads with no violation in its detailed-routing check, and it laid no wire inside the cell below the core-edge band. The OpenSTA test (``tclsh tests/sta.test``) times a path from a pad input port through skidpad_in to a kit flip-flop.
 
 5.7 Not in this release
 -----------------------
@@ -1293,7 +1293,7 @@ The cell does not have the following in this release.
 6. Runs
 =======
 
-Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit. Runs 1 to 3 ran again on commit b19bdde with all three cells, as ``make test`` in a fresh clone (skid-pad CI run times, section 1), and runs 8 to 10 ran on the same commit. Since commit 0a7ed95 the committed views have only gained skidpad_out_comp, so the figures of the standard cells are those of either run. Run 11 ran on commit a519e15, whose layout of skidpad_out_comp is that of commit b19bdde, and run 12 on commit cdec01d.
+Every figure of this datasheet comes from one of the runs in the following table. Runs 1 to 4 ran on commit 0a7ed95, run 5 on commit 131f473, run 6 on commit 0713832 and run 7 on commit 48ea4b6, each from the project's root, with ngspice 45 and PDK=ihp-sg13g2, on a machine with 8 cores. The rails were stitched along their whole overlap in commit cb9810a, after runs 1 to 4. The extracted netlists of both cells came out of that change byte for byte the same, so the figures of runs 1 to 4 hold for the committed layout, and ``make test`` repeats run 3 on every commit. Runs 1 to 3 ran again on commit b19bdde with all three cells, as ``make test`` in a fresh clone (skid-pad CI run times, section 1), and runs 8 to 10 ran on the same commit. Since commit 0a7ed95 the committed views have only gained skidpad_out_comp, so the figures of the standard cells are those of either run. Run 11 ran on commit a519e15, whose layout of skidpad_out_comp is that of commit b19bdde, and run 12 on commit cdec01d. Runs 1 to 3 ran again on commit 85c044c with all four cells, run 13 on commit 3de8527, whose abstract of skidpad_in is that of commit 85c044c, and run 14 on commit 85c044c. Since commit b19bdde the committed views of the output cells have gained only the voltage groups and templates that skidpad_in brought, so the figures of the output cells are those of either run.
 
 .. list-table::
    :header-rows: 1
@@ -1338,9 +1338,15 @@ Every figure of this datasheet comes from one of the runs in the following table
    * - 12
      - ``tclsh flow/route_trial.tcl -cell skidpad_out_comp -work build/route_trial_comp``
      - the routing trial of section 4.6
+   * - 13
+     - ``tclsh flow/route_trial.tcl -cell skidpad_in -work build/route_trial_in``
+     - the routing trial of section 5.6
+   * - 14
+     - ``tclsh benches/receiver/receiver.tcl -workers 2`` (``make receiver``)
+     - switching levels, toggle rates and ring-back levels of section 5.5
 
-Run 2 made 96 ngspice runs on 4 workers in 62.5 s on commit 0a7ed95, and 144 runs for three cells on 8 workers in 119.0 s on commit b19bdde. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for all three cells at every corner (Output pad characterisation, section 5).
+Run 2 made 96 ngspice runs on 4 workers in 62.5 s on commit 0a7ed95, 144 runs for three cells on 8 workers in 119.0 s on commit b19bdde, and 198 runs for four cells on 8 workers in 123.5 s on the code of commit 85c044c. The Liberty files and Verilog models that it wrote are identical to the committed lib/skidpad_tt.lib, lib/skidpad_ss.lib, lib/skidpad_ff.lib and verilog/skidpad.v, so the committed views carry the figures of this datasheet. Every row of the hand check passed for all four cells at every corner (Output pad characterisation, section 5).
 
-Run 3 ended with SIGNOFF OPEN on both commits. lock, original, lef, rebuilt, liberty, pex, lvs, arcs, logic, drc and faults passed, and the spec rows of every built cell were met. On commit b19bdde the faults check caught all five planted faults: the two metal-option faults, the cut gates of M2 and M2P (comp_m2_gate_cut and comp_m2p_gate_cut, each failing lvs of skidpad_out_comp) and the moved level-up body (levelup_body_iovss, which the package bench's body check refuses). The open items are the locked rows of cells not built yet, which stand in signoff/pending. The library as a whole is therefore not signed off. abutment and routed do not apply, because no cell is a row cell, and goals does not apply, because no goal has a bound. The drc check ran without the antenna rules, and without the density rules, which it runs only on cells marked for density. pex extracted no wire resistance, because the configuration sets no parasitics = "rc" for these cells.
+Run 3 ended with SIGNOFF OPEN on every commit. lock, original, lef, rebuilt, liberty, pex, lvs, arcs, logic, drc and faults passed, and the spec rows of every built cell were met. On commit b19bdde the faults check caught all five planted faults: the two metal-option faults, the cut gates of M2 and M2P (comp_m2_gate_cut and comp_m2p_gate_cut, each failing lvs of skidpad_out_comp) and the moved level-up body (levelup_body_iovss, which the package bench's body check refuses). On commit 85c044c it also caught in_first_stage_iovss, which returns the receiver's first-stage NMOS source to iovss and fails lvs of skidpad_in. The open items are the locked rows of cells not built yet, which stand in signoff/pending. The library as a whole is therefore not signed off. abutment and routed do not apply, because no cell is a row cell, and goals does not apply, because no goal has a bound. The drc check ran without the antenna rules, and without the density rules, which it runs only on cells marked for density. pex extracted no wire resistance, because the configuration sets no parasitics = "rc" for these cells.
 
-The project's own QA decks (the frame, latch-up and strap-width decks), the ff peak-current bench, the device-voltage bench and the package proof are not built, and each stands as an open row in signoff/pending. The first run behind a package has its own report (Compensated output pad behind a package), and it is not the proof. The OpenSTA test of the tt Liberty (``tclsh tests/sta.test``, five tests passed on commit b19bdde) places all three output pads behind one kit flip-flop.
+The project's own QA decks (the frame, latch-up and strap-width decks), the ff peak-current bench, the device-voltage bench and the package proof are not built, and each stands as an open row in signoff/pending. The first run behind a package has its own report (Compensated output pad behind a package), and it is not the proof. The OpenSTA test of the tt Liberty (``tclsh tests/sta.test``, nine tests passed on commit 85c044c) places all three output pads behind one kit flip-flop and skidpad_in before a second one.
