@@ -152,6 +152,26 @@ proc skidpad::small_fet {sizes instance x0 y0 gate_side} {
     return $pins
 }
 
+# Via1 pins on each point and on a Metal1 track at height track, joined
+# by Metal2 risers, and the track across them, width wide and reaching end
+# past the outer points. Returns the sorted x of the points.
+proc skidpad::points_to_track {points track width end} {
+    set xs {}
+    foreach point $points {
+        lassign $point x y
+        pin $x $y
+        rect m2 [expr {$x - 0.18}] [expr {min($y, $track) - 0.22}] \
+            [expr {$x + 0.18}] [expr {max($y, $track) + 0.22}]
+        pin $x $track
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    set half [expr {$width / 2.0}]
+    rect m1 [expr {[lindex $xs 0] - $end}] [expr {$track - $half}] \
+        [expr {[lindex $xs end] + $end}] [expr {$track + $half}]
+    return $xs
+}
+
 # Metal1 from a stripe to a tie bar above or below the device
 proc skidpad::stripe_to {pins k y} {
     lassign [dict get $pins range$k] c0 c1

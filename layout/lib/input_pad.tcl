@@ -436,20 +436,8 @@ proc skidpad::receiver {sizes} {
             error "gate net $net of the receiver has no track"
         }
         set track [dict get $tracks $net]
-        set xs {}
-        foreach point $members {
-            lassign $point x y
-            pin $x $y
-            rect m2 [expr {$x - 0.18}] [expr {min($y, $track) - 0.22}] \
-                [expr {$x + 0.18}] [expr {max($y, $track) + 0.22}]
-            pin $x $track
-            lappend xs $x
-        }
-        set xs [lsort -real $xs]
+        set xs [points_to_track $members $track [receiver_rule track_width] [receiver_rule track_end]]
         set half [expr {[receiver_rule track_width] / 2.0}]
-        set end [receiver_rule track_end]
-        rect m1 [expr {[lindex $xs 0] - $end}] [expr {$track - $half}] \
-            [expr {[lindex $xs end] + $end}] [expr {$track + $half}]
         if {$net ni {pad iovdd}} {
             net_label $net 1 [lindex $xs 0] [expr {$track - $half}] \
                 [expr {[lindex $xs 0] + 0.2}] [expr {$track + $half}]

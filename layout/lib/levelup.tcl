@@ -105,17 +105,6 @@ proc skidpad::levelup {sizes lvl_end} {
         if {[dict exists $extra $net]} {
             lappend points [dict get $extra $net]
         }
-        set xs {}
-        foreach point $points {
-            lassign $point x y
-            pin $x $y
-            rect m2 [expr {$x - 0.18}] [expr {min($y, $track) - 0.22}] \
-                [expr {$x + 0.18}] [expr {max($y, $track) + 0.22}]
-            pin $x $track
-            lappend xs $x
-        }
-        set xs [lsort -real $xs]
-        rect m1 [expr {[lindex $xs 0] - 0.2}] [expr {$track - 0.15}] \
-            [expr {[lindex $xs end] + 0.2}] [expr {$track + 0.15}]
+        points_to_track $points $track 0.3 0.2
     }
 }

@@ -77,22 +77,13 @@ proc receiver_lagged {case rise_lag fall_lag} {
 
 # Linear interpolation of breakpoints at one time, held at the ends.
 proc receiver_sample {points at} {
-    set time0 [lindex $points 0]
-    set value0 [lindex $points 1]
-    if {$at <= $time0} {
-        return $value0
+    set times {}
+    set values {}
+    foreach {time value} $points {
+        lappend times $time
+        lappend values $value
     }
-    foreach {time1 value1} [lrange $points 2 end] {
-        if {$at <= $time1} {
-            if {$time1 == $time0} {
-                return $value1
-            }
-            return [expr {$value0 + ($value1 - $value0) * double($at - $time0) / ($time1 - $time0)}]
-        }
-        set time0 $time1
-        set value0 $value1
-    }
-    return $value0
+    measure::sample $times $values $at
 }
 
 # A wrdata file of time v(src) v(pad) v(p2c), time in seconds, sampled at
