@@ -10,7 +10,7 @@ Input receiver bench report
 1. Design
 =========
 
-skidpad_in receives the pad on four inverting stages, so p2c follows the pad. The first stage is a Schmitt trigger on iovdd that returns to vss, the second an HV inverter on vdd and the last two LV inverters on vdd, the second of which drives p2c. skidpad_in_plain is the same receiver with a plain HV inverter (PMOS 6 um, NMOS 5 um) as its first stage, and it is the variant without hysteresis against which the first stage is decided (skid-pad architecture, section 4.7, and skid-pad design review, row L8). The kit's sg13g2_IOPadIn, as its SPICE netlist gives it, has two inverting stages. The pad reaches the gate of an HV inverter on vdd (NMOS 2.65 um, PMOS 4.65 um, both at L 0.45 um) through a secondary protection of a 2 um by 1 um rppd resistor with a dantenna to iovss and a dpantenna to iovdd behind it, and an LV inverter drives p2c. Two larger diodes, one to iovss and one to iovdd, sit at its pad.
+skidpad_in receives the pad on four inverting stages, so p2c follows the pad. The first stage is a Schmitt trigger on iovdd that returns to vss, the second an HV inverter on vdd and the last two LV inverters on vdd, the second of which drives p2c. The PMOS of the second stage (MHV_P) is 10 um in two fingers since commit 5a07b78 (section 7). skidpad_in_plain has a plain HV inverter (PMOS 6 um, NMOS 5 um) as its first stage and the later stages of skidpad_in before that commit, with MHV_P at 6 um. It is the variant without hysteresis against which the first stage is decided (skid-pad architecture, section 4.7, and skid-pad design review, row L8). The kit's sg13g2_IOPadIn, as its SPICE netlist gives it, has two inverting stages. The pad reaches the gate of an HV inverter on vdd (NMOS 2.65 um, PMOS 4.65 um, both at L 0.45 um) through a secondary protection of a 2 um by 1 um rppd resistor with a dantenna to iovss and a dpantenna to iovdd behind it, and an LV inverter drives p2c. Two larger diodes, one to iovss and one to iovdd, sit at its pad.
 
 This report sets the three receivers side by side in a speed bench and a ring-back bench. It is a report and not a gate, so no figure in it is held to a limit of the sign-off.
 
@@ -76,9 +76,9 @@ The supplies are ideal sources at the cell, vss and iovss are at 0 V, and p2c dr
      - kit SPICE
      - the sg13g2_io library's SPICE netlist, without wiring
 
-Before any run the driver checks the device bodies of the extracted netlist against the netlist written from the schematic (build/spice/skidpad_in.spice), stops on any difference, and prints which netlist it used. Every skidpad_in figure of sections 3 to 6 comes from the extracted netlist. Every skidpad_in_plain figure is schematic-level, so its stages 2 to 4, which it shares with skidpad_in, carry none of the wiring capacitance that section 7 finds in skidpad_in.
+Before any run the driver checks the device bodies of the extracted netlist against the netlist written from the schematic (build/spice/skidpad_in.spice), stops on any difference, and prints which netlist it used. Every skidpad_in figure of sections 3 to 6 comes from the extracted netlist. Every skidpad_in_plain figure is schematic-level, so its stages 2 to 4 carry none of the wiring capacitance that section 7 finds in skidpad_in.
 
-Every deck includes the copy of the kit's diode models in which the transit time of the darea and dperim cards is set to 0, the workaround of skidpad_out_16ma against sg13g2_IOPadOut16mA, section 4. Trial runs of sg13g2_IOPadIn with the unchanged models, made while the bench was written, either stopped with "Timestep too small" at the dantenna of the secondary protection once the pad undershot, or made no progress and were stopped, so no figure here uses them. The kit's rppd resistor has its body on the net sub!, which the netlist leaves local to the cell, so every deck declares sub! global and ties it to ground. Note that the kit's diode models are made for the reverse direction (their own remark), so they hardly clamp the undershoots and overshoots of section 2.4. In the ring-back runs the kit cell's pad stays within 44 mV of the source at its lowest and highest points.
+Every deck includes the copy of the kit's diode models in which the transit time of the darea and dperim cards is set to 0, the workaround of skidpad_out_16ma against sg13g2_IOPadOut16mA, section 4. Trial runs of sg13g2_IOPadIn with the unchanged models, made while the bench was written, either stopped with "Timestep too small" at the dantenna of the secondary protection once the pad undershot, or made no progress and were stopped, so no figure here uses them. The kit's rppd resistor has its body on the net sub!, which the netlist leaves local to the cell, so every deck declares sub! global and ties it to ground. Note that the kit's diode models are made for the reverse direction (their own remark), so they hardly clamp the undershoots and overshoots of section 2.4. In the ring-back runs the kit cell's pad stays within 43.4 mV of the source at its lowest and highest points.
 
 2.2 Source network
 ------------------
@@ -120,8 +120,8 @@ The switching levels of the three receivers are given in the following table.
      - hysteresis (V)
    * - skidpad_in
      - tt
-     - 1.704
-     - 1.159
+     - 1.702
+     - 1.157
      - 0.545
    * - skidpad_in
      - ss
@@ -130,14 +130,14 @@ The switching levels of the three receivers are given in the following table.
      - 0.502
    * - skidpad_in
      - ff
-     - 1.789
-     - 1.218
-     - 0.571
+     - 1.790
+     - 1.221
+     - 0.569
    * - skidpad_in
      - SLOW_ROOM
-     - 1.599
-     - 1.069
-     - 0.530
+     - 1.601
+     - 1.067
+     - 0.534
    * - skidpad_in_plain
      - tt
      - 1.435
@@ -198,22 +198,22 @@ The highest passing rate of each receiver and the p2c duty cycle at that rate ar
    * - skidpad_in
      - tt, edges 10 %
      - above 400 MHz
-     - 47.4 to 47.5
+     - 51.0 to 51.1
      - none
    * - skidpad_in
      - ss, edges 10 %
      - above 400 MHz
-     - 46.2
+     - 51.9 to 52.0
      - none
    * - skidpad_in
      - SLOW_ROOM, edges 10 %
      - above 400 MHz
-     - 41.3 to 41.4
+     - 47.9
      - none
    * - skidpad_in
      - SLOW_ROOM, edges 20 %
      - above 400 MHz
-     - 41.0 to 41.1
+     - 47.5
      - none
    * - skidpad_in_plain
      - tt, edges 10 %
@@ -270,28 +270,28 @@ The p2c duty cycle at every rate is given in the following table, with the reaso
      - 400 MHz, duty (%)
    * - skidpad_in
      - tt, edges 10 %
+     - 50.9
+     - 50.6
      - 50.5
-     - 49.8
-     - 48.7 to 48.8
-     - 47.4 to 47.5
+     - 51.0 to 51.1
    * - skidpad_in
      - ss, edges 10 %
-     - 49.9
-     - 49.0
-     - 47.9
-     - 46.2
+     - 50.6
+     - 50.4
+     - 50.7
+     - 51.9 to 52.0
    * - skidpad_in
      - SLOW_ROOM, edges 10 %
-     - 49.4 to 49.5
-     - 48.0
-     - 45.5 to 45.6
-     - 41.3 to 41.4
+     - 50.2
+     - 49.5
+     - 48.7 to 48.8
+     - 47.9
    * - skidpad_in
      - SLOW_ROOM, edges 20 %
+     - 51.3
      - 50.5
-     - 48.9
-     - 45.9 to 46.0
-     - 41.0 to 41.1
+     - 49.0
+     - 47.5
    * - skidpad_in_plain
      - tt, edges 10 %
      - 50.3
@@ -341,7 +341,7 @@ The p2c duty cycle at every rate is given in the following table, with the reaso
      - fail, duty 70.3 %
      - fail, duty 80.0 to 80.4 %
 
-No run missed an edge or gave an extra one, and every failure is one of duty cycle. skidpad_in passes at 400 MHz at every corner, with duty cycles of 41.0 % to 50.5 %. At SLOW_ROOM and 400 MHz its duty cycle lies 1.0 % above the lower bound of 40 %, because p2c rises later after a pad rise than it falls after a pad fall (962 ps against 746 ps from the start of the source edge, edges of 10 %). skidpad_in_plain holds 41.7 % at 400 MHz at ss and drops to 38.6 % at SLOW_ROOM, on a netlist without wiring. sg13g2_IOPadIn switches low in the pad's swing, so p2c rises early on each pad rise and falls late on each fall, by a share of the edge time that grows with the rate and the edge. At SLOW_ROOM and 200 MHz its p2c follows every edge with a duty cycle of 65.0 % (edges of 10 %) and 70.3 % (edges of 20 %). The kit's report shows the same operation at 200 MHz and states that the duty cycle depends on the edge times, but it gives no duty figure and drives the pad without the 50 ohm and 7 nH.
+No run missed an edge or gave an extra one, and every failure is one of duty cycle. skidpad_in passes at 400 MHz at every corner, with duty cycles of 47.5 % to 52.0 % at every rate. Its lowest, 47.5 % at SLOW_ROOM and 400 MHz with edges of 20 %, lies 7.5 points above the bound of 40 %. At SLOW_ROOM p2c rises later after a pad rise than it falls after a pad fall (852 ps against 799 ps from the start of the source edge at 400 MHz with edges of 10 %, in the last period), and at ss it rises earlier (863 ps against 914 ps), so its duty cycle there lies above 50 %. skidpad_in_plain holds 41.7 % at 400 MHz at ss and drops to 38.6 % at SLOW_ROOM, on a netlist without wiring and with MHV_P at 6 um. sg13g2_IOPadIn switches low in the pad's swing, so p2c rises early on each pad rise and falls late on each fall, by a share of the edge time that grows with the rate and the edge. At SLOW_ROOM and 200 MHz its p2c follows every edge with a duty cycle of 65.0 % (edges of 10 %) and 70.3 % (edges of 20 %). The kit's report shows the same operation at 200 MHz and states that the duty cycle depends on the edge times, but it gives no duty figure and drives the pad without the 50 ohm and 7 nH.
 
 5. Ring-back
 ============
@@ -360,14 +360,14 @@ The first ring-back level at which p2c shows a second edge is given in the follo
      - rise: last clean (V)
    * - skidpad_in
      - tt
+     - 1.75 (1.750)
      - 1.74 (1.740)
-     - 1.73 (1.730)
      - none
      - 1.60 (1.600)
    * - skidpad_in
      - ss
+     - 1.66 (1.660)
      - 1.65 (1.650)
-     - 1.64 (1.640)
      - none
      - 1.60 (1.600)
    * - skidpad_in
@@ -413,7 +413,7 @@ The first ring-back level at which p2c shows a second edge is given in the follo
      - none
      - 1.60 (1.600)
 
-The pad follows the commanded level within 0.3 mV at every entry of the table. In runs with a second edge it can differ more, for example 1.807 V against 1.800 V commanded for skidpad_in at tt.
+The pad follows the commanded level within 0.34 mV at every entry of the table. In runs with a second edge it can differ more, by up to 1.6 mV (1.802 V against 1.800 V commanded for skidpad_in at ss).
 
 Each first second edge of skidpad_in and skidpad_in_plain lies 0.03 V to 0.07 V above the receiver's rising switching level of section 3. sg13g2_IOPadIn shows a second edge at every level of the sweep at every corner, because it switches below VIL. After a rise no receiver shows a second edge down to 1.6 V.
 
@@ -434,12 +434,12 @@ Whether the first stage of skidpad_in needs its hysteresis is decided from a rin
    * - tt
      - 1.16 (four pads), 0.87 (one pad)
      - 1.15
-     - 1.74
+     - 1.75
      - 1.48
    * - ss
      - not run
      - not given
-     - 1.65
+     - 1.66
      - 1.42
    * - ff
      - 1.45 (four pads), 1.38 (one pad)
@@ -447,77 +447,59 @@ Whether the first stage of skidpad_in needs its hysteresis is decided from a rin
      - none up to 1.80
      - 1.55
 
-Both receivers stay clean at every level of the package run at that level's own corner. skidpad_in shows its first second edge 0.58 V above the highest ring-back at tt and stays clean at least 0.35 V above it at ff, and at ss it stays clean up to 1.64 V, above the highest ring-back of either corner. skidpad_in_plain keeps 0.32 V at tt and 0.10 V at ff against the four-pad levels, and 0.17 V against the boards' level at ff. At ss it gives a second edge from 1.42 V, which lies below the 1.45 V seen at ff, so it depends on the driver ringing back less at ss, which no run here measured.
+Both receivers stay clean at every level of the package run at that level's own corner. skidpad_in shows its first second edge 0.59 V above the highest ring-back at tt and stays clean at least 0.35 V above it at ff, and at ss it stays clean up to 1.65 V, above the highest ring-back of either corner. skidpad_in_plain keeps 0.32 V at tt and 0.10 V at ff against the four-pad levels, and 0.17 V against the boards' level at ff. At ss it gives a second edge from 1.42 V, which lies below the 1.45 V seen at ff, so it depends on the driver ringing back less at ss, which no run here measured.
 
-Read with these figures, the case for the hysteresis stands. Without it the least margin is 0.10 V, taken on a netlist without wiring and a bench that stands in for the package with a buffered damped LC step (section 2.4). With it the least margin is 0.35 V, and it costs no rate here, because skidpad_in passes 400 MHz at every corner on its extracted netlist where skidpad_in_plain fails at SLOW_ROOM on its schematic. The figure of skidpad_in nearest to a bound is its duty cycle of 41.0 % at SLOW_ROOM and 400 MHz (section 4).
+Read with these figures, the case for the hysteresis stands. Without it the least margin is 0.10 V, taken on a netlist without wiring and a bench that stands in for the package with a buffered damped LC step (section 2.4). With it the least margin is 0.35 V. The hysteresis costs no rate either. Because skidpad_in_plain keeps MHV_P at 6 um, the like comparison is with the schematic run of skidpad_in on commit 691a7b0, which had the same MHV_P (section 7). There skidpad_in passed 400 MHz at SLOW_ROOM with 44.0 % (edges of 10 %) and 44.1 % (edges of 20 %), where skidpad_in_plain fails with 38.6 % and 39.4 %. On its extracted netlist with MHV_P at 10 um, skidpad_in keeps its duty cycle at least 7.5 points inside both bounds at every rate and corner (section 4).
 
-7. Schematic and extracted netlist
-==================================
+7. Wider MHV_P
+==============
 
-The figures of skidpad_in from its extracted netlist are compared in the following table with those of the earlier run on the netlist written from its schematic, made with the same command on commit 691a7b0. skidpad_in_plain and sg13g2_IOPadIn gave the same figures in both runs.
+MHV_P was widened from 6 um to 10 um on commit 5a07b78, with every other device of skidpad_in unchanged. The following table sets the figures of skidpad_in from the runs of the command of section 8 on three commits side by side: 691a7b0 on the netlist written from the schematic with MHV_P at 6 um, 4f6ce24 on the extracted netlist with MHV_P at 6 um, and 85c044c on the extracted netlist with MHV_P at 10 um. skidpad_in_plain and sg13g2_IOPadIn gave the same figures in all three runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 40 20 20 20
 
    * - figure of skidpad_in
-     - schematic, 691a7b0
-     - extracted, 4f6ce24
+     - schematic, 6 um, 691a7b0
+     - extracted, 6 um, 4f6ce24
+     - extracted, 10 um, 85c044c
    * - largest move of a switching level (mV)
      - reference
      - 3 (falling level at ss)
+     - 3 (falling levels at tt and ss)
    * - p2c duty at 400 MHz, tt, edges 10 % (%)
      - 48.6
      - 47.4 to 47.5
+     - 51.0 to 51.1
    * - p2c duty at 400 MHz, ss, edges 10 % (%)
      - 48.2
      - 46.2
+     - 51.9 to 52.0
    * - p2c duty at 400 MHz, SLOW_ROOM, edges 10 % (%)
      - 44.0
      - 41.3 to 41.4
+     - 47.9
    * - p2c duty at 400 MHz, SLOW_ROOM, edges 20 % (%)
      - 44.1
      - 41.0 to 41.1
+     - 47.5
    * - first second edge after a fall, tt, ss and ff (V)
      - 1.74, 1.65, none up to 1.80
      - 1.74, 1.65, none up to 1.80
+     - 1.75, 1.66, none up to 1.80
 
-The switching levels and the ring-back figures hardly move, because they are set by the first stage's DC levels. The duty cycle at 400 MHz drops by 1.1 % to 3.1 %, because the extracted netlist delays the rise of p2c more than its fall. To find where, the SLOW_ROOM deck at 400 MHz with edges of 10 % was copied from build/receiver/ and run again with ``ngspice -b`` on commit 4f6ce24, with its netlist exchanged and the extracted coupling capacitors of one net left out at a time. The delays from the start of a source edge to the pass of p2c through vdd/2 in the last period are given in the following table.
+With MHV_P at 6 um the extracted netlist lowered the duty cycle at 400 MHz by 1.1 to 3.1 points from the schematic's, because its wiring delayed the rise of p2c more than its fall. Hand runs on commit 4f6ce24 traced most of that loss to stage2. The SLOW_ROOM deck at 400 MHz with edges of 10 % was copied from build/receiver/ and run with ``ngspice -b``, with the extracted coupling capacitors of one net left out at a time. Without the 6.2 fF of wiring on stage2 (4.1 fF of it to vss) the duty cycle was 48.4 % against 41.3 %, and no other net moved it by more than 1.0 point. stage2 rises through MHV_P, which has little overdrive at ss and the low vdd of SLOW_ROOM (skid-pad architecture, section 4.7).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 52 16 16 16
-
-   * - netlist of skidpad_in
-     - p2c rise (ps)
-     - p2c fall (ps)
-     - duty (%)
-   * - schematic
-     - 822
-     - 671
-     - 44.0
-   * - extracted, devices only
-     - 641
-     - 547
-     - 46.2
-   * - extracted, without the capacitors of stage2
-     - 712
-     - 673
-     - 48.4
-   * - extracted
-     - 962
-     - 746
-     - 41.3
-
-Most of the loss comes from the 6.2 fF of wiring on stage2, 4.1 fF of it to vss. stage2 rises through the HV PMOS of the second stage on vdd, which has little overdrive at ss and the low vdd of SLOW_ROOM (skid-pad architecture, section 4.7), so each femtofarad there delays the rise of p2c. Leaving out the capacitors of any other net moved the duty cycle by at most 1.0 %. The extracted devices are faster than the schematic's because they carry pre_layout=0, with which the kit's MOS models leave out their estimate of the overlap and fringe capacitance and count on the extraction instead. The extracted netlist has no wiring resistance.
+The wider MHV_P raises the duty cycle at 400 MHz by 3.5 to 6.6 points, most at SLOW_ROOM, and puts it 2.4 to 3.9 points above the schematic's at 6 um. At SLOW_ROOM with edges of 10 % p2c now follows a pad rise after 852 ps instead of 962 ps and a pad fall after 799 ps instead of 746 ps, in the last period. At ss the fall has become the slower edge, so the duty cycle lies above 50 %. The wiring on stage2 did not shrink with the wider device, and the extracted netlist of commit 85c044c holds 6.6 fF on it, 4.2 fF of it to vss. The switching levels stay within 3 mV of the schematic's, and the first second edge after a fall moved up by one step of 0.01 V at tt and ss.
 
 8. Run
 ======
 
-Every figure of sections 2 to 6 comes from one run of the following command on commit 4f6ce24, which ended on 2026-12-20 at 08:27 UTC. It was made from the project's root with ngspice 45, PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2 on a machine with 8 cores, which other jobs shared at the time. The netlists in build/ had been written and extracted on the same commit, and the driver printed that it took skidpad_in from build/extracted/skidpad_in.spice and that its device bodies agree with the schematic's.
+Every measured figure of sections 2 to 6, and the column of commit 85c044c in section 7, comes from one run of the following command on commit 85c044c, which ended on 2026-12-20 at 08:50 UTC. It was made from the project's root with ngspice 45 and the kit under /opt/pdk/ihp-sg13g2 on a machine with 8 cores. The netlists in build/ had been written and extracted on the same commit, and the extracted netlist holds MHV_P as two fingers of 5 um. The driver took skidpad_in from build/extracted/skidpad_in.spice, and its check found the device bodies in agreement with the schematic's. Commit 63f3ed1, which follows, changes documents only.
 
 .. code-block:: sh
 
    tclsh benches/receiver/receiver.tcl -workers 2
 
-The run made 303 ngspice runs on 2 workers in 288.3 s: 12 for the switching levels, 48 for the speed bench, 198 for the ring-back sweeps in steps of 0.1 V and 45 for the steps of 0.01 V. ``make receiver`` extracts the layouts and runs the same command with its default of 2 workers. The decks, logs and waveforms lie under build/receiver/, one folder per worker and pass, the figures in build/receiver/receiver.results and the tables in build/receiver/summary.txt and build/receiver/tables.rst. The undershoots and overshoots of section 2.4, the kit pad's distance from the source in section 2.1 and the pad level of 1.807 V in section 5 are read from build/receiver/receiver.results. The schematic figures of section 7 come from the run of the same command on commit 691a7b0, and its delays from the hand runs described there. The figures of skidpad_out_16ma are those of the report and section cited beside them, and the devices of sg13g2_IOPadIn are read from the kit's SPICE netlist.
+The run made 303 ngspice runs on 2 workers in 294.4 s: 12 for the switching levels, 48 for the speed bench, 198 for the ring-back sweeps in steps of 0.1 V and 45 for the steps of 0.01 V. ``make receiver`` extracts the layouts and runs the same command with its default of 2 workers. The decks, logs and waveforms lie under build/receiver/, one folder per worker and pass, the figures in build/receiver/receiver.results and the tables in build/receiver/summary.txt and build/receiver/tables.rst. The undershoots and overshoots of section 2.4, the kit pad's distance from the source in section 2.1, the pad levels of section 5 and the delays of section 4 are read from build/receiver/receiver.results, and the wiring of stage2 in section 7 from build/extracted/skidpad_in.spice. The other columns of section 7 come from runs of the same command on commit 691a7b0 and on commit 4f6ce24 (303 ngspice runs on 2 workers in 288.3 s), whose results gave the delays of 962 ps and 746 ps, and its stage2 figures from the hand runs described there. The figures of skidpad_out_16ma are those of the report and section cited beside them, and the devices of sg13g2_IOPadIn are read from the kit's SPICE netlist.

@@ -38,4 +38,4 @@ The characterisation makes 48 ngspice runs per cell over three corners, 144 in a
 3. Runs outside CI
 ==================
 
-``make kit-compare`` made 12 ngspice runs in 27.4 s on 4 workers at commit 0a7ed95, as the report that sets skidpad_out_16ma beside sg13g2_IOPadOut16mA states in its section on the run. ``make resistance`` took 3 min 3 s for both standard cells at commit 131f473, and ``tclsh char/resistance.tcl skidpad_out_comp`` 5 min 32 s at commit a519e15, on a machine that other jobs shared. ``make gates`` took 57 s on commit b19bdde, its build steps included, and ``make package`` made 54 ngspice runs in 1220.2 s on 3 workers at commit 477e780 (Compensated output pad behind a package, section 6). ``make receiver`` extracts the layouts and runs ``tclsh benches/receiver/receiver.tcl``, which made 303 ngspice runs in 288.3 s on 2 workers at commit 4f6ce24, with skidpad_in on its extracted netlist (Input receiver bench report, section 8).
+``make kit-compare`` made 12 ngspice runs in 27.4 s on 4 workers at commit 0a7ed95, as the report that sets skidpad_out_16ma beside sg13g2_IOPadOut16mA states in its section on the run. ``make resistance`` took 3 min 3 s for both standard cells at commit 131f473, and ``tclsh char/resistance.tcl skidpad_out_comp`` 5 min 32 s at commit a519e15, on a machine that other jobs shared. ``make gates`` took 57 s on commit b19bdde, its build steps included, and ``make package`` made 54 ngspice runs in 1220.2 s on 3 workers at commit 477e780 (Compensated output pad behind a package, section 6). ``make receiver`` extracts the layouts and runs ``tclsh benches/receiver/receiver.tcl -workers 2``, which made 303 ngspice runs in 294.4 s on 2 workers at commit 85c044c, with skidpad_in on its extracted netlist and MHV_P at 10 um (Input receiver bench report, section 8).
