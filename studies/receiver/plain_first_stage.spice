@@ -4,7 +4,8 @@
 *
 * skidpad_in with its Schmitt trigger replaced by one HV inverter on iovdd,
 * returning to vss. Its switching point is 1.40 V at tt, the middle of the
-* LVCMOS 3.3 V input levels. Stages 2 to 4 are those of xschem/skidpad_in.sch.
+* LVCMOS 3.3 V input levels. Stages 2 to 4 are those of xschem/skidpad_in.sch
+* before commit 5a07b78, with MHV_P at 6 um.
 
 .subckt skidpad_in_plain iovdd iovss p2c pad vdd vss
 XMP_A  stage1 pad iovdd iovdd sg13_hv_pmos w=6u l=0.5u ng=1 m=1
