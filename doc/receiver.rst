@@ -341,7 +341,7 @@ The p2c duty cycle at every rate is given in the following table, with the reaso
      - fail, duty 70.3 %
      - fail, duty 80.0 to 80.4 %
 
-No run missed an edge or gave an extra one, and every failure is one of duty cycle. skidpad_in passes at 400 MHz at every corner, with duty cycles of 47.5 % to 52.0 % at every rate. Its lowest, 47.5 % at SLOW_ROOM and 400 MHz with edges of 20 %, lies 7.5 points above the bound of 40 %. At SLOW_ROOM p2c rises later after a pad rise than it falls after a pad fall (852 ps against 799 ps from the start of the source edge at 400 MHz with edges of 10 %, in the last period), and at ss it rises earlier (863 ps against 914 ps), so its duty cycle there lies above 50 %. skidpad_in_plain holds 41.7 % at 400 MHz at ss and drops to 38.6 % at SLOW_ROOM, on a netlist without wiring and with MHV_P at 6 um. sg13g2_IOPadIn switches low in the pad's swing, so p2c rises early on each pad rise and falls late on each fall, by a share of the edge time that grows with the rate and the edge. At SLOW_ROOM and 200 MHz its p2c follows every edge with a duty cycle of 65.0 % (edges of 10 %) and 70.3 % (edges of 20 %). The kit's report shows the same operation at 200 MHz and states that the duty cycle depends on the edge times, but it gives no duty figure and drives the pad without the 50 ohm and 7 nH.
+No run missed an edge or gave an extra one, and every failure is one of duty cycle. skidpad_in passes at 400 MHz at every corner, with duty cycles of 47.5 % to 52.0 % at every rate. Its lowest, 47.5 % at SLOW_ROOM and 400 MHz with edges of 20 %, lies 7.5 points above the bound of 40 %. At SLOW_ROOM p2c rises later after a pad rise than it falls after a pad fall (852 ps against 799 ps from the start of the source edge at 400 MHz with edges of 10 %, in the last period), and at tt and ss it rises earlier (606 ps against 632 ps, and 863 ps against 914 ps), so its duty cycle there lies above 50 %. skidpad_in_plain holds 41.7 % at 400 MHz at ss and drops to 38.6 % at SLOW_ROOM, on a netlist without wiring and with MHV_P at 6 um. sg13g2_IOPadIn switches low in the pad's swing, so p2c rises early on each pad rise and falls late on each fall, by a share of the edge time that grows with the rate and the edge. At SLOW_ROOM and 200 MHz its p2c follows every edge with a duty cycle of 65.0 % (edges of 10 %) and 70.3 % (edges of 20 %). The kit's report shows the same operation at 200 MHz and states that the duty cycle depends on the edge times, but it gives no duty figure and drives the pad without the 50 ohm and 7 nH.
 
 5. Ring-back
 ============
@@ -491,7 +491,7 @@ MHV_P was widened from 6 um to 10 um on commit 5a07b78, with every other device 
 
 With MHV_P at 6 um the extracted netlist lowered the duty cycle at 400 MHz by 1.1 to 3.1 points from the schematic's, because its wiring delayed the rise of p2c more than its fall. Hand runs on commit 4f6ce24 traced most of that loss to stage2. The SLOW_ROOM deck at 400 MHz with edges of 10 % was copied from build/receiver/ and run with ``ngspice -b``, with the extracted coupling capacitors of one net left out at a time. Without the 6.2 fF of wiring on stage2 (4.1 fF of it to vss) the duty cycle was 48.4 % against 41.3 %, and no other net moved it by more than 1.0 point. stage2 rises through MHV_P, which has little overdrive at ss and the low vdd of SLOW_ROOM (skid-pad architecture, section 4.7).
 
-The wider MHV_P raises the duty cycle at 400 MHz by 3.5 to 6.6 points, most at SLOW_ROOM, and puts it 2.4 to 3.9 points above the schematic's at 6 um. At SLOW_ROOM with edges of 10 % p2c now follows a pad rise after 852 ps instead of 962 ps and a pad fall after 799 ps instead of 746 ps, in the last period. At ss the fall has become the slower edge, so the duty cycle lies above 50 %. The wiring on stage2 did not shrink with the wider device, and the extracted netlist of commit 85c044c holds 6.6 fF on it, 4.2 fF of it to vss. The switching levels stay within 3 mV of the schematic's, and the first second edge after a fall moved up by one step of 0.01 V at tt and ss.
+The wider MHV_P raises the duty cycle at 400 MHz by 3.5 to 6.6 points, most at SLOW_ROOM, and puts it 2.4 to 3.9 points above the schematic's at 6 um. At SLOW_ROOM with edges of 10 % p2c now follows a pad rise after 852 ps instead of 962 ps and a pad fall after 799 ps instead of 746 ps, in the last period. At tt and ss the fall has become the slower edge, so the duty cycle there lies above 50 %. The wiring on stage2 did not shrink with the wider device, and the extracted netlist of commit 85c044c holds 6.6 fF on it, 4.2 fF of it to vss. The switching levels stay within 3 mV of the schematic's, and the first second edge after a fall moved up by one step of 0.01 V at tt and ss.
 
 8. Run
 ======
