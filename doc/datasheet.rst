@@ -1178,7 +1178,7 @@ The pad capacitance holds about 0.1 pF of pad wiring, most of it to iovss, and t
 5.5 Speed and ring-back, beside the kit's input pad
 ---------------------------------------------------
 
-The receiver bench (run 14, Input receiver bench report) drives the pad from an ideal source through 50 ohm and 7 nH, with 10 fF on p2c, and runs the same decks on skidpad_in, on skidpad_in_plain and on the kit's sg13g2_IOPadIn. skidpad_in_plain is a study variant of skidpad_in with a plain HV inverter on iovdd (PMOS 6 um, NMOS 5 um) as its first stage, drawn only as a netlist. The kit cell runs from its SPICE netlist with the diode-model workaround of "skidpad_out_16ma against sg13g2_IOPadOut16mA", section 4. skidpad_in runs from its extracted netlist, skidpad_in_plain from its netlist alone.
+The receiver bench (run 14, Input receiver bench report) drives the pad from an ideal source through 50 ohm and 7 nH, with 10 fF on p2c, and runs the same decks on skidpad_in, on skidpad_in_plain and on the kit's sg13g2_IOPadIn. skidpad_in_plain is a study variant of skidpad_in with a plain HV inverter on iovdd (PMOS 6 um, NMOS 5 um) as its first stage and MHV_P at 6 um, drawn only as a netlist. The kit cell runs from its SPICE netlist with the diode-model workaround of "skidpad_out_16ma against sg13g2_IOPadOut16mA", section 4. skidpad_in runs from its extracted netlist, skidpad_in_plain from its netlist alone.
 
 The switching points of the three receivers, with the pad ramped slowly at each corner's own temperature and vddio, are listed in the following table. The kit cell's first stage is an HV inverter on vdd, so it switches near half of vdd, below VIL (0.8 V) at every corner. A pad level of 0.7 V, which a compliant receiver must read as low, reads as high on it.
 
@@ -1255,7 +1255,7 @@ The ring-back bench gives the pad a damped LC step that rings back after the edg
      - 0.80 V, the first level swept
      - 0.80 V, the first level swept
 
-Behind a package and 50 pF, skidpad_out_16ma rings back after a fall to 1.16 V with four pads at 35 nH and tt, to 1.38 V with one pad at 35 nH and ff, and to 1.45 V at most, with four pads at 35 nH and ff (Compensated output pad behind a package, sections 4.1 and 4.2). skidpad_in stays clean at all of these levels, with its first second edge 0.59 V above the first at tt and more than 0.35 V above the highest at ff. skidpad_in_plain stays clean too, but its first second edge lies only 0.10 V above the highest level at ff, and at ss (1.42 V) below it, although the package run has no ss case. The first stage therefore has hysteresis. It costs no speed, since skidpad_in passes 400 MHz at SLOW_ROOM, where skidpad_in_plain fails. The kit's sg13g2_IOPadIn gives a second edge at every ring-back level swept.
+Behind a package and 50 pF, skidpad_out_16ma rings back after a fall to 1.16 V with four pads at 35 nH and tt, to 1.38 V with one pad at 35 nH and ff, and to 1.45 V at most, with four pads at 35 nH and ff (Compensated output pad behind a package, sections 4.1 and 4.2). skidpad_in stays clean at all of these levels, with its first second edge 0.59 V above the first at tt and more than 0.35 V above the highest at ff. skidpad_in_plain stays clean too, but its first second edge lies only 0.10 V above the highest level at ff, and at ss (1.42 V) below it, although the package run has no ss case. The first stage therefore has hysteresis. It costs no speed. skidpad_in_plain keeps MHV_P at 6 um, and on the schematic, with MHV_P at 6 um in both, skidpad_in gave a duty cycle of 44.0 % at SLOW_ROOM and 400 MHz where skidpad_in_plain gives 38.6 % (Input receiver bench report, section 7). The kit's sg13g2_IOPadIn gives a second edge at every ring-back level swept.
 
 5.6 Area and views
 ------------------
