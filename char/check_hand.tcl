@@ -709,8 +709,9 @@ proc hand::main {argv} {
             set figures [read_results [file join $results $corner $cell.results]]
             foreach row [hand::cell $library $cell $description $figures $devices $capacitors] {
                 lassign $row name figure estimate ratio ok low high
-                puts [format "%-4s %-3s %-17s %-38s %10.4g %10.4g  ratio %6.3f  bounds %s to %s" \
-                    [expr {$ok ? "PASS" : "FAIL"}] $corner $cell $name $figure $estimate $ratio \
+                set measure [expr {[string match "*distance over parts*" $name] ? "distance" : "ratio"}]
+                puts [format "%-4s %-3s %-17s %-38s %10.4g %10.4g  %s %6.3f  bounds %s to %s" \
+                    [expr {$ok ? "PASS" : "FAIL"}] $corner $cell $name $figure $estimate $measure $ratio \
                     [format %.3g $low] [format %.3g $high]]
                 incr checked
                 if {!$ok} {

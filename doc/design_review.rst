@@ -374,7 +374,7 @@ The following findings came up while skidpad_in was designed, drawn, characteris
      - None in the kit's cell, which the project does not change. skidpad_in switches inside the LVCMOS levels, and the datasheet sets the two side by side.
      - ``make receiver`` (Input receiver bench report), datasheet section 5.5
    * - R54
-     - On a fast pad edge the pad's driver pushes charge through the pad's 14.8 fF of wiring to iovdd into that supply, so the rising edge of skidpad_in showed -74.7 fJ on iovdd at tt, the edge's total came out below zero at ss (-18.1 fJ), and the slow tail of foot_p failed the 1 % tail bound against a total of 0.38 fJ.
+     - On a fast pad edge the pad's driver pushes charge through the pad's 14.8 fF of wiring to iovdd into that supply, so with MHV_P at 6 um the rising edge of skidpad_in showed -74.7 fJ on iovdd at tt, the edge's total came out below zero at ss (-18.1 fJ), and the slow tail of foot_p failed the 1 % tail bound against a total of 0.38 fJ.
      - medium
      - An input cell's supply energies are counted without the pad's wiring to vdd and iovdd, which the input's driver charges, and the hand check leaves that wiring out too. The output cells keep their core input's few fF.
      - tests/measure.test (edges-13, edges-14), tests/char.test (coupling-1 to coupling-3, energy-11, energy-12), ``tclsh char/check_hand.tcl``
