@@ -1,5 +1,5 @@
 # ==============================================================================
-# hand.tcl  Schmitt trigger switching points by hand against simulation
+# hand.tcl  Hand calculation of the Schmitt trigger switching points
 # ==============================================================================
 
 package require Tcl 8.6
@@ -312,9 +312,9 @@ proc receiver_hand::fall_model {curves pad} {
         foot_p [devices::at [dict get $curves mp_stack] $pad]
 }
 
-# Both switching points by hand, with the foot voltage and the current at
-# each, and the onset of MP_B. VT+ is where MN_A carries what MN_FEED feeds
-# into foot_n.
+# Both switching points of the hand calculation, with the foot voltage and
+# the current at each, and the onset of MP_B. VT+ is where MN_A carries what
+# MN_FEED feeds into foot_n.
 proc receiver_hand::points {curves} {
     foreach name {mn_a mn_feed mn_b mp_a mp_feed mp_b mn_stack mp_stack mp_b_drive} {
         if {![dict exists $curves $name]} {
@@ -414,7 +414,7 @@ proc receiver_hand::report {corner hand simulated result checks states pads} {
             [dict get $simulated $edge] [expr {[dict get $result ${edge}_error] * 100.0}]]
     }
     lappend lines "" \
-        [format "Hysteresis: %.3f V by hand, %.4f V simulated." \
+        [format "Hysteresis: %.3f V from the hand calculation, %.4f V simulated." \
             [expr {[dict get $hand rise] - [dict get $hand fall]}] \
             [expr {[dict get $simulated rise] - [dict get $simulated fall]}]] \
         [format "Worse edge: %s at %+.1f %% against a bound of %g %%. VT+ above VT- in both: %s." \

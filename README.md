@@ -20,7 +20,7 @@ Some runs stay outside CI because they take minutes. Their commands are listed i
 | `make gates` | measures g1n and g1p of skidpad_out_comp during and after each edge, and the residual drive they leave |
 | `make package` | runs skidpad_out_comp, skidpad_out_16ma and the kit's 16 mA pad behind package inductance, one pad and four pads per supply pair |
 | `make receiver` | runs skidpad_in, a variant without hysteresis and the kit's input pad from a 50 ohm source through 7 nH: switching levels, toggle rate and duty cycle, and ring-back after an edge |
-| `tclsh studies/receiver/run_thresholds.tcl`, `run_stage2.tcl`, `hand.tcl` | the receiver's switching points over corners, temperatures and vddio, its stage 2 width sweep, and its switching points by hand |
+| `tclsh studies/receiver/run_thresholds.tcl`, `run_stage2.tcl`, `hand.tcl` | the receiver's switching points over corners, temperatures and vddio, its stage 2 width sweep, and its switching points from a hand calculation |
 | `tclsh flow/route_trial.tcl -cell CELL` | places one cell's abstract beside the kit's matching pad in OpenROAD and routes to its core pin |
 
 CI runs `.ci/run`, which calls `make test`.
