@@ -10,30 +10,30 @@ skid-pad CI run times
 1. Runs
 =======
 
-CI runs ``bash .ci/run`` in a fresh clone of main, which calls ``make test``. The figures below come from two such runs of commit b19bdde on 2026-12-20, each in a clone under /tmp with an empty HOME, CI=true and a copy of the shared folder beside it. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, the size of the smallest machine that CI may get, where ``nproc`` and so the characterisation's worker count is 2. Both ended with 689 passed, 0 failed and SIGNOFF OPEN. The library then held skidpad_out_16ma, skidpad_out_8ma and skidpad_out_comp. Earlier runs of commit 4903e1d, with the two standard cells only, took 176 s and 378 s.
+CI runs ``bash .ci/run`` in a fresh clone of main, which calls ``make test``. The figures below come from two such runs of commit 6b581f1 on 2026-12-20, each in a clone under /tmp with an empty HOME, CI=true and a copy of the shared folder beside it. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, the size of the smallest machine that CI may get, where ``nproc`` and so the characterisation's worker count is 2. Both ended with 880 passed, 0 failed and SIGNOFF OPEN. The library then held skidpad_out_16ma, skidpad_out_8ma, skidpad_out_comp and skidpad_in. The runs of commit b19bdde, with the three output cells only, took 476 s and 876 s.
 
 2. Step times
 =============
 
-The time of each step, as ``flow/test.tcl`` prints it, is given in the following table. The signoff run covers lock, rebuilt, original, lef, pex, lvs, drc, logic, liberty, arcs, the specification rows of the three cells at three corners (twelve level-up points among them) and five planted faults.
+The time of each step, as ``flow/test.tcl`` prints it, is given in the following table. The signoff run covers lock, rebuilt, original, lef, pex, lvs, drc, logic, liberty, arcs, the specification rows of the four cells at three corners (twelve level-up and twenty-four receiver points among them) and six planted faults.
 
 =========================  ===========  ===========
 step                       8 cores (s)  2 cores (s)
 =========================  ===========  ===========
-unit tests                 132.2        161.8
-frame (template)           1.6          1.9
-netlists (xschem)          0.2          0.2
-layouts (Magic)            6.4          6.6
-abstracts (KLayout)        1.0          1.3
-extraction                 14.1         22.9
-characterisation           149.0        389.5
-wide-space check           13.4         11.7
-metal-option check         5.6          6.4
-signoff run                151.9        274.0
-whole ``.ci/run``          476          876
+unit tests                 139.5        154.3
+frame (template)           1.8          1.3
+netlists (xschem)          0.4          0.3
+layouts (Magic)            8.6          6.6
+abstracts (KLayout)        1.6          1.1
+extraction                 15.0         19.7
+characterisation           164.7        429.9
+wide-space check           16.8         16.8
+metal-option check         5.3          5.8
+signoff run                157.9        363.8
+whole ``.ci/run``          512          1000
 =========================  ===========  ===========
 
-The characterisation makes 48 ngspice runs per cell over three corners, 144 in all, which took 119.0 s on 8 workers and 367.6 s on 2. The windows of skidpad_out_comp are 10 ns longer than those of the standard cells (Output pad characterisation, section 2), so each of its runs takes longer. Of the unit tests, the wide-space, metal-option and frame reader tests run KLayout and take most of the time. In the signoff run on 8 cores, drc took 105 s, arcs 68 s and logic 50 s, and on 2 cores arcs took 185 s, logic 115 s and drc 114 s, with the five faults at 45 s and 86 s. The frame step, which did the same work in both, took 1.6 s here against 0.9 s in the run of commit 4903e1d on 8 cores, so part of the growth comes from the machine and not from the third cell. The whole run stays far inside the 60 minutes that CI allows.
+The characterisation makes 48 ngspice runs per output cell and 54 for skidpad_in over three corners, 198 in all. The receiver's runs are short, so the step grew by about a tenth on 8 cores over the run of commit b19bdde. Of the unit tests, the wide-space, metal-option and frame reader tests run KLayout and take most of the time. In the signoff run on 8 cores, drc took 105 s, arcs 76 s and logic 53 s, and on 2 cores arcs took 204 s, logic 148 s and drc 130 s, with the six faults at 50 s and 127 s. The whole run stays far inside the 60 minutes that CI allows.
 
 3. Runs outside CI
 ==================
