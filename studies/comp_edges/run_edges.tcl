@@ -203,10 +203,7 @@ proc edges::main {argv} {
     set done [pool::run $out $jobs [expr {min($workers, [llength $jobs])}] edges::deck]
 
     set text [report $jobs $done]
-    set channel [open [file join $out report.txt] w]
-    puts $channel $text
-    close $channel
-    puts $text
+    sizing::publish $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

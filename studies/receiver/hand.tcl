@@ -521,10 +521,7 @@ proc receiver_hand::main {argv} {
     set states [sizing::log_figures [file join $folder states.log] $names]
 
     set text [report $corner $hand $simulated $result $checks $states $pads]
-    set channel [open [file join $out report.txt] w]
-    puts $channel $text
-    close $channel
-    puts $text
+    sizing::publish $out $text
     if {![dict get $result ok]} {
         fail "the hand points miss the simulation (report in [file join $out report.txt])"
     }

@@ -231,10 +231,7 @@ proc stage2::main {argv} {
     }
     set text [report $jobs $figures]
     append text \n\n [format "%d runs on %d workers in %.0f s" [llength $jobs] $workers $seconds]
-    set channel [open [file join $out report.txt] w]
-    puts $channel $text
-    close $channel
-    puts $text
+    sizing::publish $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

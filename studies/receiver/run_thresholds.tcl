@@ -274,10 +274,7 @@ proc thresholds::main {argv} {
     }
     set text [report $found $bounds]
     append text [format "%d runs on %d workers in %.0f s" [llength $jobs] $workers $seconds]
-    set channel [open [file join $out report.txt] w]
-    puts $channel $text
-    close $channel
-    puts $text
+    sizing::publish $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

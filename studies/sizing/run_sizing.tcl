@@ -43,6 +43,14 @@ proc sizing::fail {message} {
     return -code error -errorcode {SIZING} "sizing: $message"
 }
 
+# Writes a study's report to report.txt in its folder and prints it.
+proc sizing::publish {out text} {
+    set channel [open [file join $out report.txt] w]
+    puts $channel $text
+    close $channel
+    puts $text
+}
+
 proc sizing::read_file {path what} {
     if {![file isfile $path] || [file size $path] == 0} {
         fail "$what is missing or empty: $path"
@@ -463,10 +471,7 @@ proc sizing::main {argv} {
     set done [pool::run $out $jobs [expr {min($workers, [llength $jobs])}] sizing::deck]
 
     set text [report $cell $parts $netlist $done $jobs]
-    set channel [open [file join $out report.txt] w]
-    puts $channel $text
-    close $channel
-    puts $text
+    sizing::publish $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
