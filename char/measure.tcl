@@ -357,9 +357,10 @@ proc measure::static {setup direction supply} {
 # took in the window, at the voltage of the supply that charges it, comes
 # off that supply. A setup with coupling gives, per supply, the capacitance
 # (F) from the input to it, whose charge as the input moves is the input
-# driver's and is taken out. An edge whose supplies deliver less than nothing fails,
-# and so does one whose supplies leave more than tail_share of its energy
-# uncounted, by their tail over the last tail_span share of the window.
+# driver's and is taken out. An edge whose supplies deliver less than
+# nothing fails, and so does one whose supplies leave more than tail_share
+# of its energy uncounted, by their tail over the last tail_span share of
+# the window.
 proc measure::edge {waves setup direction from to} {
     other $direction
     set times [vector $waves time]
