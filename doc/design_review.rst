@@ -423,3 +423,23 @@ The following findings came up while skidpad_in was designed, drawn, characteris
      - low
      - None. The cell only reads its pad, the OpenROAD routing trial placed it beside the kit's input pad, and OpenSTA times the pad as an input port.
      - ``tclsh flow/route_trial.tcl -cell skidpad_in``, tests/sta.test
+
+8. Findings after the input receiver landed
+===========================================
+
+The following finding came up after skidpad_in landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R64
+     - At ff, 35 nH, 50 pF, a skidpad_out_16ma held low beside two to four switching ones rings past skidpad_in's switching point, and skidpad_in toggles.
+     - medium
+     - No limit is set; datasheet 2.6 and 5.7 state it.
+     - open row ``cases:receiver_ground_bounce``
