@@ -271,7 +271,7 @@ The cell does not have the following in this release.
 - ESD protection. The ESD clamps belong to the next release (skid-pad architecture, section 3).
 - A tri-state driver or an input path. The cell has no c2p_en and no p2c pin.
 - Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff the stage 2 NMOS sinks 108.5 mA with the pad held at vddio and the PMOS sources 95.97 mA with the pad held at 0 V (run 4). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
-- Package-level figures. Figures of the ringing behind a package come with the compensated driver.
+- A statement of the package and load at which the pad rings clear of VIL and VIH. The ringing of skidpad_out_16ma behind a package is given in Compensated output pad behind a package, section 4, which is not the proof, and the statement waits for the proof (skid-pad architecture, section 9.3).
 - A limit on the outputs that switch together on one iovdd and iovss pair. Behind 35 nH and 50 pF at ff, a skidpad_out_16ma held low on the same pair as two, three or four switching skidpad_out_16ma rings at its load past the rising switching point of skidpad_in (section 5.2), and a skidpad_in behind it toggles. This case fails, and no count of outputs per pair at which a quiet pad stays within VIL and VIH is given (open row ``cases:receiver_ground_bounce``).
 - Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 2.2). Along the openings the ring current passes the cell on Metal3 to Metal5. The kit's signal pads keep these rails whole, and the ring resistance that the openings add is given in section 2.7.
 
@@ -560,7 +560,7 @@ The cell does not have the following in this release.
 - ESD protection. The ESD clamps belong to the next release (skid-pad architecture, section 3).
 - A tri-state driver or an input path. The cell has no c2p_en and no p2c pin.
 - Checked pad current and device-voltage limits. No strap or rail is checked against a current density, because the ff peak-current bench and the strap-width deck are not built. For scale, at ff half A of the NMOS sinks 54.25 mA with the pad held at vddio and half A of the PMOS sources 47.98 mA with the pad held at 0 V (run 4). The device-voltage bench is not built either. The ff corner puts 3.6 V on every thick-oxide gate that swings the full iovdd, while the SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V.
-- Package-level figures. Figures of the ringing behind a package come with the compensated driver.
+- Package-level figures. No package run has taken in skidpad_out_8ma (Compensated output pad behind a package, section 3).
 - Whole iovdd and iovss rails. The two iovss rails between y 7.0 and 60.0 and the two iovdd rails are open on TopMetal1 (11.28 um) and TopMetal2 (12.0 um) to pass the pad strap (section 3.2). Along the openings the ring current passes the cell on Metal3 to Metal5. The kit's signal pads keep these rails whole, and the ring resistance that the openings add is given in section 2.7.
 
 3.7 Ring and strap resistance
